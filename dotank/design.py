@@ -6,7 +6,7 @@ All lengths in metres, as SPICE wants them.
 import math
 
 VDD = 1.2                 # supply, V
-IREF = 50e-6              # bias current into the IREF pin, A
+IREF = 25e-6              # bias current into the IREF pin, A
 
 # Coil pi-model that benches attach at P/N (the spiral is outside the LVS cell).
 COIL = dict(L_diff=3.0e-9, Q=12.0, f0=1.83e9, C_sub=50e-15)
@@ -15,12 +15,12 @@ COIL = dict(L_diff=3.0e-9, Q=12.0, f0=1.83e9, C_sub=50e-15)
 SPINE = dict(
     pair=dict(Nx=4),                                      # npn13G2, each side
     mirror=dict(w=2e-6, l=0.5e-6, ng=1),                  # diode-connected reference
-    tail=dict(w=54e-6, l=0.5e-6, ng=27),                  # 27 x mirror
-    cfix=dict(w=48e-6, l=48e-6),                          # fixed cmim, each side to VSS
-    coarse=dict(cap=dict(w=26e-6, l=26e-6),               # coarse MSB, each side
-                sw=dict(w=48e-6, l=0.13e-6, ng=16),
+    tail=dict(w=112e-6, l=0.5e-6, ng=56),                 # 56 x mirror
+    cfix=dict(w=52e-6, l=52e-6),                          # fixed cmim, each side to VSS
+    coarse=dict(cap=dict(w=22e-6, l=22e-6),               # coarse MSB, each side
+                sw=dict(w=192e-6, l=0.13e-6, ng=64),
                 rb=dict(w=0.5e-6, l=7.5e-6)),             # rhigh bias of switch D/S
-    fine=dict(cap=dict(w=2.6e-6, l=2.6e-6),               # one fine unit, each side
+    fine=dict(cap=dict(w=2.4e-6, l=2.4e-6),               # one fine unit, each side
               sw=dict(w=1e-6, l=0.13e-6, ng=1),
               rb=dict(w=0.5e-6, l=7.5e-6)),
     cdec=dict(w=20e-6, l=20e-6),                          # VDD-VSS decoupling cmim

@@ -1,0 +1,36 @@
+* Start-up transient of the DCO core with the coil model at P/N.
+* Measures frequency, differential peak amplitude, time to 90 % amplitude, core current, peak Vce.
+.include corner.inc
+.include coil.inc
+.include {{DUT}}
+vdd vdd 0 pwl(0 0 1n {{VDD}})
+iref vdd iref pwl(0 0 1n {{IREF}})
+vct vdd ct 0
+xcoil p n ct coil
+xdut vdd 0 p n iref bc bf dco_core_spine
+vbc bc 0 {{BC}}
+vbf bf 0 {{BF}}
+* a brief differential kick so start-up does not wait on numerical noise
+ikick p n pwl(0 0 2n 0 2.1n 20u 2.2n 0)
+.control
+tran 2p {{TSTOP}} 0 4p
+let vd = v(p)-v(n)
+meas tran vmax max vd from={{TWIN}} to={{TSTOP}}
+meas tran vmin min vd from={{TWIN}} to={{TSTOP}}
+let amp = (vmax-vmin)/2
+print amp
+let thr = 0.9*amp
+meas tran t90 when vd=$&thr rise=1
+meas tran tp1 when vd=0 rise=2 from={{TWIN}}
+meas tran tp2 when vd=0 rise=12 from={{TWIN}}
+let freq = 10/(tp2-tp1)
+print freq
+meas tran ivdd avg i(vdd) from={{TWIN}} to={{TSTOP}}
+let icore = -ivdd
+print icore
+let vce1 = v(p)-v(xdut.e)
+let vce2 = v(n)-v(xdut.e)
+meas tran vce1max max vce1 from={{TWIN}} to={{TSTOP}}
+meas tran vce2max max vce2 from={{TWIN}} to={{TSTOP}}
+.endc
+.end

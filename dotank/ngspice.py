@@ -1,0 +1,43 @@
+"""Run one ngspice deck in its own run folder (one thread) and read its .meas / print results."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from dotank.kit import kit_root
+
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+
+def prepare(rundir):
+    """Fresh run folder with the kit's .spiceinit plus one thread per run."""
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    text = init.read_text() + "\nset num_threads=1\n"
+    (rundir / ".spiceinit").write_text(text)
+    return rundir
+
+
+def run(deck_text, rundir, name="deck"):
+    """Write deck_text to rundir/name.cir, run batch ngspice there, return {measure: value}."""
+    rundir = prepare(rundir)
+    deck = rundir / f"{name}.cir"
+    deck.write_text(deck_text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, env=env,
+                          capture_output=True, text=True)
+    (rundir / f"{name}.out").write_text(proc.stdout + proc.stderr)
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice not found on PATH")
+    return parse(proc.stdout)
+
+
+def parse(text):
+    out = {}
+    for line in text.splitlines():
+        m = _MEAS.match(line)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
