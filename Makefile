@@ -1,0 +1,35 @@
+# dotank flow. `make all`: the reference spine core through every bench and sign-off step to its
+# datasheet. `make test`: set-up plus the whole pytest suite (what CI runs).
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PY311 ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python) $(shell command -v python3.11) python3)
+PY312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python) $(shell command -v python3.12))
+VENV := .venv/bin/python
+VENV_PEX := .venv-pex/bin/python
+
+.PHONY: all test venv netlist clean
+all: venv
+	$(VENV) -m dotank.flow ref
+
+test: venv
+	$(VENV) -m pytest -q tests
+
+venv: $(VENV) $(VENV_PEX)
+
+$(VENV): env/requirements-hdl.txt
+	$(PY311) -m venv .venv
+	.venv/bin/pip install -q -r env/requirements-hdl.txt
+	touch $@
+
+$(VENV_PEX): env/requirements-pex.txt
+	@test -n "$(PY312)" || { echo "make: no Python 3.12 for klayout-pex (set PY312=...)"; exit 1; }
+	$(PY312) -m venv .venv-pex
+	.venv-pex/bin/pip install -q -r env/requirements-pex.txt
+	touch $@
+
+netlist: $(VENV)
+	$(VENV) -m dotank.gen build/ref/netlist
+
+clean:
+	rm -rf build

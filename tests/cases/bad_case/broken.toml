@@ -1,0 +1,1 @@
+description = "not TOML at all

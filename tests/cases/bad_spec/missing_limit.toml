@@ -1,0 +1,16 @@
+[corners.tt]
+mos = "mos_tt"
+hbt = "hbt_typ"
+cap = "cap_typ"
+res = "res_typ"
+temp = 27
+
+[[row]]
+id = "amplitude"
+kind = "binding"
+text = "t"
+brief = "300 mV"
+unit = "mV"
+direction = "min"
+corners = ["tt"]
+revision = {}

@@ -1,0 +1,21 @@
+[corners.tt]
+mos = "mos_tt"
+hbt = "hbt_typ"
+cap = "cap_typ"
+res = "res_typ"
+temp = 27
+
+[[row]]
+id = "amplitude"
+kind = "binding"
+text = "t"
+brief = "300 mV"
+limit = 300.0
+unit = "mV"
+direction = "min"
+corners = ["tt"]
+revision = {}
+
+[[open]]
+row = "coverage"
+reason = "x"

@@ -1,0 +1,5 @@
+# Student submission: the tail device drawn at half width (same fingers, half of them).
+description = "tail device at half width"
+sizes = { tail = { w = 56e-6, ng = 28 } }
+steps = ["pre"]
+must_fail = ["amplitude"]

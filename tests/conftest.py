@@ -1,0 +1,43 @@
+"""Shared fixtures: the kit (or 'nokit'), the reference flow and the planted-fault cases, run once."""
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from dotank import flow, kit, spec
+
+CASES = Path(__file__).parent / "cases"
+CASE_FILES = sorted(CASES.glob("*.toml"))
+
+
+@pytest.fixture(scope="session")
+def kit_root():
+    try:
+        return kit.kit_root()
+    except kit.NoKit as err:
+        pytest.fail(str(err), pytrace=False)
+
+
+@pytest.fixture(scope="session")
+def reports(kit_root):
+    """Run the reference and every case in tests/cases at once (each in its own build folder)."""
+    jobs = [("ref", dict(flow.REF))] + [(p.stem, flow.load_case(p)) for p in CASE_FILES]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(flow.run_case, case) for name, case in jobs}
+        return {name: f.result() for name, f in futures.items()}
+
+
+def pytest_terminal_summary(terminalreporter):
+    """CI prints the open-figures list on every run."""
+    tr = terminalreporter
+    tr.write_sep("=", "open-figures list (binding rows not yet met; no release while it holds a row)")
+    ref = flow.BUILD / "ref" / "report.json"
+    listed = {e["row"]: e["reason"] for e in spec.load()["open"]}
+    measured = json.loads(ref.read_text())["open"] if ref.is_file() else None
+    for rid, reason in listed.items():
+        tr.write_line(f"OPEN {rid}: {reason}")
+    if measured is not None:
+        for line in measured:
+            tr.write_line(f"  measured: {line}")
+    tr.write_line(f"{len(listed)} open figure(s)")

@@ -1,0 +1,31 @@
+"""Planted faults (tests/cases): each known-bad submission must fail the checks it names,
+checks the reference passes. Malformed case files are refused in one line."""
+from pathlib import Path
+
+import pytest
+
+from dotank import flow
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.mark.parametrize("path", sorted(CASES.glob("*.toml")), ids=lambda p: p.stem)
+def test_fault_is_caught(reports, path):
+    case = flow.load_case(path)
+    failed = reports[case["name"]]["failed"]
+    ref_failed = reports["ref"]["failed"]
+    for check in case["must_fail"]:
+        assert check not in ref_failed, f"reference fails {check} too; the case proves nothing"
+        assert check in failed, f"{case['name']}: {check} not caught (failed: {failed})"
+
+
+@pytest.mark.parametrize("path", sorted((CASES / "bad_case").glob("*.toml")), ids=lambda p: p.stem)
+def test_malformed_case_refused(path):
+    with pytest.raises(flow.CaseError) as err:
+        flow.load_case(path)
+    assert "\n" not in str(err.value) and path.name in str(err.value)
+
+
+def test_missing_case_named():
+    with pytest.raises(flow.CaseError, match="no file"):
+        flow.load_case(CASES / "no_such_case.toml")

@@ -1,0 +1,45 @@
+"""The specification table loads, holds the brief's rows, and a malformed table is refused by row."""
+from pathlib import Path
+
+import pytest
+
+from dotank import spec
+
+BAD = Path(__file__).parent / "cases" / "bad_spec"
+BINDING = {"coverage", "fine_step", "core_current", "amplitude", "startup", "loop_gain"}
+STRETCH = {"phase_noise", "area", "vce_peak"}
+
+
+def test_table_has_every_brief_row():
+    sp = spec.load()
+    kinds = {r["id"]: r["kind"] for r in sp["rows"]}
+    assert {k for k, v in kinds.items() if v == "binding"} == BINDING
+    assert {k for k, v in kinds.items() if v == "stretch"} == STRETCH
+    for r in sp["rows"]:
+        assert r["revision"] == {} or r["revision"]["reason"]
+        assert len(r["corners"]) >= (3 if r["kind"] == "binding" else 1)
+
+
+def test_brief_limits():
+    rows = {r["id"]: r for r in spec.load()["rows"]}
+    assert spec.limit(rows["coverage"]) == [1.80, 1.86]
+    assert spec.limit(rows["fine_step"]) == 2.0
+    assert spec.limit(rows["core_current"]) == 1.5
+    assert spec.limit(rows["amplitude"]) == 300.0
+    assert spec.limit(rows["startup"]) == 100.0
+    assert spec.limit(rows["loop_gain"]) == 2.5
+    assert spec.limit(rows["vce_peak"]) == 1.5
+
+
+@pytest.mark.parametrize("path", sorted(BAD.glob("*.toml")), ids=lambda p: p.stem)
+def test_malformed_table_is_refused_in_one_line(path):
+    with pytest.raises(spec.SpecError) as err:
+        spec.load(path)
+    msg = str(err.value)
+    assert "\n" not in msg and msg.startswith("spec:")
+    assert "amplitude" in msg or "coverage" in msg or "corner" in msg
+
+
+def test_missing_table_named():
+    with pytest.raises(spec.SpecError, match="no specification table"):
+        spec.load("/nonexistent/dco.toml")
