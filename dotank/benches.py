@@ -10,6 +10,9 @@ from dotank import design, ngspice
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 CODES = [(0, 0), (0, 1), (1, 0), (1, 1)]          # (coarse MSB, fine unit) of the spine word
 TSTOP, TWIN = 130e-9, 110e-9                       # short form of the start-up transient
+TMC, TMCW = 60e-9, 40e-9                           # Monte Carlo transient: length, measuring window
+MC_SEEDS, MC_PER_SEED = (7, 8), 4                  # short fixed-seed Monte Carlo of the fine step (tt)
+MC_N = len(MC_SEEDS) * MC_PER_SEED
 
 
 def _fill(text, values):
@@ -26,7 +29,7 @@ def values(corner, code, dut, coil=design.COIL):
                 TEMP=corner["temp"], DUT=str(Path(dut).resolve()), VDD=design.VDD, IREF=design.IREF,
                 BC=design.VDD * bc, BF=design.VDD * bf, LH=coil["L_diff"] / 2,
                 RS=design.coil_rs_half(coil), CSUB=coil["C_sub"], F0=coil["f0"],
-                RP=design.coil_rp(coil), TSTOP=TSTOP, TWIN=TWIN)
+                RP=design.coil_rp(coil), TSTOP=TSTOP, TWIN=TWIN, TMC=TMC, TMCW=TMCW)
 
 
 def run_bench(bench, rundir, vals):
@@ -45,7 +48,7 @@ def _job(args):
 def run_all(dut, corners, rundir, jobs=None):
     """Every bench at every corner (transient at every code) for one DUT netlist.
 
-    Returns {corner: {"tran": {code: figures}, "ac": figures}}.
+    Returns {corner: {"tran": {code: figures}, "ac": {code: figures}, "mc": {seed: figures}}}.
     """
     rundir = Path(rundir)
     work = []
@@ -54,8 +57,12 @@ def run_all(dut, corners, rundir, jobs=None):
             tag = f"{code[0]}{code[1]}"
             work.append(("tran", rundir / f"{cname}_tran_{tag}", values(corner, code, dut), (cname, "tran", tag)))
         work.append(("ac_loop", rundir / f"{cname}_ac", values(corner, (1, 0), dut), (cname, "ac", "10")))
+        if cname == "tt":
+            for seed in MC_SEEDS:
+                vals = dict(values(corner, (1, 0), dut), SEED=seed, NMC=MC_PER_SEED)
+                work.append(("mc_fine", rundir / f"{cname}_mc_{seed}", vals, (cname, "mc", str(seed))))
     jobs = jobs or max(1, min(len(work), (os.cpu_count() or 2) - 1))
-    out = {c: {"tran": {}, "ac": {}} for c in corners}
+    out = {c: {"tran": {}, "ac": {}, "mc": {}} for c in corners}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         for (cname, kind, tag), figs in pool.map(_job, work):
             out[cname][kind][tag] = figs

@@ -1,5 +1,111 @@
-"""Hdl21 SPICE text -> CDL for the kit's KLayout LVS (placeholder; owned by the layout/LVS work)."""
+"""Hdl21 SPICE text -> flat CDL for the kit's KLayout LVS (custom_reader.lvs).
+
+Each X instance of a kit model becomes the element letter the LVS reader expects:
+  sg13_lv_nmos -> M (W total, L), npn13G2 -> Q (le, we, Nx), cap_cmim -> C (w, l),
+  rhigh -> R (3 terminals, w, l), ptap1 -> R (tap, A and P from w, l).
+Own subcircuits are flattened into the top cell (instance path joined by '.'), so LVS
+compares one circuit and no own cell can become a black box.
+"""
+import re
+
+LETTER = {"sg13_lv_nmos": "M", "npn13G2": "Q", "cap_cmim": "C", "rhigh": "R", "ptap1": "R"}
+# npn13G2 is a fixed-geometry HBT: the PCell draws emitters 0.07 um x 0.9 um (its defaults), which
+# is what LVS extracts as we/le. The Hdl21 netlist leaves them to the model, so they are added here.
+NPN_EMITTER = {"le": 0.9e-6, "we": 0.07e-6}
 
 
-def spice_to_cdl(text):
-    return text
+class CdlError(ValueError):
+    pass
+
+
+def _num(v):
+    return float(v.strip("'\""))
+
+
+def _fmt(v):
+    return f"{v:.6g}"
+
+
+def parse(text):
+    """Return (subckts, order): subckts[name] = (ports, [(inst, nets, model, params)])."""
+    lines = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not lines:
+                raise CdlError("continuation line before any statement")
+            lines[-1] += " " + s[1:].strip()
+        else:
+            lines.append(s)
+    subckts, order, cur = {}, [], None
+    for s in lines:
+        tok = s.split()
+        kw = tok[0].lower()
+        if kw == ".subckt":
+            cur = tok[1]
+            subckts[cur] = (tok[2:], [])
+            order.append(cur)
+        elif kw == ".ends":
+            cur = None
+        elif kw.startswith("x"):
+            if cur is None:
+                raise CdlError(f"instance outside a subckt: {tok[0]}")
+            params = dict(re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", s))
+            body = re.sub(r"\w+\s*=\s*('[^']*'|\S+)", "", s).split()
+            subckts[cur][1].append((body[0][1:], body[1:-1], body[-1], params))
+        elif kw.startswith("."):
+            continue
+        else:
+            raise CdlError(f"unsupported element line: {s[:40]}")
+    return subckts, order
+
+
+def device_line(name, nets, model, p):
+    letter = LETTER.get(model)
+    if letter is None:
+        raise CdlError(f"no LVS device for model '{model}'")
+    n = " ".join(nets)
+    m = _num(p.get("m", "1"))
+    if model == "sg13_lv_nmos":
+        return f"M{name} {n} {model} W={_fmt(_num(p['w']) * m)} L={_fmt(_num(p['l']))} ng={int(_num(p.get('ng', '1')))} m=1"
+    if model == "npn13G2":
+        if int(_num(p.get("Ny", "1"))) != 1:
+            raise CdlError(f"npn13G2 {name}: Ny != 1 is not drawn")
+        return (f"Q{name} {n} {model} le={_fmt(NPN_EMITTER['le'])} we={_fmt(NPN_EMITTER['we'])} "
+                f"Nx={int(_num(p.get('Nx', '1')))} m={_fmt(m)}")
+    if model == "cap_cmim":
+        return f"C{name} {n} {model} w={_fmt(_num(p['w']))} l={_fmt(_num(p['l']))} m={_fmt(m)}"
+    if model == "rhigh":
+        return f"R{name} {n} {model} w={_fmt(_num(p['w']))} l={_fmt(_num(p['l']))} m={_fmt(m)}"
+    w, l = _num(p["w"]), _num(p["l"])
+    return f"R{name} {n} {model} A={_fmt(w * l)} P={_fmt(2 * (w + l))}"
+
+
+def _flatten(subckts, name, prefix, netmap, out):
+    ports, insts = subckts[name]
+    for inst, nets, model, params in insts:
+        mapped = [netmap.get(x, f"{prefix}{x}") for x in nets]
+        if model in subckts:
+            sports = subckts[model][0]
+            if len(sports) != len(mapped):
+                raise CdlError(f"{inst}: {len(mapped)} nets for {len(sports)} ports of {model}")
+            _flatten(subckts, model, f"{prefix}{inst}.", dict(zip(sports, mapped)), out)
+        else:
+            out.append(device_line(prefix + inst, mapped, model, params))
+
+
+def spice_to_cdl(text, top=None):
+    """Flat CDL of the top subckt (the last one defined unless named)."""
+    subckts, order = parse(text)
+    if not order:
+        raise CdlError("no .SUBCKT in the netlist")
+    top = top or order[-1]
+    if top not in subckts:
+        raise CdlError(f"no subckt '{top}'")
+    ports = subckts[top][0]
+    body = []
+    _flatten(subckts, top, "", {p: p for p in ports}, body)
+    return "\n".join([f"* {top}: flat CDL for KLayout LVS (dotank.cdl)",
+                      f".SUBCKT {top} {' '.join(ports)}", *body, ".ENDS", ""])

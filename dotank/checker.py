@@ -20,20 +20,30 @@ def figures(sim, amp_limit_mv):
     fig["startup"] = max(get(c, "t90") * 1e9 if started[c] else math.inf for c in codes)
     fig["vce_peak"] = max(max(get(c, "vce1max"), get(c, "vce2max")) for c in codes)
     freq = {c: get(c, "freq") / 1e9 if started[c] else math.nan for c in codes}
-    coarse = sorted({c[0] for c in codes})
-    bands, steps = {}, []
-    for cc in coarse:
+    bands = {}
+    for cc in sorted({c[0] for c in codes}):
         fs = [freq[c] for c in codes if c[0] == cc]
         bands[cc] = (min(fs), max(fs))
-        f_off, f_on = freq.get(cc + "0", math.nan), freq.get(cc + "1", math.nan)
-        step = (f_off - f_on) * 1e3
-        steps.append(step if step > 0 else math.inf)   # a fine step that does not lower f is not monotonic
-    fig["fine_step"] = max(steps)
     fig["coverage"] = bands
+    fig["mc_steps"] = mc_steps(sim.get("mc", {}))
+    # The fine_step row is held over the full unary fine bank; the spine has one unit: not measured.
+    fig["fine_step"] = None
     fig["freq"] = freq
     ac = sim.get("ac", {})
     fig["loop_gain"] = min((v.get("loopgain", math.nan) for v in ac.values()), default=math.nan)
     return fig
+
+
+def mc_steps(mc):
+    """Fine steps (MHz) of every Monte Carlo sample, in seed order."""
+    steps = []
+    for seed in sorted(mc):
+        r = mc[seed]
+        k = 0
+        while f"mcf0_{k}" in r:
+            steps.append((r[f"mcf0_{k}"] - r.get(f"mcf1_{k}", math.nan)) / 1e6)
+            k += 1
+    return steps
 
 
 def judge(row, value):

@@ -72,6 +72,11 @@ def tuning_word(views):
             msb, lsb = _steps_msb(fig)
             if not msb > 0 or not lsb > 0:
                 problems.append(f"{view}/{c}: MSB step {msb:.1f} MHz, fine step {lsb:.2f} MHz")
+            mc = fig.get("mc_steps", [])
+            if c == "tt" and len(mc) != benches.MC_N:
+                problems.append(f"{view}/{c}: {len(mc)} of {benches.MC_N} Monte Carlo samples")
+            if not all(x > 0 for x in mc):
+                problems.append(f"{view}/{c}: fine step not monotonic over Monte Carlo: {mc}")
     if "pre" in views and "post" in views:
         for c in views["post"]:
             pre, post = _steps_msb(views["pre"][c])[0], _steps_msb(views["post"][c])[0]
@@ -134,6 +139,11 @@ def signoff_text(report):
     lines.append(f"- DRC (kit deck, full, no density): {drc['count']} violations" if drc else "- DRC: not run")
     lines.append(f"- LVS (kit deck, deep): {'match' if lvs and lvs['match'] else 'NO MATCH'}" if lvs else "- LVS: not run")
     lines.append(f"- Tuning word: {'every bit lowers f; post-layout MSB step within 25 % of schematic' if not report['tuning_word'] else '; '.join(report['tuning_word'])}")
+    for view, corners in report["views"].items():
+        mc = corners.get("tt", {}).get("mc_steps")
+        if mc:
+            lines.append(f"- Fine unit Monte Carlo ({view}, tt, {len(mc)} samples, seeds {benches.MC_SEEDS}): "
+                         f"step {min(mc):.3f} to {max(mc):.3f} MHz, monotonic {'yes' if min(mc) > 0 else 'NO'}")
     if "area_mm2" in report:
         lines.append(f"- Cell bounding box: {report['area_mm2']:.4f} mm2")
     return "\n".join(lines)

@@ -1,0 +1,345 @@
+"""R and C extraction of the spine cell for ngspice.
+
+Route: klayout-pex 2.5D in --mode RC (devices black-boxed, their models stay) on a copy of the layout
+where every npn13G2 is cut down to its terminal metals with a port label on each terminal
+(kpex's tech info cannot model the emitter window, so it refuses the HBT); the HBTs are put back
+as npn13G2 subcircuits on those port nodes. The device list is checked against the kit's KLayout LVS
+(--net_only) on the untouched layout.
+
+Run inside the pex venv:  python -m dotank.pex GDS OUTDIR [--cell dco_core_spine]
+Writes OUTDIR/dco_core_spine_rc.spice; run folder OUTDIR/pex_run (replaced on each run).
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+CELL = "dco_core_spine"
+PINS = ["VDD", "VSS", "P", "N", "IREF", "BC", "BF"]   # order of dotank/gen.py
+EMWIND = (33, 0)
+HBT_PIN_LAYERS = {(8, 2): (8, 25), (10, 2): (10, 25)}  # pin shape -> its text layer (Metal1, Metal2)
+HBT_KEEP = {(8, 0), (8, 2), (19, 0), (10, 0), (10, 2)}  # Metal1, Via1, Metal2 of the HBT stay
+MARK = ".dotank_pex"
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class PexError(Exception):
+    pass
+
+
+def num(text):
+    """SPICE number ('0.5u', '3e-06', '12f') -> float."""
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?\w*", text.strip().lower())
+    if not m:
+        raise ValueError(text)
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def kit():
+    """Paths of the kit's LVS runner; PexError when the kit is not there."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    lvs = root / "libs.tech/klayout/tech/lvs/run_lvs.py"
+    if not lvs.is_file():
+        raise PexError(f"kit missing: no {lvs} (set PDK_ROOT to the folder holding ihp-sg13g2)")
+    return dict(root=root, lvs=lvs)
+
+
+def tool(name):
+    """A program of this venv, else of PATH."""
+    here = Path(sys.executable).parent / name
+    path = str(here) if here.exists() else shutil.which(name)
+    if not path:
+        raise PexError(f"{name} not found (install env/requirements-pex.txt into the pex venv)")
+    return path
+
+
+def run(cmd, log, cwd):
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    with open(log, "w") as f:
+        rc = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env).returncode
+    if rc:
+        raise PexError(f"{Path(cmd[1]).name if cmd[0] == sys.executable else Path(cmd[0]).name} failed "
+                       f"(exit {rc}), see {log}")
+
+
+# ---- SPICE text ----------------------------------------------------------------------------
+
+def spice_lines(text):
+    """Logical lines: continuations joined, comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def split_params(tokens):
+    nodes = [t for t in tokens if "=" not in t]
+    params = dict(t.split("=", 1) for t in tokens if "=" in t)
+    return nodes, params
+
+
+def lvs_devices(cir_text, top):
+    """Flat device list [(model, params)] of a KLayout LVS netlist (hierarchical, X calls)."""
+    subs, cur = {}, None
+    for ln in spice_lines(cir_text):
+        tok = ln.split()
+        if tok[0].upper() == ".SUBCKT":
+            cur = subs.setdefault(tok[1], [])
+        elif tok[0].upper() == ".ENDS":
+            cur = None
+        elif cur is not None:
+            cur.append(tok)
+
+    def walk(name):
+        for tok in subs.get(name, []):
+            nodes, params = split_params(tok[1:])
+            if tok[0][0] in "Xx" and nodes[-1] in subs:
+                yield from walk(nodes[-1])
+            elif tok[0][0] in "MQRCDmqrcd":
+                yield nodes[-1], params
+    if top not in subs:
+        raise PexError(f"cell {top} not in the kit LVS netlist")
+    return list(walk(top))
+
+
+def device_key(model, params):
+    """Comparable identity of a device: model and its size in SI (nm / Nx)."""
+    p = {k.lower(): v for k, v in params.items()}
+    if model == "npn13G2":
+        return (model, int(num(p.get("nx", "1"))))
+    if model == "ptap1":
+        return (model,)
+    return (model, round(num(p["w"]) * 1e9), round(num(p["l"]) * 1e9))
+
+
+# ---- the HBT stubs -------------------------------------------------------------------------
+
+def stub_hbts(gds, cell, out_gds):
+    """Copy of the layout with each npn13G2 cut to its terminal metals and a port label per terminal.
+
+    Returns [{'nx': Nx, 'c': label, 'b': label, 'e': label}] in label order.
+    """
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise PexError(f"cell {cell} not in {gds}")
+    emw = ly.find_layer(*EMWIND)
+    hbt_cells = {c.cell_index() for c in ly.each_cell()
+                 if emw is not None and not c.shapes(emw).is_empty()}
+    if any(not ly.cell(ci).name.startswith("npn13G2") for ci in hbt_cells):
+        raise PexError("emitter windows outside npn13G2 cells (flattened HBT?): keep the HBTs as PCell instances")
+    hbts, labels = [], []
+    it = kdb.RecursiveInstanceIterator(ly, top)
+    it.targets = list(hbt_cells)
+    it.max_depth = 64
+    while not it.at_end():
+        if it.inst_cell().cell_index() in hbt_cells:
+            c = it.inst_cell()
+            tr = it.trans() * it.inst_trans()
+            k = len(hbts)
+            h = {"nx": sum(1 for _ in c.each_shape(emw))}
+            for term, pos, txt_layer in hbt_terminals(ly, c):
+                h[term] = f"hbt{k}_{term}"
+                labels.append((h[term], tr * pos, txt_layer))
+            if set(h) != {"nx", "c", "b", "e"}:
+                raise PexError(f"npn13G2 cell {c.name}: terminal pins C/B/E not found")
+            hbts.append(h)
+        it.next()
+    for ci in hbt_cells:
+        c = ly.cell(ci)
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            if (info.layer, info.datatype) not in HBT_KEEP:
+                c.clear(li)
+    top.flatten(-1, True)
+    for name, pos, (lnum, dt) in labels:
+        top.shapes(ly.layer(lnum, dt)).insert(kdb.Text(name, kdb.Trans(pos)))
+    ly.write(str(out_gds))
+    return hbts
+
+
+def hbt_terminals(ly, c):
+    """(terminal, point of the cell, text layer) of each C/B/E pin of an npn13G2 cell."""
+    import klayout.db as kdb
+    texts = []
+    for li in ly.layer_indexes():
+        for s in c.each_shape(li):
+            if s.is_text() and s.text_string in ("C", "B", "E"):
+                texts.append((s.text_string.lower(), kdb.Point(s.text_pos.x, s.text_pos.y)))
+    for pin, txt in HBT_PIN_LAYERS.items():
+        li = ly.find_layer(*pin)
+        if li is None:
+            continue
+        for s in c.each_shape(li):
+            for term, pos in texts:
+                if s.bbox().contains(pos):
+                    yield term, pos, txt
+
+
+# ---- assembly ------------------------------------------------------------------------------
+
+def assemble(kpex_text, hbts, cell):
+    """Final ngspice subcircuit text and a stats dict from the kpex RC netlist and the HBT ports."""
+    lines = spice_lines(kpex_text)
+    head = next((ln.split() for ln in lines if ln.upper().startswith(".SUBCKT")), None)
+    if head is None:
+        raise PexError("kpex netlist holds no .SUBCKT")
+    kpins = [p.replace("\\", "") for p in head[2:]]
+    body = [ln for ln in lines if ln[0] not in ".*"]
+    hbt_ports = {h[t] for h in hbts for t in "cbe"}
+
+    pin_of = {}                       # kpex pin -> schematic pin
+    for p in kpins:
+        base = re.sub(r"\$\d+$", "", p)
+        if base in PINS:
+            pin_of[p] = base
+    names = {}
+
+    def node(raw):
+        s = raw.replace("\\", "")
+        if s in pin_of:
+            return pin_of[s]
+        if s not in names:
+            head, dot, tail = s.partition(".")
+            n = net_label(head) + dot + tail
+            n = re.sub(r"[^A-Za-z0-9_]", "_", n.replace("$", "")).strip("_") or "n"
+            n = "n" + n if s.startswith("$") or n[0].isdigit() else n
+            n = n if n not in PINS else n + "_i"
+            while n in names.values() or n in PINS:
+                n += "_"
+            names[s] = n
+        return names[s]
+
+    out, rs, cs = [], [], []
+    for ln in body:
+        tok = ln.split()
+        nodes, params = split_params(tok[1:])
+        inst = re.sub(r"[^A-Za-z0-9_]", "", tok[0])
+        kind = tok[0][0].upper()
+        if kind in "RC":
+            a, b = node(nodes[0]), node(nodes[1])
+            val = num(nodes[2])
+            (rs if kind == "R" else cs).append((a, b, val, nodes[0], nodes[1]))
+            out.append(f"{inst} {a} {b} {val:.6g}")
+        elif kind == "X":
+            model = nodes[-1]
+            ps = " ".join(f"{k}={v}" for k, v in params.items())
+            out.append(f"{inst} {' '.join(node(n) for n in nodes[:-1])} {model} {ps}".rstrip())
+        else:
+            raise PexError(f"unexpected element in kpex netlist: {ln[:60]}")
+    sub = node("sub!")
+    for k, h in enumerate(hbts):
+        out.append(f"XQ{k} {node(h['c'])} {node(h['b'])} {node(h['e'])} {sub} npn13G2 Nx={h['nx']}")
+
+    net = net_map(kpins, pin_of, rs, hbt_ports)
+    stats = dict(r=len(rs), c=len(cs), hbt=len(hbts), missing=[p for p in PINS if p not in pin_of.values()])
+    for p in ("P", "N"):
+        stats[f"c_{p}"] = sum(v for _, _, v, a, b in cs if p in (net(a), net(b)))
+        stats[f"r_{p}"] = sum(1 for *_, a, b in rs if net(a) == p)
+    stats["c_PN"] = sum(v for _, _, v, a, b in cs if {net(a), net(b)} == {"P", "N"})
+    text = [f"* {cell}: R and C extracted by dotank.pex (kpex 2.5D RC, HBTs on port stubs)",
+            f"* {stats['r']} R, {stats['c']} C; wiring C on P {stats['c_P']*1e15:.2f} fF, "
+            f"on N {stats['c_N']*1e15:.2f} fF",
+            f".subckt {cell} {' '.join(PINS)}"] + out + [f".ends {cell}", ""]
+    return "\n".join(text), stats
+
+
+def net_label(name):
+    """Net of a kpex net name: labels of one net come joined by '|' (a pin wins, HBT port labels lose)."""
+    parts = name.split("|")
+    return next((p for p in parts if p in PINS), next((p for p in parts if not p.startswith("hbt")), parts[0]))
+
+
+def net_map(kpins, pin_of, rs, hbt_ports):
+    """Function: kpex node name -> net name (a port label takes the net of its resistor neighbour)."""
+    def plain(raw):
+        s = raw.replace("\\", "")
+        if s in pin_of:
+            return pin_of[s]
+        return net_label(s.split(".")[0]) if s not in hbt_ports else None
+    port_net = {}
+    for _, _, _, a, b in rs:
+        for x, y in ((a, b), (b, a)):
+            if x.replace("\\", "") in hbt_ports and plain(y):
+                port_net.setdefault(x.replace("\\", ""), plain(y))
+    return lambda raw: port_net.get(raw.replace("\\", "")) or plain(raw)
+
+
+# ---- the route -----------------------------------------------------------------------------
+
+def extract(gds, outdir, cell=CELL, threads=2):
+    gds, outdir = Path(gds).resolve(), Path(outdir).resolve()
+    if not gds.is_file():
+        raise PexError(f"GDS not found: {gds}")
+    k = kit()
+    kpex, klay = tool("kpex"), shutil.which(os.environ.get("KPEX_KLAYOUT_EXE", "klayout"))
+    if not klay:
+        raise PexError("klayout executable not found (needed by the LVS decks)")
+    rundir = outdir / "pex_run"
+    if rundir.exists():
+        if not (rundir / MARK).exists():
+            raise PexError(f"{rundir} exists and was not made by dotank.pex; move it away")
+        shutil.rmtree(rundir)
+    (rundir / "lvs").mkdir(parents=True)
+    (rundir / MARK).write_text("run folder of dotank.pex\n")
+
+    run([sys.executable, str(k["lvs"]), f"--layout={gds}", f"--run_dir={rundir / 'lvs'}",
+         f"--topcell={cell}", "--run_mode=deep", "--net_only", "--no_simplify"],
+        rundir / "lvs.log", rundir)
+    cir = next((rundir / "lvs").glob("*_extracted.cir"), None)
+    if cir is None:
+        raise PexError(f"kit LVS wrote no netlist, see {rundir / 'lvs.log'}")
+    ref = Counter(device_key(m, p) for m, p in lvs_devices(cir.read_text(), cell))
+
+    stub = rundir / f"{cell}_hbt_stub.gds"
+    hbts = stub_hbts(gds, cell, stub)
+    rc = rundir / "kpex_rc.spice"
+    run([kpex, "extract", "--pdk", "ihp-sg13g2", "--gds", str(stub), "--cell", cell, "--2.5D",
+         "--mode", "RC", "--blackbox", "true", "--cache-lvs", "false", "--threads", str(threads),
+         "--out-dir", str(rundir / "kpex"), "-o", str(rc)], rundir / "kpex.log", rundir)
+    text, stats = assemble(rc.read_text(), hbts, cell)
+
+    got = Counter(device_key(n[-1], p) for n, p in
+                  (split_params(ln.split()[1:]) for ln in text.splitlines() if ln.startswith("X")))
+    if got != ref:
+        diff = (ref - got) + (got - ref)
+        raise PexError(f"devices differ from the kit LVS: {dict(diff)}")
+    out = outdir / f"{cell}_rc.spice"
+    out.write_text(text)
+    return out, stats
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m dotank.pex", description=__doc__.split("\n")[0])
+    ap.add_argument("gds")
+    ap.add_argument("outdir")
+    ap.add_argument("--cell", default=CELL)
+    ap.add_argument("--threads", type=int, default=2)
+    a = ap.parse_args(argv)
+    try:
+        out, st = extract(a.gds, a.outdir, a.cell, a.threads)
+    except PexError as e:
+        print(f"dotank.pex: error: {e}", file=sys.stderr)
+        return 1
+    print(f"wrote {out}")
+    print(f"R {st['r']} (on P {st['r_P']}, on N {st['r_N']})  C {st['c']}  HBTs {st['hbt']}")
+    print(f"wiring C: P {st['c_P']*1e15:.2f} fF  N {st['c_N']*1e15:.2f} fF  (P-N {st['c_PN']*1e15:.2f} fF)")
+    if st["missing"]:
+        print(f"warning: pins without a layout net: {' '.join(st['missing'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
