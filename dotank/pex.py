@@ -239,7 +239,7 @@ def assemble(kpex_text, hbts, cell):
             out.append(f"{inst} {' '.join(node(n) for n in nodes[:-1])} {model} {ps}".rstrip())
         else:
             raise PexError(f"unexpected element in kpex netlist: {ln[:60]}")
-    sub = node("sub!")
+    sub = substrate(body, node)
     for k, h in enumerate(hbts):
         out.append(f"XQ{k} {node(h['c'])} {node(h['b'])} {node(h['e'])} {sub} npn13G2 Nx={h['nx']}")
 
@@ -254,6 +254,18 @@ def assemble(kpex_text, hbts, cell):
             f"on N {stats['c_N']*1e15:.2f} fF",
             f".subckt {cell} {' '.join(PINS)}"] + out + [f".ends {cell}", ""]
     return "\n".join(text), stats
+
+
+def substrate(body, node):
+    """Node of the substrate (the HBT bn): kpex's sub!, else the bulk of an nmos, else VSS."""
+    raws = {t.replace("\\", "") for ln in body for t in ln.split()[1:]}
+    if "sub!" in raws:
+        return node("sub!")
+    for ln in body:
+        nodes, _ = split_params(ln.split()[1:])
+        if nodes[-1] == "sg13_lv_nmos":
+            return node(nodes[3])
+    return "VSS"
 
 
 def net_label(name):
