@@ -1,0 +1,55 @@
+"""dotank.pex: assembly of the kpex RC netlist with the HBT ports, and its bad-input errors."""
+import math
+import re
+import subprocess
+import sys
+
+from dotank import pex
+
+KPEX = r"""
+.SUBCKT dco_core_spine P hbt0_c hbt1_b N hbt0_b hbt1_c VDD VSS IREF BC BF
++ hbt0_e hbt1_e
+X$1 \$3 IREF.P0.GatPoly VSS.P0.nSD VSS sg13_lv_nmos w=2e-06 l=5e-07
++ as=6.8e-13 ad=3.8e-13 ps=4.68e-06 pd=2.38e-06
+X$2 P.P0.MIM VSS cap_cmim w=1.2e-05 l=1.2e-05 m=1
+Rext_1 P|hbt0_c|hbt1_b.$1.Metal1 hbt0_c 0.5
+Rext_2 P P|hbt0_c|hbt1_b.$1.Metal1 1.5
+Rext_3 P P.P0.MIM 1
+Rext_4 N|hbt1_c|hbt0_b.$2.Metal1 hbt0_b 0.5
+Rext_5 N N|hbt1_c|hbt0_b.$2.Metal1 1
+Rext_6 hbt0_e hbt0_e|hbt1_e 2
+Rext_7 hbt1_e hbt0_e|hbt1_e 2
+Rext_8 \$3 hbt0_e|hbt1_e 3
+Cext_1 P|hbt0_c|hbt1_b.$1.Metal1 N 2f
+Cext_2 hbt0_c VSS 1f
+.ENDS dco_core_spine
+"""
+HBTS = [{"nx": 4, "c": "hbt0_c", "b": "hbt0_b", "e": "hbt0_e"},
+        {"nx": 4, "c": "hbt1_c", "b": "hbt1_b", "e": "hbt1_e"}]
+
+
+def test_assemble_pins_hbts_and_tank_capacitance():
+    text, st = pex.assemble(KPEX, HBTS, "dco_core_spine")
+    assert ".subckt dco_core_spine VDD VSS P N IREF BC BF" in text
+    assert re.search(r"^XQ0 hbt0_c hbt0_b hbt0_e_? VSS npn13G2 Nx=4$", text, re.M)
+    assert (st["r"], st["c"], st["hbt"]) == (8, 2, 2)
+    assert abs(st["c_P"] - 3e-15) < 1e-20 and abs(st["c_N"] - 2e-15) < 1e-20
+    assert abs(st["c_PN"] - 2e-15) < 1e-20
+    assert "$" not in text and "|" not in text
+
+
+def test_net_label_prefers_pins():
+    assert pex.net_label("hbt0_c|P|hbt1_b") == "P"
+    assert pex.net_label("hbt0_e|hbt1_e") == "hbt0_e"
+
+
+def test_numbers():
+    for text, value in (("0.5u", 0.5e-6), ("12f", 12e-15), ("3e-06", 3e-6), ("1.5meg", 1.5e6)):
+        assert math.isclose(pex.num(text), value)
+
+
+def test_missing_gds_is_one_line_error(tmp_path):
+    p = subprocess.run([sys.executable, "-m", "dotank.pex", str(tmp_path / "none.gds"), str(tmp_path)],
+                       capture_output=True, text=True)
+    assert p.returncode == 1
+    assert p.stderr.strip().count("\n") == 0 and "GDS not found" in p.stderr
