@@ -8,10 +8,14 @@ compares one circuit and no own cell can become a black box.
 """
 import re
 
+from dotank import design
+
 LETTER = {"sg13_lv_nmos": "M", "npn13G2": "Q", "cap_cmim": "C", "rhigh": "R", "ptap1": "R"}
-# npn13G2 is a fixed-geometry HBT: the PCell draws emitters 0.07 um x 0.9 um (its defaults), which
-# is what LVS extracts as we/le. The Hdl21 netlist leaves them to the model, so they are added here.
-NPN_EMITTER = {"le": 0.9e-6, "we": 0.07e-6}
+# npn13G2 is a fixed-geometry HBT: its PCell draws emitters 0.07 um x 0.9 um, which LVS extracts as
+# we/le (the model's own defaults, 0.12 x 0.96, are not drawable and do not scale the model). The Hdl21
+# netlist leaves them to the model, so they are added here; the layout draws the same values.
+# design.SPINE["pair"] may give le/we; these are the PCell's values otherwise.
+NPN_EMITTER = {k: design.SPINE["pair"].get(k, v) for k, v in (("le", 0.9e-6), ("we", 0.07e-6))}
 
 
 class CdlError(ValueError):

@@ -17,7 +17,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KLAYOUT_DIR = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "klayout"
 TOPCELL = "dco_core_spine"
 ROOT = Path(__file__).resolve().parent.parent
-MP = "3"   # DRC deck parts run in parallel (the project's per-worker core budget)
+MP = os.environ.get("DOTANK_DRC_MP", "3")   # DRC deck parts run in parallel (per-worker core budget)
 
 
 def _python():
@@ -101,7 +101,7 @@ def lvs(gds, cdl, rundir=None, topcell=TOPCELL):
     ext = next(iter(rundir.glob("*_extracted.cir")), None)
     if ext is not None:
         # a black box of an own cell would show as a subcircuit call in the extracted netlist
-        calls = [ln.split()[-1] for ln in ext.read_text().splitlines() if ln[:1] in "Xx"]
+        calls = [ln.split()[-1] for ln in ext.read_text().splitlines() if ln[:1] in ("X", "x")]
         if calls:
             notes.append("subcircuit calls in layout netlist: " + ", ".join(sorted(set(calls))))
     else:
