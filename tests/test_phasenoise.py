@@ -1,0 +1,57 @@
+"""Phase-noise stretch row: the ISF by charge injection and the .noise current are real measurements."""
+import math
+
+import pytest
+
+from dotank import design, flow, gen, phasenoise, spec
+
+
+@pytest.fixture(scope="module")
+def pn(kit_root):
+    d = flow.BUILD / "phasenoise"
+    net = gen.write(d / "netlist") / "dco_core_spine.spice"
+    return phasenoise.measure(net, spec.load()["corners"]["tt"], d / "sim")
+
+
+def test_gamma_periodic(pn):
+    """An ISF averages to (nearly) zero over a period for a symmetric LC core."""
+    assert len(pn["gamma"][0]) == phasenoise.K
+    assert abs(pn["gamma_mean"]) < 0.1 * pn["gamma_rms"]
+
+
+def test_gamma_sine_like(pn):
+    """LC tank: Gamma_rms near 1/sqrt(2), phases spread evenly over one period."""
+    assert 0.5 < pn["gamma_rms"] < 0.9
+    steps = [b - a for a, b in zip(pn["phases"], pn["phases"][1:])]
+    assert all(abs(s - 1 / phasenoise.K) < 0.1 / phasenoise.K for s in steps)
+
+
+def test_linear_in_dq(pn):
+    """Two charges (1 % and 2 % of qmax) give the same Gamma."""
+    assert pn["linearity"] < 0.1
+
+
+def test_shift_above_numerical_floor(pn):
+    """Two zero-amplitude runs with different breakpoints agree far better than the measured shifts."""
+    assert pn["floor_s"] < 1e-3 * pn["shift_rms_s"]
+
+
+def test_qmax_from_tank(pn):
+    """qmax = C_diff * V_peak with C_diff from f0 and the coil; f0 inside the band."""
+    assert 1.75e9 < pn["f0"] < 1.95e9
+    assert 0.3 < pn["amp"] < 0.6
+    assert math.isclose(pn["qmax"], pn["cdiff"] * pn["amp"], rel_tol=1e-9)
+
+
+def test_noise_current(pn):
+    """Core noise current is real (not zero) and the coil term is 4kT/Rp."""
+    kt4 = 4 * phasenoise.KB * (27 + 273.15)
+    assert math.isclose(pn["in2_coil"], kt4 / design.coil_rp(), rel_tol=1e-9)
+    assert 0.1 * pn["in2_coil"] < pn["in2_core"] < 100 * pn["in2_coil"]
+
+
+def test_phase_noise_band(pn):
+    """A Q=12 tank at about 1.4 mA lands between -140 and -80 dBc/Hz at 1 MHz."""
+    assert -140 < pn["pn_dbc"] < -80
+    expect = 10 * math.log10(pn["gamma_rms"] ** 2 * pn["in2"] / (2 * pn["qmax"] ** 2 * (2 * math.pi * 1e6) ** 2))
+    assert math.isclose(pn["pn_dbc"], expect, abs_tol=1e-9)
