@@ -96,6 +96,7 @@ def run_case(case, build=BUILD):
     if "pre" in case["steps"]:
         sims = benches.run_all(net / "dco_core_spine.spice", corners, d / "sim_pre")
         report["views"]["pre"] = {c: checker.figures(s, amp_lim) for c, s in sims.items()}
+        stretch(case, report["views"]["pre"], net / "dco_core_spine.spice", corners, d / "sim_pre")
     if "layout" in case["steps"]:
         from dotank import layoutflow
         gds = layoutflow.layout(d / "layout" / "dco_core_spine.gds", case["fault"])
@@ -108,6 +109,7 @@ def run_case(case, build=BUILD):
             rc = layoutflow.pex(gds, d / "pex")
             sims = benches.run_all(rc, corners, d / "sim_post")
             report["views"]["post"] = {c: checker.figures(s, amp_lim) for c, s in sims.items()}
+            stretch(case, report["views"]["post"], rc, corners, d / "sim_post")
             if "tt" in report["views"]["post"]:
                 report["views"]["post"]["tt"]["area"] = report["area_mm2"]
     report["tuning_word"] = tuning_word(report["views"])
@@ -119,6 +121,13 @@ def run_case(case, build=BUILD):
         DATASHEET.parent.mkdir(exist_ok=True)
         DATASHEET.write_text(checker.datasheet(sp, verdicts, report["open"], signoff_text(report)))
     return report
+
+
+def stretch(case, view, dut, corners, rundir):
+    """Phase noise (stretch row, printed only) of the reference at tt."""
+    if case["name"] == "ref" and "tt" in corners:
+        from dotank import phasenoise
+        view["tt"]["phase_noise"] = phasenoise.measure(dut, corners["tt"], Path(rundir) / "phasenoise")["pn_dbc"]
 
 
 def failed_checks(report, verdicts):
