@@ -13,7 +13,7 @@ COIL = dict(L_diff=3.0e-9, Q=12.0, f0=1.83e9, C_sub=50e-15)
 
 # Device sizes of dco_core_spine. w is the total width over ng fingers.
 SPINE = dict(
-    pair=dict(Nx=4),                                      # npn13G2, each side
+    pair=dict(Nx=4, le=0.9e-6, we=0.07e-6),               # npn13G2 each side; emitter as drawn (model scales by Nx)
     mirror=dict(w=2e-6, l=0.5e-6, ng=1),                  # diode-connected reference
     tail=dict(w=112e-6, l=0.5e-6, ng=56),                 # 56 x mirror
     cfix=dict(w=52e-6, l=52e-6),                          # fixed cmim, each side to VSS
