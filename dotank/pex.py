@@ -317,10 +317,12 @@ def extract(gds, outdir, cell=CELL, threads=2):
 
     stub = rundir / f"{cell}_hbt_stub.gds"
     hbts = stub_hbts(gds, cell, stub)
-    rc = rundir / "kpex_rc.spice"
     run([kpex, "extract", "--pdk", "ihp-sg13g2", "--gds", str(stub), "--cell", cell, "--2.5D",
-         "--mode", "RC", "--blackbox", "true", "--cache-lvs", "false", "--threads", str(threads),
-         "--out-dir", str(rundir / "kpex"), "-o", str(rc)], rundir / "kpex.log", rundir)
+         "--mode", "RC", "--blackbox", "true", "--log-level", "warning", "--cache-lvs", "false",
+         "--threads", str(threads), "--out-dir", str(rundir / "kpex")], rundir / "kpex.log", rundir)
+    rc = next((rundir / "kpex").glob(f"*/{cell}_k25d_pex_netlist.spice"), None)
+    if rc is None:
+        raise PexError(f"kpex wrote no RC netlist, see {rundir / 'kpex.log'}")
     text, stats = assemble(rc.read_text(), hbts, cell)
 
     got = Counter(device_key(n[-1], p) for n, p in
