@@ -289,6 +289,17 @@ def net_map(kpins, pin_of, rs, hbt_ports):
     return lambda raw: port_net.get(raw.replace("\\", "")) or plain(raw)
 
 
+def check_cell(gds, cell):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise PexError(f"cannot read {gds}: {str(e).splitlines()[0]}")
+    if ly.cell(cell) is None:
+        raise PexError(f"cell {cell} not in {gds}")
+
+
 # ---- the route -----------------------------------------------------------------------------
 
 def extract(gds, outdir, cell=CELL, threads=2):
@@ -296,6 +307,7 @@ def extract(gds, outdir, cell=CELL, threads=2):
     if not gds.is_file():
         raise PexError(f"GDS not found: {gds}")
     k = kit()
+    check_cell(gds, cell)
     kpex, klay = tool("kpex"), shutil.which(os.environ.get("KPEX_KLAYOUT_EXE", "klayout"))
     if not klay:
         raise PexError("klayout executable not found (needed by the LVS decks)")
