@@ -15,6 +15,8 @@ xdut vdd 0 p n iref bc bf dco_core_spine
 vbc bc 0 {{BC}}
 vbf bf 0 0
 ikick p n pwl(0 0 2n 0 2.1n 20u 2.2n 0)
+* KLU sparse solver: the same figures as SPARSE on the schematic, faster on extracted netlists
+.option klu
 .control
 setseed {{SEED}}
 let nmc = {{NMC}}

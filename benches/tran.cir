@@ -12,6 +12,8 @@ vbc bc 0 {{BC}}
 vbf bf 0 {{BF}}
 * a brief differential kick so start-up does not wait on numerical noise
 ikick p n pwl(0 0 2n 0 2.1n 20u 2.2n 0)
+* KLU sparse solver: the same figures as SPARSE on the schematic, faster on extracted netlists
+.option klu
 .control
 tran 2p {{TSTOP}} 0 4p
 let vd = v(p)-v(n)

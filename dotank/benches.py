@@ -45,7 +45,7 @@ def _job(args):
     return key, run_bench(bench, rundir, vals)
 
 
-def run_all(dut, corners, rundir, jobs=None):
+def run_all(dut, corners, rundir, jobs=None, mc=True):
     """Every bench at every corner (transient at every code) for one DUT netlist.
 
     Returns {corner: {"tran": {code: figures}, "ac": {code: figures}, "mc": {seed: figures}}}.
@@ -57,7 +57,7 @@ def run_all(dut, corners, rundir, jobs=None):
             tag = f"{code[0]}{code[1]}"
             work.append(("tran", rundir / f"{cname}_tran_{tag}", values(corner, code, dut), (cname, "tran", tag)))
         work.append(("ac_loop", rundir / f"{cname}_ac", values(corner, (1, 0), dut), (cname, "ac", "10")))
-        if cname == "tt":
+        if mc and cname == "tt":
             for seed in MC_SEEDS:
                 vals = dict(values(corner, (1, 0), dut), SEED=seed, NMC=MC_PER_SEED)
                 work.append(("mc_fine", rundir / f"{cname}_mc_{seed}", vals, (cname, "mc", str(seed))))

@@ -16,7 +16,7 @@ SPINE = dict(
     pair=dict(Nx=4, le=0.9e-6, we=0.07e-6),               # npn13G2 each side; emitter as drawn (model scales by Nx)
     mirror=dict(w=2e-6, l=0.5e-6, ng=1),                  # diode-connected reference
     tail=dict(w=112e-6, l=0.5e-6, ng=56),                 # 56 x mirror
-    cfix=dict(w=52e-6, l=52e-6),                          # fixed cmim, each side to VSS
+    cfix=dict(w=26e-6, l=26e-6),                          # fixed cmim, two anti-parallel across P-N
     coarse=dict(cap=dict(w=22e-6, l=22e-6),               # coarse MSB, each side
                 sw=dict(w=192e-6, l=0.13e-6, ng=64),
                 rb=dict(w=0.5e-6, l=7.5e-6)),             # rhigh bias of switch D/S

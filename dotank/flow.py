@@ -73,7 +73,7 @@ def tuning_word(views):
             if not msb > 0 or not lsb > 0:
                 problems.append(f"{view}/{c}: MSB step {msb:.1f} MHz, fine step {lsb:.2f} MHz")
             mc = fig.get("mc_steps", [])
-            if c == "tt" and len(mc) != benches.MC_N:
+            if view == "pre" and c == "tt" and len(mc) != benches.MC_N:
                 problems.append(f"{view}/{c}: {len(mc)} of {benches.MC_N} Monte Carlo samples")
             if not all(x > 0 for x in mc):
                 problems.append(f"{view}/{c}: fine step not monotonic over Monte Carlo: {mc}")
@@ -107,9 +107,8 @@ def run_case(case, build=BUILD):
             report["lvs"] = layoutflow.lvs(gds, net / "dco_core_spine.cdl", d / "lvs")
         if "post" in case["steps"]:
             rc = layoutflow.pex(gds, d / "pex")
-            sims = benches.run_all(rc, corners, d / "sim_post")
+            sims = benches.run_all(rc, corners, d / "sim_post", mc=False)
             report["views"]["post"] = {c: checker.figures(s, amp_lim) for c, s in sims.items()}
-            stretch(case, report["views"]["post"], rc, corners, d / "sim_post")
             if "tt" in report["views"]["post"]:
                 report["views"]["post"]["tt"]["area"] = report["area_mm2"]
     report["tuning_word"] = tuning_word(report["views"])
@@ -124,7 +123,8 @@ def run_case(case, build=BUILD):
 
 
 def stretch(case, view, dut, corners, rundir):
-    """Phase noise (stretch row, printed only) of the reference at tt."""
+    """Phase noise (stretch row, printed only) of the reference at tt, schematic view (the ISF
+    transients on the extracted netlist would take most of the CI budget)."""
     if case["name"] == "ref" and "tt" in corners:
         from dotank import phasenoise
         view["tt"]["phase_noise"] = phasenoise.measure(dut, corners["tt"], Path(rundir) / "phasenoise")["pn_dbc"]

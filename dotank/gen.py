@@ -66,8 +66,8 @@ def spine(sz=None):
         q2 = NPN13G2(IhpHbtParams(Nx=sz["pair"]["Nx"]))(c=N, b=P, e=E, bn=VSS)
         mref = _mos(sz["mirror"])(d=IREF, g=IREF, s=VSS, b=VSS)
         mtail = _mos(sz["tail"])(d=E, g=IREF, s=VSS, b=VSS)
-        cfp = _cap(sz["cfix"])(p=P, n=VSS)
-        cfn = _cap(sz["cfix"])(p=N, n=VSS)
+        cfp = _cap(sz["cfix"])(p=P, n=N)       # fixed tank cap: two anti-parallel cmim across P-N,
+        cfn = _cap(sz["cfix"])(p=N, n=P)       # so no tank current returns through the VSS wiring
         cdec = _cap(sz["cdec"])(p=VDD, n=VSS)
         bc = coarse(p=P, n=N, g=BC, vss=VSS)
         bf = fine(p=P, n=N, g=BF, vss=VSS)

@@ -18,6 +18,9 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from dotank.fingers import merge_fingers
+from dotank.reduce import reduce_subckt
+
 CELL = "dco_core_spine"
 PINS = ["VDD", "VSS", "P", "N", "IREF", "BC", "BF"]   # order of dotank/gen.py
 EMWIND = (33, 0)
@@ -331,8 +334,9 @@ def extract(gds, outdir, cell=CELL, threads=2):
     hbts = stub_hbts(gds, cell, stub)
     run([kpex, "extract", "--pdk", "ihp-sg13g2", "--gds", str(stub), "--cell", cell, "--2.5D",
          "--mode", "RC", "--blackbox", "true", "--log-level", "warning", "--cache-lvs", "false",
-         "--threads", str(threads), "--out-dir", str(rundir / "kpex")], rundir / "kpex.log", rundir)
-    rc = next((rundir / "kpex").glob(f"*/{cell}_k25d_pex_netlist.spice"), None)
+         "--threads", str(threads), "--out-dir", str(rundir / "kpex"), "--reduce", "floating"],
+        rundir / "kpex.log", rundir)
+    rc = next((rundir / "kpex").glob(f"*/{cell}_k25d_pex_netlist_reduced.spice"), None)
     if rc is None:
         raise PexError(f"kpex wrote no RC netlist, see {rundir / 'kpex.log'}")
     text, stats = assemble(rc.read_text(), hbts, cell)
@@ -342,6 +346,9 @@ def extract(gds, outdir, cell=CELL, threads=2):
     if got != ref:
         diff = (ref - got) + (got - ref)
         raise PexError(f"devices differ from the kit LVS: {dict(diff)}")
+    (outdir / f"{cell}_rc_full.spice").write_text(text)
+    text, stats["fingers"], stats["mos"] = merge_fingers(text)
+    text, (stats["nodes_full"], stats["nodes"], stats["r_red"], stats["c_red"]) = reduce_subckt(text)
     out = outdir / f"{cell}_rc.spice"
     out.write_text(text)
     return out, stats
@@ -362,6 +369,8 @@ def main(argv=None):
     print(f"wrote {out}")
     print(f"R {st['r']} (on P {st['r_P']}, on N {st['r_N']})  C {st['c']}  HBTs {st['hbt']}")
     print(f"wiring C: P {st['c_P']*1e15:.2f} fF  N {st['c_N']*1e15:.2f} fF  (P-N {st['c_PN']*1e15:.2f} fF)")
+    print(f"for simulation: {st['fingers']} MOS fingers as {st['mos']} devices; nodes {st['nodes_full']} -> "
+          f"{st['nodes']}, R {st['r_red']}, C {st['c_red']}")
     if st["missing"]:
         print(f"warning: pins without a layout net: {' '.join(st['missing'])}")
     return 0
