@@ -37,7 +37,16 @@ They need the tools of the `chip` machine on PATH (ngspice 45, KLayout 0.30) and
    `build/` and is never committed.
 5. **DRC** with the kit's `run_drc.py` (full deck, no density: density only on a finished tile).
 6. **LVS** with the kit's `run_lvs.py --run_mode=deep`, verdict read from its report.
-7. **R and C extraction** and the same benches on the extracted netlist (`dotank/pex.py`).
+7. **R and C extraction** and the same benches on the extracted netlist (`dotank/pex.py`). Route:
+   klayout-pex 0.6.12 2.5D `--mode RC --blackbox true --reduce floating` on a copy of the layout in
+   which each npn13G2 is cut down to its terminal metals with a port label per terminal (kpex's tech
+   has no emitter-window layer and refuses the HBT; Magic mis-extracts it); the HBTs are put back on
+   those port nodes, and the device list is checked against the kit LVS extraction of the untouched
+   layout. For simulation the fingers of each MOS are merged into one multi-finger device
+   (`dotank/fingers.py`) and the RC network is reduced (`dotank/reduce.py`: same-net caps dropped,
+   couplings under 0.05 fF grounded, nodes with RC under 0.5 ps eliminated by star-mesh). The full
+   netlist stays beside it (`*_rc_full.spice`). Monte Carlo and the phase-noise ISF run on the
+   schematic view only (they would take most of the CI budget on the extracted netlist).
 8. **Checker** (`dotank/checker.py`): every figure against the table per view and corner, the
    datasheet `datasheet/dco_core_spine.md`, and the open-figures list (printed by every test run).
 9. **Planted faults** in `tests/cases/*.toml`, each a known-bad submission that must fail the checks it names.
