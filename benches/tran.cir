@@ -30,8 +30,9 @@ print freq
 meas tran ivdd avg i(vdd) from={{TWIN}} to={{TSTOP}}
 let icore = -ivdd
 print icore
-let vce1 = v(p)-v(xdut.e)
-let vce2 = v(n)-v(xdut.e)
+* Vce at each pair device's own collector and emitter nodes (pin or internal node of the DUT)
+let vce1 = {{VCE1}}
+let vce2 = {{VCE2}}
 meas tran vce1max max vce1 from={{TWIN}} to={{TSTOP}}
 meas tran vce2max max vce2 from={{TWIN}} to={{TSTOP}}
 .endc

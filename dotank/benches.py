@@ -23,9 +23,33 @@ def _fill(text, values):
     return text
 
 
+PINS = dict(VDD="vdd", VSS="0", P="p", N="n", IREF="iref", BC="bc", BF="bf")   # DUT pin -> bench node
+
+
+def hbt_nodes(dut):
+    """(collector, emitter) bench node of each npn13G2 in the DUT netlist (pre- or post-layout)."""
+    lines = []
+    for raw in Path(dut).read_text().splitlines():
+        s = raw.strip()
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        elif s and not s.startswith("*"):
+            lines.append(s)
+    out = []
+    for ln in lines:
+        tok = [t for t in ln.split() if "=" not in t]
+        if tok[0][0] in "xX" and tok[-1] == "npn13G2":
+            c, e = tok[1], tok[3]
+            out.append(tuple(PINS.get(n, f"xdut.{n}") for n in (c, e)))
+    if len(out) != 2:
+        raise ValueError(f"bench: {len(out)} npn13G2 in {dut}, the pair needs 2")
+    return out
+
+
 def values(corner, code, dut, coil=design.COIL):
     bc, bf = code
-    return dict(MOS=corner["mos"], HBT=corner["hbt"], CAP=corner["cap"], RES=corner["res"],
+    (c1, e1), (c2, e2) = hbt_nodes(dut)
+    return dict(VCE1=f"v({c1})-v({e1})", VCE2=f"v({c2})-v({e2})",MOS=corner["mos"], HBT=corner["hbt"], CAP=corner["cap"], RES=corner["res"],
                 TEMP=corner["temp"], DUT=str(Path(dut).resolve()), VDD=design.VDD, IREF=design.IREF,
                 BC=design.VDD * bc, BF=design.VDD * bf, LH=coil["L_diff"] / 2,
                 RS=design.coil_rs_half(coil), CSUB=coil["C_sub"], F0=coil["f0"],

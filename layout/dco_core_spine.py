@@ -225,55 +225,74 @@ def bias_cell(d, sz):
     return cell, out
 
 
-def bank_cell(d, name, s, XL, XR, fault_open=False, fault_spacing=False):
-    """Switched pair: cp at the left column (right-aligned to XL), cn at the right column (left-aligned to XR);
-    switch in the middle, rp/rn rhigh from xp/xn to the VSS M1 bar (y 0..1) with a tie and M1..M5 stack."""
+def bank_cell(d, name, s, XL, XR, xt, fault_open=False, fault_spacing=False):
+    """Switched pair: cp in the left column (right edge at XL), cn in the right column (left edge at XR),
+    switch centred between them. Low-R tank path on Metal5: xp = cp bottom plate + a strip down the
+    left of the middle + a band over the switch drain (M2..M5 bar above the gate); xn = cn bottom
+    plate + a strip down the right + a band under the switch source bus (M1..M5). rp/rn (rhigh) from
+    xp/xn to a VSS M1 bar at y 0..1 that runs left to the VSS trunk at x = xt (Via1 there)."""
     cell = d.ly.create_cell(name)
     xc = (XL + XR) / 2
-    rl = s["rb"]["l"] * 1e6
-    y_s = snap(0.5 + rl + 0.28)                  # resistor top terminal centre = xp/xn stack centre
-    # resistors
-    r = d.pcell("rhigh", w=um(s["rb"]["w"]), l=um(s["rb"]["l"]))
-    rb = shapes_bbox(d, r, "M1")
-    x_rp, x_rn = XL + 4.5, XR - 5.0
-    d.place(cell, r, x_rp, 0.5)
-    d.place(cell, r, x_rn, 0.5)
-    top = [b for b in rb if b.bottom > 0][0]
-    # switch, centred
-    sw = d.pcell("nmos", w=um(s["sw"]["w"]), l=um(s["sw"]["l"]), ng=str(s["sw"]["ng"]))
-    swb = sw.dbbox()
     wf = s["sw"]["w"] / s["sw"]["ng"] * 1e6
-    g = mos(d, cell, s["sw"], snap(xc - swb.width() / 2), 2.8 + wf, s_bus_h=0.5, s_gap=0.5,
+    sb0, sb1 = 1.6, 4.1                          # source bus, stacked M1..M5
+    ytop = sb1 + 0.5 + wf
+    sw = d.pcell("nmos", w=um(s["sw"]["w"]), l=um(s["sw"]["l"]), ng=str(s["sw"]["ng"]))
+    g = mos(d, cell, s["sw"], snap(xc - sw.dbbox().width() / 2), ytop, s_bus_h=sb1 - sb0, s_gap=0.5,
             fault_spacing=fault_spacing)
-    # VSS bar, tie, stack to M5 at centre
-    d.box(cell, "M1", x_rp - 0.3, 0.0, x_rn + 0.8, 1.0)
+    sx0, sx1 = min(g["bus"][0], xc - 2.0), max(g["bus"][2], xc + 2.0)
+    d.stack(cell, (sx0, sb0, sx1, sb1), "M1", "M5")
+    # drain: M2 from the via bar over the device up to a M2..M5 bar above the gate
+    yd0, yd1 = ytop + 0.2, ytop + 2.7
+    db = g["dbar"]
+    d.box(cell, "M2", db[0], db[1], db[2], yd1)
+    if fault_open:      # fault open_msb_switch: no vias from the drain bar to Metal5 (drain left open)
+        d.box(cell, "M2", sx0, yd0, sx1, yd1)
+    else:
+        d.stack(cell, (sx0, yd0, sx1, yd1), "M2", "M5")
+    # rhigh bias resistors, top terminal stacked to Metal5
+    rl = s["rb"]["l"] * 1e6
+    y_s = snap(0.5 + rl + 0.28)
+    r = d.pcell("rhigh", w=um(s["rb"]["w"]), l=um(s["rb"]["l"]))
+    x_rp, x_rn = XL + 1.5, XR - 2.0
+    for xr in (x_rp, x_rn):
+        d.place(cell, r, xr, 0.5)
+        d.stack(cell, (xr - 0.25, y_s - 0.6, xr + 0.75, y_s + 0.6), "M1", "M5")
+    # VSS bar, tie, Via1 onto the trunk
+    d.box(cell, "M1", xt[0], 0.0, x_rn + 0.8, 1.0)
     tie(d, cell, xc - 3.0, 0.2, xc + 3.0, 0.8)
-    d.stack(cell, (xc - 1.5, 0.0, xc + 1.5, 1.0), "M1", "M5")
-    # caps, centred on y_s
+    d.stack(cell, (xt[0], 0.0, xt[1], 1.0), "M1", "M2")
+    # caps, centred in the row
     cw, cl = s["cap"]["w"] * 1e6, s["cap"]["l"] * 1e6
+    H = snap(max(cl + 2.4, yd1 + 1.0, y_s + 1.2))
+    yc = snap(H / 2 - cl / 2)
     cap = d.pcell("cmim", w=um(s["cap"]["w"]), l=um(s["cap"]["l"]))
-    d.place(cell, cap, XL - cw, y_s - cl / 2)
-    d.place(cell, cap, XR, y_s - cl / 2)
-    hs = min(1.1, cl / 2 + 0.5)
-    # xp: plate tab M5 -> stack to M1; M1 to rp top; M2 to the switch drain bar
-    sp = (XL + 1.2, y_s - hs, XL + 3.4, y_s + hs)
-    d.box(cell, "M5", XL, sp[1], sp[2], sp[3])
-    d.stack(cell, sp, "M1", "M5")
-    d.box(cell, "M1", sp[0], y_s - 0.13, x_rp + top.right, y_s + 0.13)
-    xv = g["x0"] - 1.0
-    if not fault_open:   # fault open_msb_switch drops this wire (switch drain left open)
-        d.box(cell, "M2", sp[0], y_s - 0.3, xv + 0.6, y_s + 0.3)
-    d.box(cell, "M2", xv, min(y_s, g["dbar"][1]), xv + 0.6, max(y_s + 0.3, g["dbar"][3]))
-    d.box(cell, "M2", xv, g["dbar"][1], g["dbar"][2], g["dbar"][3])
-    # xn: source bus -> M1 riser right of the switch -> M1 at y_s to rn top and the xn stack
-    sn = (XR - 3.4, y_s - hs, XR - 1.2, y_s + hs)
-    d.box(cell, "M5", sn[0], sn[1], XR, sn[3])
-    d.stack(cell, sn, "M1", "M5")
-    xr = g["x1"] + 0.8
-    d.box(cell, "M1", g["bus"][0], g["bus"][1], xr + 0.5, g["bus"][3])
-    d.box(cell, "M1", xr, g["bus"][1], xr + 0.5, y_s + 0.13)
-    d.box(cell, "M1", xr, y_s - 0.13, sn[2], y_s + 0.13)
-    return cell, dict(gbar=g["gbar"], vss=(xc - 1.5, 0.0, xc + 1.5, 1.0), y_s=y_s)
+    d.place(cell, cap, XL - cw, yc)
+    d.place(cell, cap, XR, yc)
+    # Metal5: xp (left strip + top band), xn (right strip + bottom band), 1 um apart
+    d.box(cell, "M5", XL, 0.0, sx0 - 1.5, H)
+    d.box(cell, "M5", XL, yd0, sx1 + 0.5, H)
+    d.box(cell, "M5", sx1 + 1.5, 0.0, XR, H)
+    d.box(cell, "M5", sx0 - 0.5, 0.0, XR, sb1)
+    return cell, dict(gbar=g["gbar"], H=H)
+
+
+def fixed_caps(d, top, XL, XR, Pst, Nst, y0, cf):
+    """cfn (top plate N, bottom P) at y0 near the P strap, cfp (top P, bottom N) above it near the N strap.
+    Each top plate joins its strap on TopMetal1 along the full plate height; each bottom plate (Metal5)
+    runs under the opposite strap with a TopVia1 array. Returns the y of the top edge."""
+    cfw, cfl = cf["w"] * 1e6, cf["l"] * 1e6
+    cap = d.pcell("cmim", w=um(cf["w"]), l=um(cf["l"]))
+    yB, yA = y0, snap(y0 + cfl + 3.0)
+    xB, xA = snap(XL + 2.0), snap(XR - 2.0 - cfw)
+    d.place(top, cap, xB, yB)                                    # cfn
+    d.box(top, "TM1", xB + 0.4, yB + 0.4, Nst[0], yB + cfl - 0.4)
+    d.box(top, "M5", Pst[0], yB - 0.6, xB, yB + cfl + 0.6)
+    d.stack(top, (Pst[0], yB - 0.6, Pst[2], yB + cfl + 0.6), "M5", "TM1")
+    d.place(top, cap, xA, yA)                                    # cfp
+    d.box(top, "TM1", Pst[2], yA + 0.4, xA + cfw - 0.4, yA + cfl - 0.4)
+    d.box(top, "M5", xA + cfw, yA - 0.6, Nst[2], yA + cfl + 0.6)
+    d.stack(top, (Nst[0], yA - 0.6, Nst[2], yA + cfl + 0.6), "M5", "TM1")
+    return yA + cfl + 0.6, snap((yB + cfl + yA) / 2)
 
 
 def build(fault="none"):
@@ -288,66 +307,65 @@ def build(fault="none"):
     pair, po = pair_cell(d, sz, fault)
     bias, bo = bias_cell(d, sz)
     pbb, bbb = pair.dbbox(), bias.dbbox()
-    pw = max(pbb.width(), bbb.width())
-    M = snap(pw + 10.0)                                # middle gap between the cap columns
-    cfw, cfl = sz["cfix"]["w"] * 1e6, sz["cfix"]["l"] * 1e6
+    sww = sz["coarse"]["sw"]["w"] / sz["coarse"]["sw"]["ng"] * 1e6     # switch finger width
+    swl = sz["coarse"]["sw"]["ng"] * 0.515 + 13.0                      # switch row + xp/xn strips
+    cfw = sz["cfix"]["w"] * 1e6
     cdw, cdl = sz["cdec"]["w"] * 1e6, sz["cdec"]["l"] * 1e6
-    M = max(M, snap(cdw + 4.0))
-    XL = snap(max(cfw, sz["coarse"]["cap"]["w"] * 1e6, sz["fine"]["cap"]["w"] * 1e6) + 10.0)
+    M = snap(max(max(pbb.width(), bbb.width()) + 10.0, cdw + 4.0, swl, cfw + 8.0))
+    ccw = max(sz["coarse"]["cap"]["w"], sz["fine"]["cap"]["w"]) * 1e6
+    XL = snap(ccw + 10.0)
     XR = XL + M
     xc = (XL + XR) / 2
-    Ws = 6.0                                           # TopMetal1 strap width (P, N)
+    Ws = 10.0                                          # TopMetal1 strap width (P, N)
+    xt = (snap(XL - ccw - 4.0), snap(XL - ccw - 2.0))  # VSS trunk (Metal2), left of the P column
 
-    # bank rows (built at y=0, then stacked below row A)
-    coarse, co = bank_cell(d, "bank_coarse_msb", sz["coarse"], XL, XR,
+    coarse, co = bank_cell(d, "bank_coarse_msb", sz["coarse"], XL, XR, xt,
                            fault_open=(fault == "open_msb_switch"),
                            fault_spacing=(fault == "cut_switch_spacing"))
-    fine, fo = bank_cell(d, "bank_fine_unit", sz["fine"], XL, XR)
+    fine, fo = bank_cell(d, "bank_fine_unit", sz["fine"], XL, XR, xt)
 
-    # row A: bias at the bottom, pair above; caps cfp/cfn from y=0
+    # row A: bias at the bottom, pair above
     y_bias = 2.0 - bbb.bottom
     x_bias = snap(xc - (bo["tail"]["x0"] + bo["tail"]["x1"]) / 2)
     y_pair = snap(y_bias + bbb.top + 2.0 - pbb.bottom)
     x_pair = snap(xc - pbb.center().x)
     d.place(top, bias, x_bias, y_bias)
     d.place(top, pair, x_pair, y_pair)
-    hA = max(cfl, y_pair + pbb.top + 2.0)
-    cap = d.pcell("cmim", w=um(sz["cfix"]["w"]), l=um(sz["cfix"]["l"]))
-    d.place(top, cap, XL - cfw, hA - cfl)
-    d.place(top, cap, XR, hA - cfl)
-    # VSS M5 bar across the middle at the bias bus, touching both cfix bottom plates
-    bus = bo["bus"]
-    vy0, vy1 = y_bias + bus[1], y_bias + bus[3]
-    if vy0 < hA - cfl - 0.5:
-        vy0 = hA - cfl                                  # keep it inside the cap plates
-    d.box(top, "M5", XL, vy0, XR, vy1)
-    d.box(top, "M5", xc - 1.5, vy0, xc + 1.5, vy1)
+    hA = y_pair + pbb.top + 2.0
 
     # E: tail drain bar up to the pair emitter link (M2)
     t = bo["tail"]
     e = po["e"]
     d.box(top, "M2", x_pair + e[0], y_bias + t["dbar"][1], x_pair + e[2], y_pair + e[3])
 
-    # stack the banks and cdec below row A
+    # banks and cdec below row A
     gap = 5.0
     y = 0.0
     rows = []
     for cell, o in ((coarse, co), (fine, fo)):
-        bb = cell.dbbox()
-        yo = snap(y - gap - bb.top)
+        yo = snap(y - gap - o["H"])
         d.place(top, cell, 0, yo)
         rows.append((cell, o, yo))
-        y = yo + bb.bottom
+        y = yo
     ycd = snap(y - gap - cdl - 0.6)
     cdc = d.pcell("cmim", w=um(sz["cdec"]["w"]), l=um(sz["cdec"]["l"]))
     d.place(top, cdc, xc - cdw / 2, ycd)
-    # VSS trunk (M5) from the row-A bar down into the cdec bottom plate
-    d.box(top, "M5", xc - 1.5, ycd + cdl / 2, xc + 1.5, vy1)
 
-    # P and N TopMetal1 straps over the column top plates, from row A top to the fine cap
-    ybot = rows[-1][2] + rows[-1][1]["y_s"] - 0.9
-    Pst = d.box(top, "TM1", XL - 0.4 - Ws, ybot, XL - 0.4, hA - 0.4)
-    Nst = d.box(top, "TM1", XR + 0.4, ybot, XR + 0.4 + Ws, hA - 0.4)
+    # VSS: bias bus -> Metal2 left to the trunk; trunk down to a Metal5 tab into the cdec bottom plate
+    bus = bo["bus"]
+    vy0, vy1 = y_bias + bus[1], y_bias + bus[3]
+    d.box(top, "M2", xt[0], vy0, x_bias + bus[0] + 1.0, vy1)
+    d.box(top, "M2", xt[0], ycd, xt[1], vy1)
+    d.stack(top, (xt[0], ycd, xt[1], ycd + 3.0), "M2", "M5")
+    d.box(top, "M5", xt[0], ycd, xc - cdw / 2, ycd + 3.0)
+
+    # P and N TopMetal1 straps from the fine row to the top of the fixed caps
+    ybot = rows[-1][2]
+    Pst = (snap(XL - 0.4 - Ws), ybot, snap(XL - 0.4), 0)
+    Nst = (snap(XR + 0.4), ybot, snap(XR + 0.4 + Ws), 0)
+    ytop, ypin = fixed_caps(d, top, XL, XR, Pst, Nst, snap(hA + 2.0), sz["cfix"])
+    Pst = d.box(top, "TM1", Pst[0], ybot, Pst[2], ytop)
+    Nst = d.box(top, "TM1", Nst[0], ybot, Nst[2], ytop)
     for key, st in (("q1_c", Pst), ("q2_b", Pst), ("q2_c", Nst), ("q1_b", Nst)):
         b = po[key]
         x0, x1 = x_pair + b[0], x_pair + b[2]
@@ -356,9 +374,9 @@ def build(fault="none"):
         else:
             d.box(top, "TM1", x0, y_pair + b[1], st[2], y_pair + b[3])
 
-    # pins (text on <layer>/25 plus a small pin box)
-    d.label(top, "TM1", "P", Pst)
-    d.label(top, "TM1", "N", Nst)
+    # pins (text on <layer>/25 plus a pin box); P/N between the fixed caps, where the coil attaches
+    d.label(top, "TM1", "P", (Pst[0], ypin - 1.5, Pst[2], ypin + 1.5))
+    d.label(top, "TM1", "N", (Nst[0], ypin - 1.5, Nst[2], ypin + 1.5))
     d.label(top, "TM1", "VDD", (xc - 2, ycd + cdl / 2 - 2, xc + 2, ycd + cdl / 2 + 2))
     d.label(top, "M1", "VSS", (x_bias + bus[0], y_bias + bus[1], x_bias + bus[0] + 1.0, y_bias + bus[3]))
     gb = bo["mirror"]["gbar"]
