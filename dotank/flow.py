@@ -92,11 +92,12 @@ def run_case(case, build=BUILD):
     amp_lim = specmod.limit(next(r for r in sp["rows"] if r["id"] == "amplitude"))
     d = Path(build) / case["name"]
     net = gen.write(d / "netlist", gen.sizes_with(case["sizes"]))
-    report = dict(case=case["name"], views={}, drc=None, lvs=None)
+    report = dict(case=case["name"], views={}, drc=None, lvs=None, phasenoise=None)
     if "pre" in case["steps"]:
         sims = benches.run_all(net / "dco_core_spine.spice", corners, d / "sim_pre")
         report["views"]["pre"] = {c: checker.figures(s, amp_lim) for c, s in sims.items()}
-        stretch(case, report["views"]["pre"], net / "dco_core_spine.spice", corners, d / "sim_pre")
+        report["phasenoise"] = stretch(case, report["views"]["pre"], net / "dco_core_spine.spice", corners,
+                                       d / "sim_pre")
     if "layout" in case["steps"]:
         from dotank import layoutflow
         gds = layoutflow.layout(d / "layout" / "dco_core_spine.gds", case["fault"])
@@ -127,7 +128,10 @@ def stretch(case, view, dut, corners, rundir):
     transients on the extracted netlist would take most of the CI budget)."""
     if case["name"] == "ref" and "tt" in corners:
         from dotank import phasenoise
-        view["tt"]["phase_noise"] = phasenoise.measure(dut, corners["tt"], Path(rundir) / "phasenoise")["pn_dbc"]
+        pn = phasenoise.measure(dut, corners["tt"], Path(rundir) / "phasenoise")
+        view["tt"]["phase_noise"] = pn["pn_dbc"]
+        return pn
+    return None
 
 
 def failed_checks(report, verdicts):

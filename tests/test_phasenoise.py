@@ -3,14 +3,15 @@ import math
 
 import pytest
 
-from dotank import design, flow, gen, phasenoise, spec
+from dotank import design, phasenoise
 
 
 @pytest.fixture(scope="module")
-def pn(kit_root):
-    d = flow.BUILD / "phasenoise"
-    net = gen.write(d / "netlist") / "dco_core_spine.spice"
-    return phasenoise.measure(net, spec.load()["corners"]["tt"], d / "sim")
+def pn(reports):
+    """The reference flow's phase-noise measurement (schematic view, tt)."""
+    pn = reports["ref"]["phasenoise"]
+    assert pn is not None, "the reference flow measured no phase noise"
+    return pn
 
 
 def test_gamma_periodic(pn):
