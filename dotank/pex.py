@@ -4,7 +4,9 @@ Route: klayout-pex 2.5D in --mode RC (devices black-boxed, their models stay) on
 where every npn13G2 is cut down to its terminal metals with a port label on each terminal
 (kpex's tech info cannot model the emitter window, so it refuses the HBT); the HBTs are put back
 as npn13G2 subcircuits on those port nodes. The device list is checked against the kit's KLayout LVS
-(--net_only) on the untouched layout.
+(--net_only) on the untouched layout. The full netlist is kept (*_rc_full.spice); for simulation the
+MIM top plates are tied to their terminals (dotank/plates.py), MOS fingers merged (dotank/fingers.py)
+and the RC network reduced (dotank/reduce.py).
 
 Run inside the pex venv:  python -m dotank.pex GDS OUTDIR [--cell dco_core_spine]
 Writes OUTDIR/dco_core_spine_rc.spice; run folder OUTDIR/pex_run (replaced on each run).
@@ -19,6 +21,7 @@ from collections import Counter
 from pathlib import Path
 
 from dotank.fingers import merge_fingers
+from dotank.plates import tie_plates
 from dotank.reduce import reduce_subckt
 
 CELL = "dco_core_spine"
@@ -347,6 +350,7 @@ def extract(gds, outdir, cell=CELL, threads=2):
         diff = (ref - got) + (got - ref)
         raise PexError(f"devices differ from the kit LVS: {dict(diff)}")
     (outdir / f"{cell}_rc_full.spice").write_text(text)
+    text, stats["plates"] = tie_plates(text)
     text, stats["fingers"], stats["mos"] = merge_fingers(text)
     text, (stats["nodes_full"], stats["nodes"], stats["r_red"], stats["c_red"]) = reduce_subckt(text)
     out = outdir / f"{cell}_rc.spice"
@@ -369,7 +373,8 @@ def main(argv=None):
     print(f"wrote {out}")
     print(f"R {st['r']} (on P {st['r_P']}, on N {st['r_N']})  C {st['c']}  HBTs {st['hbt']}")
     print(f"wiring C: P {st['c_P']*1e15:.2f} fF  N {st['c_N']*1e15:.2f} fF  (P-N {st['c_PN']*1e15:.2f} fF)")
-    print(f"for simulation: {st['fingers']} MOS fingers as {st['mos']} devices; nodes {st['nodes_full']} -> "
+    print(f"for simulation: {st['plates']} MIM plates tied to their terminals; "
+          f"{st['fingers']} MOS fingers as {st['mos']} devices; nodes {st['nodes_full']} -> "
           f"{st['nodes']}, R {st['r_red']}, C {st['c_red']}")
     if st["missing"]:
         print(f"warning: pins without a layout net: {' '.join(st['missing'])}")
