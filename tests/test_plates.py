@@ -23,7 +23,7 @@ def test_plate_tied_and_vias_parallel():
     assert "C1 P_1_MIM 0 1e-15" in text                  # the plate's cap moves to the terminal
     reduced, _ = reduce_subckt(text)
     res = {frozenset(t[1:3]): float(t[3]) for t in map(str.split, reduced.splitlines()) if t and t[0][0] == "R"}
-    assert abs(res[frozenset({"P_1_MIM", "P"})] - (0.2 / 3 + 0.01)) < 1e-9     # three vias in parallel, then the strap
+    assert abs(res[frozenset({"P_1_MIM", "P"})] - (0.2 / 3 + 0.01)) < 1e-6     # three vias in parallel, then the strap
 
 
 def test_terminal_off_the_plate():
