@@ -135,8 +135,10 @@ def stretch(case, view, dut, corners, rundir):
 
 
 def failed_checks(report, verdicts):
-    """Names of every check this case fails (spec rows, DRC, LVS, tuning word)."""
-    failed = [v["row"]["id"] for v in verdicts if v["row"]["kind"] == "binding" and v["met"] is False]
+    """Names of every check this case fails (spec rows, DRC, LVS, tuning word). A row fails on a measured
+    miss; a row this case did not measure (steps or corners left out) is not a failure of it."""
+    failed = [v["row"]["id"] for v in verdicts if v["row"]["kind"] == "binding"
+              and any(c["met"] is False for c in v["cells"])]
     if report["drc"] is not None and report["drc"]["count"] != 0:
         failed.append("drc")
     if report["lvs"] is not None and not report["lvs"]["match"]:

@@ -4,9 +4,11 @@ Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
      klayout -zz -r layout/dco_core_spine.py -rd out=build/layout/dco_core_spine.gds [-rd fault=NAME]
 fault: none | open_msb_switch | short_base | cut_switch_spacing (each one small edit of the reference).
 
-Floorplan (x right, y up): P caps in a left column, N caps in a right column, their top plates
-tied by one TopMetal1 strap per column; the middle holds the HBT pair over the tail/mirror (row A),
-then the coarse bank, the fine bank, and the VDD decoupling cap. VSS is a Metal5 bar + trunk.
+Floorplan (x right, y up): P bank caps in a left column, N bank caps in a right column, their top
+plates tied by one TopMetal1 strap per column; the two fixed caps sit anti-parallel between the straps
+at the top; the middle holds the HBT pair over the tail/mirror (row A), then the coarse bank, the fine
+bank, and the VDD decoupling cap. Each bank's switch side runs on Metal5 bands; VSS is a Metal2 trunk
+left of the P column, fed from the bias bus and carrying the bank ties and the decoupling cap.
 Cells: dco_core_spine > dco_pair (q1, q2), dco_bias (mref, mtail, ptap1), bank_coarse_msb, bank_fine_unit.
 """
 import math

@@ -41,3 +41,17 @@ def test_coverage_needs_one_coarse_code_spanning_the_band():
     row = next(r for r in spec.load()["rows"] if r["id"] == "coverage")
     assert checker.judge(row, {"0": (1.79, 1.87)})[0]
     assert not checker.judge(row, {"0": (1.79, 1.83), "1": (1.83, 1.87)})[0]
+
+
+def test_case_fails_only_what_it_measured():
+    """A case run at tt alone fails a row only on a measured miss, never for the corners it left out."""
+    from dotank import flow
+    sp = spec.load()
+    report = dict(drc=None, lvs=None, tuning_word=[])
+    tt_only = {"pre": {"tt": _fig()}}
+    assert "startup" not in flow.failed_checks(report, checker.evaluate(sp, tt_only))
+    never = {"pre": {"tt": _fig(t90=math.inf)}}
+    assert "startup" in flow.failed_checks(report, checker.evaluate(sp, never))
+    # the reference, by contrast, must measure every corner: the gate fails a row left unmeasured
+    _, failures = checker.gate(sp, checker.evaluate(sp, tt_only))
+    assert any(x.startswith("startup:") for x in failures)

@@ -27,7 +27,8 @@ They need the tools of the `chip` machine on PATH (ngspice 45, KLayout 0.30) and
    malformed table with a one-line error naming the row.
 3. **Benches** (`benches/`, batch ngspice 45 decks; each run in its own folder with the kit's
    `.spiceinit` and one thread): `tran.cir` (start-up: frequency, differential peak amplitude, time to
-   90 % amplitude, core current, peak Vce) at every code of the spine word; `ac_loop.cir` (loop gain
+   90 % amplitude, core current, peak Vce at each pair device's own collector and emitter nodes, in
+   either view) at every code of the spine word; `ac_loop.cir` (loop gain
    gm*Rp, gm = -2 Re(Y_diff) of the core at P-N, Rp = Q omega L of the coil, thesis 2.5 eq. 2.4).
    The coil is a stated pi-model (`benches/coil.inc`: L = 3.0 nH differential with centre tap,
    series loss for Q = 12 at 1.83 GHz, shunt C per side), outside the LVS cell.
@@ -42,10 +43,18 @@ They need the tools of the `chip` machine on PATH (ngspice 45, KLayout 0.30) and
    which each npn13G2 is cut down to its terminal metals with a port label per terminal (kpex's tech
    has no emitter-window layer and refuses the HBT; Magic mis-extracts it); the HBTs are put back on
    those port nodes, and the device list is checked against the kit LVS extraction of the untouched
-   layout. For simulation the fingers of each MOS are merged into one multi-finger device
-   (`dotank/fingers.py`) and the RC network is reduced (`dotank/reduce.py`: same-net caps dropped,
-   couplings under 0.05 fF grounded, nodes with RC under 0.5 ps eliminated by star-mesh). The full
-   netlist stays beside it (`*_rc_full.spice`). Monte Carlo and the phase-noise ISF run on the
+   layout. For simulation three steps follow, each with a stated physical reason:
+   - each cap_cmim top plate is tied to its terminal (`dotank/plates.py`): kpex tiles the MIM plate
+     (13.4 ohm/sq) and hangs the terminal on one node of it, so the whole tank current would cross the
+     plate sideways; in silicon it rises through the PCell's TopVia1 array over the whole plate (the
+     kit model's own 55 mOhm stands for that path). The TopVia1 resistors stay, in parallel. Measured
+     on the reference at slow: passive core loss at P-N 6.4 kOhm before, 11.3 kOhm after (schematic 21 kOhm);
+   - the fingers of each MOS become one multi-finger device whose finger terminals are tied, so the
+     56 tail and 64 switch contact straps stay in parallel (`dotank/fingers.py`; hanging the merged
+     device on one finger's strap had cost 7 % of the core current and 10 % of the amplitude);
+   - the RC network is reduced (`dotank/reduce.py`: same-net caps dropped, couplings under 0.05 fF
+     grounded, nodes with RC under 0.5 ps eliminated by star-mesh).
+   The full netlist stays beside it (`*_rc_full.spice`). Monte Carlo and the phase-noise ISF run on the
    schematic view only (they would take most of the CI budget on the extracted netlist).
 8. **Checker** (`dotank/checker.py`): every figure against the table per view and corner, the
    datasheet `datasheet/dco_core_spine.md`, and the open-figures list (printed by every test run).
