@@ -1,5 +1,6 @@
 * Fixed-seed Monte Carlo of the fine step: device mismatch (the kit's *_mismatch sections).
-* Each sample: reset (new mismatch draw), frequency with the fine unit off, then on.
+* Each sample: reset (new mismatch draw), frequency with the fine unit off, then on; with it off
+* also the differential amplitude and the core current (mirror and pair mismatch).
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerHBT.lib hbt_typ_mismatch
 .lib cornerCAP.lib cap_typ_mismatch
@@ -29,6 +30,14 @@ while k < nmc
   meas tran tb when v(p)=v(n) rise=12 from={{TMCW}}
   let fa = 10/(tb-ta)
   echo "mcf0_$&k = $&fa"
+  let vd = v(p)-v(n)
+  meas tran vmax max vd from={{TMCW}} to={{TMC}}
+  meas tran vmin min vd from={{TMCW}} to={{TMC}}
+  let amp = (vmax-vmin)/2
+  echo "mcamp_$&k = $&amp"
+  meas tran ivdd avg i(vdd) from={{TMCW}} to={{TMC}}
+  let icore = -ivdd
+  echo "mcicore_$&k = $&icore"
   alter vbf dc = {{VDD}}
   tran 4p {{TMC}} 0 4p
   meas tran ta when v(p)=v(n) rise=2 from={{TMCW}}

@@ -26,6 +26,11 @@ def figures(sim, amp_limit_mv):
         bands[cc] = (min(fs), max(fs))
     fig["coverage"] = bands
     fig["mc_steps"] = mc_steps(sim.get("mc", {}))
+    # the mismatch samples (fine unit off, coarse on: the worst code) are held to the same rows
+    fig["mc_amp"] = mc_series(sim.get("mc", {}), "mcamp", 1e3)
+    fig["mc_icore"] = mc_series(sim.get("mc", {}), "mcicore", 1e3)
+    fig["amplitude"] = min([fig["amplitude"]] + fig["mc_amp"])
+    fig["core_current"] = max([fig["core_current"]] + fig["mc_icore"])
     # The fine_step row is held over the full unary fine bank; the spine has one unit: not measured.
     fig["fine_step"] = None
     fig["freq"] = freq
@@ -44,6 +49,17 @@ def mc_steps(mc):
             steps.append((r[f"mcf0_{k}"] - r.get(f"mcf1_{k}", math.nan)) / 1e6)
             k += 1
     return steps
+
+
+def mc_series(mc, key, scale):
+    """One figure of every Monte Carlo sample (key_0, key_1, ... of each seed), in seed order."""
+    out = []
+    for seed in sorted(mc):
+        k = 0
+        while f"{key}_{k}" in mc[seed]:
+            out.append(mc[seed][f"{key}_{k}"] * scale)
+            k += 1
+    return out
 
 
 def judge(row, value):

@@ -6,7 +6,7 @@ All lengths in metres, as SPICE wants them.
 import math
 
 VDD = 1.2                 # supply, V
-IREF = 25e-6              # bias current into the IREF pin, A
+IREF = 24.5e-6            # bias current into the IREF pin, A (centres the core current between its row and the amplitude row over mismatch)
 
 # Coil pi-model that benches attach at P/N (the spiral is outside the LVS cell).
 COIL = dict(L_diff=3.0e-9, Q=12.0, f0=1.83e9, C_sub=50e-15)
@@ -14,8 +14,8 @@ COIL = dict(L_diff=3.0e-9, Q=12.0, f0=1.83e9, C_sub=50e-15)
 # Device sizes of dco_core_spine. w is the total width over ng fingers.
 SPINE = dict(
     pair=dict(Nx=4, le=0.9e-6, we=0.07e-6),               # npn13G2 each side; emitter as drawn (model scales by Nx)
-    mirror=dict(w=2e-6, l=0.5e-6, ng=1),                  # diode-connected reference
-    tail=dict(w=112e-6, l=0.5e-6, ng=56),                 # 56 x mirror
+    mirror=dict(w=4e-6, l=1e-6, ng=1),                    # diode-connected reference; 4 um2 for matching
+    tail=dict(w=224e-6, l=1e-6, ng=56),                   # 56 x mirror
     cfix=dict(w=26e-6, l=26e-6),                          # fixed cmim, two anti-parallel across P-N
     coarse=dict(cap=dict(w=22e-6, l=22e-6),               # coarse MSB, each side
                 sw=dict(w=192e-6, l=0.13e-6, ng=64),

@@ -6,6 +6,7 @@ post-layout benches -> checks against the spec table. One build folder per case.
 """
 import json
 import math
+import statistics
 import subprocess
 import sys
 import tomllib
@@ -159,6 +160,11 @@ def signoff_text(report):
         if mc:
             lines.append(f"- Fine unit Monte Carlo ({view}, tt, {len(mc)} samples, seeds {benches.MC_SEEDS}): "
                          f"step {min(mc):.3f} to {max(mc):.3f} MHz, monotonic {'yes' if min(mc) > 0 else 'NO'}")
+            cur, amp = corners["tt"]["mc_icore"], corners["tt"]["mc_amp"]
+            if len(cur) > 1:
+                lines.append(f"- Same samples, coarse bit on (held to the rows): core current mean {statistics.mean(cur):.3f} mA, "
+                             f"sigma {statistics.stdev(cur) / statistics.mean(cur) * 100:.1f} %, max {max(cur):.3f} mA; "
+                             f"amplitude min {min(amp):.1f} mV")
     if "area_mm2" in report:
         lines.append(f"- Cell bounding box: {report['area_mm2']:.4f} mm2")
     return "\n".join(lines)

@@ -27,7 +27,8 @@ from dotank import benches, design
 CODE = (1, 0)            # BC = 1.2 V, BF = 0
 K, M = 16, 8             # ISF points per period; periods between pulses
 DQ = (0.01, 0.02)        # pulse charge as a fraction of qmax (linearity check at two values)
-TSET = 25e-9             # end of stage 1: start-up settled (strong kick in isf.cir)
+TSET = 60e-9             # end of stage 1: bias and amplitude settled (start-up 31 ns at tt; checked below)
+SETTLED = 0.02           # stage-1 amplitude within 2 % of that over the pulse train
 TSTEP, RELTOL = "1p", 1e-5
 TW = 2e-12               # half-width of the triangular current pulse
 OFFSET = 1e6             # phase-noise offset, Hz
@@ -108,6 +109,9 @@ def measure(dut_netlist, corner_dict, rundir, jobs=JOBS):
     with ThreadPoolExecutor(max_workers=min(jobs, 4)) as pool:
         res = dict(zip(list(runs) + ["noise"], pool.map(_run, work)))
     amp = _amplitude(rundir / "isf_ref" / "vd.txt", t0)      # over the whole pulse train
+    if abs(qset / cdiff / amp - 1) > SETTLED:
+        raise RuntimeError(f"phasenoise: amplitude not settled by {TSET * 1e9:.0f} ns "
+                           f"({qset / cdiff * 1e3:.0f} mV, then {amp * 1e3:.0f} mV)")
     qmax = cdiff * amp
     cref = res["ref"]["crossings"]
     marks = [_index(cref, t - 2 * TW) for t in inj] + [_index(cref, tstop - per)]

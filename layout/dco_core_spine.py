@@ -223,6 +223,8 @@ def bias_cell(d, sz):
     tb = tap.dbbox()
     xc = (t["x0"] + t["x1"]) / 2
     d.place(cell, tap, xc - tb.center().x, (bus[1] + bus[3]) / 2 - tb.center().y)
+    for x in ((m["x0"] + m["x1"]) / 2, t["x1"] - 2.0):   # substrate ties at both ends (latch-up LU.b, 20 um)
+        tie(d, cell, x - 1.5, bus[1] + 0.2, x + 1.5, bus[3] - 0.2)
     out["bus"] = bus
     return cell, out
 

@@ -29,3 +29,11 @@ def test_malformed_case_refused(path):
 def test_missing_case_named():
     with pytest.raises(flow.CaseError, match="no file"):
         flow.load_case(CASES / "no_such_case.toml")
+
+
+def test_tail_case_is_half_the_reference():
+    """The planted mis-size stays what the brief names: the reference tail at half width, same fingers."""
+    from dotank import design
+    tail = flow.load_case(CASES / "tail_half_width.toml")["sizes"]["tail"]
+    ref = design.SPINE["tail"]
+    assert tail["w"] == ref["w"] / 2 and tail["w"] / tail["ng"] == ref["w"] / ref["ng"]

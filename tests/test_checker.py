@@ -55,3 +55,21 @@ def test_case_fails_only_what_it_measured():
     # the reference, by contrast, must measure every corner: the gate fails a row left unmeasured
     _, failures = checker.gate(sp, checker.evaluate(sp, tt_only))
     assert any(x.startswith("startup:") for x in failures)
+
+
+def _sim(mc_icore=1.45e-3, mc_amp=0.36):
+    tran = {c: dict(amp=0.38, icore=1.43e-3, t90=20e-9, freq=f, vce1max=0.8, vce2max=0.8)
+            for c, f in (("00", 1.99e9), ("01", 1.988e9), ("10", 1.85e9), ("11", 1.848e9))}
+    mc = {"7": {"mcf0_0": 1.85e9, "mcf1_0": 1.8487e9, "mcamp_0": mc_amp, "mcicore_0": mc_icore}}
+    return dict(tran=tran, ac={"10": dict(loopgain=6.0)}, mc=mc)
+
+
+def test_mismatch_samples_are_held_to_the_rows():
+    rows = {r["id"]: r for r in spec.load()["rows"]}
+    good = checker.figures(_sim(), 300.0)
+    assert checker.judge(rows["core_current"], good["core_current"])[0]
+    assert checker.judge(rows["amplitude"], good["amplitude"])[0]
+    hot = checker.figures(_sim(mc_icore=1.52e-3), 300.0)
+    assert hot["core_current"] == 1.52 and not checker.judge(rows["core_current"], hot["core_current"])[0]
+    weak = checker.figures(_sim(mc_amp=0.29), 300.0)
+    assert not checker.judge(rows["amplitude"], weak["amplitude"])[0]

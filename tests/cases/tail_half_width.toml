@@ -1,5 +1,5 @@
-# Student submission: the tail device drawn at half width (same fingers, half of them).
+# Student submission: the tail device drawn at half width (same 4 um fingers, half of them).
 description = "tail device at half width"
-sizes = { tail = { w = 56e-6, ng = 28 } }
+sizes = { tail = { w = 112e-6, ng = 28 } }
 steps = ["pre"]
 must_fail = ["amplitude"]

@@ -34,6 +34,10 @@ They need the tools of the `chip` machine on PATH (ngspice 45, KLayout 0.30) and
    series loss for Q = 12 at 1.83 GHz, shunt C per side), outside the LVS cell.
    Corners (spec file): tt (mos_tt, hbt_typ, cap_typ, res_typ, 27 C), slow (mos_ss, hbt_wcs,
    cap_wcs, res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
+   `mc_fine.cir`: short fixed-seed mismatch Monte Carlo at tt (the kit's `*_mismatch` sections,
+   seeds 7 and 8, 4 samples each), coarse bit on: the fine step per sample, and the amplitude and
+   core current of each sample, which are held to their rows like the corner figures (the tail
+   mirror's ratio is what matching sets there: 4 um2 reference device, sigma about 2 %).
 4. **Layout** (`layout/`, KLayout Python from the SG13_dev PCells, wired by own code). GDS goes to
    `build/` and is never committed.
 5. **DRC** with the kit's `run_drc.py` (full deck, no density: density only on a finished tile).
