@@ -15,6 +15,8 @@ Both set up what they need on a fresh machine: `.venv` (Python 3.11: hdl21, ihp-
 `env/requirements-hdl.txt`) and `.venv-pex` (Python 3.12: klayout-pex, from `env/requirements-pex.txt`).
 They need the tools of the `chip` machine on PATH (ngspice 45, KLayout 0.30) and the kit under
 `PDK_ROOT` (default `/opt/pdk`, with `ihp-sg13g2`). Without the kit every kit test reports `nokit` and fails.
+`make test` takes about 15 minutes on 8 cores (about 75 CPU-minutes). Run one of the two at a time in a
+checkout: each case has one build folder (`build/<case>`), shared by no other case but by a second run.
 
 ## What the flow does (dotank/flow.py)
 
@@ -62,7 +64,10 @@ They need the tools of the `chip` machine on PATH (ngspice 45, KLayout 0.30) and
    schematic view only (they would take most of the CI budget on the extracted netlist).
 8. **Checker** (`dotank/checker.py`): every figure against the table per view and corner, the
    datasheet `datasheet/dco_core_spine.md`, and the open-figures list (printed by every test run).
-9. **Planted faults** in `tests/cases/*.toml`, each a known-bad submission that must fail the checks it names.
+9. **Planted faults** in `tests/cases/*.toml`, each a known-bad submission that must fail the checks it names
+   (and the reference must pass): tail at half width (amplitude), opened MSB switch in layout (LVS and
+   the MSB's frequency step: coverage itself is on the open-figures list), shorted pair base nets in
+   layout (LVS and start-up), cut switch spacing (DRC). A case fails a row only on a measured miss.
 
 ## Layout of the repository
 
