@@ -6,6 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from dotank import design, ngspice
+from dotank.cdl import spice_lines
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 CODES = [(0, 0), (0, 1), (1, 0), (1, 1)]          # (coarse MSB, fine unit) of the spine word
@@ -28,15 +29,8 @@ PINS = dict(VDD="vdd", VSS="0", P="p", N="n", IREF="iref", BC="bc", BF="bf")   #
 
 def hbt_nodes(dut):
     """(collector, emitter) bench node of each npn13G2 in the DUT netlist (pre- or post-layout)."""
-    lines = []
-    for raw in Path(dut).read_text().splitlines():
-        s = raw.strip()
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:]
-        elif s and not s.startswith("*"):
-            lines.append(s)
     out = []
-    for ln in lines:
+    for ln in spice_lines(Path(dut).read_text()):
         tok = [t for t in ln.split() if "=" not in t]
         if tok[0][0] in "xX" and tok[-1] == "npn13G2":
             c, e = tok[1], tok[3]

@@ -30,19 +30,25 @@ def _fmt(v):
     return f"{v:.6g}"
 
 
-def parse(text):
-    """Return (subckts, order): subckts[name] = (ports, [(inst, nets, model, params)])."""
-    lines = []
+def spice_lines(text):
+    """Logical lines of SPICE text: continuations joined, comments and blank lines dropped."""
+    out = []
     for raw in text.splitlines():
         s = raw.strip()
         if not s or s.startswith("*"):
             continue
-        if s.startswith("+"):
-            if not lines:
-                raise CdlError("continuation line before any statement")
-            lines[-1] += " " + s[1:].strip()
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
         else:
-            lines.append(s)
+            out.append(s)
+    return out
+
+
+def parse(text):
+    """Return (subckts, order): subckts[name] = (ports, [(inst, nets, model, params)])."""
+    lines = spice_lines(text)
+    if lines and lines[0].startswith("+"):
+        raise CdlError("continuation line before any statement")
     subckts, order, cur = {}, [], None
     for s in lines:
         tok = s.split()

@@ -20,6 +20,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from dotank.cdl import spice_lines
 from dotank.fingers import merge_fingers
 from dotank.plates import tie_plates
 from dotank.reduce import reduce_subckt
@@ -73,20 +74,6 @@ def run(cmd, log, cwd):
 
 
 # ---- SPICE text ----------------------------------------------------------------------------
-
-def spice_lines(text):
-    """Logical lines: continuations joined, comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
 
 def split_params(tokens):
     nodes = [t for t in tokens if "=" not in t]
