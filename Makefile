@@ -1,5 +1,6 @@
-# dotank flow. `make all`: the reference spine core through every bench and sign-off step to its
-# datasheet. `make test`: set-up plus the whole pytest suite (what CI runs).
+# dotank flow. `make all`: the references (dco_core; the spine size through layout and sign-off) through
+# every bench to their datasheets, published to datasheet/. `make test`: set-up plus the whole pytest
+# suite (what CI runs); it writes under build/ only.
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -10,7 +11,7 @@ VENV_PEX := .venv-pex/bin/python
 
 .PHONY: all test venv netlist clean
 all: venv
-	$(VENV) -m dotank.flow ref
+	$(VENV) -m dotank.flow ref --publish
 
 test: venv
 	$(VENV) -m pytest -q tests
@@ -29,7 +30,7 @@ $(VENV_PEX): env/requirements-pex.txt
 	touch $@
 
 netlist: $(VENV)
-	$(VENV) -m dotank.gen build/ref/netlist
+	$(VENV) -m dotank.gen build/netlist
 
 clean:
 	rm -rf build

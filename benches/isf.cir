@@ -11,9 +11,8 @@ vdd vdd 0 pwl(0 0 1n {{VDD}})
 iref vdd iref pwl(0 0 1n {{IREF}})
 vct vdd ct 0
 xcoil p n ct coil
-xdut vdd 0 p n iref bc bf dco_core_spine
-vbc bc 0 {{BC}}
-vbf bf 0 {{BF}}
+{{XDUT}}
+{{GATES}}
 * a strong kick (40 mV differential) so steady state comes early
 ikick p n pwl(0 0 2n 0 2.1n 1m 2.2n 0)
 iinj n p pwl({{INJ}})

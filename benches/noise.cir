@@ -9,9 +9,8 @@ iref vdd iref {{IREF}}
 rsp p vdd {{RSENSE}} noisy=0
 rsn n vdd {{RSENSE}} noisy=0
 iin n p dc 0 ac 1
-xdut vdd 0 p n iref bc bf dco_core_spine
-vbc bc 0 {{BC}}
-vbf bf 0 {{BF}}
+{{XDUT}}
+{{GATES}}
 .control
 noise v(p,n) iin lin 1 {{FN}} {{FN}} 1
 setplot noise1

@@ -7,15 +7,14 @@ vdd vdd 0 pwl(0 0 1n {{VDD}})
 iref vdd iref pwl(0 0 1n {{IREF}})
 vct vdd ct 0
 xcoil p n ct coil
-xdut vdd 0 p n iref bc bf dco_core_spine
-vbc bc 0 {{BC}}
-vbf bf 0 {{BF}}
+{{XDUT}}
+{{GATES}}
 * a brief differential kick so start-up does not wait on numerical noise
 ikick p n pwl(0 0 2n 0 2.1n 20u 2.2n 0)
 * KLU sparse solver: the same figures as SPARSE on the schematic, faster on extracted netlists
 .option klu
 .control
-tran 2p {{TSTOP}} 0 4p
+tran 2p {{TSTOP}} 0 {{TMAX}}
 let vd = v(p)-v(n)
 meas tran vmax max vd from={{TWIN}} to={{TSTOP}}
 meas tran vmin min vd from={{TWIN}} to={{TSTOP}}
@@ -24,8 +23,8 @@ print amp
 let thr = 0.9*amp
 meas tran t90 when vd=$&thr rise=1
 meas tran tp1 when vd=0 rise=2 from={{TWIN}}
-meas tran tp2 when vd=0 rise=12 from={{TWIN}}
-let freq = 10/(tp2-tp1)
+meas tran tp2 when vd=0 rise=42 from={{TWIN}}
+let freq = 40/(tp2-tp1)
 print freq
 meas tran ivdd avg i(vdd) from={{TWIN}} to={{TSTOP}}
 let icore = -ivdd

@@ -1,64 +1,81 @@
 """Hold every measured figure against the specification table; datasheet and open-figures list."""
 import math
+import statistics
 
 from dotank import spec as specmod
 
 NOT_STARTED = 0.1   # steady amplitude below this share of the amplitude limit: the core never started
 
 
-def figures(sim, amp_limit_mv):
-    """Spec figures for one view at one corner from the bench results {tran: {code: ...}, ac: {...}}."""
-    tran = sim["tran"]
-    def get(tag, key):
-        return tran.get(tag, {}).get(key, math.nan)
-    codes = sorted(tran)
-    amp = {c: get(c, "amp") * 1e3 for c in codes}
-    fig = {}
-    fig["amplitude"] = min(amp.values())
-    fig["core_current"] = max(get(c, "icore") * 1e3 for c in codes)
-    started = {c: amp[c] >= NOT_STARTED * amp_limit_mv for c in codes}
-    fig["startup"] = max(get(c, "t90") * 1e9 if started[c] else math.inf for c in codes)
-    fig["vce_peak"] = max(max(get(c, "vce1max"), get(c, "vce2max")) for c in codes)
-    freq = {c: get(c, "freq") / 1e9 if started[c] else math.nan for c in codes}
-    bands = {}
-    for cc in sorted({c[0] for c in codes}):
-        fs = [freq[c] for c in codes if c[0] == cc]
-        bands[cc] = (min(fs), max(fs))
-    fig["coverage"] = bands
-    fig["mc_steps"] = mc_steps(sim.get("mc", {}))
-    # the mismatch samples (fine unit off, coarse on: the worst code) are held to the same rows
-    fig["mc_amp"] = mc_series(sim.get("mc", {}), "mcamp", 1e3)
-    fig["mc_icore"] = mc_series(sim.get("mc", {}), "mcicore", 1e3)
-    fig["amplitude"] = min([fig["amplitude"]] + fig["mc_amp"])
-    fig["core_current"] = max([fig["core_current"]] + fig["mc_icore"])
-    # The fine_step row is held over the full unary fine bank; the spine has one unit: not measured.
-    fig["fine_step"] = None
-    fig["freq"] = freq
-    ac = sim.get("ac", {})
-    fig["loop_gain"] = min((v.get("loopgain", math.nan) for v in ac.values()), default=math.nan)
+def figures(sim, sz, amp_limit_mv):
+    """Spec figures of one view at one corner from its bench results (dotank.core.run)."""
+    from dotank import core
+    tran = sim.get("tran", {})
+    def get(t, key):
+        return tran.get(t, {}).get(key, math.nan)
+    def started(t):
+        return get(t, "amp") * 1e3 >= NOT_STARTED * amp_limit_mv
+    if core.is_word(sz):
+        cc = sim["coarse"]
+        use = [core.tag(c) for c in core.codes_in_use(sz, cc)]
+    else:
+        use = sorted(tran)
+    fig = dict(codes=use)
+    fig["amplitude"] = min(get(t, "amp") * 1e3 for t in use)
+    fig["core_current"] = max(get(t, "icore") * 1e3 for t in use)
+    fig["startup"] = max(get(t, "t90") * 1e9 if started(t) else math.inf for t in use)
+    fig["vce_peak"] = max(max(get(t, "vce1max"), get(t, "vce2max")) for t in use)
+    fig["freq"] = {t: get(t, "freq") / 1e9 if started(t) else math.nan for t in tran}
+    loop = sim.get("loop", {})
+    fig["loop_gain"] = min((loop.get(t, {}).get("loopgain", math.nan) for t in use), default=math.nan)
+    if not core.is_word(sz):
+        return fig
+    nf = sz["fine"]["units"]
+    lo, hi = fig["freq"][core.tag((cc, nf))], fig["freq"][core.tag((cc, 0))]
+    fig["coverage"] = {str(cc): (lo, hi)}
+    tune = sim["tune"]
+    fig["freq_ac"] = {t: tune[t][0] / 1e9 for t in use}
+    steps = [s / 1e6 for s in core.fine_steps([tune[core.tag((cc, k))][0] for k in range(nf + 1)])]
+    fig["steps_ac"] = steps
+    mc = sim.get("mc_ac", [])
+    fig["mc_steps"] = [[s / 1e6 for s in core.fine_steps(sample)] for sample in mc]
+    every = steps + [s for sample in fig["mc_steps"] for s in sample]
+    fig["fine_step"] = (min(every), max(every))
+    fig["step_tran"] = (get(core.tag((cc, 0)), "freq") - get(core.tag((cc, 1)), "freq")) / 1e6
+    fig["extremes"] = {t: dict(freq=fig["freq"][t], amp=get(t, "amp") * 1e3, icore=get(t, "icore") * 1e3,
+                               t90=get(t, "t90") * 1e9) for t in map(core.tag, core.extremes(sz))}
+    mct = sim.get("mc_tran")
+    if mct:
+        fig["mc"] = mc_stats(mct)
+        st = fig["mc"]
+        fig["amplitude"] = min([fig["amplitude"]] + [min(st[c]["amp"]) for c in st] + [st[c]["amp_lo3"] for c in st])
+        fig["core_current"] = max([fig["core_current"]] + [max(st[c]["icore"]) for c in st]
+                                  + [st[c]["icore_hi3"] for c in st])
     return fig
 
 
-def mc_steps(mc):
-    """Fine steps (MHz) of every Monte Carlo sample, in seed order."""
-    steps = []
-    for seed in sorted(mc):
-        r = mc[seed]
-        k = 0
-        while f"mcf0_{k}" in r:
-            steps.append((r[f"mcf0_{k}"] - r.get(f"mcf1_{k}", math.nan)) / 1e6)
-            k += 1
-    return steps
+def mc_stats(mct):
+    """Amplitude (mV) and core current (mA) of every Monte Carlo sample per code in use ('off': fine
+    bank off, 'on': on), in seed order, with mean and sigma and the 3-sigma edge toward the limit."""
+    out = {}
+    for c in ("off", "on"):
+        amp = [v * 1e3 for seed in sorted(mct, key=int) for v in _series(mct[seed], f"mcamp{c}")]
+        cur = [v * 1e3 for seed in sorted(mct, key=int) for v in _series(mct[seed], f"mcicore{c}")]
+        if len(amp) < 2 or len(cur) < 2:
+            amp, cur = amp + [math.nan] * 2, cur + [math.nan] * 2
+        st = dict(amp=amp, icore=cur, n=len(amp), amp_mean=statistics.mean(amp), amp_sigma=statistics.stdev(amp),
+                  icore_mean=statistics.mean(cur), icore_sigma=statistics.stdev(cur))
+        st["amp_lo3"] = st["amp_mean"] - 3 * st["amp_sigma"]
+        st["icore_hi3"] = st["icore_mean"] + 3 * st["icore_sigma"]
+        out[c] = st
+    return out
 
 
-def mc_series(mc, key, scale):
-    """One figure of every Monte Carlo sample (key_0, key_1, ... of each seed), in seed order."""
-    out = []
-    for seed in sorted(mc):
-        k = 0
-        while f"{key}_{k}" in mc[seed]:
-            out.append(mc[seed][f"{key}_{k}"] * scale)
-            k += 1
+def _series(r, key):
+    out, k = [], 0
+    while f"{key}_{k}" in r:
+        out.append(r[f"{key}_{k}"])
+        k += 1
     return out
 
 
@@ -70,19 +87,27 @@ def judge(row, value):
         return None, None
     if d == "cover":
         lo, hi = lim
-        best = max(((min(hi, b[1]) - max(lo, b[0])) - (hi - lo) for b in value.values()
+        best = max((min(lo - b[0], b[1] - hi) for b in value.values()
                     if not any(map(math.isnan, b))), default=-math.inf)
-        return best >= 0, best                          # GHz of band to spare (<0: left uncovered)
+        return best >= 0, best                          # GHz to spare at the worse band edge (<0: uncovered)
+    if isinstance(value, tuple):                        # (smallest, largest) step: each in (0, limit]
+        lo, hi = value
+        if any(map(math.isnan, value)):
+            return False, math.nan
+        margin = min(lim - hi, lo) if d == "max" else value[0] - lim
+        return lo > 0 and margin >= 0, margin
     if value is None or (isinstance(value, float) and math.isnan(value)):
         return False, math.nan
     margin = (value - lim) if d == "min" else (lim - value)
     return margin >= 0, margin
 
 
-def evaluate(spec, results):
-    """results: {view: {corner: figures}} -> list of row verdicts."""
+def evaluate(spec, results, rows=None):
+    """results: {view: {corner: figures}} -> list of row verdicts (of the rows named, default all)."""
     out = []
     for row in spec["rows"]:
+        if rows is not None and row["id"] not in rows:
+            continue
         cells = []
         for view, corners in results.items():
             for c in row["corners"]:
@@ -96,22 +121,28 @@ def evaluate(spec, results):
     return out
 
 
-def gate(spec, verdicts):
-    """Return (open_list_lines, failures). Binding rows unmet and not listed fail; listed rows met fail too."""
-    listed = {e["row"]: e["reason"] for e in spec["open"]}
+def gate(verdicts, open_entries):
+    """Return (open_list_lines, failures). A binding row's cells that miss (or were not measured) fail
+    unless the open-figures list names that row (for that view, or for every view); a listed row whose
+    listed cells are all met fails too: it must come off the list."""
     open_lines, failures = [], []
     for v in verdicts:
         rid, row = v["row"]["id"], v["row"]
         if row["kind"] != "binding":
             continue
-        if rid in listed:
-            if v["met"]:
-                failures.append(f"{rid}: met now, take it off the open-figures list")
+        entries = [e for e in open_entries if e["row"] == rid]
+        def listed(cell):
+            return next((e for e in entries if e.get("view") in (None, cell["view"])), None)
+        for e in entries:
+            cells = [c for c in v["cells"] if listed(c) is e]
+            if cells and all(c["met"] for c in cells):
+                failures.append(f"{rid}{'/' + e['view'] if e.get('view') else ''}: met now, take it off the open-figures list")
             else:
-                open_lines.append(f"{rid}: {row['brief']} -- {listed[rid]}")
-        elif not v["met"]:
-            bad = [f"{c['view']}/{c['corner']}={fmt(c['value'])}" for c in v["cells"] if not c["met"]]
-            failures.append(f"{rid}: misses {row['brief']} at {', '.join(bad)}")
+                open_lines.append(f"{rid}{' (' + e['view'] + ')' if e.get('view') else ''}: {row['brief']} -- {e['reason']}")
+        bad = [c for c in v["cells"] if not c["met"] and listed(c) is None]
+        if bad:
+            failures.append(f"{rid}: misses {row['brief']} at "
+                            + ", ".join(f"{c['view']}/{c['corner']}={fmt(c['value'])}" for c in bad))
     return open_lines, failures
 
 
@@ -119,19 +150,30 @@ def fmt(value):
     if value is None:
         return "not measured"
     if isinstance(value, dict):
-        return " ".join(f"c{k}:{a:.3f}-{b:.3f}" for k, (a, b) in sorted(value.items()))
+        return " ".join(f"c{k}:{a:.4f}-{b:.4f}" for k, (a, b) in sorted(value.items()))
+    if isinstance(value, tuple):
+        return f"{value[0]:.3f}-{value[1]:.3f}"
     if isinstance(value, float) and math.isinf(value):
         return "never"
     return f"{value:.4g}"
 
 
-def datasheet(spec, verdicts, open_lines, extra=""):
+def margin_pct(row, margin):
+    """Margin as a share of the limit (of the band width for coverage), in %."""
+    lim = specmod.limit(row)
+    if margin is None or lim is None or isinstance(margin, str) or math.isnan(margin):
+        return ""
+    ref = (lim[1] - lim[0]) if isinstance(lim, list) else abs(lim)
+    return f"{100 * margin / ref:.0f} %"
+
+
+def datasheet(spec, verdicts, open_lines, extra="", cell="dco_core"):
     """Markdown datasheet: figure, limit and margin per row, view and corner."""
-    lines = ["# dco_core_spine datasheet", "",
+    lines = [f"# {cell} datasheet", "",
              "Generated by `make all` (dotank/checker.py) from the benches in benches/ against "
              "specs/dco.toml. Views: pre = schematic netlist, post = R and C extracted layout.", "",
-             "| row | kind | brief | limit | unit | view | corner | figure | margin | met |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "| row | kind | brief | limit | unit | view | corner | figure | margin | margin % | met |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for v in verdicts:
         row = v["row"]
         lim = specmod.limit(row)
@@ -142,7 +184,8 @@ def datasheet(spec, verdicts, open_lines, extra=""):
             met = "" if c["met"] is None else ("yes" if c["met"] else "NO")
             margin = "" if c["margin"] is None else fmt(c["margin"])
             lines.append(f"| {row['id']} | {row['kind']} | {row['brief']} | {limtxt} | {row['unit']} | "
-                         f"{c['view']} | {c['corner']} | {fmt(c['value'])} | {margin} | {met} |")
+                         f"{c['view']} | {c['corner']} | {fmt(c['value'])} | {margin} | "
+                         f"{margin_pct(row, c['margin'])} | {met} |")
     lines += ["", "## Open-figures list", ""]
     lines += [f"- {x}" for x in open_lines] or ["- (empty)"]
     if extra:

@@ -1,4 +1,4 @@
-"""Sizes of the spine DCO core and the bench coil: the one source of every design number.
+"""Sizes of the DCO core (reference and spine) and the bench coil: the one source of every design number.
 
 Pure Python (no Hdl21 import) so that the KLayout layout script reads it too.
 All lengths in metres, as SPICE wants them.
@@ -6,21 +6,23 @@ All lengths in metres, as SPICE wants them.
 import math
 
 VDD = 1.2                 # supply, V
-IREF = 24.5e-6            # bias current into the IREF pin, A (centres the core current between its row and the amplitude row over mismatch)
 
 # Coil pi-model that benches attach at P/N (the spiral is outside the LVS cell).
-COIL = dict(L_diff=3.0e-9, Q=12.0, f0=1.83e9, C_sub=50e-15)
+COIL = dict(L_diff=4.0e-9, Q=12.0, f0=1.83e9, C_sub=50e-15)
 
-# Device sizes of dco_core_spine. w is the total width over ng fingers.
+# Device sizes of dco_core_spine (1 coarse bit, 1 fine unit): the laid-out, signed-off size until the
+# full core is laid out. w is the total width over ng fingers.
 SPINE = dict(
+    name="dco_core_spine",
+    iref=24.5e-6,                                         # bias current into the IREF pin, A
     pair=dict(Nx=4, le=0.9e-6, we=0.07e-6),               # npn13G2 each side; emitter as drawn (model scales by Nx)
     mirror=dict(w=4e-6, l=1e-6, ng=1),                    # diode-connected reference; 4 um2 for matching
     tail=dict(w=224e-6, l=1e-6, ng=56),                   # 56 x mirror
     cfix=dict(w=26e-6, l=26e-6),                          # fixed cmim, two anti-parallel across P-N
-    coarse=dict(cap=dict(w=22e-6, l=22e-6),               # coarse MSB, each side
+    coarse=dict(bits=1, cap=dict(w=22e-6, l=22e-6),       # coarse MSB, each side
                 sw=dict(w=192e-6, l=0.13e-6, ng=64),
                 rb=dict(w=0.5e-6, l=7.5e-6)),             # rhigh bias of switch D/S
-    fine=dict(cap=dict(w=2.4e-6, l=2.4e-6),               # one fine unit, each side
+    fine=dict(units=1, cap=dict(w=2.4e-6, l=2.4e-6),      # one fine unit, each side
               sw=dict(w=1e-6, l=0.13e-6, ng=1),
               rb=dict(w=0.5e-6, l=7.5e-6)),
     cdec=dict(w=20e-6, l=20e-6),                          # VDD-VSS decoupling cmim
@@ -28,9 +30,36 @@ SPINE = dict(
 )
 
 
+# The reference block dco_core: 5 binary coarse bits (bit b = 2**b unit cells), 63 unary fine units.
+# Unit sizes are per unit cell; the hand analysis behind them is in the README.
+CORE = dict(
+    name="dco_core",
+    iref=50e-6,                                           # bias current into the IREF pin, A
+    pair=dict(Nx=4, le=0.9e-6, we=0.07e-6),
+    mirror=dict(w=4e-6, l=1e-6, ng=1),
+    tail=dict(w=96e-6, l=1e-6, ng=24),
+    cfix=dict(w=20e-6, l=20e-6),
+    coarse=dict(bits=5, cap=dict(w=5.2e-6, l=5.2e-6),
+                sw=dict(w=12e-6, l=0.13e-6, ng=4),
+                rb=dict(w=0.5e-6, l=56e-6)),
+    fine=dict(units=63, cap=dict(w=2.7e-6, l=2.7e-6),
+              sw=dict(w=1.3e-6, l=0.13e-6, ng=1),
+              rb=dict(w=0.5e-6, l=170e-6)),
+    cdec=dict(w=20e-6, l=20e-6),
+    ptap=dict(w=0.78e-6, l=0.78e-6),
+)
+
+
 def coil_rp(coil=COIL):
     """Parallel loss resistance of the coil at f0: Rp = Q * omega * L (differential)."""
     return coil["Q"] * 2 * math.pi * coil["f0"] * coil["L_diff"]
+
+
+def coil_rp_at(f, coil=COIL):
+    """Parallel loss resistance of the coil model at frequency f: its series loss is fixed, so
+    Q(f) = omega L / Rs and Rp = Q(f) * omega * L = (omega L)^2 / Rs (equals coil_rp at f0)."""
+    wl = 2 * math.pi * f * coil["L_diff"]
+    return wl ** 2 / (2 * coil_rs_half(coil))
 
 
 def coil_rs_half(coil=COIL):

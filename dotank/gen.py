@@ -1,4 +1,4 @@
-"""Hdl21 generator of the spine DCO core: one source for the simulation netlist and the LVS CDL.
+"""Hdl21 generator of the DCO core (every size): one source for the simulation netlist and the LVS CDL.
 
 Run inside the project venv (make venv):  python -m dotank.gen OUTDIR [overrides.json]
 """
@@ -37,30 +37,40 @@ def _res(p):
     return RHIGH(IhpResParams(w=p["w"], l=p["l"]))
 
 
-def switched_pair(name, s):
-    """Differential switched capacitor: cmim from each tank port to an nmos switch, D/S biased by rhigh."""
+def bank_bit(name, s, k):
+    """One bit of a switched-capacitor bank: k unit cells on one pair of switch nodes. A unit cell is a
+    cmim from each tank port to its switch node and an rhigh from each switch node to VSS (the switch's
+    drain/source bias); the bit's nmos switch is k times the unit's width and fingers. So every bit's
+    switch nodes settle with the unit's time constant, rhigh times the unit's capacitance."""
+    swk = dict(w=s["sw"]["w"] * k, l=s["sw"]["l"], ng=s["sw"]["ng"] * k)
+
     @h.module
-    class Bank:
+    class Bit:
         p, n, g, vss = h.Ports(4)
         xp, xn = h.Signals(2)
-        cp = _cap(s["cap"])(p=p, n=xp)
-        cn = _cap(s["cap"])(p=n, n=xn)
-        sw = _mos(s["sw"])(d=xp, g=g, s=xn, b=vss)
-        rp = _res(s["rb"])(p=xp, n=vss, b=vss)
-        rn = _res(s["rb"])(p=xn, n=vss, b=vss)
-    Bank.name = name
-    return Bank
+        cp = h.InstanceArray(_cap(s["cap"]), k)(p=p, n=xp)
+        cn = h.InstanceArray(_cap(s["cap"]), k)(p=n, n=xn)
+        sw = _mos(swk)(d=xp, g=g, s=xn, b=vss)
+        rp = h.InstanceArray(_res(s["rb"]), k)(p=xp, n=vss, b=vss)
+        rn = h.InstanceArray(_res(s["rb"]), k)(p=xn, n=vss, b=vss)
+    Bit.name = name
+    return Bit
 
 
-def spine(sz=None):
-    """The spine cell dco_core_spine from a sizes dict (design.SPINE by default)."""
-    sz = sz or design.SPINE
-    coarse = switched_pair("bank_coarse_msb", sz["coarse"])
-    fine = switched_pair("bank_fine_unit", sz["fine"])
+def core(sz=None):
+    """The DCO core from a sizes dict: design.CORE (cell dco_core: 5 binary coarse bits, 63 unary fine
+    units) or design.SPINE (cell dco_core_spine: 1 coarse bit, 1 fine unit). Pins VDD VSS P N IREF
+    C[bits-1:0] F[units-1:0]; coarse bit b holds 2**b unit cells, each fine unit one."""
+    sz = sz or design.CORE
+    nb, nf = sz["coarse"]["bits"], sz["fine"]["units"]
+    bits = [bank_bit(f"bank_coarse_b{b}", sz["coarse"], 2 ** b) for b in range(nb)]
+    unit = bank_bit("bank_fine_unit", sz["fine"], 1)
 
     @h.module
-    class DcoCoreSpine:
-        VDD, VSS, P, N, IREF, BC, BF = h.Ports(7)
+    class DcoCore:
+        VDD, VSS, P, N, IREF = h.Ports(5)
+        C = h.Port(width=nb)
+        F = h.Port(width=nf)
         E = h.Signal()
         q1 = NPN13G2(IhpHbtParams(Nx=sz["pair"]["Nx"]))(c=P, b=N, e=E, bn=VSS)
         q2 = NPN13G2(IhpHbtParams(Nx=sz["pair"]["Nx"]))(c=N, b=P, e=E, bn=VSS)
@@ -69,11 +79,19 @@ def spine(sz=None):
         cfp = _cap(sz["cfix"])(p=P, n=N)       # fixed tank cap: two anti-parallel cmim across P-N,
         cfn = _cap(sz["cfix"])(p=N, n=P)       # so no tank current returns through the VSS wiring
         cdec = _cap(sz["cdec"])(p=VDD, n=VSS)
-        bc = coarse(p=P, n=N, g=BC, vss=VSS)
-        bf = fine(p=P, n=N, g=BF, vss=VSS)
+        bf = h.InstanceArray(unit, nf)(p=P, n=N, g=F, vss=VSS)
         tap = PTAP1(TapParams(w=sz["ptap"]["w"], l=sz["ptap"]["l"]))(a=VSS, b=VSS)
-    DcoCoreSpine.name = "dco_core_spine"
-    return DcoCoreSpine
+    for b, bit in enumerate(bits):
+        DcoCore.add(bit(p=DcoCore.P, n=DcoCore.N, g=DcoCore.C[b], vss=DcoCore.VSS), name=f"bc{b}")
+    DcoCore.name = sz["name"]
+    return DcoCore
+
+
+def pins(sz):
+    """Pin names of the cell in netlist order (Hdl21 writes bus bit i of C as C_i, a one-bit bus as C)."""
+    def bus(name, n):
+        return [name] if n == 1 else [f"{name}_{i}" for i in reversed(range(n))]
+    return ["VDD", "VSS", "P", "N", "IREF"] + bus("C", sz["coarse"]["bits"]) + bus("F", sz["fine"]["units"])
 
 
 def spice_text(mod):
@@ -84,19 +102,21 @@ def spice_text(mod):
 
 
 def write(outdir, sz=None):
-    """Write <outdir>/dco_core_spine.spice (simulation) and .cdl (LVS schematic)."""
+    """Write <outdir>/<cell>.spice (simulation) and <cell>.cdl (LVS schematic); returns the .spice path."""
     from dotank.cdl import spice_to_cdl
+    sz = sz or design.CORE
     out = Path(outdir)
     out.mkdir(parents=True, exist_ok=True)
-    text = spice_text(spine(sz))
-    (out / "dco_core_spine.spice").write_text(text)
-    (out / "dco_core_spine.cdl").write_text(spice_to_cdl(text))
-    return out
+    text = spice_text(core(sz))
+    (out / f"{sz['name']}.spice").write_text(text)
+    (out / f"{sz['name']}.cdl").write_text(spice_to_cdl(text))
+    return out / f"{sz['name']}.spice"
 
 
-def sizes_with(overrides):
-    """design.SPINE with a nested dict of overrides applied; unknown keys are an error."""
-    sz = copy.deepcopy(design.SPINE)
+def sizes_with(overrides, base=None):
+    """A sizes dict (design.CORE by default) with a nested dict of overrides applied; unknown keys are
+    an error."""
+    sz = copy.deepcopy(base or design.CORE)
     def merge(dst, src, path):
         for k, v in src.items():
             if k not in dst:

@@ -26,7 +26,7 @@ from dotank.plates import tie_plates
 from dotank.reduce import reduce_subckt
 
 CELL = "dco_core_spine"
-PINS = ["VDD", "VSS", "P", "N", "IREF", "BC", "BF"]   # order of dotank/gen.py
+PINS = ["VDD", "VSS", "P", "N", "IREF", "C", "F"]   # the spine's pins, order of dotank/gen.py (gen.pins)
 EMWIND = (33, 0)
 HBT_PIN_LAYERS = {(8, 2): (8, 25), (10, 2): (10, 25)}  # pin shape -> its text layer (Metal1, Metal2)
 HBT_KEEP = {(8, 0), (8, 2), (19, 0), (10, 0), (10, 2)}  # Metal1, Via1, Metal2 of the HBT stay
@@ -183,6 +183,33 @@ def hbt_terminals(ly, c):
 
 # ---- assembly ------------------------------------------------------------------------------
 
+ANON = re.compile(r"(?<![^\s])\\?\$(\d+)")
+
+
+def canonical_nets(kpex_text):
+    """Renumber kpex's anonymous nets ($N, numbered in no fixed order from run to run) by what they
+    connect: each gets the rank of its signature, the sorted device terminals on it (model, terminal,
+    size, the named nets on the other terminals). Two runs on one layout then give one netlist."""
+    sig = {}
+    for ln in spice_lines(kpex_text):
+        tok = ln.split()
+        if tok[0][0] not in "Xx":
+            continue
+        nodes, params = split_params(tok[1:])
+        named = [("?" if ANON.match(n) else n.replace("\\", "").split(".")[0]) for n in nodes[:-1]]
+        for i, n in enumerate(nodes[:-1]):
+            m = ANON.match(n)
+            if m:
+                sig.setdefault(m.group(1), []).append((nodes[-1], i, tuple(named), tuple(sorted(params.items()))))
+    order = sorted(sig, key=lambda k: sorted(sig[k]))
+    if len({repr(sorted(sig[k])) for k in order}) != len(order):
+        raise PexError("two anonymous nets connect the same devices: no canonical order")
+    rank = {k: i for i, k in enumerate(order)}
+    def sub(m):
+        return f"\\$a{rank[m.group(1)]}" if m.group(1) in rank else m.group(0)
+    return ANON.sub(sub, kpex_text)
+
+
 def assemble(kpex_text, hbts, cell):
     """Final ngspice subcircuit text and a stats dict from the kpex RC netlist and the HBT ports."""
     lines = spice_lines(kpex_text)
@@ -329,7 +356,7 @@ def extract(gds, outdir, cell=CELL, threads=2):
     rc = next((rundir / "kpex").glob(f"*/{cell}_k25d_pex_netlist_reduced.spice"), None)
     if rc is None:
         raise PexError(f"kpex wrote no RC netlist, see {rundir / 'kpex.log'}")
-    text, stats = assemble(rc.read_text(), hbts, cell)
+    text, stats = assemble(canonical_nets(rc.read_text()), hbts, cell)
 
     got = Counter(device_key(n[-1], p) for n, p in
                   (split_params(ln.split()[1:]) for ln in text.splitlines() if ln.startswith("X")))

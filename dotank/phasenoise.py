@@ -10,7 +10,7 @@
    T/(2K) gives the numerical floor of the crossing times.
 2. benches/noise.cir: .noise of the core alone at f0 with P, N held at VDD through noiseless
    sense resistors: short-circuit differential noise current in A/sqrt(Hz). The coil's loss
-   noise 4kT/Rp (Rp = Q w L, design.coil_rp) is added by hand: the coil is a stated model.
+   noise 4kT/Rp (Rp = Q w L at f0, design.coil_rp_at) is added by hand: the coil is a stated model.
 3. L(df) = 10 log10(Gamma_rms^2 * in2 / (2 qmax^2 dw^2)).
 Assumptions: white noise around f0, noise from the DC operating point (both pair devices on,
 cyclostationary shaping ignored: an upper estimate), no 1/f up-conversion (offset >> corner).
@@ -24,12 +24,11 @@ import numpy as np
 
 from dotank import benches, design
 
-CODE = (1, 0)            # BC = 1.2 V, BF = 0
-K, M = 16, 8             # ISF points per period; periods between pulses
+K, M = 8, 4              # ISF points per period; periods between pulses
 DQ = (0.01, 0.02)        # pulse charge as a fraction of qmax (linearity check at two values)
-TSET = 60e-9             # end of stage 1: bias and amplitude settled (start-up 31 ns at tt; checked below)
+TSET = 40e-9             # end of stage 1: bias and amplitude settled (start-up about 15 ns at tt; checked below)
 SETTLED = 0.02           # stage-1 amplitude within 2 % of that over the pulse train
-TSTEP, RELTOL = "1p", 1e-5
+TSTEP, RELTOL = "2p", 1e-5
 TW = 2e-12               # half-width of the triangular current pulse
 OFFSET = 1e6             # phase-noise offset, Hz
 RSENSE = 1.0             # noiseless sense resistor per side, ohm
@@ -45,9 +44,9 @@ def _pwl(times, amp):
     return " ".join(pts)
 
 
-def _isf_vals(corner, dut, tstop, tstart, inj, amp):
+def _isf_vals(corner, dut, sz, code, tstop, tstart, inj, amp):
     meas = "set numdgt=15\nwrdata vd.txt vd"
-    return dict(benches.values(corner, CODE, dut), TSTOP=f"{tstop:.15e}", TSTEP=TSTEP,
+    return dict(benches.values(corner, code, dut, sz), TSTOP=f"{tstop:.15e}", TSTEP=TSTEP,
                 RELTOL=RELTOL, INJ=_pwl(inj, amp), MEAS=meas, TSTART=f"{tstart:.15e}")
 
 
@@ -80,7 +79,7 @@ def _index(cross, t):
     return int(np.searchsorted(cross, t, side="right")) - 1
 
 
-def measure(dut_netlist, corner_dict, rundir, jobs=JOBS):
+def measure(dut_netlist, corner_dict, rundir, sz, code, jobs=JOBS):
     """Phase noise of the core at OFFSET; returns pn_dbc, gamma_rms, qmax, in2, f0 and the evidence."""
     start = time.monotonic()
     rundir = Path(rundir)
@@ -88,7 +87,7 @@ def measure(dut_netlist, corner_dict, rundir, jobs=JOBS):
     if not dut.is_file():
         raise FileNotFoundError(f"phasenoise: no DUT netlist at {dut}")
     # stage 1: steady state, period, amplitude, reference crossing
-    s1 = _isf_vals(corner_dict, dut, TSET, TSET - 10e-9, [], 0.0)
+    s1 = _isf_vals(corner_dict, dut, sz, code, TSET, TSET - 10e-9, [], 0.0)
     c1 = _run(("isf", rundir / "isf_settle", s1))["crossings"]
     if len(c1) < 12:
         raise RuntimeError(f"phasenoise: the core does not oscillate by {TSET * 1e9:.0f} ns ({len(c1)} crossings)")
@@ -102,9 +101,9 @@ def measure(dut_netlist, corner_dict, rundir, jobs=JOBS):
     peak = [dq * qset / TW for dq in DQ]
     runs = {"ref": (inj, 0.0), "ref_shift": ([t + per / (2 * K) for t in inj], 0.0)}
     runs.update({f"dq{i}": (inj, p) for i, p in enumerate(peak)})
-    work = [("isf", rundir / f"isf_{name}", _isf_vals(corner_dict, dut, tstop, t0 - per, ti, a))
+    work = [("isf", rundir / f"isf_{name}", _isf_vals(corner_dict, dut, sz, code, tstop, t0 - per, ti, a))
             for name, (ti, a) in runs.items()]
-    nvals = dict(benches.values(corner_dict, CODE, dut), FN=f"{f0:.9e}", RSENSE=RSENSE)
+    nvals = dict(benches.values(corner_dict, code, dut, sz), FN=f"{f0:.9e}", RSENSE=RSENSE)
     work.append(("noise", rundir / "noise", nvals))
     with ThreadPoolExecutor(max_workers=min(jobs, 4)) as pool:
         res = dict(zip(list(runs) + ["noise"], pool.map(_run, work)))
@@ -128,7 +127,7 @@ def measure(dut_netlist, corner_dict, rundir, jobs=JOBS):
         raise RuntimeError(f"phasenoise: .noise gave no result (see {rundir / 'noise' / 'noise.out'})")
     temp_k = corner_dict["temp"] + 273.15
     in2_core = res["noise"]["in_core"] ** 2
-    in2_coil = 4 * KB * temp_k / design.coil_rp()
+    in2_coil = 4 * KB * temp_k / design.coil_rp_at(f0)
     in2 = in2_core + in2_coil
     dw = 2 * math.pi * OFFSET
     pn = 10 * math.log10(gamma_rms ** 2 * in2 / (2 * qmax ** 2 * dw ** 2))

@@ -38,6 +38,8 @@ def load(path=SPEC):
             raise SpecError(f"spec: open-figures entry names unknown row '{rid}'")
         if not entry.get("reason"):
             raise SpecError(f"spec: open-figures entry '{rid}' has no reason")
+        if entry.get("view") not in (None, "pre", "post"):
+            raise SpecError(f"spec: open-figures entry '{rid}' names unknown view '{entry.get('view')}'")
         open_rows.append(entry)
     return dict(supply=data.get("supply"), corners=corners, rows=rows, open=open_rows)
 

@@ -385,7 +385,7 @@ def build(fault="none"):
     d.label(top, "M1", "VSS", (x_bias + bus[0], y_bias + bus[1], x_bias + bus[0] + 1.0, y_bias + bus[3]))
     gb = bo["mirror"]["gbar"]
     d.label(top, "M1", "IREF", (x_bias + gb[0], y_bias + gb[1], x_bias + gb[2], y_bias + gb[3]))
-    for (cell, o, yo), pin in zip(rows, ("BC", "BF")):
+    for (cell, o, yo), pin in zip(rows, ("C", "F")):
         gb = o["gbar"]
         d.label(top, "M1", pin, (gb[0], yo + gb[1], gb[2], yo + gb[3]))
     return ly

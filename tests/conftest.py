@@ -1,4 +1,4 @@
-"""Shared fixtures: the kit (or 'nokit'), the reference flow and the planted-fault cases, run once."""
+"""Shared fixtures: the kit (or 'nokit'), the references and the planted-fault cases, run once."""
 import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,8 +21,9 @@ def kit_root():
 
 @pytest.fixture(scope="session")
 def reports(kit_root):
-    """Run the reference and every case in tests/cases at once (each in its own build folder)."""
-    jobs = [("ref", dict(flow.REF))] + [(p.stem, flow.load_case(p)) for p in CASE_FILES]
+    """Run the references (dco_core, the spine) and every case in tests/cases at once, each in its own
+    build folder; their ngspice runs share one pool sized from the cores this process may use."""
+    jobs = [("ref", dict(flow.REF)), ("spine", dict(flow.SPINE))] + [(p.stem, flow.load_case(p)) for p in CASE_FILES]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = {name: pool.submit(flow.run_case, case) for name, case in jobs}
         return {name: f.result() for name, f in futures.items()}
@@ -33,11 +34,11 @@ def pytest_terminal_summary(terminalreporter):
     tr = terminalreporter
     tr.write_sep("=", "open-figures list (binding rows not yet met; no release while it holds a row)")
     ref = flow.BUILD / "ref" / "report.json"
-    listed = {e["row"]: e["reason"] for e in spec.load()["open"]}
+    entries = spec.load()["open"]
     measured = json.loads(ref.read_text())["open"] if ref.is_file() else None
-    for rid, reason in listed.items():
-        tr.write_line(f"OPEN {rid}: {reason}")
+    for e in entries:
+        tr.write_line(f"OPEN {e['row']}{' (' + e['view'] + ')' if e.get('view') else ''}: {e['reason']}")
     if measured is not None:
         for line in measured:
             tr.write_line(f"  measured: {line}")
-    tr.write_line(f"{len(listed)} open figure(s)")
+    tr.write_line(f"{len(entries)} open figure(s)")

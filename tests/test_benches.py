@@ -15,7 +15,7 @@ def test_hbt_nodes_schematic(tmp_path):
 
 
 def test_hbt_nodes_extracted(tmp_path):
-    (tmp_path / "post.spice").write_text(".subckt dco_core_spine VDD VSS P N IREF BC BF\n"
+    (tmp_path / "post.spice").write_text(".subckt dco_core_spine VDD VSS P N IREF C F\n"
                                          "XQ0 hbt0_c hbt0_b hbt0_e VSS npn13G2 Nx=4\n"
                                          "XQ1 N hbt1_b hbt1_e VSS npn13G2 Nx=4\n.ends\n")
     assert benches.hbt_nodes(tmp_path / "post.spice") == [("xdut.hbt0_c", "xdut.hbt0_e"), ("n", "xdut.hbt1_e")]

@@ -1,21 +1,22 @@
-"""Planted faults (tests/cases): each known-bad submission must fail the checks it names,
-checks the reference passes. Malformed case files are refused in one line."""
+"""Planted faults (tests/cases): each known-bad submission must fail the checks it names, checks the
+reference of its block passes. Malformed case files are refused in one line."""
 from pathlib import Path
 
 import pytest
 
-from dotank import flow
+from dotank import design, flow
 
 CASES = Path(__file__).parent / "cases"
+REF_OF = {"dco_core": "ref", "dco_core_spine": "spine"}
 
 
 @pytest.mark.parametrize("path", sorted(CASES.glob("*.toml")), ids=lambda p: p.stem)
 def test_fault_is_caught(reports, path):
     case = flow.load_case(path)
     failed = reports[case["name"]]["failed"]
-    ref_failed = reports["ref"]["failed"]
+    ref_failed = reports[REF_OF[case["block"]]]["failed"]
     for check in case["must_fail"]:
-        assert check not in ref_failed, f"reference fails {check} too; the case proves nothing"
+        assert check not in ref_failed, f"the reference fails {check} too; the case proves nothing"
         assert check in failed, f"{case['name']}: {check} not caught (failed: {failed})"
 
 
@@ -33,7 +34,6 @@ def test_missing_case_named():
 
 def test_tail_case_is_half_the_reference():
     """The planted mis-size stays what the brief names: the reference tail at half width, same fingers."""
-    from dotank import design
-    tail = flow.load_case(CASES / "tail_half_width.toml")["sizes"]["tail"]
-    ref = design.SPINE["tail"]
+    case = flow.load_case(CASES / "tail_half_width.toml")
+    tail, ref = case["sizes"]["tail"], flow.BLOCKS[case["block"]]["tail"]
     assert tail["w"] == ref["w"] / 2 and tail["w"] / tail["ng"] == ref["w"] / ref["ng"]

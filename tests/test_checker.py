@@ -1,75 +1,123 @@
-"""The checker's gate: an unmet binding row fails unless listed; a listed row that is met fails."""
+"""The checker's gate on synthetic figures: each limit has a case just past it (must fail) and just
+inside it (must pass), on each side and kind; the open-figures list holds views; MC samples count."""
 import copy
 import math
 
-from dotank import checker, spec
+import pytest
+
+from dotank import checker, flow, spec
+
+ROWS = {r["id"]: r for r in spec.load()["rows"]}
 
 
-def _fig(amp=350.0, cur=1.4, t90=20.0, lg=6.0, f=(1.99, 1.988, 1.85, 1.848)):
-    freq = dict(zip(("00", "01", "10", "11"), f))
+def _fig(amp=350.0, cur=1.3, t90=20.0, lg=6.0, cov=(1.79, 1.87), steps=(1.2, 1.6)):
     return dict(amplitude=amp, core_current=cur, startup=t90, loop_gain=lg, vce_peak=0.9,
-                fine_step=None, freq=freq, coverage={"0": (f[1], f[0]), "1": (f[3], f[2])})
+                coverage={"15": cov}, fine_step=steps)
 
 
 def _views(**kw):
-    return {v: {c: _fig(**kw) for c in ("tt", "slow", "fast")} for v in ("pre", "post")}
+    return {"pre": {c: _fig(**kw) for c in ("tt", "slow", "fast")}, "post": {}}
+
+
+def _gate(views, entries=None):
+    sp = spec.load()
+    return checker.gate(checker.evaluate(sp, views), sp["open"] if entries is None else entries)
 
 
 def test_good_figures_leave_only_the_listed_rows_open():
-    sp = spec.load()
-    open_lines, failures = checker.gate(sp, checker.evaluate(sp, _views()))
+    open_lines, failures = _gate(_views())
     assert failures == []
-    assert [x.split(":")[0] for x in open_lines] == [e["row"] for e in sp["open"]]
+    assert sorted(x.split(" ")[0] for x in open_lines) == sorted(e["row"] for e in spec.load()["open"])
 
 
-def test_each_binding_row_can_fail():
-    sp = spec.load()
-    for kw, rid in ((dict(amp=290.0), "amplitude"), (dict(cur=1.6), "core_current"),
-                    (dict(t90=math.inf), "startup"), (dict(lg=2.4), "loop_gain")):
-        _, failures = checker.gate(sp, checker.evaluate(sp, _views(**kw)))
-        assert any(x.startswith(rid + ":") for x in failures), rid
+def test_only_post_layout_figures_are_open():
+    """The schematic view of dco_core meets every row: the open list holds post-layout figures only."""
+    assert all(e.get("view") == "post" for e in spec.load()["open"])
+
+
+def test_unlisted_view_fails():
+    """Without the list, the missing post view is a failure of every binding row."""
+    _, failures = _gate(_views(), entries=[])
+    assert {x.split(":")[0] for x in failures} == {r for r, x in ROWS.items() if x["kind"] == "binding"}
 
 
 def test_listed_row_that_is_met_fails():
-    sp = copy.deepcopy(spec.load())
-    views = _views(f=(1.87, 1.79, 1.70, 1.69))         # coarse code 0 spans the band
-    _, failures = checker.gate(sp, checker.evaluate(sp, views))
-    assert any("coverage: met now" in x for x in failures)
+    views = _views()
+    views["post"] = copy.deepcopy(views["pre"])
+    _, failures = _gate(views)
+    assert len([x for x in failures if "met now" in x]) == len(spec.load()["open"])
+
+
+E = 1e-3     # just past / just inside: the limit times 1 +- E
+
+
+@pytest.mark.parametrize("rid,key", [("amplitude", "amp"), ("core_current", "cur"), ("startup", "t90"),
+                                     ("loop_gain", "lg")])
+def test_min_max_rows_edges(rid, key):
+    lim, d = spec.limit(ROWS[rid]), ROWS[rid]["direction"]
+    past = lim * (1 - E) if d == "min" else lim * (1 + E)
+    inside = lim * (1 + E) if d == "min" else lim * (1 - E)
+    for value, ok in ((past, False), (inside, True)):
+        views = _views(**{key: value})
+        _, failures = _gate(views)
+        assert any(x.startswith(rid + ":") for x in failures) != ok, (rid, value)
+
+
+@pytest.mark.parametrize("edge", [0, 1])
+def test_coverage_band_edges(edge):
+    """1 MHz short of either band edge fails; 1 MHz beyond passes."""
+    lo, hi = spec.limit(ROWS["coverage"])
+    for delta, ok in ((-1e-3, False), (1e-3, True)):
+        cov = (lo - delta, hi + 2e-3) if edge == 0 else (lo - 2e-3, hi + delta)
+        assert checker.judge(ROWS["coverage"], {"15": cov})[0] == ok, (edge, cov)
 
 
 def test_coverage_needs_one_coarse_code_spanning_the_band():
-    row = next(r for r in spec.load()["rows"] if r["id"] == "coverage")
-    assert checker.judge(row, {"0": (1.79, 1.87)})[0]
-    assert not checker.judge(row, {"0": (1.79, 1.83), "1": (1.83, 1.87)})[0]
+    assert checker.judge(ROWS["coverage"], {"0": (1.79, 1.87)})[0]
+    assert not checker.judge(ROWS["coverage"], {"0": (1.79, 1.83), "1": (1.83, 1.87)})[0]
+
+
+def test_fine_step_size_and_sign():
+    lim = spec.limit(ROWS["fine_step"])
+    assert checker.judge(ROWS["fine_step"], (0.5, lim * (1 - E)))[0]
+    assert not checker.judge(ROWS["fine_step"], (0.5, lim * (1 + E)))[0]
+    assert not checker.judge(ROWS["fine_step"], (-0.01, 1.0))[0]          # one step backwards: not monotonic
+    assert not checker.judge(ROWS["fine_step"], (0.0, 1.0))[0]            # a missing step
+    assert not checker.judge(ROWS["fine_step"], (math.nan, 1.0))[0]
 
 
 def test_case_fails_only_what_it_measured():
     """A case run at tt alone fails a row only on a measured miss, never for the corners it left out."""
-    from dotank import flow
-    sp = spec.load()
     report = dict(drc=None, lvs=None, tuning_word=[])
+    sp = spec.load()
     tt_only = {"pre": {"tt": _fig()}}
     assert "startup" not in flow.failed_checks(report, checker.evaluate(sp, tt_only))
     never = {"pre": {"tt": _fig(t90=math.inf)}}
     assert "startup" in flow.failed_checks(report, checker.evaluate(sp, never))
-    # the reference, by contrast, must measure every corner: the gate fails a row left unmeasured
-    _, failures = checker.gate(sp, checker.evaluate(sp, tt_only))
+    _, failures = checker.gate(checker.evaluate(sp, tt_only), sp["open"])
     assert any(x.startswith("startup:") for x in failures)
 
 
-def _sim(mc_icore=1.45e-3, mc_amp=0.36):
-    tran = {c: dict(amp=0.38, icore=1.43e-3, t90=20e-9, freq=f, vce1max=0.8, vce2max=0.8)
-            for c, f in (("00", 1.99e9), ("01", 1.988e9), ("10", 1.85e9), ("11", 1.848e9))}
-    mc = {"7": {"mcf0_0": 1.85e9, "mcf1_0": 1.8487e9, "mcamp_0": mc_amp, "mcicore_0": mc_icore}}
-    return dict(tran=tran, ac={"10": dict(loopgain=6.0)}, mc=mc)
+def _mc(amp_off, cur_off):
+    r = {f"mcampoff_{i}": a for i, a in enumerate(amp_off)}
+    r.update({f"mcicoreoff_{i}": c for i, c in enumerate(cur_off)})
+    r.update({f"mcampon_{i}": 0.4 for i in range(len(amp_off))})
+    r.update({f"mcicoreon_{i}": 1.2e-3 for i in range(len(amp_off))})
+    return {"11": r}
 
 
-def test_mismatch_samples_are_held_to_the_rows():
-    rows = {r["id"]: r for r in spec.load()["rows"]}
-    good = checker.figures(_sim(), 300.0)
-    assert checker.judge(rows["core_current"], good["core_current"])[0]
-    assert checker.judge(rows["amplitude"], good["amplitude"])[0]
-    hot = checker.figures(_sim(mc_icore=1.52e-3), 300.0)
-    assert hot["core_current"] == 1.52 and not checker.judge(rows["core_current"], hot["core_current"])[0]
-    weak = checker.figures(_sim(mc_amp=0.29), 300.0)
-    assert not checker.judge(rows["amplitude"], weak["amplitude"])[0]
+def test_mc_sample_one_sigma_past_fails():
+    """Forty samples: one sample one sigma past the amplitude limit fails the row; and mean - 3 sigma
+    is held too (a spread whose every sample passes but whose 3-sigma edge crosses fails)."""
+    sigma = 5e-3
+    good = [0.36 + sigma * ((i % 5) - 2) / 2 for i in range(40)]
+    st = checker.mc_stats(_mc(good, [1.2e-3] * 40))
+    assert st["off"]["n"] == 40 and st["off"]["amp_lo3"] > 300
+    bad = good[:-1] + [0.300 - sigma]
+    st = checker.mc_stats(_mc(bad, [1.2e-3] * 40))
+    assert min(st["off"]["amp"]) < 300
+    wide = [0.345 + 0.02 * (1 if i % 2 else -1) for i in range(40)]        # all >= 325 mV, sigma 20 mV
+    st = checker.mc_stats(_mc(wide, [1.2e-3] * 40))
+    assert min(st["off"]["amp"]) > 300 and st["off"]["amp_lo3"] < 300
+    hot = checker.mc_stats(_mc(good, [1.2e-3] * 39 + [1.501e-3]))
+    assert max(hot["off"]["icore"]) > 1.5

@@ -7,7 +7,7 @@ import sys
 from dotank import pex
 
 KPEX = r"""
-.SUBCKT dco_core_spine P hbt0_c hbt1_b N hbt0_b hbt1_c VDD VSS IREF BC BF
+.SUBCKT dco_core_spine P hbt0_c hbt1_b N hbt0_b hbt1_c VDD VSS IREF C F
 + hbt0_e hbt1_e
 X$1 \$3 IREF.P0.GatPoly VSS.P0.nSD VSS sg13_lv_nmos w=2e-06 l=5e-07
 + as=6.8e-13 ad=3.8e-13 ps=4.68e-06 pd=2.38e-06
@@ -30,7 +30,7 @@ HBTS = [{"nx": 4, "c": "hbt0_c", "b": "hbt0_b", "e": "hbt0_e"},
 
 def test_assemble_pins_hbts_and_tank_capacitance():
     text, st = pex.assemble(KPEX, HBTS, "dco_core_spine")
-    assert ".subckt dco_core_spine VDD VSS P N IREF BC BF" in text
+    assert ".subckt dco_core_spine VDD VSS P N IREF C F" in text
     assert re.search(r"^XQ0 hbt0_c hbt0_b hbt0_e_? VSS npn13G2 Nx=4$", text, re.M)
     assert (st["r"], st["c"], st["hbt"]) == (8, 2, 2)
     assert abs(st["c_P"] - 3e-15) < 1e-20 and abs(st["c_N"] - 2e-15) < 1e-20

@@ -39,7 +39,7 @@ def test_shift_above_numerical_floor(pn):
 
 def test_qmax_from_tank(pn):
     """qmax = C_diff * V_peak with C_diff from f0 and the coil; f0 inside the band."""
-    assert 1.75e9 < pn["f0"] < 1.95e9
+    assert 1.78e9 < pn["f0"] < 1.90e9
     assert 0.3 < pn["amp"] < 0.6
     assert math.isclose(pn["qmax"], pn["cdiff"] * pn["amp"], rel_tol=1e-9)
 
@@ -47,7 +47,7 @@ def test_qmax_from_tank(pn):
 def test_noise_current(pn):
     """Core noise current is real (not zero) and the coil term is 4kT/Rp."""
     kt4 = 4 * phasenoise.KB * (27 + 273.15)
-    assert math.isclose(pn["in2_coil"], kt4 / design.coil_rp(), rel_tol=1e-9)
+    assert math.isclose(pn["in2_coil"], kt4 / design.coil_rp_at(pn["f0"]), rel_tol=1e-9)
     assert 0.1 * pn["in2_coil"] < pn["in2_core"] < 100 * pn["in2_coil"]
 
 

@@ -43,3 +43,28 @@ def test_malformed_table_is_refused_in_one_line(path):
 def test_missing_table_named():
     with pytest.raises(spec.SpecError, match="no specification table"):
         spec.load("/nonexistent/dco.toml")
+
+
+def test_corners_are_kit_sections(kit_root):
+    """Every corner names sections that exist in the kit's corner libraries (and their *_mismatch
+    twins, which the Monte Carlo uses), at the temperatures the kit's corners are meant for."""
+    libs = {"mos": "cornerMOSlv.lib", "hbt": "cornerHBT.lib", "cap": "cornerCAP.lib", "res": "cornerRES.lib"}
+    sections = {}
+    for key, lib in libs.items():
+        text = (kit_root / "libs.tech" / "ngspice" / "models" / lib).read_text()
+        sections[key] = {ln.split()[1] for ln in text.splitlines() if ln.upper().startswith(".LIB ")}
+    corners = spec.load()["corners"]
+    for name, c in corners.items():
+        for key in libs:
+            assert c[key] in sections[key], (name, key, c[key])
+            assert c[key] + "_mismatch" in sections[key], (name, key)
+    assert {n: c["temp"] for n, c in corners.items()} == {"tt": 27, "slow": 125, "fast": -40}
+    assert (corners["slow"]["mos"], corners["fast"]["mos"]) == ("mos_ss", "mos_ff")
+    assert (corners["slow"]["cap"], corners["fast"]["cap"]) == ("cap_wcs", "cap_bcs")
+
+
+def test_open_entry_with_unknown_view(tmp_path):
+    bad = tmp_path / "dco.toml"
+    bad.write_text(spec.SPEC.read_text().replace('view = "post"', 'view = "postlayout"', 1))
+    with pytest.raises(spec.SpecError, match="unknown view"):
+        spec.load(bad)

@@ -1,4 +1,5 @@
 # Student layout: the coarse (MSB) bank switch left unconnected to its capacitor.
+block = "dco_core_spine"
 description = "opened MSB bank switch in layout"
 fault = "open_msb_switch"
 steps = ["pre", "layout", "lvs", "post"]
