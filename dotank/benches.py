@@ -15,7 +15,7 @@ from dotank.cdl import spice_lines
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 TSTOP, TWIN = 80e-9, 50e-9                         # short form of the start-up transient: length, window
-TMC, TMCW = 45e-9, 30e-9                           # Monte Carlo transient: length, measuring window
+TMC, TMCW = 40e-9, 28e-9                           # Monte Carlo transient: length, measuring window
 TMAX, TMCMAX = "4p", "16p"                         # largest time step: start-up bench (frequency to about
                                                    # 0.4 MHz), Monte Carlo (amplitude and current only)
 TUNE_F = (0.9, 1.0, 1.1)                           # AC points of the tuning sweep, times the code's estimate

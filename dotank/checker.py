@@ -27,7 +27,8 @@ def figures(sim, sz, amp_limit_mv):
     fig["vce_peak"] = max(max(get(t, "vce1max"), get(t, "vce2max")) for t in use)
     fig["freq"] = {t: get(t, "freq") / 1e9 if started(t) else math.nan for t in tran}
     loop = sim.get("loop", {})
-    fig["loop_gain"] = min((loop.get(t, {}).get("loopgain", math.nan) for t in use), default=math.nan)
+    lg = [loop.get(t, {}).get("loopgain", math.nan) for t in use]
+    fig["loop_gain"] = math.nan if not lg or any(map(math.isnan, lg)) else min(lg)
     if not core.is_word(sz):
         return fig
     nf = sz["fine"]["units"]

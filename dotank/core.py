@@ -153,7 +153,8 @@ SPINE_TMAX = "8p"           # the spine's frequencies serve its MSB-step check (
 
 
 def run_spine(dut, sz, corners, rundir, log=print):
-    """The spine: every code of its 2-bit word in transient; loop gain at the coarse-on code."""
+    """The spine: every code of its 2-bit word in transient, then the loop gain (AC) at each code's
+    transient frequency (at the coil's f0 where a code does not oscillate)."""
     jobs = []
     for cn, corner in corners.items():
         for code in SPINE_CODES:
@@ -165,11 +166,11 @@ def run_spine(dut, sz, corners, rundir, log=print):
         out[cn].setdefault(kind, {})[key] = figs
     jobs = []
     for cn, corner in corners.items():
-        for code in SPINE_CODES[2:]:
+        for code in SPINE_CODES:
             f0 = out[cn]["tran"][tag(code)].get("freq", math.nan)
-            if math.isfinite(f0):
-                jobs.append(("ac_loop", rundir / cn / f"loop_{tag(code)}", loop_values(corner, code, dut, sz, f0),
-                             (cn, "loop", tag(code))))
+            f0 = f0 if math.isfinite(f0) else design.COIL["f0"]
+            jobs.append(("ac_loop", rundir / cn / f"loop_{tag(code)}", loop_values(corner, code, dut, sz, f0),
+                         (cn, "loop", tag(code))))
     for (cn, kind, key), figs in benches.run_jobs(jobs).items():
         out[cn].setdefault(kind, {})[key] = figs
     return out

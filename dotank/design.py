@@ -42,7 +42,7 @@ CORE = dict(
     coarse=dict(bits=5, cap=dict(w=5.2e-6, l=5.2e-6),
                 sw=dict(w=12e-6, l=0.13e-6, ng=4),
                 rb=dict(w=0.5e-6, l=56e-6)),
-    fine=dict(units=63, cap=dict(w=2.7e-6, l=2.7e-6),
+    fine=dict(units=63, cap=dict(w=2.65e-6, l=2.65e-6),
               sw=dict(w=1.3e-6, l=0.13e-6, ng=1),
               rb=dict(w=0.5e-6, l=170e-6)),
     cdec=dict(w=20e-6, l=20e-6),

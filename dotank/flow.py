@@ -9,7 +9,6 @@ Exit code: 0 when the reference meets its spec (no miss, empty open-figures list
 import json
 import math
 import shutil
-import statistics
 import sys
 import time
 import tomllib
@@ -110,6 +109,7 @@ def run_case(case, build=BUILD, out=print):
     if "pre" in case["steps"]:
         sims = core.run(net, sz, corners, d / "sim_pre", mc=case["mc"], log=lambda w: log(f"{cell} pre: {w}"))
         (d / "sim_pre.json").write_text(json.dumps(sims, default=_json))
+        report["seconds"] = dict(pre=ngspice_seconds(sims))
         report["views"]["pre"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
         report["coarse"] = {c: s.get("coarse") for c, s in sims.items()}
         report["shift"] = {c: s.get("shift") for c, s in sims.items()}
@@ -131,6 +131,7 @@ def run_case(case, build=BUILD, out=print):
             log(f"{cell}: R and C extraction")
             rc = layoutflow.pex(gds, d / "pex")
             sims = core.run(rc, sz, corners, d / "sim_post", mc=False, log=lambda w: log(f"{cell} post: {w}"))
+            report.setdefault("seconds", {})["post"] = ngspice_seconds(sims)
             report["views"]["post"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
             if "tt" in report["views"]["post"]:
                 report["views"]["post"]["tt"]["area"] = report["area_mm2"]
@@ -239,6 +240,13 @@ def signoff_text(report, sz):
 
 def _json(x):
     return str(x)
+
+
+def ngspice_seconds(sims):
+    """Sum of the ngspice run times in a bench result tree (about their CPU time: one thread each)."""
+    if isinstance(sims, dict):
+        return sum(v if k == "seconds" else ngspice_seconds(v) for k, v in sims.items())
+    return sum(map(ngspice_seconds, sims)) if isinstance(sims, list) else 0.0
 
 
 def verdict_table(reports):

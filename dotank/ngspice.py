@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from dotank.kit import kit_root
@@ -26,12 +27,16 @@ def run(deck_text, rundir, name="deck"):
     deck = rundir / f"{name}.cir"
     deck.write_text(deck_text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
+    t0 = time.monotonic()
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, env=env,
                           capture_output=True, text=True)
+    seconds = time.monotonic() - t0
     (rundir / f"{name}.out").write_text(proc.stdout + proc.stderr)
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice not found on PATH")
-    return parse(proc.stdout)
+    out = parse(proc.stdout)
+    out["seconds"] = seconds           # wall time of the run (one thread: about its CPU time)
+    return out
 
 
 def parse(text):

@@ -4,7 +4,8 @@ Route: klayout-pex 2.5D in --mode RC (devices black-boxed, their models stay) on
 where every npn13G2 is cut down to its terminal metals with a port label on each terminal
 (kpex's tech info cannot model the emitter window, so it refuses the HBT); the HBTs are put back
 as npn13G2 subcircuits on those port nodes. The device list is checked against the kit's KLayout LVS
-(--net_only) on the untouched layout. The full netlist is kept (*_rc_full.spice); for simulation the
+(--net_only) on the untouched layout. kpex's anonymous nets are renumbered by what they connect
+(canonical_nets), and kpex runs on one thread, so two runs give one netlist. The full netlist is kept (*_rc_full.spice); for simulation the
 MIM top plates are tied to their terminals (dotank/plates.py), MOS fingers merged (dotank/fingers.py)
 and the RC network reduced (dotank/reduce.py).
 
@@ -26,6 +27,7 @@ from dotank.plates import tie_plates
 from dotank.reduce import reduce_subckt
 
 CELL = "dco_core_spine"
+KPEX_PDK = "ihp-sg13g2"        # kpex's tech for the kit: one typical RC technology (specs/dco.toml [extraction])
 PINS = ["VDD", "VSS", "P", "N", "IREF", "C", "F"]   # the spine's pins, order of dotank/gen.py (gen.pins)
 EMWIND = (33, 0)
 HBT_PIN_LAYERS = {(8, 2): (8, 25), (10, 2): (10, 25)}  # pin shape -> its text layer (Metal1, Metal2)
@@ -322,7 +324,7 @@ def check_cell(gds, cell):
 
 # ---- the route -----------------------------------------------------------------------------
 
-def extract(gds, outdir, cell=CELL, threads=2):
+def extract(gds, outdir, cell=CELL, threads=1):
     gds, outdir = Path(gds).resolve(), Path(outdir).resolve()
     if not gds.is_file():
         raise PexError(f"GDS not found: {gds}")
@@ -349,7 +351,7 @@ def extract(gds, outdir, cell=CELL, threads=2):
 
     stub = rundir / f"{cell}_hbt_stub.gds"
     hbts = stub_hbts(gds, cell, stub)
-    run([kpex, "extract", "--pdk", "ihp-sg13g2", "--gds", str(stub), "--cell", cell, "--2.5D",
+    run([kpex, "extract", "--pdk", KPEX_PDK, "--gds", str(stub), "--cell", cell, "--2.5D",
          "--mode", "RC", "--blackbox", "true", "--log-level", "warning", "--cache-lvs", "false",
          "--threads", str(threads), "--out-dir", str(rundir / "kpex"), "--reduce", "floating"],
         rundir / "kpex.log", rundir)
@@ -377,7 +379,7 @@ def main(argv=None):
     ap.add_argument("gds")
     ap.add_argument("outdir")
     ap.add_argument("--cell", default=CELL)
-    ap.add_argument("--threads", type=int, default=2)
+    ap.add_argument("--threads", type=int, default=1)
     a = ap.parse_args(argv)
     try:
         out, st = extract(a.gds, a.outdir, a.cell, a.threads)

@@ -5,7 +5,7 @@ from pathlib import Path
 SPEC = Path(__file__).resolve().parent.parent / "specs" / "dco.toml"
 FIELDS = ("id", "kind", "text", "brief", "unit", "direction", "corners", "revision")
 DIRECTIONS = ("min", "max", "cover")
-CORNER_KEYS = ("mos", "hbt", "cap", "res", "temp")
+CORNER_KEYS = ("mos", "hbt", "cap", "res", "temp", "rc")
 
 
 class SpecError(ValueError):
@@ -41,7 +41,11 @@ def load(path=SPEC):
         if entry.get("view") not in (None, "pre", "post"):
             raise SpecError(f"spec: open-figures entry '{rid}' names unknown view '{entry.get('view')}'")
         open_rows.append(entry)
-    return dict(supply=data.get("supply"), corners=corners, rows=rows, open=open_rows)
+    ext = data.get("extraction") or {}
+    for name, c in corners.items():
+        if c["rc"] != ext.get("rc"):
+            raise SpecError(f"spec: corner '{name}' pairs with RC '{c['rc']}', the extraction has '{ext.get('rc')}'")
+    return dict(supply=data.get("supply"), corners=corners, rows=rows, open=open_rows, extraction=ext)
 
 
 def _check_row(row, i, corners, seen):

@@ -1,5 +1,6 @@
 """Shared fixtures: the kit (or 'nokit'), the references and the planted-fault cases, run once."""
 import json
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,8 +25,10 @@ def reports(kit_root):
     """Run the references (dco_core, the spine) and every case in tests/cases at once, each in its own
     build folder; their ngspice runs share one pool sized from the cores this process may use."""
     jobs = [("ref", dict(flow.REF)), ("spine", dict(flow.SPINE))] + [(p.stem, flow.load_case(p)) for p in CASE_FILES]
+    def progress(line, flush=True):          # one line per step, live in the CI log (past pytest's capture)
+        print(line, file=sys.__stdout__, flush=flush)
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {name: pool.submit(flow.run_case, case) for name, case in jobs}
+        futures = {name: pool.submit(flow.run_case, case, flow.BUILD, progress) for name, case in jobs}
         return {name: f.result() for name, f in futures.items()}
 
 
@@ -38,7 +41,5 @@ def pytest_terminal_summary(terminalreporter):
     measured = json.loads(ref.read_text())["open"] if ref.is_file() else None
     for e in entries:
         tr.write_line(f"OPEN {e['row']}{' (' + e['view'] + ')' if e.get('view') else ''}: {e['reason']}")
-    if measured is not None:
-        for line in measured:
-            tr.write_line(f"  measured: {line}")
-    tr.write_line(f"{len(entries)} open figure(s)")
+    tr.write_line(f"{len(entries)} open figure(s)" + ("" if measured is None else
+                  f"; the reference run of this session finds {len(measured)} open"))

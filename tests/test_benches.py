@@ -24,3 +24,34 @@ def test_hbt_nodes_extracted(tmp_path):
 def test_one_hbt_is_an_error():
     with pytest.raises(ValueError, match="1 npn13G2"):
         benches.hbt_nodes(CDL)
+
+
+def test_gates_of_a_code():
+    """Coarse code 5 = bits 0 and 2 on; fine count 3 = F_0, F_1, F_2 on (thermometer)."""
+    from dotank import design
+    g = benches.gates(design.CORE, (5, 3))
+    assert [g[f"C_{b}"] for b in range(5)] == [1, 0, 1, 0, 0]
+    assert [g[f"F_{u}"] for u in range(63)] == [1] * 3 + [0] * 60
+    assert benches.gates(design.SPINE, (1, 0)) == {"C": 1, "F": 0}
+    with pytest.raises(ValueError, match="outside the word"):
+        benches.gates(design.CORE, (32, 0))
+    with pytest.raises(ValueError, match="outside the word"):
+        benches.gates(design.CORE, (0, 64))
+
+
+def test_resonance_of_an_lc_tank():
+    """Three AC points of an ideal parallel RLC give its resonance and conductance back."""
+    import math
+    L, C, G = 4e-9, 1.9e-12, 1e-3
+    f0 = 1 / (2 * math.pi * math.sqrt(L * C))
+    rows = [(f, G, 2 * math.pi * f * C - 1 / (2 * math.pi * f * L)) for f in (0.9 * f0, f0, 1.1 * f0)]
+    f, g = benches.resonance(rows)
+    assert abs(f / f0 - 1) < 1e-9 and abs(g / G - 1) < 1e-9
+    rows = [(f, G, 2 * math.pi * f * C - 1 / (2 * math.pi * f * L)) for f in (1.2 * f0, 1.3 * f0, 1.4 * f0)]
+    assert abs(benches.resonance(rows)[0] / f0 - 1) < 1e-6       # points all above: still the root
+
+
+def test_tune_rows_must_match_codes(tmp_path):
+    (tmp_path / "tune.txt").write_text(" frequency real(yt) imag(yt)\n 1e9 1e-3 -1e-3\n 2e9 1e-3 1e-3\n")
+    with pytest.raises(RuntimeError, match="2 AC rows for 1 codes"):
+        benches.read_tune(tmp_path / "tune.txt", [(0, 0)])

@@ -53,3 +53,13 @@ def test_missing_gds_is_one_line_error(tmp_path):
                        capture_output=True, text=True)
     assert p.returncode == 1
     assert p.stderr.strip().count("\n") == 0 and "GDS not found" in p.stderr
+
+
+def test_anonymous_nets_renumbered_by_what_they_connect():
+    """Two kpex runs that number the same anonymous nets differently give one netlist."""
+    a = ("X$1 \\$14 C.P0.GatPoly \\$11 VSS sg13_lv_nmos w=3e-06 l=1.3e-07\n"
+         "X$2 P \\$14.P1.MIM cap_cmim w=5e-06 l=5e-06 m=1\nX$3 N \\$11 cap_cmim w=5e-06 l=5e-06 m=1\n"
+         "Cext_1 \\$14.$2.Metal1 VSS 1f\nRext_1 \\$11 \\$11.$3.Metal2 2\n")
+    b = a.replace("$14", "$X").replace("$11", "$14").replace("$X", "$11")
+    assert a != b and pex.canonical_nets(a) == pex.canonical_nets(b)
+    assert "$a0" in pex.canonical_nets(a) and "$14" not in pex.canonical_nets(a)

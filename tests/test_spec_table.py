@@ -8,6 +8,9 @@ from dotank import spec
 BAD = Path(__file__).parent / "cases" / "bad_spec"
 BINDING = {"coverage", "fine_step", "core_current", "amplitude", "startup", "loop_gain"}
 STRETCH = {"phase_noise", "area", "vce_peak"}
+EXPECT = {"bad_direction": "direction 'sideways'", "missing_limit": "binding but has no limit",
+          "open_unknown_row": "unknown row 'coverage'", "revision_factor": "more than a factor of 2",
+          "unknown_corner": "unknown corners ['hot']"}
 
 
 def test_table_has_every_brief_row():
@@ -37,7 +40,7 @@ def test_malformed_table_is_refused_in_one_line(path):
         spec.load(path)
     msg = str(err.value)
     assert "\n" not in msg and msg.startswith("spec:")
-    assert "amplitude" in msg or "coverage" in msg or "corner" in msg
+    assert EXPECT[path.stem] in msg
 
 
 def test_missing_table_named():
@@ -67,4 +70,20 @@ def test_open_entry_with_unknown_view(tmp_path):
     bad = tmp_path / "dco.toml"
     bad.write_text(spec.SPEC.read_text().replace('view = "post"', 'view = "postlayout"', 1))
     with pytest.raises(spec.SpecError, match="unknown view"):
+        spec.load(bad)
+
+
+def test_corner_rc_pairing():
+    """Every corner's post-layout run uses the one typical RC technology that extraction has, and the
+    extraction step runs kpex with the kit the spec names."""
+    from dotank import pex
+    sp = spec.load()
+    assert sp["extraction"]["pdk"] == pex.KPEX_PDK == "ihp-sg13g2"
+    assert {c["rc"] for c in sp["corners"].values()} == {sp["extraction"]["rc"]} == {"typical"}
+
+
+def test_corner_with_another_rc_refused(tmp_path):
+    bad = tmp_path / "dco.toml"
+    bad.write_text(spec.SPEC.read_text().replace('[corners.slow]\nrc = "typical"', '[corners.slow]\nrc = "rcworst"'))
+    with pytest.raises(spec.SpecError, match="corner 'slow' pairs with RC 'rcworst'"):
         spec.load(bad)

@@ -1,4 +1,8 @@
+[extraction]
+rc = "typical"
+
 [corners.tt]
+rc = "typical"
 mos = "mos_tt"
 hbt = "hbt_typ"
 cap = "cap_typ"

@@ -7,71 +7,147 @@ A reference digitally controlled LC oscillator (DCO) on IHP SG13G2 that anyone c
 ## The two commands
 
 ```sh
-make all    # main job: the reference spine DCO core through every bench and sign-off step to its datasheet
-make test   # the tests (what CI runs): the same flow plus every planted fault, held against the spec table
+make all    # main job: dco_core through every bench, the spine size through layout and sign-off; datasheets
+make test   # the tests (what CI runs): the same references plus every planted fault, held against the spec table
 ```
 
 Both set up what they need on a fresh machine: `.venv` (Python 3.11: hdl21, ihp-hdl21, pytest, from
 `env/requirements-hdl.txt`) and `.venv-pex` (Python 3.12: klayout-pex, from `env/requirements-pex.txt`).
 They need the tools of the `chip` machine on PATH (ngspice 45, KLayout 0.30) and the kit under
 `PDK_ROOT` (default `/opt/pdk`, with `ihp-sg13g2`). Without the kit every kit test reports `nokit` and fails.
-`make test` takes about 15 minutes on 8 cores (about 75 CPU-minutes). Run one of the two at a time in a
-checkout: each case has one build folder (`build/<case>`), shared by no other case but by a second run.
 
-## What the flow does (dotank/flow.py)
+`make all` prints one line per step (`[case i/n mm:ss] what runs`), then a verdict table, and exits 0
+only when the block meets its spec (no miss and an empty open-figures list); today it exits 1 because
+dco_core's post-layout figures stand open. It writes `build/<case>/datasheet.md` and publishes them to
+`datasheet/dco_core.md` and `datasheet/dco_core_spine.md`. `make test` writes under `build/` only; a test
+fails when a committed datasheet differs from the run's beyond the run-to-run tolerance (0.2 %).
+Run one of the two at a time in a checkout: each case has one build folder (`build/<case>`).
+The ngspice runs of all cases share one pool of workers sized from the cores the process may use
+(`os.sched_getaffinity`), one thread per ngspice run.
 
-1. **Generator** (`dotank/gen.py`, Hdl21 + ihp-hdl21): one Hdl21 module writes both the simulation
-   netlist and the LVS schematic (CDL, `dotank/cdl.py`). Sizes live in one place, `dotank/design.py`.
-   `ptap1` is not in ihp-hdl21; it is declared as an Hdl21 `ExternalModule` in `gen.py`. No plain
-   SPICE is hand-written for the cell.
-2. **Specification table** `specs/dco.toml`: the brief's six binding rows and three stretch rows,
-   the corners, the revision slot of each row, and the open-figures list. `dotank/spec.py` refuses a
-   malformed table with a one-line error naming the row.
-3. **Benches** (`benches/`, batch ngspice 45 decks; each run in its own folder with the kit's
-   `.spiceinit` and one thread): `tran.cir` (start-up: frequency, differential peak amplitude, time to
-   90 % amplitude, core current, peak Vce at each pair device's own collector and emitter nodes, in
-   either view) at every code of the spine word; `ac_loop.cir` (loop gain
-   gm*Rp, gm = -2 Re(Y_diff) of the core at P-N, Rp = Q omega L of the coil, thesis 2.5 eq. 2.4).
-   The coil is a stated pi-model (`benches/coil.inc`: L = 3.0 nH differential with centre tap,
-   series loss for Q = 12 at 1.83 GHz, shunt C per side), outside the LVS cell.
-   Corners (spec file): tt (mos_tt, hbt_typ, cap_typ, res_typ, 27 C), slow (mos_ss, hbt_wcs,
-   cap_wcs, res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
-   `mc_fine.cir`: short fixed-seed mismatch Monte Carlo at tt (the kit's `*_mismatch` sections,
-   seeds 7 and 8, 4 samples each), coarse bit on: the fine step per sample, and the amplitude and
-   core current of each sample, which are held to their rows like the corner figures (the tail
-   mirror's ratio is what matching sets there: 4 um2 reference device, sigma about 2 %).
-4. **Layout** (`layout/`, KLayout Python from the SG13_dev PCells, wired by own code). GDS goes to
-   `build/` and is never committed.
-5. **DRC** with the kit's `run_drc.py` (full deck, no density: density only on a finished tile).
-6. **LVS** with the kit's `run_lvs.py --run_mode=deep`, verdict read from its report.
-7. **R and C extraction** and the same benches on the extracted netlist (`dotank/pex.py`). Route:
+## The block: dco_core
+
+One Hdl21 generator (`dotank/gen.py`, with ihp-hdl21) writes every size of the core, both its
+simulation netlist and its LVS schematic (flat CDL, `dotank/cdl.py`). Sizes live in one place,
+`dotank/design.py`:
+
+- **dco_core** (the reference): 5 binary coarse bits (bit b is 2^b unit cells), 63 unary fine units,
+  pins `VDD VSS P N IREF C[4:0] F[62:0]` (netlisted `C_4 .. C_0`, `F_62 .. F_0`; the fine word is
+  thermometer-coded, its binary-to-thermometer decoder is digital and outside the core).
+- **dco_core_spine**: the same generator at 1 coarse bit and 1 fine unit (pins `C`, `F`). It is the
+  laid-out, signed-off size until dco_core is laid out (next issue): DRC, LVS, R and C extraction and
+  the layout faults run on it. It is held to the rows its size defines (current, amplitude, start-up,
+  loop gain); the word rows (coverage, fine_step) bind dco_core.
+
+A unit cell is a cap_cmim from each tank port to its switch node and an rhigh from each switch node to
+VSS (the switch's drain/source bias); the k unit cells of a coarse bit share one pair of switch nodes
+and one sg13_lv_nmos switch of k times the unit's width. The cross-coupled npn13G2 pair (Nx = 4) sits
+on an sg13_lv_nmos tail mirrored from IREF; two anti-parallel cap_cmim form the fixed tank cap.
+The spiral is outside the LVS cell: benches attach a stated coil pi-model at P/N (`benches/coil.inc`:
+L = 4.0 nH differential with centre tap, series loss for Q = 12 at 1.83 GHz, 50 fF to substrate per side).
+
+### Hand analysis (dotank/hand.py; tests/test_hand.py holds each figure against the benches)
+
+The numbers were chosen by hand first, then confirmed by the benches; `dotank/hand.py` is that
+analysis as code, from the kit's own model constants (cmim 1.5 fF/um2 and 0.04 fF/um; rhigh 1360
+ohm/sq with its end caps).
+
+1. **Coil, L = 4.0 nH (not 3.0).** The amplitude is current-limited: the pair steers the tail current
+   I fully, so the differential amplitude is (2/pi) I Rp (the fundamental of thesis 2.5 eq. 2.7's
+   I_tail Rp), with Rp = Q omega L (thesis 2.4 eq. 2.2-2.3). The core current row allows 1.5 mA and
+   needs 5 % margin over mismatch (mean + 3 sigma <= 1.425 mA), so the tail can carry about 1.2 mA.
+   At 3.0 nH, Rp is 400 to 430 ohm over the band and (2/pi) I Rp = 306 to 327 mV: no margin over
+   300 mV before any bank loss. At 4.0 nH Rp is 534 to 570 ohm and the hand amplitude 408 to 436 mV.
+   Q stays the stated 12; the tank then needs about 1.9 pF at 1.83 GHz.
+2. **Bias:** IREF = 50 uA, mirror 4 um / 1 um, tail 24 fingers of the same: I_tail = 1.20 mA, core
+   current 1.25 mA. The ratio is 24 rather than 56 so that IREF charges the mirror gates in a few ns
+   (start-up from the IREF step).
+3. **Loop gain:** gm = Ic / phi_t = 23 mS per device at 27 C; gm Rp = 12.4 to 13.2 (9.3 to 10.0 at
+   125 C), far above thesis eq. 2.4 (gm >= 2/Rp) and eq. 2.8 (>= 4/Rp). The bench's gm is net of the
+   core's own losses (banks, bias resistors), so it reads about 0.77 of this.
+4. **Coverage:** the MIM caps move +-10 % over the corners (cap_wcs / cap_bcs), so at one code f moves
+   about +-5 %: about 90 MHz either way, plus the band (60 MHz). The coarse bank must span that with
+   room: unit cell 5.2 um x 5.2 um cmim (41 fF), switch 12 um / 0.13 um. On, a unit adds 20.7 fF in
+   series, off 5.1 fF (switch node 13.5 fF to VSS), so dC = 15.6 fF and the coarse LSB is 7 to 9 MHz
+   near the band; 31 LSBs span about 320 MHz at tt.
+5. **Fine step:** df = f/2 dC/C with C = 1/(omega^2 L) and f^3 growth over the fine range. A 2.65 um
+   cmim (11.7 fF) with a 1.3 um switch gives dC of about 3.2 fF: about 1.3 to 1.5 MHz at tt, up to
+   about 1.8 MHz at the top of the slow corner's fine range (caps +10 %), 5 % under the 2 MHz limit
+   with room for mismatch (cmim mismatch 1 %/sqrt(area) gives 0.4 % per unit).
+6. **Coarse LSB below (fine range - 60 MHz):** 63 units give 75 to 105 MHz of fine range over the
+   corners (smallest at fast, caps -10 %), so the fine range covers the band plus one coarse LSB
+   wherever the band falls; what is left is the margin at the worse band edge.
+7. **Bias resistors and settling.** Off, a unit loads the tank through its rhigh (the cap is nearly a
+   short at f): the conductance of all off resistors is 156 uS differential, 8.6 % of the coil's.
+   But the switch nodes settle after the supply step with tau = R (C_unit + C_node): with one pair of
+   large resistors per bit, the MSB's nodes took over 100 ns and the amplitude and frequency crept for
+   hundreds of ns (measured). So every unit cell has its own resistors (166 kOhm coarse, 503 kOhm fine)
+   and every bit settles with the unit's tau, about 9 and 10 ns.
+8. **Start-up** is then set by the mirror and the switch nodes, about 15 ns.
+
+### Benches (benches/, ngspice 45 in batch, each in its own run folder with the kit's .spiceinit)
+
+- `tune_ac.cir`: the **tuning sweep**. Small-signal resonance of core plus coil at every code of the
+  word (32 x 64 codes) at every corner: Y = 1/(V(P)-V(N)) under a differential AC current at three
+  points around each code's hand estimate; Im Y = 0 from a fit in omega^2. `.option noopiter`: at the
+  slow corner the direct Newton step fails at every code and gmin stepping follows anyway.
+- **Coarse code per corner**: transients at the word's two extremes give the corner's large-signal
+  shift (transient over AC frequency, about +0.4 %); the AC sweep times that shift picks the coarse
+  code whose fine range leaves the most band to spare at its worse edge.
+- `tran.cir`: start-up transient (supply and IREF step, 80 ns, largest step 4 ps; frequency over 40
+  periods from 50 ns): frequency, amplitude, time to 90 %, core current (VDD pin plus IREF), peak Vce
+  at each pair device's own nodes. At each corner's **codes in use** (its coarse code with the fine
+  bank all off and all on: the coverage figure), at fine count 1 (one fine step in transient, held
+  within 10 % of the AC step) and at the word's extremes (printed only).
+- `ac_loop.cir`: loop gain gm Rp, gm = -2 Re(Y_diff) of the core at the code's own resonance, Rp the
+  coil model's parallel loss at that frequency (`design.coil_rp_at`).
+- `mc_ac.cir`: fixed-seed mismatch Monte Carlo (the kit's `*_mismatch` sections, `setseed` before a
+  `reset` loop; seeds 11 to 14, 10 samples each): all 63 fine steps at tt and at the corner with the
+  largest step, 40 samples.
+- `mc_tran.cir`: the same 40 samples at tt, amplitude and core current at both codes in use (largest
+  step 16 ps: amplitude and current only); each sample and mean -+ 3 sigma are held to their rows.
+- `isf.cir`, `noise.cir`: phase noise at 1 MHz (stretch row) at tt: ISF by charge injection in
+  transient (8 points a period) with the core's .noise current and the coil's 4kT/Rp.
+
+Corners (specs/dco.toml): tt (mos_tt, hbt_typ, cap_typ, res_typ, 27 C), slow (mos_ss, hbt_wcs, cap_wcs,
+res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
+
+## The spine: layout and sign-off (dotank/flow.py steps layout, drc, lvs, post)
+
+1. **Layout** (`layout/dco_core_spine.py`, KLayout Python from the SG13_dev PCells, own wiring). GDS goes
+   to `build/` and is never committed.
+2. **DRC** with the kit's `run_drc.py` (full deck, no density: density only on a finished tile).
+3. **LVS** with the kit's `run_lvs.py --run_mode=deep`, verdict read from its report.
+4. **R and C extraction** and the same benches on the extracted netlist (`dotank/pex.py`). Route:
    klayout-pex 0.6.12 2.5D `--mode RC --blackbox true --reduce floating` on a copy of the layout in
    which each npn13G2 is cut down to its terminal metals with a port label per terminal (kpex's tech
    has no emitter-window layer and refuses the HBT; Magic mis-extracts it); the HBTs are put back on
    those port nodes, and the device list is checked against the kit LVS extraction of the untouched
-   layout. For simulation three steps follow, each with a stated physical reason:
+   layout. kpex numbers its anonymous nets in no fixed order from run to run (measured: two runs, one
+   thread each, named the same net $14 and $15), so `dotank.pex.canonical_nets` renumbers them by what
+   they connect. For simulation three steps follow, each with a stated physical reason:
    - each cap_cmim top plate is tied to its terminal (`dotank/plates.py`): kpex tiles the MIM plate
-     (13.4 ohm/sq) and hangs the terminal on one node of it, so the whole tank current would cross the
-     plate sideways; in silicon it rises through the PCell's TopVia1 array over the whole plate (the
-     kit model's own 55 mOhm stands for that path). The TopVia1 resistors stay, in parallel. Measured
-     on the reference at slow: passive core loss at P-N 6.4 kOhm before, 11.3 kOhm after (schematic 21 kOhm);
+     (13.4 ohm/sq) and hangs the terminal on one node of it; in silicon the current rises through the
+     PCell's TopVia1 array over the whole plate. The TopVia1 resistors stay, in parallel;
    - the fingers of each MOS become one multi-finger device whose finger terminals are tied, so the
-     56 tail and 64 switch contact straps stay in parallel (`dotank/fingers.py`; hanging the merged
-     device on one finger's strap had cost 7 % of the core current and 10 % of the amplitude);
+     contact straps stay in parallel (`dotank/fingers.py`);
    - the RC network is reduced (`dotank/reduce.py`: same-net caps dropped, couplings under 0.05 fF
      grounded, nodes with RC under 0.5 ps eliminated by star-mesh).
-   The full netlist stays beside it (`*_rc_full.spice`). Monte Carlo and the phase-noise ISF run on the
-   schematic view only (they would take most of the CI budget on the extracted netlist).
-8. **Checker** (`dotank/checker.py`): every figure against the table per view and corner, the
-   datasheet `datasheet/dco_core_spine.md`, and the open-figures list (printed by every test run).
-9. **Planted faults** in `tests/cases/*.toml`, each a known-bad submission that must fail the checks it names
-   (and the reference must pass): tail at half width (amplitude), opened MSB switch in layout (LVS and
-   the MSB's frequency step: coverage itself is on the open-figures list), shorted pair base nets in
-   layout (LVS and start-up), cut switch spacing (DRC). A case fails a row only on a measured miss.
+   The full netlist stays beside it (`*_rc_full.spice`).
+5. **Checker** (`dotank/checker.py`): every figure against the table per view and corner, the
+   datasheet, and the open-figures list (printed by every test run).
+
+## Planted faults (tests/cases/*.toml)
+
+Each is a known-bad submission that must fail the checks it names while its reference passes them;
+until dco_core is laid out they run on the spine: tail at half width (amplitude), opened MSB switch in
+layout (LVS and the MSB's frequency step, `tuning_word`), shorted pair base nets in layout (LVS and
+start-up), cut switch spacing (DRC). A case fails a row only on a measured miss. A malformed case, an
+unknown block or fault, or layout steps on a size without a layout is refused in one line.
 
 ## Layout of the repository
 
-`dotank/` package (generator, spec loader, benches runner, checker, flow), `benches/` ngspice decks,
-`layout/` KLayout Python, `specs/` the specification table (one file), `tests/` pytest
-(`tests/cases`: inputs the project writes itself, among them the known-bad submissions;
-`tests/fixtures`: files from elsewhere), `datasheet/` the committed datasheet.
+`dotank/` the engine (generator, sizes, hand analysis, spec loader, benches, core benches, checker,
+flow, layout steps, extraction), `benches/` ngspice decks, `layout/` KLayout Python, `specs/` the
+specification table (one file), `tests/` pytest (`tests/cases`: inputs the project writes itself,
+among them the known-bad submissions), `datasheet/` the published datasheets.
