@@ -23,7 +23,7 @@ def test_gamma_periodic(pn):
 def test_gamma_sine_like(pn):
     """LC tank: Gamma_rms near 1/sqrt(2), phases spread evenly over one period."""
     assert 0.5 < pn["gamma_rms"] < 0.9
-    steps = [b - a for a, b in zip(pn["phases"], pn["phases"][1:])]
+    steps = [(b - a) % 1.0 for a, b in zip(pn["phases"], pn["phases"][1:])]      # phases are modulo one period
     assert all(abs(s - 1 / phasenoise.K) < 0.1 / phasenoise.K for s in steps)
 
 
