@@ -121,3 +121,43 @@ def test_mc_sample_one_sigma_past_fails():
     assert min(st["off"]["amp"]) > 300 and st["off"]["amp_lo3"] < 300
     hot = checker.mc_stats(_mc(good, [1.2e-3] * 39 + [1.501e-3]))
     assert max(hot["off"]["icore"]) > 1.5
+
+
+def _word_sim(mct):
+    """A synthetic bench result of dco_core at one corner (coarse code 15), Monte Carlo included."""
+    from dotank import core, design
+    nf = design.CORE["fine"]["units"]
+    tune = {core.tag((15, k)): (1.88e9 - 1.4e6 * k, -7e-3) for k in range(nf + 1)}
+    tran = {core.tag(c): dict(amp=0.40, icore=1.25e-3, t90=15e-9, freq=f, vce1max=0.8, vce2max=0.8)
+            for c, f in (((15, 0), 1.885e9), ((15, 1), 1.8836e9), ((15, nf), 1.797e9),
+                         ((0, 0), 2.03e9), ((31, nf), 1.68e9))}
+    loop = {core.tag((15, 0)): dict(loopgain=9.0), core.tag((15, nf)): dict(loopgain=8.0)}
+    return dict(coarse=15, tune=tune, tran=tran, loop=loop, mc_ac=[], mc_tran=mct)
+
+
+def test_mc_samples_reach_the_rows():
+    """The row figures of a corner with a Monte Carlo take its worst sample and its 3-sigma edge."""
+    from dotank import design
+    good = [0.36 + 0.002 * ((i % 5) - 2) for i in range(40)]
+    fig = checker.figures(_word_sim(_mc(good, [1.25e-3] * 40)), design.CORE, 300.0)
+    assert checker.judge(ROWS["amplitude"], fig["amplitude"])[0] and fig["amplitude"] < 360
+    low = checker.figures(_word_sim(_mc(good[:-1] + [0.295], [1.25e-3] * 40)), design.CORE, 300.0)
+    assert not checker.judge(ROWS["amplitude"], low["amplitude"])[0]
+    hot = checker.figures(_word_sim(_mc(good, [1.25e-3] * 39 + [1.51e-3])), design.CORE, 300.0)
+    assert not checker.judge(ROWS["core_current"], hot["core_current"])[0]
+    wide = [0.345 + 0.02 * (1 if i % 2 else -1) for i in range(40)]
+    spread = checker.figures(_word_sim(_mc(wide, [1.25e-3] * 40)), design.CORE, 300.0)
+    assert min(wide) > 0.3 and not checker.judge(ROWS["amplitude"], spread["amplitude"])[0]
+
+
+def test_word_figures():
+    """Coverage from the transients at the fine ends of the coarse code, fine steps from the AC sweep,
+    loop gain the worse code in use; a non-monotonic AC step fails fine_step."""
+    from dotank import core, design
+    sim = _word_sim({})
+    fig = checker.figures(sim, design.CORE, 300.0)
+    assert fig["coverage"] == {"15": (1.797, 1.885)} and checker.judge(ROWS["coverage"], fig["coverage"])[0]
+    assert fig["fine_step"] == pytest.approx((1.4, 1.4)) and fig["loop_gain"] == 8.0
+    assert fig["step_tran"] == pytest.approx(1.4)
+    sim["tune"][core.tag((15, 10))] = (sim["tune"][core.tag((15, 9))][0] + 1e3, -7e-3)
+    assert not checker.judge(ROWS["fine_step"], checker.figures(sim, design.CORE, 300.0)["fine_step"])[0]
