@@ -5,6 +5,7 @@ thermometer count (fine units 0 .. fine-1 on).
 """
 import json
 import math
+import multiprocessing
 import os
 import threading
 from concurrent.futures import ProcessPoolExecutor
@@ -175,7 +176,9 @@ def pool():
     global _POOL
     with _LOCK:
         if _POOL is None:
-            _POOL = ProcessPoolExecutor(max_workers=cores())
+            # spawned, not forked: a forked worker would inherit the pipes of a tool that another thread
+            # runs at that moment (klayout, kpex) and hold them open, and that thread would wait forever
+            _POOL = ProcessPoolExecutor(max_workers=cores(), mp_context=multiprocessing.get_context("spawn"))
         return _POOL
 
 
