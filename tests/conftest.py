@@ -25,12 +25,12 @@ def reports(kit_root, request):
     """Run the references (dco_core, the spine) and every case in tests/cases at once, each in its own
     build folder; their ngspice runs share one pool sized from the cores this process may use."""
     jobs = [("ref", dict(flow.REF)), ("spine", dict(flow.SPINE))] + [(p.stem, flow.load_case(p)) for p in CASE_FILES]
-    tr = request.config.pluginmanager.get_plugin("terminalreporter")
+    capman = request.config.pluginmanager.get_plugin("capturemanager")
     lock = threading.Lock()
 
     def progress(line, flush=True):          # one line per step, live in the CI log (past pytest's capture)
-        with lock:
-            tr.write_line(line) if tr is not None else print(line, flush=flush)
+        with lock, capman.global_and_fixture_disabled():
+            print(line, flush=True)
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = {name: pool.submit(flow.run_case, case, flow.BUILD, progress) for name, case in jobs}
         return {name: f.result() for name, f in futures.items()}
