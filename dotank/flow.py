@@ -106,17 +106,8 @@ def run_case(case, build=BUILD, out=print):
     net = gen.write(d / "netlist", sz)
     report = dict(case=case["name"], block=case["block"], cell=cell, views={}, drc=None, lvs=None,
                   phasenoise=None, coarse={})
-    if "pre" in case["steps"]:
-        sims = core.run(net, sz, corners, d / "sim_pre", mc=case["mc"], log=lambda w: log(f"{cell} pre: {w}"))
-        (d / "sim_pre.json").write_text(json.dumps(sims, default=_json))
-        report["seconds"] = dict(pre=ngspice_seconds(sims))
-        report["views"]["pre"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
-        report["coarse"] = {c: s.get("coarse") for c, s in sims.items()}
-        report["shift"] = {c: s.get("shift") for c, s in sims.items()}
-        if wants_phase_noise(case):
-            log(f"{cell} pre: phase noise (ISF by charge injection, .noise) at tt")
-            report["phasenoise"] = phase_noise(report["views"]["pre"], net, sz, sims, corners, d / "sim_pre")
-    if "layout" in case["steps"]:
+    rc = None
+    if "layout" in case["steps"]:     # first: the layout steps run beside the ngspice pool, not after it
         from dotank import layoutflow
         log(f"{cell}: layout (KLayout, SG13_dev PCells), fault {case['fault']}")
         gds = layoutflow.layout(d / "layout" / f"{cell}.gds", case["fault"])
@@ -130,11 +121,22 @@ def run_case(case, build=BUILD, out=print):
         if "post" in case["steps"]:
             log(f"{cell}: R and C extraction")
             rc = layoutflow.pex(gds, d / "pex")
-            sims = core.run(rc, sz, corners, d / "sim_post", mc=False, log=lambda w: log(f"{cell} post: {w}"))
-            report.setdefault("seconds", {})["post"] = ngspice_seconds(sims)
-            report["views"]["post"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
-            if "tt" in report["views"]["post"]:
-                report["views"]["post"]["tt"]["area"] = report["area_mm2"]
+    if "pre" in case["steps"]:
+        sims = core.run(net, sz, corners, d / "sim_pre", mc=case["mc"], log=lambda w: log(f"{cell} pre: {w}"))
+        (d / "sim_pre.json").write_text(json.dumps(sims, default=_json))
+        report["seconds"] = dict(pre=ngspice_seconds(sims))
+        report["views"]["pre"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
+        report["coarse"] = {c: s.get("coarse") for c, s in sims.items()}
+        report["shift"] = {c: s.get("shift") for c, s in sims.items()}
+        if wants_phase_noise(case):
+            log(f"{cell} pre: phase noise (ISF by charge injection, .noise) at tt")
+            report["phasenoise"] = phase_noise(report["views"]["pre"], net, sz, sims, corners, d / "sim_pre")
+    if rc is not None:
+        sims = core.run(rc, sz, corners, d / "sim_post", mc=False, log=lambda w: log(f"{cell} post: {w}"))
+        report.setdefault("seconds", {})["post"] = ngspice_seconds(sims)
+        report["views"]["post"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
+        if "tt" in report["views"]["post"]:
+            report["views"]["post"]["tt"]["area"] = report["area_mm2"]
     if case["block"] not in LAID_OUT and case["name"] == "ref":
         report["views"]["post"] = {}          # no layout yet: every post-layout figure stands open
     log(f"{cell}: checks against specs/dco.toml")

@@ -17,7 +17,6 @@ cyclostationary shaping ignored: an upper estimate), no 1/f up-conversion (offse
 """
 import math
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,7 +32,6 @@ TW = 2e-12               # half-width of the triangular current pulse
 OFFSET = 1e6             # phase-noise offset, Hz
 RSENSE = 1.0             # noiseless sense resistor per side, ohm
 KB = 1.380649e-23
-JOBS = 3                 # ngspice processes at once (never more than 4)
 
 
 def _pwl(times, amp):
@@ -50,12 +48,15 @@ def _isf_vals(corner, dut, sz, code, tstop, tstart, inj, amp):
                 RELTOL=RELTOL, INJ=_pwl(inj, amp), MEAS=meas, TSTART=f"{tstart:.15e}")
 
 
-def _run(args):
-    bench, rundir, vals = args
-    out = benches.run_bench(bench, rundir, vals)
-    if bench == "isf":
-        data = np.loadtxt(Path(rundir) / "vd.txt")
-        out["crossings"] = rising_crossings(data[:, 0], data[:, 1])
+def _runs(work):
+    """Run [(bench, rundir, vals)] on the shared ngspice pool; each ISF run gets its rising crossings."""
+    res = benches.run_jobs([(b, r, v, i) for i, (b, r, v) in enumerate(work)])
+    out = []
+    for i, (bench, rundir, _) in enumerate(work):
+        if bench == "isf":
+            data = np.loadtxt(Path(rundir) / "vd.txt")
+            res[i]["crossings"] = rising_crossings(data[:, 0], data[:, 1])
+        out.append(res[i])
     return out
 
 
@@ -79,7 +80,7 @@ def _index(cross, t):
     return int(np.searchsorted(cross, t, side="right")) - 1
 
 
-def measure(dut_netlist, corner_dict, rundir, sz, code, jobs=JOBS):
+def measure(dut_netlist, corner_dict, rundir, sz, code):
     """Phase noise of the core at OFFSET; returns pn_dbc, gamma_rms, qmax, in2, f0 and the evidence."""
     start = time.monotonic()
     rundir = Path(rundir)
@@ -88,7 +89,7 @@ def measure(dut_netlist, corner_dict, rundir, sz, code, jobs=JOBS):
         raise FileNotFoundError(f"phasenoise: no DUT netlist at {dut}")
     # stage 1: steady state, period, amplitude, reference crossing
     s1 = _isf_vals(corner_dict, dut, sz, code, TSET, TSET - 10e-9, [], 0.0)
-    c1 = _run(("isf", rundir / "isf_settle", s1))["crossings"]
+    c1 = _runs([("isf", rundir / "isf_settle", s1)])[0]["crossings"]
     if len(c1) < 12:
         raise RuntimeError(f"phasenoise: the core does not oscillate by {TSET * 1e9:.0f} ns ({len(c1)} crossings)")
     per = (c1[-1] - c1[-11]) / 10
@@ -105,8 +106,7 @@ def measure(dut_netlist, corner_dict, rundir, sz, code, jobs=JOBS):
             for name, (ti, a) in runs.items()]
     nvals = dict(benches.values(corner_dict, code, dut, sz), FN=f"{f0:.9e}", RSENSE=RSENSE)
     work.append(("noise", rundir / "noise", nvals))
-    with ThreadPoolExecutor(max_workers=min(jobs, 4)) as pool:
-        res = dict(zip(list(runs) + ["noise"], pool.map(_run, work)))
+    res = dict(zip(list(runs) + ["noise"], _runs(work)))
     amp = _amplitude(rundir / "isf_ref" / "vd.txt", t0)      # over the whole pulse train
     if abs(qset / cdiff / amp - 1) > SETTLED:
         raise RuntimeError(f"phasenoise: amplitude not settled by {TSET * 1e9:.0f} ns "

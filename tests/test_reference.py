@@ -106,3 +106,19 @@ def test_datasheet_has_every_row(reports):
                 continue
             assert f"| {row['id']} | {row['kind']} |" in text
         assert "Open-figures list" in text
+
+
+def test_coarse_step_below_fine_range_less_band():
+    """Every coarse step of the word (AC, fine bank off) is positive (the coarse word is monotonic) and
+    smaller than the corner's fine range less the 60 MHz band: wherever the band falls, one coarse code
+    covers it."""
+    import json
+    sims = json.loads((flow.BUILD / "ref" / "sim_pre.json").read_text())
+    lo, hi = spec.limit(ROWS["coverage"])
+    nb, nf = design.CORE["coarse"]["bits"], design.CORE["fine"]["units"]
+    for c, sim in sims.items():
+        t, cc = sim["tune"], sim["coarse"]
+        steps = [t[core.tag((k, 0))][0] - t[core.tag((k + 1, 0))][0] for k in range(2 ** nb - 1)]
+        fine_range = t[core.tag((cc, 0))][0] - t[core.tag((cc, nf))][0]
+        assert min(steps) > 0, c
+        assert max(steps) < fine_range - (hi - lo) * 1e9, (c, max(steps), fine_range)

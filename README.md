@@ -21,7 +21,9 @@ only when the block meets its spec (no miss and an empty open-figures list); tod
 dco_core's post-layout figures stand open. It writes `build/<case>/datasheet.md` and publishes them to
 `datasheet/dco_core.md` and `datasheet/dco_core_spine.md`. `make test` writes under `build/` only; a test
 fails when a committed datasheet differs from the run's beyond the run-to-run tolerance (0.2 %).
-Run one of the two at a time in a checkout: each case has one build folder (`build/<case>`).
+`make test` took 31 minutes on 2 cores (`taskset -c 0,1`, clean clone, empty HOME, venvs included;
+about 60 CPU-minutes). Run one of the two at a time in a checkout: each case has one build folder
+(`build/<case>`). The layout steps run first, beside the ngspice pool.
 The ngspice runs of all cases share one pool of workers sized from the cores the process may use
 (`os.sched_getaffinity`), one thread per ngspice run.
 
