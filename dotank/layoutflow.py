@@ -13,7 +13,7 @@ def layout(gds, fault="none"):
     """Draw dco_core_spine (with one planted fault, or none) into gds."""
     gds = Path(gds).resolve()
     gds.parent.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=str(kit.kit_root() / "libs.tech" / "klayout"), PDK="ihp-sg13g2")
+    env = dict(signoff._env(gds.parent), KLAYOUT_PATH=str(kit.kit_root() / "libs.tech" / "klayout"))
     proc = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "dco_core_spine.py"),
                            "-rd", f"out={gds}", "-rd", f"fault={fault}"],
                           cwd=ROOT, env=env, capture_output=True, text=True)
@@ -36,7 +36,7 @@ def pex(gds, outdir):
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     proc = subprocess.run([str(PEX_PY), "-m", "dotank.pex", str(gds), str(outdir)], cwd=ROOT,
-                          env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True)
+                          env=signoff._env(outdir), capture_output=True, text=True)
     (outdir / "pex.out").write_text(proc.stdout + proc.stderr)
     rc = outdir / "dco_core_spine_rc.spice"
     if proc.returncode != 0 or not rc.is_file():

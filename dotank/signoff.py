@@ -24,9 +24,13 @@ def _python():
     return os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
 
 
-def _env():
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, KLAYOUT_PATH=str(KLAYOUT_DIR))
-    return env
+def _env(rundir):
+    """The kit's PCell library writes its preprocessed modules under fixed names in the temp folder and
+    removes them: two KLayout runs at once race there (seen: FileNotFoundError .../ntap1_code_pre.py).
+    So every run gets a temp folder of its own."""
+    tmp = Path(rundir) / "tmp"
+    tmp.mkdir(parents=True, exist_ok=True)
+    return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, KLAYOUT_PATH=str(KLAYOUT_DIR), TMPDIR=str(tmp))
 
 
 def _need(path, what):
@@ -64,7 +68,7 @@ def drc(gds, rundir=None, topcell=TOPCELL):
            f"--run_dir={rundir}", f"--topcell={topcell}", "--no_density", f"--mp={MP}"]
     t0 = time.time()
     with open(rundir / "run_drc.out", "w") as log:
-        rc = subprocess.run(cmd, env=_env(), stdout=log, stderr=subprocess.STDOUT).returncode
+        rc = subprocess.run(cmd, env=_env(rundir), stdout=log, stderr=subprocess.STDOUT).returncode
     dt = time.time() - t0
     dbs = sorted(rundir.glob("*_full.lyrdb"))
     if not dbs:
@@ -93,7 +97,7 @@ def lvs(gds, cdl, rundir=None, topcell=TOPCELL):
            f"--netlist={cdl}", f"--run_dir={rundir}", f"--topcell={topcell}", "--run_mode=deep"]
     t0 = time.time()
     with open(rundir / "run_lvs.out", "w") as log:
-        subprocess.run(cmd, env=_env(), stdout=log, stderr=subprocess.STDOUT)
+        subprocess.run(cmd, env=_env(rundir), stdout=log, stderr=subprocess.STDOUT)
     dt = time.time() - t0
     text = (rundir / "run_lvs.out").read_text(errors="replace")
     verdict = lvs_verdict(text)
