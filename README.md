@@ -117,7 +117,9 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
 ## The spine: layout and sign-off (dotank/flow.py steps layout, drc, lvs, post)
 
 1. **Layout** (`layout/dco_core_spine.py`, KLayout Python from the SG13_dev PCells, own wiring). GDS goes
-   to `build/` and is never committed.
+   to `build/` and is never committed. Every KLayout run (layout, DRC, LVS, extraction) gets a temp
+   folder of its own (`TMPDIR`): the kit's PCell library writes and removes fixed-name files in the
+   temp folder, and two runs at once raced there.
 2. **DRC** with the kit's `run_drc.py` (full deck, no density: density only on a finished tile).
 3. **LVS** with the kit's `run_lvs.py --run_mode=deep`, verdict read from its report.
 4. **R and C extraction** and the same benches on the extracted netlist (`dotank/pex.py`). Route:
