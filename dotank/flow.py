@@ -146,7 +146,7 @@ def run_case(case, build=BUILD, out=print):
     report["failed"] = failed_checks(report, verdicts)
     entries = sp["open"] if core.is_word(sz) else []
     report["open"], report["failures"] = checker.gate(verdicts, entries)
-    report["verdicts"] = [dict(row=v["row"]["id"], met=v["met"]) for v in verdicts]
+    report["verdicts"] = [dict(row=v["row"]["id"], kind=v["row"]["kind"], met=v["met"]) for v in verdicts]
     (d / "report.json").write_text(json.dumps(report, indent=1, default=_json))
     (d / "datasheet.md").write_text(checker.datasheet(sp, verdicts, report["open"], signoff_text(report, sz), cell))
     return report
@@ -252,11 +252,15 @@ def ngspice_seconds(sims):
 
 
 def verdict_table(reports):
-    """Short table: one line per binding row and reference, met or not, with the worst figure."""
+    """Short table: one line per row and reference: met, open (on the open-figures list) or MISS for a
+    binding row; stretch rows are printed only."""
     lines = ["", f"{'reference':<16}{'row':<14}verdict"]
     for r in reports:
         open_rows = {x.split(":")[0].split(" ")[0] for x in r["open"]}
         for v in r["verdicts"]:
+            if v["kind"] != "binding":
+                lines.append(f"{r['cell']:<16}{v['row']:<14}printed (stretch)")
+                continue
             state = "met" if v["met"] else ("open" if v["row"] in open_rows else "MISS")
             lines.append(f"{r['cell']:<16}{v['row']:<14}{state}")
         if r["drc"] is not None:

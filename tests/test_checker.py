@@ -161,3 +161,13 @@ def test_word_figures():
     assert fig["step_tran"] == pytest.approx(1.4)
     sim["tune"][core.tag((15, 10))] = (sim["tune"][core.tag((15, 9))][0] + 1e3, -7e-3)
     assert not checker.judge(ROWS["fine_step"], checker.figures(sim, design.CORE, 300.0)["fine_step"])[0]
+
+
+def test_verdict_table():
+    """The main job's closing table: binding rows met, open or MISS; stretch rows printed only."""
+    report = dict(cell="dco_core", open=["amplitude (post): x -- y"], drc=None, lvs=dict(match=False),
+                  verdicts=[dict(row="amplitude", kind="binding", met=False), dict(row="startup", kind="binding", met=True),
+                            dict(row="loop_gain", kind="binding", met=False), dict(row="area", kind="stretch", met=None)])
+    table = {ln.split()[1]: ln.split(None, 2)[2] for ln in flow.verdict_table([report]).splitlines()[2:]}
+    assert table == {"amplitude": "open", "startup": "met", "loop_gain": "MISS", "area": "printed (stretch)",
+                     "lvs": "MISS"}
