@@ -16,9 +16,10 @@ Both set up what they need on a fresh machine: `.venv` (Python 3.11: hdl21, ihp-
 They need the tools of the `chip` machine on PATH (ngspice 45, KLayout 0.30) and the kit under
 `PDK_ROOT` (default `/opt/pdk`, with `ihp-sg13g2`). Without the kit every kit test reports `nokit` and fails.
 
-`make all` prints one line per step (`[case i/n mm:ss] what runs`), then a verdict table, and exits 0
-only when the block meets its spec (no miss and an empty open-figures list); today it exits 1 because
-dco_core's post-layout figures stand open. It writes `build/<case>/datasheet.md` and publishes them to
+`make all` prints one line per step (`[case i/n mm:ss] what runs`), then a verdict table; the flow
+exits 0 only when the block meets its spec (no miss and an empty open-figures list), else 1 and make
+reports the error. Today it exits 1: dco_core's post-layout figures stand open. It took 9.7 minutes on
+6 cores after set-up. It writes `build/<case>/datasheet.md` and publishes them to
 `datasheet/dco_core.md` and `datasheet/dco_core_spine.md`. `make test` writes under `build/` only; a test
 fails when a committed datasheet differs from the run's beyond the run-to-run tolerance (0.2 %).
 `make test` took 31 minutes on 2 cores (`taskset -c 0,1`, clean clone, empty HOME, venvs included;
