@@ -3,7 +3,6 @@
 A code is (coarse, fine): the coarse word as an integer (bit b drives pin C_b) and the fine word as a
 thermometer count (fine units 0 .. fine-1 on).
 """
-import json
 import math
 import multiprocessing
 import os
@@ -160,11 +159,6 @@ def read_tune(path, codes):
     if len(rows) != 3 * len(codes):
         raise RuntimeError(f"tuning sweep: {len(rows)} AC rows for {len(codes)} codes in {path}")
     return {code: resonance(rows[3 * i:3 * i + 3]) for i, code in enumerate(codes)}
-
-
-def save(results, path):
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(json.dumps(results, indent=1, sort_keys=True))
 
 
 _POOL, _LOCK = None, threading.Lock()

@@ -2,14 +2,13 @@
 import math
 import statistics
 
-from dotank import spec as specmod
+from dotank import core, spec as specmod
 
 NOT_STARTED = 0.1   # steady amplitude below this share of the amplitude limit: the core never started
 
 
 def figures(sim, sz, amp_limit_mv):
     """Spec figures of one view at one corner from its bench results (dotank.core.run)."""
-    from dotank import core
     tran = sim.get("tran", {})
     def get(t, key):
         return tran.get(t, {}).get(key, math.nan)

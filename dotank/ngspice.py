@@ -23,6 +23,8 @@ def prepare(rundir):
 
 def run(deck_text, rundir, name="deck"):
     """Write deck_text to rundir/name.cir, run batch ngspice there, return {measure: value}."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice not found on PATH")
     rundir = prepare(rundir)
     deck = rundir / f"{name}.cir"
     deck.write_text(deck_text)
@@ -32,8 +34,6 @@ def run(deck_text, rundir, name="deck"):
                           capture_output=True, text=True)
     seconds = time.monotonic() - t0
     (rundir / f"{name}.out").write_text(proc.stdout + proc.stderr)
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice not found on PATH")
     out = parse(proc.stdout)
     out["seconds"] = seconds           # wall time of the run (one thread: about its CPU time)
     return out

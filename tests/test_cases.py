@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from dotank import design, flow
+from dotank import flow
 
 CASES = Path(__file__).parent / "cases"
-REF_OF = {"dco_core": "ref", "dco_core_spine": "spine"}
+REF_OF = {block: ref["name"] for block, ref in flow.REFS.items()}
 
 
 @pytest.mark.parametrize("path", sorted(CASES.glob("*.toml")), ids=lambda p: p.stem)
