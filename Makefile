@@ -1,6 +1,6 @@
-# dotank flow. `make all`: the references (dco_core; the spine size through layout and sign-off) through
-# every bench to their datasheets, published to datasheet/. `make test`: set-up plus the whole pytest
-# suite (what CI runs); it writes under build/ only.
+# dotank flow. `make all`: the reference dco_core through every bench, layout, DRC, LVS, R and C
+# extraction and the post-layout benches to its datasheet, published to datasheet/. `make test`: set-up
+# plus the whole pytest suite (what CI runs); it writes under build/ only.
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2

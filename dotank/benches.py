@@ -10,7 +10,7 @@ import threading
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from dotank import design, gen, hand, ngspice
+from dotank import design, hand, ngspice
 from dotank.cdl import spice_lines
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -45,7 +45,7 @@ def gates(sz, code):
     nb, nf = sz["coarse"]["bits"], sz["fine"]["units"]
     if not (0 <= coarse < 2 ** nb and 0 <= fine <= nf):
         raise ValueError(f"code {code} outside the word ({nb} coarse bits, {nf} fine units)")
-    pins = gen.pins(sz)[5:]
+    pins = design.pins(sz)[5:]
     cbits = pins[:nb][::-1]             # C_0 first
     fbits = pins[nb:][::-1]             # F_0 first
     out = {p: (coarse >> b) & 1 for b, p in enumerate(cbits)}
@@ -58,7 +58,7 @@ def gate_sources(sz, code):
 
 
 def dut_line(sz):
-    return f"xdut {' '.join(node(p) for p in gen.pins(sz))} {sz['name']}"
+    return f"xdut {' '.join(node(p) for p in design.pins(sz))} {sz['name']}"
 
 
 def hbt_nodes(dut):
@@ -184,10 +184,6 @@ def run_jobs(work):
 def _job(args):
     bench, rundir, vals, key = args
     return key, run_bench(bench, rundir, vals)
-
-
-def all_codes(sz):
-    return [(c, k) for c in range(2 ** sz["coarse"]["bits"]) for k in range(sz["fine"]["units"] + 1)]
 
 
 def tune_jobs(dut, sz, corner, rundir, codes, parts, tag=""):

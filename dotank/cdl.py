@@ -14,8 +14,7 @@ LETTER = {"sg13_lv_nmos": "M", "npn13G2": "Q", "cap_cmim": "C", "rhigh": "R", "p
 # npn13G2 is a fixed-geometry HBT: its PCell draws emitters 0.07 um x 0.9 um, which LVS extracts as
 # we/le (the model's own defaults, 0.12 x 0.96, are not drawable and do not scale the model). The Hdl21
 # netlist leaves them to the model, so they are added here; the layout draws the same values.
-# design.SPINE["pair"] may give le/we; these are the PCell's values otherwise.
-NPN_EMITTER = {k: design.SPINE["pair"].get(k, v) for k, v in (("le", 0.9e-6), ("we", 0.07e-6))}
+NPN_EMITTER = {k: design.CORE["pair"].get(k, v) for k, v in (("le", 0.9e-6), ("we", 0.07e-6))}
 
 
 class CdlError(ValueError):
@@ -119,3 +118,52 @@ def spice_to_cdl(text, top=None):
     _flatten(subckts, top, "", {p: p for p in ports}, body)
     return "\n".join([f"* {top}: flat CDL for KLayout LVS (dotank.cdl)",
                       f".SUBCKT {top} {' '.join(ports)}", *body, ".ENDS", ""])
+
+
+# the layout's devices for simulation: KLayout LVS netlist (letters, as extracted) -> ngspice X lines
+R_SHORT = 1e-3        # ohm: the metal of a short between two pins in the layout
+SIM_PARAMS = {"sg13_lv_nmos": ("w", "l", "as", "ad", "ps", "pd"), "npn13G2": ("nx",), "cap_cmim": ("w", "l"),
+              "rhigh": ("w", "l"), "ptap1": ()}
+
+
+def lvs_to_spice(text, top, pins):
+    """Simulation subckt of the devices and connections a KLayout LVS run extracted from the layout
+    (no wiring parasitics), with the pins in the given order: each device an X instance of its kit
+    model, sized as drawn (m=k as k instances); anonymous nets \\$N become nN. A net that carries
+    several pin labels (pins shorted in the layout) is the first of them, the others tied to it by
+    the metal of the short (R_SHORT)."""
+    lines = spice_lines(text)
+    head = next((ln.split() for ln in lines if ln.upper().startswith(".SUBCKT") and ln.split()[1] == top), None)
+    if head is None:
+        raise CdlError(f"no subckt '{top}' in the layout netlist")
+    alias, ties = {}, []
+    for net in head[2:]:
+        labels = [x for x in pins if x in net.split("|")]
+        for x in labels:
+            alias[net] = labels[0]
+            if x != labels[0]:
+                ties.append(f"Rshort_{x} {x} {labels[0]} {R_SHORT}")
+    missing = [p for p in pins if p not in alias.values() and not any(t.split()[1] == p for t in ties)]
+    if missing:
+        raise CdlError(f"layout netlist of {top} lacks pins {missing}")
+    body, inside = [], False
+    for ln in lines:
+        tok = ln.split()
+        kw = tok[0].upper()
+        if kw in (".SUBCKT", ".ENDS"):
+            inside = kw == ".SUBCKT" and tok[1] == top
+            continue
+        if not inside:
+            continue
+        nets = [t for t in tok[1:] if "=" not in t]
+        params = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
+        model = nets.pop()
+        if model not in SIM_PARAMS:
+            raise CdlError(f"no simulation model for layout device {tok[0]} ({model})")
+        nets = [alias.get(n) or n.replace("\\", "").replace("$", "n").replace("|", "_") for n in nets]
+        ps = " ".join(f"{'Nx' if k == 'nx' else k}={params[k]}" for k in SIM_PARAMS[model] if k in params)
+        name = "X" + re.sub(r"[^A-Za-z0-9_]", "", tok[0])
+        for k in range(int(float(params.get("m", "1")))):
+            body.append(f"{name}{'_' + str(k) if k else ''} {' '.join(nets)} {model} {ps}".rstrip())
+    return "\n".join([f"* {top}: devices and connections of the layout (KLayout LVS), no parasitics (dotank.cdl)",
+                      f".subckt {top} {' '.join(pins)}", *body, *ties, f".ends {top}", ""])

@@ -14,11 +14,8 @@ def figures(sim, sz, amp_limit_mv):
         return tran.get(t, {}).get(key, math.nan)
     def started(t):
         return get(t, "amp") * 1e3 >= NOT_STARTED * amp_limit_mv
-    if core.is_word(sz):
-        cc = sim["coarse"]
-        use = [core.tag(c) for c in core.codes_in_use(sz, cc)]
-    else:
-        use = sorted(tran)
+    cc = sim["coarse"]
+    use = [core.tag(c) for c in core.codes_in_use(sz, cc)]
     fig = dict(codes=use)
     fig["amplitude"] = min(get(t, "amp") * 1e3 for t in use)
     fig["core_current"] = max(get(t, "icore") * 1e3 for t in use)
@@ -28,8 +25,6 @@ def figures(sim, sz, amp_limit_mv):
     loop = sim.get("loop", {})
     lg = [loop.get(t, {}).get("loopgain", math.nan) for t in use]
     fig["loop_gain"] = math.nan if not lg or any(map(math.isnan, lg)) else min(lg)
-    if not core.is_word(sz):
-        return fig
     nf = sz["fine"]["units"]
     lo, hi = fig["freq"][core.tag((cc, nf))], fig["freq"][core.tag((cc, 0))]
     fig["coverage"] = {str(cc): (lo, hi)}
@@ -42,8 +37,7 @@ def figures(sim, sz, amp_limit_mv):
     every = steps + [s for sample in fig["mc_steps"] for s in sample]
     fig["fine_step"] = (min(every), max(every))
     fig["step_tran"] = (get(core.tag((cc, 0)), "freq") - get(core.tag((cc, 1)), "freq")) / 1e6
-    fig["extremes"] = {t: dict(freq=fig["freq"][t], amp=get(t, "amp") * 1e3, icore=get(t, "icore") * 1e3,
-                               t90=get(t, "t90") * 1e9) for t in map(core.tag, core.extremes(sz))}
+    fig["extremes"] = {t: tune[t][0] / 1e9 for t in map(core.tag, core.extremes(sz))}   # AC, printed only
     mct = sim.get("mc_tran")
     if mct:
         fig["mc"] = mc_stats(mct)

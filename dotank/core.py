@@ -1,24 +1,25 @@
-"""The benches of one DCO core size, in two waves:
+"""The benches of one DCO core size, in waves:
 
-1. the tuning sweep (AC, every code of the word, every corner) and transients at the word's two
-   extremes; the extremes give the corner's large-signal shift (transient over AC frequency, about
-   +0.4 %), and the AC sweep scaled by it picks the corner's coarse code: the one whose fine range
-   leaves the most band to spare at its worse edge;
-2. at those codes: transients at the two codes in use (fine all off, all on) and at fine count 1
-   (one fine step in transient); the loop gain (AC) at the codes in use;
-   the mismatch Monte Carlo of the fine steps (AC) at tt and at the corner with the largest step, and
+1. the coarse tuning sweep (AC, every coarse code with the fine bank all off and all on, every corner),
+   which picks the corner's coarse code: the one whose fine range (times a first guess of the
+   large-signal shift) leaves the most band to spare at its worse edge;
+2. at that code: the fine tuning sweep (AC, every fine count), transients at the two codes in use (fine
+   all off, all on) and at tt at fine count 1 (one fine step in transient), the loop gain (AC) at the codes
+   in use. The transients give the corner's large-signal shift (transient over AC frequency, about
+   +0.4 %); where the AC sweep scaled by it picks another coarse code, step 2 runs again there;
+3. the mismatch Monte Carlo of the fine steps (AC) at tt and at the corner with the largest step, and
    of amplitude and core current (transient) at tt.
-
-The spine (one coarse bit, one fine unit) runs every code of its word in transient instead.
 """
 import math
 from pathlib import Path
 
 from dotank import benches, design
 
-MC_SEEDS, MC_PER_SEED = (11, 12, 13, 14), 10      # 40 samples, fixed seeds (same on any machine)
-TUNE_PARTS = 2                                    # tuning sweep split per corner (run folders)
+MC_FULL = ((11, 12, 13, 14), 10)                  # 40 samples, fixed seeds (same on any machine)
+MC_SHORT = ((11,), 8)                             # the short post-layout Monte Carlo, at tt
 BAND = (1.80e9, 1.86e9)                           # only to pick the coarse code; the gate reads the spec
+SHIFT_GUESS = 1.004                               # first guess of the large-signal shift (measured +0.41 to
+                                                  # +0.43 % on dco_core); the measured one decides
 
 
 def tag(code):
@@ -30,14 +31,10 @@ def untag(t):
     return int(c), int(k)
 
 
-def is_word(sz):
-    """A size with a real word (more than one fine unit) is held to coverage and fine_step."""
-    return sz["fine"]["units"] > 1
-
-
-def shift(sim, sz):
-    """Large-signal shift of a corner: transient over AC frequency, mean of the word's two extremes."""
-    r = [sim["tran"][tag(c)]["freq"] / sim["tune"][tag(c)][0] for c in extremes(sz)]
+def shift(sim, sz, cc):
+    """Large-signal shift of a corner: transient over AC frequency, mean of the two codes in use at the
+    coarse code cc (1 where the core does not oscillate)."""
+    r = [sim["tran"][tag(c)].get("freq", math.nan) / sim["tune"][tag(c)][0] for c in codes_in_use(sz, cc)]
     return sum(r) / len(r) if all(map(math.isfinite, r)) else 1.0
 
 
@@ -51,11 +48,22 @@ def pick_coarse(tune, sz, ratio=1.0, band=BAND):
     return max(range(2 ** sz["coarse"]["bits"]), key=spare)
 
 
+def coarse_codes(sz):
+    """The coarse tuning sweep: every coarse code with the fine bank all off and all on."""
+    return [(c, k) for c in range(2 ** sz["coarse"]["bits"]) for k in (0, sz["fine"]["units"])]
+
+
+def fine_codes(sz, cc):
+    """The fine tuning sweep at a coarse code: every fine count between the two ends."""
+    return [(cc, k) for k in range(1, sz["fine"]["units"])]
+
+
 def codes_in_use(sz, cc):
     return [(cc, 0), (cc, sz["fine"]["units"])]
 
 
 def extremes(sz):
+    """The word's two extremes (in the coarse tuning sweep)."""
     return [(0, 0), (2 ** sz["coarse"]["bits"] - 1, sz["fine"]["units"])]
 
 
@@ -64,58 +72,56 @@ def fine_steps(freqs):
     return [a - b for a, b in zip(freqs, freqs[1:])]
 
 
-def run(dut, sz, corners, rundir, mc=True, log=print):
-    """All benches of one size on one DUT netlist. Returns {corner: sim dict}."""
+def run(dut, sz, corners, rundir, mc=None, step=True, log=print):
+    """All benches of one size on one DUT netlist; mc: (seeds, samples per seed) of the mismatch Monte
+    Carlo, or None (the full one, 40 samples, runs the fine steps at tt and at the corner with the
+    largest step; a shorter one at tt only); step: one fine step in transient too, at tt. Returns
+    {corner: sim dict}."""
     rundir = Path(rundir)
-    if not is_word(sz):
-        return run_spine(dut, sz, corners, rundir, log)
-    out = {c: {} for c in corners}
-    work, ext = [], []
-    for cn, corner in corners.items():
-        work += [(cn, w) for w in benches.tune_jobs(dut, sz, corner, rundir / cn, benches.all_codes(sz), TUNE_PARTS)]
-        ext += [("tran", rundir / cn / f"tran_{tag(code)}", benches.values(corner, code, dut, sz), (cn, "tran", tag(code)))
-                for code in extremes(sz)]
-    log(f"tuning sweep: {len(benches.all_codes(sz))} codes x {len(corners)} corners (AC); "
-        f"transients at the word's extremes")
-    res = benches.run_tune([w for _, w in work], ext)
-    for i, (cn, _) in enumerate(work):
-        out[cn].setdefault("tune", {}).update({tag(k): v for k, v in res[i].items()})
-    for (cn, kind, key), figs in res["extra"].items():
-        out[cn].setdefault(kind, {})[key] = figs
+    out = {c: dict(tune={}, tran={}, loop={}) for c in corners}
+    work = [w for cn, corner in corners.items()
+            for w in benches.tune_jobs(dut, sz, corner, rundir / cn, coarse_codes(sz), 1)]
+    log(f"coarse tuning sweep: {len(coarse_codes(sz))} codes x {len(corners)} corners (AC)")
+    res = benches.run_tune(work)
+    for i, cn in enumerate(corners):
+        out[cn]["tune"].update({tag(k): v for k, v in res[i].items()})
+    picks = {cn: pick_coarse(out[cn]["tune"], sz, SHIFT_GUESS) for cn in corners}
+    log(f"at each corner's coarse code {picks}: fine tuning sweep (AC), transients, loop gain")
+    at_code(dut, sz, corners, picks, rundir, out, step)
+    moved = {}
     for cn in corners:
-        out[cn]["shift"] = shift(out[cn], sz)
+        out[cn]["shift"] = shift(out[cn], sz, picks[cn])
         out[cn]["coarse"] = pick_coarse(out[cn]["tune"], sz, out[cn]["shift"])
+        if out[cn]["coarse"] != picks[cn]:
+            moved[cn] = out[cn]["coarse"]
+    shifts = ", ".join(f"{cn} {out[cn]['shift'] - 1:+.2%}" for cn in corners)
+    if moved:
+        log(f"large-signal shift {shifts} moves the coarse code {moved}: the same benches there")
+        at_code(dut, sz, corners, moved, rundir, out, step)
+    else:
+        log(f"large-signal shift {shifts}: the coarse codes stand")
 
-    jobs = []
     nf = sz["fine"]["units"]
-    for cn, corner in corners.items():
-        cc = out[cn]["coarse"]
-        for code in codes_in_use(sz, cc) + [(cc, 1)]:
-            jobs.append(("tran", rundir / cn / f"tran_{tag(code)}", benches.values(corner, code, dut, sz),
-                         (cn, "tran", tag(code))))
-        for code in codes_in_use(sz, cc):
-            f0 = out[cn]["tune"][tag(code)][0]
-            jobs.append(("ac_loop", rundir / cn / f"loop_{tag(code)}", loop_values(corner, code, dut, sz, f0),
-                         (cn, "loop", tag(code))))
-    mc_corners = []
+    jobs, mc_corners, (seeds, per_seed) = [], [], mc or ((), 0)
     if mc and "tt" in corners:
         biggest = max(corners, key=lambda c: max(fine_steps(
             [out[c]["tune"][tag((out[c]["coarse"], k))][0] for k in range(nf + 1)])))
-        mc_corners = sorted({"tt", biggest})
+        mc_corners = sorted({"tt", biggest}) if mc == MC_FULL else ["tt"]
         for cn in mc_corners:
             cc = out[cn]["coarse"]
             codes = [(cc, k) for k in range(nf + 1)]
-            for seed in MC_SEEDS:
+            for seed in seeds:
                 vals = benches.mc_values(corners[cn], dict(benches.values(corners[cn], codes[0], dut, sz),
-                                         SEED=seed, NMC=MC_PER_SEED, SWEEP=benches.tune_control(sz, codes)))
+                                         SEED=seed, NMC=per_seed, SWEEP=benches.tune_control(sz, codes)))
                 jobs.append(("mc_ac", rundir / cn / f"mc_ac_{seed}", vals, (cn, "mc_ac", str(seed))))
         cc = out["tt"]["coarse"]
-        for seed in MC_SEEDS:
+        for seed in seeds:
             vals = benches.mc_values(corners["tt"], dict(benches.values(corners["tt"], (cc, 0), dut, sz),
-                                     SEED=seed, NMC=MC_PER_SEED, FINE_ON=fine_on(sz, cc)))
+                                     SEED=seed, NMC=per_seed, FINE_ON=fine_on(sz, cc)))
             jobs.append(("mc_tran", rundir / "tt" / f"mc_tran_{seed}", vals, ("tt", "mc_tran", str(seed))))
-    log(f"transients, loop gain and Monte Carlo: {len(jobs)} ngspice runs"
-        f"{' (MC at ' + ', '.join(mc_corners) + ')' if mc_corners else ''}")
+    if not jobs:
+        return out
+    log(f"Monte Carlo at {', '.join(mc_corners)}: {len(jobs)} ngspice runs of {per_seed} samples")
     for p in (j[1] for j in jobs if j[0] == "mc_ac"):
         (Path(p) / "tune.txt").unlink(missing_ok=True)
     for (cn, kind, key), figs in benches.run_jobs(jobs).items():
@@ -123,9 +129,32 @@ def run(dut, sz, corners, rundir, mc=True, log=print):
     for cn in mc_corners:
         cc = out[cn]["coarse"]
         codes = [(cc, k) for k in range(nf + 1)]
-        out[cn]["mc_ac"] = [s for seed in MC_SEEDS
+        out[cn]["mc_ac"] = [s for seed in seeds
                             for s in split_samples(rundir / cn / f"mc_ac_{seed}" / "tune.txt", codes)]
     return out
+
+
+def at_code(dut, sz, corners, picks, rundir, out, step):
+    """At each corner's coarse code (picks: {corner: code}): the fine tuning sweep (AC), transients at
+    the codes in use (and at fine count 1 with step), the loop gain at the codes in use."""
+    work = [w for cn in picks
+            for w in benches.tune_jobs(dut, sz, corners[cn], rundir / cn, fine_codes(sz, picks[cn]), 1,
+                                       f"_fine{picks[cn]}")]
+    jobs = []
+    for cn, cc in picks.items():
+        corner = corners[cn]
+        for code in codes_in_use(sz, cc) + ([(cc, 1)] if step and cn == "tt" else []):
+            jobs.append(("tran", rundir / cn / f"tran_{tag(code)}", benches.values(corner, code, dut, sz),
+                         (cn, "tran", tag(code))))
+        for code in codes_in_use(sz, cc):
+            f0 = out[cn]["tune"][tag(code)][0]
+            jobs.append(("ac_loop", rundir / cn / f"loop_{tag(code)}", loop_values(corner, code, dut, sz, f0),
+                         (cn, "loop", tag(code))))
+    res = benches.run_tune(work, jobs)
+    for i, cn in enumerate(picks):
+        out[cn]["tune"].update({tag(k): v for k, v in res[i].items()})
+    for (cn, kind, key), figs in res["extra"].items():
+        out[cn][kind][key] = figs
 
 
 def split_samples(path, codes):
@@ -145,32 +174,6 @@ def fine_on(sz, cc):
 
 
 def loop_values(corner, code, dut, sz, f0, coil=design.COIL):
+    """The loop-gain bench at the code's resonance f0 (at the coil's f0 where the AC sweep found none)."""
+    f0 = f0 if math.isfinite(f0) else coil["f0"]
     return dict(benches.values(corner, code, dut, sz), F0=f"{f0:.9e}", RP=f"{design.coil_rp_at(f0, coil):.9e}")
-
-
-SPINE_CODES = [(0, 0), (0, 1), (1, 0), (1, 1)]
-SPINE_TMAX = "8p"           # the spine's frequencies serve its MSB-step check (25 %), not coverage
-
-
-def run_spine(dut, sz, corners, rundir, log=print):
-    """The spine: every code of its 2-bit word in transient, then the loop gain (AC) at each code's
-    transient frequency (at the coil's f0 where a code does not oscillate)."""
-    jobs = []
-    for cn, corner in corners.items():
-        for code in SPINE_CODES:
-            jobs.append(("tran", rundir / cn / f"tran_{tag(code)}",
-                         benches.values(corner, code, dut, sz, tmax=SPINE_TMAX), (cn, "tran", tag(code))))
-    log(f"spine transients: {len(jobs)} ngspice runs")
-    out = {c: {} for c in corners}
-    for (cn, kind, key), figs in benches.run_jobs(jobs).items():
-        out[cn].setdefault(kind, {})[key] = figs
-    jobs = []
-    for cn, corner in corners.items():
-        for code in SPINE_CODES:
-            f0 = out[cn]["tran"][tag(code)].get("freq", math.nan)
-            f0 = f0 if math.isfinite(f0) else design.COIL["f0"]
-            jobs.append(("ac_loop", rundir / cn / f"loop_{tag(code)}", loop_values(corner, code, dut, sz, f0),
-                         (cn, "loop", tag(code))))
-    for (cn, kind, key), figs in benches.run_jobs(jobs).items():
-        out[cn].setdefault(kind, {})[key] = figs
-    return out

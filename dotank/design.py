@@ -1,4 +1,4 @@
-"""Sizes of the DCO core (reference and spine) and the bench coil: the one source of every design number.
+"""Sizes of the DCO core and the bench coil: the one source of every design number.
 
 Pure Python (no Hdl21 import) so that the KLayout layout script reads it too.
 All lengths in metres, as SPICE wants them.
@@ -9,26 +9,6 @@ VDD = 1.2                 # supply, V
 
 # Coil pi-model that benches attach at P/N (the spiral is outside the LVS cell).
 COIL = dict(L_diff=4.0e-9, Q=12.0, f0=1.83e9, C_sub=50e-15)
-
-# Device sizes of dco_core_spine (1 coarse bit, 1 fine unit): the laid-out, signed-off size until the
-# full core is laid out. w is the total width over ng fingers.
-SPINE = dict(
-    name="dco_core_spine",
-    iref=24.5e-6,                                         # bias current into the IREF pin, A
-    pair=dict(Nx=4, le=0.9e-6, we=0.07e-6),               # npn13G2 each side; emitter as drawn (model scales by Nx)
-    mirror=dict(w=4e-6, l=1e-6, ng=1),                    # diode-connected reference; 4 um2 for matching
-    tail=dict(w=224e-6, l=1e-6, ng=56),                   # 56 x mirror
-    cfix=dict(w=26e-6, l=26e-6),                          # fixed cmim, two anti-parallel across P-N
-    coarse=dict(bits=1, cap=dict(w=22e-6, l=22e-6),       # coarse MSB, each side
-                sw=dict(w=192e-6, l=0.13e-6, ng=64),
-                rb=dict(w=0.5e-6, l=7.5e-6)),             # rhigh bias of switch D/S
-    fine=dict(units=1, cap=dict(w=2.4e-6, l=2.4e-6),      # one fine unit, each side
-              sw=dict(w=1e-6, l=0.13e-6, ng=1),
-              rb=dict(w=0.5e-6, l=7.5e-6)),
-    cdec=dict(w=20e-6, l=20e-6),                          # VDD-VSS decoupling cmim
-    ptap=dict(w=0.78e-6, l=0.78e-6),
-)
-
 
 # The reference block dco_core: 5 binary coarse bits (bit b = 2**b unit cells), 63 unary fine units.
 # Unit sizes are per unit cell; the hand analysis behind them is in the README.
@@ -48,6 +28,14 @@ CORE = dict(
     cdec=dict(w=20e-6, l=20e-6),
     ptap=dict(w=0.78e-6, l=0.78e-6),
 )
+
+
+def pins(sz=None):
+    """Pin names of a core size in netlist order (Hdl21 writes bus bit i of C as C_i, a one-bit bus as C)."""
+    sz = sz or CORE
+    def bus(name, n):
+        return [name] if n == 1 else [f"{name}_{i}" for i in reversed(range(n))]
+    return ["VDD", "VSS", "P", "N", "IREF"] + bus("C", sz["coarse"]["bits"]) + bus("F", sz["fine"]["units"])
 
 
 def coil_rp(coil=COIL):

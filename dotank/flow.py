@@ -1,8 +1,9 @@
-"""The flow: netlist -> pre-layout benches -> layout -> DRC -> LVS -> RC extraction -> post-layout
-benches -> checks against the spec table. One build folder per case (build/<case>), datasheet in it.
+"""The flow: netlist -> layout -> DRC -> LVS -> RC extraction, beside the pre-layout benches ->
+post-layout benches -> checks against the spec table. One build folder per case (build/<case>),
+datasheet in it.
 
-  python -m dotank.flow ref [--publish]     # the reference: dco_core (schematic) and dco_core_spine
-                                            # (every step); --publish copies the datasheets to datasheet/
+  python -m dotank.flow ref [--publish]     # the reference dco_core through every step; --publish copies
+                                            # its datasheet and layout picture to datasheet/
   python -m dotank.flow case tests/cases/X.toml
 Exit code: 0 when the reference meets its spec (no miss, empty open-figures list), 1 when not, 2 on bad input.
 """
@@ -20,13 +21,13 @@ from dotank import checker, core, design, gen, kit, spec as specmod
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 DATASHEETS = ROOT / "datasheet"
-STEPS = ("pre", "layout", "drc", "lvs", "post")
+# pre: schematic benches; devices: benches on the layout's devices and connections as LVS extracts them
+# (no parasitics: for connectivity faults); post: benches on the R and C extracted layout
+STEPS = ("pre", "layout", "drc", "lvs", "devices", "post")
+LAYOUT_STEPS = ("layout", "drc", "lvs", "devices", "post")
 FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing")
-CHECKS = ("drc", "lvs", "tuning_word")
-BLOCKS = {"dco_core": design.CORE, "dco_core_spine": design.SPINE}
-LAID_OUT = ("dco_core_spine",)       # sizes with a layout; dco_core is laid out in the next issue
-WORD_ROWS = ("coverage", "fine_step")  # rows of the tuning word: a size without a word (the spine) is not held to them
-MSB_TOL = 0.25                       # spine: post-layout MSB step within 25 % of the schematic's
+CHECKS = ("drc", "lvs")
+BLOCKS = {"dco_core": design.CORE}
 
 
 class CaseError(ValueError):
@@ -34,10 +35,8 @@ class CaseError(ValueError):
 
 
 REF = dict(name="ref", block="dco_core", description="reference DCO core", sizes={}, fault="none",
-           steps=["pre"], corners=None, must_fail=[], mc=True)
-SPINE = dict(REF, name="spine", block="dco_core_spine", description="the spine size, laid out and signed off",
-             steps=list(STEPS), mc=False)
-REFS = {"dco_core": REF, "dco_core_spine": SPINE}
+           steps=["pre", "layout", "drc", "lvs", "post"], corners=None, must_fail=[], mc=True)
+REFS = {"dco_core": REF}
 
 
 def load_case(path):
@@ -59,8 +58,15 @@ def load_case(path):
     bad = [s for s in case["steps"] if s not in STEPS]
     if bad:
         raise CaseError(f"case {path.name}: unknown steps {bad}")
-    if case["block"] not in LAID_OUT and set(case["steps"]) - {"pre"}:
-        raise CaseError(f"case {path.name}: block {case['block']} has no layout yet (steps: pre only)")
+    if case["sizes"] and set(case["steps"]) & set(LAYOUT_STEPS):
+        raise CaseError(f"case {path.name}: sizes change the schematic only; the layout draws the reference "
+                        "sizes (steps: pre only)")
+    if case["fault"] != "none" and "layout" not in case["steps"]:
+        raise CaseError(f"case {path.name}: a layout fault needs the layout step")
+    if set(case["steps"]) & set(LAYOUT_STEPS) and "layout" not in case["steps"]:
+        raise CaseError(f"case {path.name}: steps {sorted(set(case['steps']) & set(LAYOUT_STEPS))} need the layout step")
+    if "devices" in case["steps"] and "lvs" not in case["steps"]:
+        raise CaseError(f"case {path.name}: the devices step simulates the LVS extraction: it needs the lvs step")
     rows = {r["id"] for r in specmod.load()["rows"]}
     bad = [m for m in case["must_fail"] if m not in rows and m not in CHECKS]
     if bad or not case["must_fail"]:
@@ -84,8 +90,8 @@ class Progress:
         self.out(f"[{self.name} {self.i}/{self.total} {m:02d}:{s:02d}] {what}", flush=True)
 
 
-def n_steps(case, sz):
-    per = {"pre": 2 if core.is_word(sz) else 1, "layout": 1, "drc": 1, "lvs": 1, "post": 2}
+def n_steps(case):
+    per = {"pre": 3 + bool(case["mc"]), "layout": 1, "drc": 1, "lvs": 1, "devices": 3, "post": 4 + bool(case["mc"])}
     n = sum(per[s] for s in case["steps"]) + 1                       # + the checks
     return n + (1 if wants_phase_noise(case) else 0)
 
@@ -102,54 +108,79 @@ def run_case(case, build=BUILD, out=print):
     corners = {k: v for k, v in sp["corners"].items() if case["corners"] is None or k in case["corners"]}
     amp_lim = specmod.limit(next(r for r in sp["rows"] if r["id"] == "amplitude"))
     d = Path(build) / case["name"]
-    log = Progress(case["name"], n_steps(case, sz), out)
+    log = Progress(case["name"], n_steps(case), out)
     net = gen.write(d / "netlist", sz)
     report = dict(case=case["name"], block=case["block"], cell=cell, views={}, drc=None, lvs=None,
-                  phasenoise=None, coarse={})
-    rc = None
-    if "layout" in case["steps"]:     # first: the layout steps run beside the ngspice pool, not after it
-        from dotank import layoutflow
-        log(f"{cell}: layout (KLayout, SG13_dev PCells), fault {case['fault']}")
-        gds = layoutflow.layout(d / "layout" / f"{cell}.gds", case["fault"])
-        report["area_mm2"] = layoutflow.area_mm2(gds)
-        if "drc" in case["steps"]:
-            log(f"{cell}: DRC (kit deck)")
-            report["drc"] = layoutflow.drc(gds, d / "drc")
-        if "lvs" in case["steps"]:
-            log(f"{cell}: LVS (kit deck)")
-            report["lvs"] = layoutflow.lvs(gds, net.with_suffix(".cdl"), d / "lvs")
-        if "post" in case["steps"]:
-            log(f"{cell}: R and C extraction")
-            rc = layoutflow.pex(gds, d / "pex")
-    if "pre" in case["steps"]:
-        sims = core.run(net, sz, corners, d / "sim_pre", mc=case["mc"], log=lambda w: log(f"{cell} pre: {w}"))
-        (d / "sim_pre.json").write_text(json.dumps(sims, default=_json))
-        report["seconds"] = dict(pre=ngspice_seconds(sims))
-        report["views"]["pre"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
-        report["coarse"] = {c: s.get("coarse") for c, s in sims.items()}
-        report["shift"] = {c: s.get("shift") for c, s in sims.items()}
-        if wants_phase_noise(case):
-            log(f"{cell} pre: phase noise (ISF by charge injection, .noise) at tt")
-            report["phasenoise"] = phase_noise(report["views"]["pre"], net, sz, sims, corners, d / "sim_pre")
+                  phasenoise=None, coarse={}, coarse_post={}, shift={})
+    with ThreadPoolExecutor(max_workers=1) as side:   # the layout steps run beside the pre-layout benches
+        lay = side.submit(layout_steps, case, cell, net, d, log) if "layout" in case["steps"] else None
+        if "pre" in case["steps"]:
+            pre_view(case, report, net, sz, corners, d, log, amp_lim)
+        rc = lay.result() if lay else None
+    if lay:
+        report.update(rc["report"])
+        devnet, rc = rc["devices"], rc["rc"]
+        if devnet is not None:
+            sims = core.run(devnet, sz, corners, d / "sim_devices", step=False,
+                            log=lambda w: log(f"{cell} devices: {w}"))
+            report["views"]["devices"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
     if rc is not None:
-        sims = core.run(rc, sz, corners, d / "sim_post", mc=False, log=lambda w: log(f"{cell} post: {w}"))
+        mc = core.MC_SHORT if case["mc"] else None
+        sims = core.run(rc, sz, corners, d / "sim_post", mc=mc, step=False, log=lambda w: log(f"{cell} post: {w}"))
+        (d / "sim_post.json").write_text(json.dumps(sims, default=_json))
         report.setdefault("seconds", {})["post"] = ngspice_seconds(sims)
         report["views"]["post"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
+        report["coarse_post"] = {c: s.get("coarse") for c, s in sims.items()}
+        report["shift"]["post"] = {c: s.get("shift") for c, s in sims.items()}
         if "tt" in report["views"]["post"]:
             report["views"]["post"]["tt"]["area"] = report["area_mm2"]
-    if case["block"] not in LAID_OUT and case["name"] == "ref":
-        report["views"]["post"] = {}          # no layout yet: every post-layout figure stands open
     log(f"{cell}: checks against specs/dco.toml")
-    report["tuning_word"] = [] if core.is_word(sz) else tuning_word(report["views"])
-    rows = None if core.is_word(sz) else [r["id"] for r in sp["rows"] if r["id"] not in WORD_ROWS]
-    verdicts = checker.evaluate(sp, report["views"], rows)
+    verdicts = checker.evaluate(sp, report["views"])
     report["failed"] = failed_checks(report, verdicts)
-    entries = sp["open"] if core.is_word(sz) else []
-    report["open"], report["failures"] = checker.gate(verdicts, entries)
+    report["open"], report["failures"] = checker.gate(verdicts, sp["open"])
     report["verdicts"] = [dict(row=v["row"]["id"], kind=v["row"]["kind"], met=v["met"]) for v in verdicts]
     (d / "report.json").write_text(json.dumps(report, indent=1, default=_json))
-    (d / "datasheet.md").write_text(checker.datasheet(sp, verdicts, report["open"], signoff_text(report, sz), cell))
+    (d / "datasheet.md").write_text(checker.datasheet(sp, verdicts, report["open"], signoff_text(report), cell))
     return report
+
+
+def layout_steps(case, cell, net, d, log):
+    """Layout, DRC, LVS and R and C extraction, as the case asks; returns the report part and the
+    extracted netlist (None without the post step)."""
+    from dotank import layoutflow
+    out = {}
+    log(f"{cell}: layout (KLayout, SG13_dev PCells), fault {case['fault']}")
+    gds = layoutflow.layout(d / "layout" / f"{cell}.gds", cell, case["fault"])
+    out["area_mm2"] = layoutflow.area_mm2(gds)
+    if case["name"] == "ref":
+        layoutflow.picture(gds, d / f"{cell}_layout.png")
+    if "drc" in case["steps"]:
+        log(f"{cell}: DRC (kit deck)")
+        out["drc"] = layoutflow.drc(gds, d / "drc", cell)
+    if "lvs" in case["steps"]:
+        log(f"{cell}: LVS (kit deck)")
+        out["lvs"] = layoutflow.lvs(gds, net.with_suffix(".cdl"), d / "lvs", cell)
+    devnet = layoutflow.devices(d / "lvs", d / "devices", cell) if "devices" in case["steps"] else None
+    rc = None
+    if "post" in case["steps"]:
+        log(f"{cell}: R and C extraction")
+        rc = layoutflow.pex(gds, d / "pex", cell)
+    return dict(report=out, devices=devnet, rc=rc)
+
+
+def pre_view(case, report, net, sz, corners, d, log, amp_lim):
+    """The pre-layout (schematic) benches and, for the reference, the phase noise."""
+    cell = sz["name"]
+    mc = core.MC_FULL if case["mc"] else None
+    sims = core.run(net, sz, corners, d / "sim_pre", mc=mc, log=lambda w: log(f"{cell} pre: {w}"))
+    (d / "sim_pre.json").write_text(json.dumps(sims, default=_json))
+    report["seconds"] = dict(pre=ngspice_seconds(sims))
+    report["views"]["pre"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
+    report["coarse"] = {c: s.get("coarse") for c, s in sims.items()}
+    report["shift"]["pre"] = {c: s.get("shift") for c, s in sims.items()}
+    if wants_phase_noise(case):
+        log(f"{cell} pre: phase noise (ISF by charge injection, .noise) at tt")
+        report["phasenoise"] = phase_noise(report["views"]["pre"], net, sz, sims, corners, d / "sim_pre")
 
 
 def phase_noise(view, dut, sz, sims, corners, rundir):
@@ -162,74 +193,44 @@ def phase_noise(view, dut, sz, sims, corners, rundir):
     return pn
 
 
-def _steps_msb(fig):
-    f = fig["freq"]
-    return ((f.get("0_0", math.nan) - f.get("1_0", math.nan)) * 1e3,
-            (f.get("0_0", math.nan) - f.get("0_1", math.nan)) * 1e3)
-
-
-def tuning_word(views):
-    """Spine: each bit of its word must lower the frequency; post-layout MSB step within MSB_TOL of
-    pre-layout (an opened MSB switch in layout takes the MSB's step away)."""
-    problems = []
-    for view, corners in views.items():
-        for c, fig in corners.items():
-            msb, lsb = _steps_msb(fig)
-            if not msb > 0 or not lsb > 0:
-                problems.append(f"{view}/{c}: MSB step {msb:.1f} MHz, fine step {lsb:.2f} MHz")
-    if "pre" in views and "post" in views:
-        for c in views["post"]:
-            pre, post = _steps_msb(views["pre"][c])[0], _steps_msb(views["post"][c])[0]
-            if not abs(post / pre - 1) <= MSB_TOL:
-                problems.append(f"post/{c}: MSB step {post:.1f} MHz vs schematic {pre:.1f} MHz")
-    return problems
-
-
 def failed_checks(report, verdicts):
-    """Names of every check this case fails (spec rows, DRC, LVS, tuning word). A row fails on a measured
-    miss; a row this case did not measure (steps or corners left out) is not a failure of it."""
+    """Names of every check this case fails (spec rows, DRC, LVS). A row fails on a measured miss; a row
+    this case did not measure (steps or corners left out) is not a failure of it."""
     failed = [v["row"]["id"] for v in verdicts if v["row"]["kind"] == "binding"
               and any(c["met"] is False for c in v["cells"])]
     if report["drc"] is not None and report["drc"]["count"] != 0:
         failed.append("drc")
     if report["lvs"] is not None and not report["lvs"]["match"]:
         failed.append("lvs")
-    if report["tuning_word"]:
-        failed.append("tuning_word")
     return failed
 
 
-def signoff_text(report, sz):
+def signoff_text(report):
     lines = ["## Sign-off and evidence", ""]
     drc, lvs = report["drc"], report["lvs"]
-    if report["block"] in LAID_OUT:
-        lines.append(f"- DRC (kit deck, full, no density): {drc['count']} violations" if drc else "- DRC: not run")
-        lines.append(f"- LVS (kit deck, deep): {'match' if lvs and lvs['match'] else 'NO MATCH'}" if lvs else "- LVS: not run")
-    else:
-        lines.append(f"- {sz['name']} has no layout yet: DRC, LVS and extraction run on the spine size "
-                     "(datasheet/dco_core_spine.md); every post-layout figure stands on the open-figures list")
-    if not core.is_word(sz):
-        tw = report.get("tuning_word") or []
-        lines.append(f"- Tuning word: {'every bit lowers f; post-layout MSB step within 25 % of schematic' if not tw else '; '.join(tw)}")
-        lines.append("- The spine is the laid-out size that proves the sign-off road; the word rows (coverage, "
-                     "fine_step) bind the full core only")
+    if drc:
+        rules = ", ".join(f"{k} {v}" for k, v in drc["by_rule"].items())
+        lines.append(f"- DRC (kit deck, full, no density): {drc['count']} violations{' (' + rules + ')' if rules else ''}")
+    if lvs:
+        lines.append(f"- LVS (kit deck, deep): {'match' if lvs['match'] else 'NO MATCH'}")
     if "area_mm2" in report:
         lines.append(f"- Cell bounding box: {report['area_mm2']:.4f} mm2")
+    if report["case"] == "ref" and "area_mm2" in report:
+        lines += ["", f"![layout of {report['cell']}]({report['cell']}_layout.png)", ""]
     for view, corners in report["views"].items():
         for c, fig in corners.items():
             if "coverage" in fig:
-                cc = report["coarse"].get(c)
-                lo, hi = fig["coverage"][str(cc)]
-                lines.append(f"- {view}/{c}: coarse code {cc}; transient {lo:.4f} to {hi:.4f} GHz (fine all on, all off); "
-                             f"AC fine steps {min(fig['steps_ac']):.3f} to {max(fig['steps_ac']):.3f} MHz; "
-                             f"one step in transient {fig['step_tran']:.3f} MHz")
-                for t, e in fig["extremes"].items():
-                    lines.append(f"  - word extreme {t}: {e['freq']:.4f} GHz, {e['amp']:.1f} mV, {e['icore']:.3f} mA, "
-                                 f"start-up {e['t90']:.1f} ns (printed only)")
+                (cc, (lo, hi)), = fig["coverage"].items()
+                tran = "" if math.isnan(fig["step_tran"]) else f"; one step in transient {fig['step_tran']:.3f} MHz"
+                ext = ", ".join(f"{t} {f:.4f}" for t, f in fig["extremes"].items())
+                lines.append(f"- {view}/{c}: coarse code {cc} (large-signal shift {report['shift'][view][c]:+.2%}); "
+                             f"transient {lo:.4f} to {hi:.4f} GHz (fine all on, all off); AC fine steps "
+                             f"{min(fig['steps_ac']):.3f} to {max(fig['steps_ac']):.3f} MHz{tran}; word extremes (AC, "
+                             f"printed only) {ext} GHz")
             if fig.get("mc_steps"):
                 flat = [s for smp in fig["mc_steps"] for s in smp]
                 lines.append(f"- {view}/{c}: fine-step Monte Carlo, {len(fig['mc_steps'])} samples x "
-                             f"{len(fig['mc_steps'][0])} steps (seeds {core.MC_SEEDS}): {min(flat):.3f} to {max(flat):.3f} MHz, "
+                             f"{len(fig['mc_steps'][0])} steps: {min(flat):.3f} to {max(flat):.3f} MHz, "
                              f"monotonic {'yes' if min(flat) > 0 else 'NO'}")
             for code, st in (fig.get("mc") or {}).items():
                 lines.append(f"- {view}/{c}: Monte Carlo at the code in use with the fine bank {code}, {st['n']} samples: "
@@ -272,12 +273,13 @@ def verdict_table(reports):
 
 def main(argv):
     if argv[:1] == ["ref"] and set(argv[1:]) <= {"--publish"}:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            reports = list(pool.map(run_case, (REF, SPINE)))
+        reports = [run_case(REF)]
         if "--publish" in argv:
             DATASHEETS.mkdir(exist_ok=True)
             for r in reports:
-                shutil.copyfile(BUILD / r["case"] / "datasheet.md", DATASHEETS / f"{r['cell']}.md")
+                for name in (f"{r['cell']}.md", f"{r['cell']}_layout.png"):
+                    src = BUILD / r["case"] / ("datasheet.md" if name.endswith(".md") else name)
+                    shutil.copyfile(src, DATASHEETS / name)
     elif len(argv) == 2 and argv[0] == "case":
         reports = [run_case(load_case(argv[1]))]
         print(f"{reports[0]['case']}: fails {reports[0]['failed'] or 'nothing'}")

@@ -37,34 +37,32 @@ def _res(p):
     return RHIGH(IhpResParams(w=p["w"], l=p["l"]))
 
 
-def bank_bit(name, s, k):
-    """One bit of a switched-capacitor bank: k unit cells on one pair of switch nodes. A unit cell is a
-    cmim from each tank port to its switch node and an rhigh from each switch node to VSS (the switch's
-    drain/source bias); the bit's nmos switch is k times the unit's width and fingers. So every bit's
-    switch nodes settle with the unit's time constant, rhigh times the unit's capacitance."""
-    swk = dict(w=s["sw"]["w"] * k, l=s["sw"]["l"], ng=s["sw"]["ng"] * k)
-
+def unit_cell(name, s):
+    """One unit cell of a switched-capacitor bank: a cmim from each tank port to its switch node, the
+    nmos switch between the two switch nodes, and an rhigh from each switch node to VSS (the switch's
+    drain/source bias). Every unit has its own switch nodes, so each settles with the unit's time
+    constant, rhigh times the unit's capacitance; a coarse bit is 2**b of these with their gates tied."""
     @h.module
-    class Bit:
+    class Unit:
         p, n, g, vss = h.Ports(4)
         xp, xn = h.Signals(2)
-        cp = h.InstanceArray(_cap(s["cap"]), k)(p=p, n=xp)
-        cn = h.InstanceArray(_cap(s["cap"]), k)(p=n, n=xn)
-        sw = _mos(swk)(d=xp, g=g, s=xn, b=vss)
-        rp = h.InstanceArray(_res(s["rb"]), k)(p=xp, n=vss, b=vss)
-        rn = h.InstanceArray(_res(s["rb"]), k)(p=xn, n=vss, b=vss)
-    Bit.name = name
-    return Bit
+        cp = _cap(s["cap"])(p=p, n=xp)
+        cn = _cap(s["cap"])(p=n, n=xn)
+        sw = _mos(s["sw"])(d=xp, g=g, s=xn, b=vss)
+        rp = _res(s["rb"])(p=xp, n=vss, b=vss)
+        rn = _res(s["rb"])(p=xn, n=vss, b=vss)
+    Unit.name = name
+    return Unit
 
 
 def core(sz=None):
-    """The DCO core from a sizes dict: design.CORE (cell dco_core: 5 binary coarse bits, 63 unary fine
-    units) or design.SPINE (cell dco_core_spine: 1 coarse bit, 1 fine unit). Pins VDD VSS P N IREF
-    C[bits-1:0] F[units-1:0]; coarse bit b holds 2**b unit cells, each fine unit one."""
+    """The DCO core from a sizes dict (design.CORE: cell dco_core, 5 binary coarse bits, 63 unary fine
+    units). Pins VDD VSS P N IREF C[bits-1:0] F[units-1:0]; coarse bit b holds 2**b unit cells, each
+    fine unit one."""
     sz = sz or design.CORE
     nb, nf = sz["coarse"]["bits"], sz["fine"]["units"]
-    bits = [bank_bit(f"bank_coarse_b{b}", sz["coarse"], 2 ** b) for b in range(nb)]
-    unit = bank_bit("bank_fine_unit", sz["fine"], 1)
+    cunit = unit_cell("bank_coarse_unit", sz["coarse"])
+    funit = unit_cell("bank_fine_unit", sz["fine"])
 
     @h.module
     class DcoCore:
@@ -79,19 +77,13 @@ def core(sz=None):
         cfp = _cap(sz["cfix"])(p=P, n=N)       # fixed tank cap: two anti-parallel cmim across P-N,
         cfn = _cap(sz["cfix"])(p=N, n=P)       # so no tank current returns through the VSS wiring
         cdec = _cap(sz["cdec"])(p=VDD, n=VSS)
-        bf = h.InstanceArray(unit, nf)(p=P, n=N, g=F, vss=VSS)
+        bf = h.InstanceArray(funit, nf)(p=P, n=N, g=F, vss=VSS)
         tap = PTAP1(TapParams(w=sz["ptap"]["w"], l=sz["ptap"]["l"]))(a=VSS, b=VSS)
-    for b, bit in enumerate(bits):
-        DcoCore.add(bit(p=DcoCore.P, n=DcoCore.N, g=DcoCore.C[b], vss=DcoCore.VSS), name=f"bc{b}")
+    for b in range(nb):
+        DcoCore.add(h.InstanceArray(cunit, 2 ** b)(p=DcoCore.P, n=DcoCore.N, g=DcoCore.C[b], vss=DcoCore.VSS),
+                    name=f"bc{b}")
     DcoCore.name = sz["name"]
     return DcoCore
-
-
-def pins(sz):
-    """Pin names of the cell in netlist order (Hdl21 writes bus bit i of C as C_i, a one-bit bus as C)."""
-    def bus(name, n):
-        return [name] if n == 1 else [f"{name}_{i}" for i in reversed(range(n))]
-    return ["VDD", "VSS", "P", "N", "IREF"] + bus("C", sz["coarse"]["bits"]) + bus("F", sz["fine"]["units"])
 
 
 def spice_text(mod):

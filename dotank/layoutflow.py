@@ -1,5 +1,4 @@
-"""Layout steps of the flow: draw (KLayout Python), DRC, LVS, RC extraction, cell area."""
-import os
+"""Layout steps of the flow: draw (KLayout Python), DRC, LVS, RC extraction, cell area, picture."""
 import subprocess
 from pathlib import Path
 
@@ -9,39 +8,70 @@ ROOT = Path(__file__).resolve().parent.parent
 PEX_PY = ROOT / ".venv-pex" / "bin" / "python"
 
 
-def layout(gds, fault="none"):
-    """Draw dco_core_spine (with one planted fault, or none) into gds."""
+def _klayout(script, args, rundir, what):
+    env = dict(signoff._env(rundir), KLAYOUT_PATH=str(kit.kit_root() / "libs.tech" / "klayout"))
+    cmd = ["klayout", "-zz", "-r", str(script)]
+    for k, v in args.items():
+        cmd += ["-rd", f"{k}={v}"]
+    proc = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True)
+    (Path(rundir) / f"{what}.out").write_text(proc.stdout + proc.stderr)
+    return proc.returncode
+
+
+def layout(gds, cell, fault="none"):
+    """Draw the cell (layout/<cell>.py) with one planted fault, or none, into gds."""
     gds = Path(gds).resolve()
     gds.parent.mkdir(parents=True, exist_ok=True)
-    env = dict(signoff._env(gds.parent), KLAYOUT_PATH=str(kit.kit_root() / "libs.tech" / "klayout"))
-    proc = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "dco_core_spine.py"),
-                           "-rd", f"out={gds}", "-rd", f"fault={fault}"],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
-    (gds.parent / "layout.out").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0 or not gds.is_file():
+    script = ROOT / "layout" / f"{cell}.py"
+    if not script.is_file():
+        raise RuntimeError(f"layout: no layout script for cell {cell} ({script.name})")
+    rc = _klayout(script, dict(out=gds, fault=fault), gds.parent, "layout")
+    if rc != 0 or not gds.is_file():
         raise RuntimeError(f"layout: klayout failed for fault={fault}, see {gds.parent / 'layout.out'}")
     return gds
 
 
-def drc(gds, rundir):
-    return signoff.drc(gds, rundir)
+def picture(gds, png, width=900):
+    """A small PNG of the layout (klayout -zz, the kit's layer colours) for the datasheet."""
+    png = Path(png).resolve()
+    rc = _klayout(ROOT / "layout" / "picture.py", dict(gds=Path(gds).resolve(), png=png, width=width),
+                  png.parent, "picture")
+    if rc != 0 or not png.is_file():
+        raise RuntimeError(f"layout picture: klayout failed, see {png.parent / 'picture.out'}")
+    return png
 
 
-def lvs(gds, cdl, rundir):
-    return signoff.lvs(gds, cdl, rundir)
+def drc(gds, rundir, cell):
+    return signoff.drc(gds, rundir, cell)
 
 
-def pex(gds, outdir):
+def lvs(gds, cdl, rundir, cell):
+    return signoff.lvs(gds, cdl, rundir, cell)
+
+
+def pex(gds, outdir, cell):
     """R and C extraction (dotank/pex.py in the klayout-pex venv); returns the extracted netlist."""
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    proc = subprocess.run([str(PEX_PY), "-m", "dotank.pex", str(gds), str(outdir)], cwd=ROOT,
+    proc = subprocess.run([str(PEX_PY), "-m", "dotank.pex", str(gds), str(outdir), "--cell", cell], cwd=ROOT,
                           env=signoff._env(outdir), capture_output=True, text=True)
     (outdir / "pex.out").write_text(proc.stdout + proc.stderr)
-    rc = outdir / "dco_core_spine_rc.spice"
+    rc = outdir / f"{cell}_rc.spice"
     if proc.returncode != 0 or not rc.is_file():
         raise RuntimeError(f"pex: extraction failed, see {outdir / 'pex.out'}")
     return rc
+
+
+def devices(lvsdir, outdir, cell):
+    """The layout's devices and connections as the LVS run extracted them, as a simulation netlist."""
+    from dotank import cdl, design
+    cir = next(Path(lvsdir).glob("*_extracted.cir"), None)
+    if cir is None:
+        raise RuntimeError(f"devices: the LVS run left no extracted netlist in {lvsdir}")
+    out = Path(outdir) / f"{cell}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(cdl.lvs_to_spice(cir.read_text(), cell, design.pins()))
+    return out
 
 
 def area_mm2(gds):

@@ -1,16 +1,18 @@
-"""R and C extraction of the spine cell for ngspice.
+"""R and C extraction of the DCO core cell for ngspice.
 
 Route: klayout-pex 2.5D in --mode RC (devices black-boxed, their models stay) on a copy of the layout
 where every npn13G2 is cut down to its terminal metals with a port label on each terminal
 (kpex's tech info cannot model the emitter window, so it refuses the HBT); the HBTs are put back
 as npn13G2 subcircuits on those port nodes. The device list is checked against the kit's KLayout LVS
 (--net_only) on the untouched layout. kpex's anonymous nets are renumbered by what they connect
-(canonical_nets), and kpex runs on one thread, so two runs give one netlist. The full netlist is kept (*_rc_full.spice); for simulation the
+(canonical_nets), and kpex runs on one thread, so two runs give one netlist; its capacitances go to the
+nodes of the resistor networks by tiles where many nodes are near (dotank/kpex_tiled.py). The full
+netlist is kept (*_rc_full.spice); for simulation the
 MIM top plates are tied to their terminals (dotank/plates.py), MOS fingers merged (dotank/fingers.py)
 and the RC network reduced (dotank/reduce.py).
 
-Run inside the pex venv:  python -m dotank.pex GDS OUTDIR [--cell dco_core_spine]
-Writes OUTDIR/dco_core_spine_rc.spice; run folder OUTDIR/pex_run (replaced on each run).
+Run inside the pex venv:  python -m dotank.pex GDS OUTDIR [--cell dco_core]
+Writes OUTDIR/dco_core_rc.spice; run folder OUTDIR/pex_run (replaced on each run).
 """
 import argparse
 import os
@@ -21,14 +23,16 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from dotank import design
 from dotank.cdl import spice_lines
 from dotank.fingers import merge_fingers
 from dotank.plates import tie_plates
 from dotank.reduce import reduce_subckt
 
-CELL = "dco_core_spine"
+CELL = design.CORE["name"]
 KPEX_PDK = "ihp-sg13g2"        # kpex's tech for the kit: one typical RC technology (specs/dco.toml [extraction])
-PINS = ["VDD", "VSS", "P", "N", "IREF", "C", "F"]   # the spine's pins, order of dotank/gen.py (gen.pins)
+PINS = design.pins(design.CORE)                      # the core's pins in netlist order
+QUIET = [p for p in PINS if p not in ("P", "N")]     # pins held at a DC level (dotank/reduce.py)
 EMWIND = (33, 0)
 HBT_PIN_LAYERS = {(8, 2): (8, 25), (10, 2): (10, 25)}  # pin shape -> its text layer (Metal1, Metal2)
 HBT_KEEP = {(8, 0), (8, 2), (19, 0), (10, 0), (10, 2)}  # Metal1, Via1, Metal2 of the HBT stay
@@ -71,8 +75,7 @@ def run(cmd, log, cwd):
     with open(log, "w") as f:
         rc = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env).returncode
     if rc:
-        raise PexError(f"{Path(cmd[1]).name if cmd[0] == sys.executable else Path(cmd[0]).name} failed "
-                       f"(exit {rc}), see {log}")
+        raise PexError(f"{Path(cmd[1] if cmd[0] == sys.executable else cmd[0]).name} failed (exit {rc}), see {log}")
 
 
 # ---- SPICE text ----------------------------------------------------------------------------
@@ -188,10 +191,13 @@ def hbt_terminals(ly, c):
 ANON = re.compile(r"(?<![^\s])\\?\$(\d+)")
 
 
-def canonical_nets(kpex_text):
+def canonical_nets(kpex_text, where=None):
     """Renumber kpex's anonymous nets ($N, numbered in no fixed order from run to run) by what they
     connect: each gets the rank of its signature, the sorted device terminals on it (model, terminal,
-    size, the named nets on the other terminals). Two runs on one layout then give one netlist."""
+    size, the named nets on the other terminals), then of its place in the layout (where: {N: (x, y)},
+    for the unit cells of one coarse bit, which connect alike). Two runs on one layout then give one
+    netlist."""
+    where = where or {}
     sig = {}
     for ln in spice_lines(kpex_text):
         tok = ln.split()
@@ -203,13 +209,34 @@ def canonical_nets(kpex_text):
             m = ANON.match(n)
             if m:
                 sig.setdefault(m.group(1), []).append((nodes[-1], i, tuple(named), tuple(sorted(params.items()))))
-    order = sorted(sig, key=lambda k: sorted(sig[k]))
-    if len({repr(sorted(sig[k])) for k in order}) != len(order):
+    def key(k):
+        return sorted(sig[k]), where.get(k, ())
+    order = sorted(sig, key=key)
+    if len({repr(key(k)) for k in order}) != len(order):
         raise PexError("two anonymous nets connect the same devices: no canonical order")
     rank = {k: i for i, k in enumerate(order)}
     def sub(m):
         return f"\\$a{rank[m.group(1)]}" if m.group(1) in rank else m.group(0)
     return ANON.sub(sub, kpex_text)
+
+
+def net_places(lvsdb, cell):
+    """{N: (x, y)} of each anonymous net $N of a KLayout LVS database: the centre of its shapes (DBU)."""
+    import klayout.db as kdb
+    db = kdb.LayoutVsSchematic()
+    db.read(str(lvsdb))
+    top = db.netlist().circuit_by_name(cell)
+    if top is None:
+        raise PexError(f"cell {cell} not in {lvsdb}")
+    out = {}
+    for net in top.each_net():
+        m = ANON.fullmatch(net.expanded_name())
+        if m:
+            box = kdb.Box()
+            for li in db.layer_indexes():
+                box += db.shapes_of_net(net, db.layer_by_index(li), True).bbox()
+            out[m.group(1)] = (box.center().x, box.center().y)
+    return out
 
 
 def assemble(kpex_text, hbts, cell):
@@ -330,7 +357,8 @@ def extract(gds, outdir, cell=CELL, threads=1):
         raise PexError(f"GDS not found: {gds}")
     k = kit()
     check_cell(gds, cell)
-    kpex, klay = tool("kpex"), shutil.which(os.environ.get("KPEX_KLAYOUT_EXE", "klayout"))
+    tool("kpex")
+    klay = shutil.which(os.environ.get("KPEX_KLAYOUT_EXE", "klayout"))
     if not klay:
         raise PexError("klayout executable not found (needed by the LVS decks)")
     rundir = outdir / "pex_run"
@@ -351,14 +379,15 @@ def extract(gds, outdir, cell=CELL, threads=1):
 
     stub = rundir / f"{cell}_hbt_stub.gds"
     hbts = stub_hbts(gds, cell, stub)
-    run([kpex, "extract", "--pdk", KPEX_PDK, "--gds", str(stub), "--cell", cell, "--2.5D",
+    run([sys.executable, str(Path(__file__).with_name("kpex_tiled.py")), "extract", "--pdk", KPEX_PDK, "--gds", str(stub), "--cell", cell, "--2.5D",
          "--mode", "RC", "--blackbox", "true", "--log-level", "warning", "--cache-lvs", "false",
          "--threads", str(threads), "--out-dir", str(rundir / "kpex"), "--reduce", "floating"],
         rundir / "kpex.log", rundir)
     rc = next((rundir / "kpex").glob(f"*/{cell}_k25d_pex_netlist_reduced.spice"), None)
     if rc is None:
         raise PexError(f"kpex wrote no RC netlist, see {rundir / 'kpex.log'}")
-    text, stats = assemble(canonical_nets(rc.read_text()), hbts, cell)
+    places = net_places(rc.with_name(f"{cell}.lvsdb.gz"), cell)
+    text, stats = assemble(canonical_nets(rc.read_text(), places), hbts, cell)
 
     got = Counter(device_key(n[-1], p) for n, p in
                   (split_params(ln.split()[1:]) for ln in text.splitlines() if ln.startswith("X")))
@@ -368,7 +397,7 @@ def extract(gds, outdir, cell=CELL, threads=1):
     (outdir / f"{cell}_rc_full.spice").write_text(text)
     text, stats["plates"] = tie_plates(text)
     text, stats["fingers"], stats["mos"] = merge_fingers(text)
-    text, (stats["nodes_full"], stats["nodes"], stats["r_red"], stats["c_red"]) = reduce_subckt(text)
+    text, (stats["nodes_full"], stats["nodes"], stats["r_red"], stats["c_red"]) = reduce_subckt(text, QUIET)
     out = outdir / f"{cell}_rc.spice"
     out.write_text(text)
     return out, stats

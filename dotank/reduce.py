@@ -1,23 +1,34 @@
 """Reduce an extracted RC sub-circuit for simulation: caps between nodes of one net dropped (their
 ends sit at one potential), tiny coupling caps grounded, parallel elements summed, then internal
 nodes that carry only resistors and a small grounded cap eliminated (series merge, star-mesh for
-up to three resistors), their cap moved to the neighbours. Exact for R; the cap move is held to
-nodes whose R*C stays below TAU (omega*TAU << 1 at the DCO frequency)."""
+up to MAX_DEG resistors), their cap moved to the neighbours. Exact for R; the cap move is held to
+nodes whose R*C stays below TAU (omega*TAU << 1 at the DCO frequency).
+
+Quiet nets (pins held at a DC level: the supplies, the bias IREF with the tail's gate on it, the gate
+lines of the banks) are collapsed onto their pin, and every cap to them is a cap to ground: no signal
+current runs in their wiring, and a cap to a node held by a source is a cap to ground."""
 from collections import defaultdict
 
 from dotank.fingers import _nets
 
 C_COUPLE = 0.05e-15     # coupling caps below this go to ground, half at each end
-TAU = 0.5e-12           # a node is eliminated only if (its cap) x (its largest R) is below this
+TAU = 2e-12           # a node is eliminated only if (its caps) x (its largest R) is below this
 MAX_DEG = 4             # star-mesh up to this many resistors (4 -> 6 at most)
 
 
-def reduce_subckt(text):
-    """Reduced sub-circuit text and (nodes before, nodes after, R after, C after)."""
+def reduce_subckt(text, quiet=()):
+    """Reduced sub-circuit text and (nodes before, nodes after, R after, C after); quiet: pins whose
+    nets are collapsed onto the pin, their caps grounded."""
     lines = text.splitlines()
     net = _nets(lines)
     head = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
     pins = set(lines[head].split()[2:])
+    root = net
+    calm = {root(p): p for p in quiet}               # net root -> its pin
+    def pin_of(n):
+        return calm.get(root(n))
+    lines = [collapse(ln, pin_of) for ln in lines]
+    net = _nets(lines)
     keep, res, cap, gnd = [], defaultdict(float), defaultdict(float), defaultdict(float)
     fixed = set(pins) | {"0"}
     for ln in lines[head + 1:]:
@@ -38,9 +49,13 @@ def reduce_subckt(text):
             fixed.update(device_nodes(tok))
             keep.append(ln)
     for (a, b), c in list(cap.items()):
-        if "0" not in (a, b) and net(a) == net(b):
+        qa, qb = pin_of(a) or a == "0", pin_of(b) or b == "0"
+        if ("0" not in (a, b) and net(a) == net(b)) or (qa and qb):
             del cap[(a, b)]
-        elif c < C_COUPLE or a == "0" or b == "0":
+        elif qa or qb:                             # a cap to a quiet net: to ground
+            del cap[(a, b)]
+            gnd[b if qa else a] += c
+        elif c < C_COUPLE:
             del cap[(a, b)]
             for n in (a, b):
                 if n != "0":
@@ -60,6 +75,20 @@ def reduce_subckt(text):
     return "\n".join(out), (n_before, n_after, len(res), len(cap) + len(gnd))
 
 
+def collapse(line, pin_of):
+    """An element line with every node of a quiet net renamed to its pin; a resistor inside a quiet
+    net is dropped."""
+    tok = line.split()
+    if not tok or tok[0][0] not in "RCXrcx" or line.lower().startswith((".subckt", ".ends")):
+        return line
+    slots = [1, 2] if tok[0][0] in "RCrc" else [i for i, t in enumerate(tok) if i and "=" not in t][:-1]
+    for i in slots:
+        tok[i] = pin_of(tok[i]) or tok[i]
+    if tok[0][0] in "Rr" and tok[1] == tok[2]:
+        return ""
+    return " ".join(tok)
+
+
 def device_nodes(tok):
     """Node tokens of an X line: everything before the model name (first token with no '=' after nodes)."""
     params = [t for t in tok[1:] if "=" in t]
@@ -68,26 +97,39 @@ def device_nodes(tok):
 
 
 def eliminate(res, cap, gnd, fixed):
-    adj = defaultdict(dict)
+    """Eliminate internal nodes in place: a node that is not a device terminal, with at most MAX_DEG
+    resistors and (its caps, grounded and coupling) x (its largest R) below TAU. Its resistors become
+    the star-mesh among its neighbours; each of its caps moves to the neighbours by conductance share
+    (a coupling cap that lands on its own far end vanishes)."""
+    adj, cadj = defaultdict(dict), defaultdict(dict)
     for (a, b), g in res.items():
-        adj[a][b] = g
-        adj[b][a] = g
-    coupled = {n for e in cap for n in e}
-    queue = [n for n in adj if n not in fixed and n not in coupled]
+        adj[a][b] = adj[b][a] = g
+    for (a, b), c in cap.items():
+        cadj[a][b] = cadj[b][a] = c
+    queue = [n for n in adj if n not in fixed]
     while queue:
         n = queue.pop()
         nb = adj.get(n)
-        if n in fixed or n in coupled or not nb or len(nb) > MAX_DEG:
+        if n in fixed or not nb or len(nb) > MAX_DEG:
             continue
-        c = gnd.get(n, 0.0)
+        c = gnd.get(n, 0.0) + sum(cadj[n].values())
         if c * max(1 / g for g in nb.values()) > TAU:
             continue
         total = sum(nb.values())
         others = list(nb)
-        for m in others:                           # cap to the neighbours by conductance share
-            gnd[m] += c * nb[m] / total
+        for m in others:                           # grounded cap to the neighbours by conductance share
+            gnd[m] += gnd.get(n, 0.0) * nb[m] / total
             del adj[m][n]
             del res[tuple(sorted((n, m)))]
+        for far, cc in list(cadj[n].items()):      # coupling caps likewise, each to its far end
+            del cadj[far][n]
+            del cap[tuple(sorted((n, far)))]
+            for m in others:
+                if m == far:
+                    continue
+                key = tuple(sorted((m, far)))
+                cap[key] = cap.get(key, 0.0) + cc * nb[m] / total
+                cadj[m][far] = cadj[far][m] = cap[key]
         for i, a in enumerate(others):             # star-mesh: g_ab = g_a g_b / sum g
             for b in others[i + 1:]:
                 g = nb[a] * nb[b] / total
@@ -95,5 +137,6 @@ def eliminate(res, cap, gnd, fixed):
                 res[key] = res.get(key, 0.0) + g
                 adj[a][b] = adj[b][a] = res[key]
         del adj[n]
+        cadj.pop(n, None)
         gnd.pop(n, None)
         queue.extend(m for m in others if m not in fixed)

@@ -2,6 +2,7 @@
 
   python -m dotank.signoff drc GDS [RUNDIR]
   python -m dotank.signoff lvs GDS CDL [RUNDIR]
+(top cell: dco_core)
 Prints a one-line verdict; exit 0 on clean DRC / LVS match, 1 otherwise, 2 on bad input.
 """
 import collections
@@ -15,7 +16,7 @@ from pathlib import Path
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KLAYOUT_DIR = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "klayout"
-TOPCELL = "dco_core_spine"
+TOPCELL = "dco_core"
 ROOT = Path(__file__).resolve().parent.parent
 MP = os.environ.get("DOTANK_DRC_MP", "3")   # DRC deck parts run in parallel (per-worker core budget)
 

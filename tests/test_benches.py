@@ -15,7 +15,7 @@ def test_hbt_nodes_schematic(tmp_path):
 
 
 def test_hbt_nodes_extracted(tmp_path):
-    (tmp_path / "post.spice").write_text(".subckt dco_core_spine VDD VSS P N IREF C F\n"
+    (tmp_path / "post.spice").write_text(".subckt dco_core VDD VSS P N IREF C_0 F_0\n"
                                          "XQ0 hbt0_c hbt0_b hbt0_e VSS npn13G2 Nx=4\n"
                                          "XQ1 N hbt1_b hbt1_e VSS npn13G2 Nx=4\n.ends\n")
     assert benches.hbt_nodes(tmp_path / "post.spice") == [("xdut.hbt0_c", "xdut.hbt0_e"), ("n", "xdut.hbt1_e")]
@@ -32,7 +32,6 @@ def test_gates_of_a_code():
     g = benches.gates(design.CORE, (5, 3))
     assert [g[f"C_{b}"] for b in range(5)] == [1, 0, 1, 0, 0]
     assert [g[f"F_{u}"] for u in range(63)] == [1] * 3 + [0] * 60
-    assert benches.gates(design.SPINE, (1, 0)) == {"C": 1, "F": 0}
     with pytest.raises(ValueError, match="outside the word"):
         benches.gates(design.CORE, (32, 0))
     with pytest.raises(ValueError, match="outside the word"):

@@ -8,6 +8,9 @@ import pytest
 from dotank import checker, flow, spec
 
 ROWS = {r["id"]: r for r in spec.load()["rows"]}
+BINDING = sorted(r for r, x in ROWS.items() if x["kind"] == "binding")
+# an open-figures list holding every binding row's post-layout figure (what it held before dco_core's layout)
+OPEN = [dict(row=r, view="post", reason="no layout yet") for r in BINDING]
 
 
 def _fig(amp=350.0, cur=1.3, t90=20.0, lg=6.0, cov=(1.79, 1.87), steps=(1.2, 1.6)):
@@ -19,33 +22,39 @@ def _views(**kw):
     return {"pre": {c: _fig(**kw) for c in ("tt", "slow", "fast")}, "post": {}}
 
 
-def _gate(views, entries=None):
+def _gate(views, entries=()):
     sp = spec.load()
-    return checker.gate(checker.evaluate(sp, views), sp["open"] if entries is None else entries)
+    return checker.gate(checker.evaluate(sp, views), list(entries))
 
 
 def test_good_figures_leave_only_the_listed_rows_open():
-    open_lines, failures = _gate(_views())
+    open_lines, failures = _gate(_views(), OPEN)
     assert failures == []
-    assert sorted(x.split(" ")[0] for x in open_lines) == sorted(e["row"] for e in spec.load()["open"])
+    assert sorted(x.split(" ")[0] for x in open_lines) == BINDING
 
 
-def test_only_post_layout_figures_are_open():
-    """The schematic view of dco_core meets every row: the open list holds post-layout figures only."""
-    assert all(e.get("view") == "post" for e in spec.load()["open"])
+def test_the_spec_lists_no_open_figure():
+    """dco_core meets every binding row in both views: the open-figures list of the spec is empty."""
+    assert spec.load()["open"] == []
 
 
 def test_unlisted_view_fails():
     """Without the list, the missing post view is a failure of every binding row."""
-    _, failures = _gate(_views(), entries=[])
-    assert {x.split(":")[0] for x in failures} == {r for r, x in ROWS.items() if x["kind"] == "binding"}
+    _, failures = _gate(_views())
+    assert {x.split(":")[0] for x in failures} == set(BINDING)
+
+
+def test_both_views_met_pass():
+    views = _views()
+    views["post"] = copy.deepcopy(views["pre"])
+    assert _gate(views) == ([], [])
 
 
 def test_listed_row_that_is_met_fails():
     views = _views()
     views["post"] = copy.deepcopy(views["pre"])
-    _, failures = _gate(views)
-    assert len([x for x in failures if "met now" in x]) == len(spec.load()["open"])
+    _, failures = _gate(views, OPEN)
+    assert len([x for x in failures if "met now" in x]) == len(OPEN)
 
 
 E = 1e-3     # just past / just inside: the limit times 1 +- E
@@ -59,6 +68,7 @@ def test_min_max_rows_edges(rid, key):
     inside = lim * (1 + E) if d == "min" else lim * (1 - E)
     for value, ok in ((past, False), (inside, True)):
         views = _views(**{key: value})
+        views["post"] = _views()["pre"]
         _, failures = _gate(views)
         assert any(x.startswith(rid + ":") for x in failures) != ok, (rid, value)
 
@@ -88,13 +98,13 @@ def test_fine_step_size_and_sign():
 
 def test_case_fails_only_what_it_measured():
     """A case run at tt alone fails a row only on a measured miss, never for the corners it left out."""
-    report = dict(drc=None, lvs=None, tuning_word=[])
+    report = dict(drc=None, lvs=None)
     sp = spec.load()
     tt_only = {"pre": {"tt": _fig()}}
     assert "startup" not in flow.failed_checks(report, checker.evaluate(sp, tt_only))
     never = {"pre": {"tt": _fig(t90=math.inf)}}
     assert "startup" in flow.failed_checks(report, checker.evaluate(sp, never))
-    _, failures = checker.gate(checker.evaluate(sp, tt_only), sp["open"])
+    _, failures = checker.gate(checker.evaluate(sp, tt_only), [])
     assert any(x.startswith("startup:") for x in failures)
 
 
@@ -128,6 +138,7 @@ def _word_sim(mct):
     from dotank import core, design
     nf = design.CORE["fine"]["units"]
     tune = {core.tag((15, k)): (1.88e9 - 1.4e6 * k, -7e-3) for k in range(nf + 1)}
+    tune.update({core.tag((0, 0)): (2.03e9, -7e-3), core.tag((31, nf)): (1.68e9, -7e-3)})
     tran = {core.tag(c): dict(amp=0.40, icore=1.25e-3, t90=15e-9, freq=f, vce1max=0.8, vce2max=0.8)
             for c, f in (((15, 0), 1.885e9), ((15, 1), 1.8836e9), ((15, nf), 1.797e9),
                          ((0, 0), 2.03e9), ((31, nf), 1.68e9))}

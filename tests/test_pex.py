@@ -4,10 +4,12 @@ import re
 import subprocess
 import sys
 
+import pytest
+
 from dotank import pex
 
 KPEX = r"""
-.SUBCKT dco_core_spine P hbt0_c hbt1_b N hbt0_b hbt1_c VDD VSS IREF C F
+.SUBCKT dco_core P hbt0_c hbt1_b N hbt0_b hbt1_c VDD VSS IREF C_4 F_0
 + hbt0_e hbt1_e
 X$1 \$3 IREF.P0.GatPoly VSS.P0.nSD VSS sg13_lv_nmos w=2e-06 l=5e-07
 + as=6.8e-13 ad=3.8e-13 ps=4.68e-06 pd=2.38e-06
@@ -22,15 +24,16 @@ Rext_7 hbt1_e hbt0_e|hbt1_e 2
 Rext_8 \$3 hbt0_e|hbt1_e 3
 Cext_1 P|hbt0_c|hbt1_b.$1.Metal1 N 2f
 Cext_2 hbt0_c VSS 1f
-.ENDS dco_core_spine
+.ENDS dco_core
 """
 HBTS = [{"nx": 4, "c": "hbt0_c", "b": "hbt0_b", "e": "hbt0_e"},
         {"nx": 4, "c": "hbt1_c", "b": "hbt1_b", "e": "hbt1_e"}]
 
 
 def test_assemble_pins_hbts_and_tank_capacitance():
-    text, st = pex.assemble(KPEX, HBTS, "dco_core_spine")
-    assert ".subckt dco_core_spine VDD VSS P N IREF C F" in text
+    text, st = pex.assemble(KPEX, HBTS, "dco_core")
+    assert ".subckt dco_core VDD VSS P N IREF C_4 C_3 C_2 C_1 C_0 F_62 " in text
+    assert "C_3" in st["missing"] and "C_4" not in st["missing"] and "F_0" not in st["missing"]
     assert re.search(r"^XQ0 hbt0_c hbt0_b hbt0_e_? VSS npn13G2 Nx=4$", text, re.M)
     assert (st["r"], st["c"], st["hbt"]) == (8, 2, 2)
     assert abs(st["c_P"] - 3e-15) < 1e-20 and abs(st["c_N"] - 2e-15) < 1e-20
@@ -63,3 +66,28 @@ def test_anonymous_nets_renumbered_by_what_they_connect():
     b = a.replace("$14", "$X").replace("$11", "$14").replace("$X", "$11")
     assert a != b and pex.canonical_nets(a) == pex.canonical_nets(b)
     assert "$a0" in pex.canonical_nets(a) and "$14" not in pex.canonical_nets(a)
+
+
+def test_alike_nets_ordered_by_place():
+    """Two unit cells of one coarse bit connect alike: their nets take their order from the layout, so
+    a run that numbers them the other way round gives the same netlist."""
+    a = ("X$1 P \\$14 cap_cmim w=5.2e-06 l=5.2e-06 m=1\nX$2 P \\$11 cap_cmim w=5.2e-06 l=5.2e-06 m=1\n"
+         "Cext_1 \\$14 VSS 1f\nCext_2 \\$11 VSS 2f\n")
+    b = a.replace("$14", "$X").replace("$11", "$14").replace("$X", "$11")
+    with pytest.raises(pex.PexError, match="no canonical order"):
+        pex.canonical_nets(a)
+    where_a = {"14": (0, 0), "11": (7000, 0)}
+    where_b = {"11": (0, 0), "14": (7000, 0)}
+    assert pex.canonical_nets(a, where_a) == pex.canonical_nets(b, where_b)
+    assert "\\$a0 VSS 1f" in pex.canonical_nets(a, where_a)        # the left one is a0, whatever kpex said
+
+
+def test_tiles_of_an_area():
+    """kpex_tiled cuts an area into tiles of at most 1 um whose areas add up to the area's."""
+    import klayout.db as kdb
+    from dotank import kpex_tiled
+    r = kdb.Region(kdb.Box(0, 0, 3500, 1200)) + kdb.Region(kdb.Box(0, 0, 1000, 5000))
+    pieces = kpex_tiled._pieces(r.merged())
+    assert abs(sum(a for _, _, a in pieces) - r.merged().area()) < 1e-6
+    assert max(a for _, _, a in pieces) <= kpex_tiled.TILE ** 2
+    assert all(r.merged().bbox().contains(kdb.Point(round(x), round(y))) for x, y, _ in pieces)

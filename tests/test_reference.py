@@ -1,45 +1,39 @@
-"""The references: dco_core (schematic) meets every binding row with 5 % margin at every corner and over
-the 40-sample Monte Carlo; its post-layout figures stand open. The spine (the laid-out size) is clean in
-DRC and LVS and holds its rows in both views."""
+"""The reference dco_core: clean in DRC and LVS on the kit's decks, and every binding row met with 5 %
+margin at every corner before and after R and C extraction, over the 40-sample Monte Carlo (schematic)
+and the short one (extracted); the open-figures list is empty."""
+import json
+
 import pytest
 
 from dotank import core, design, flow, spec
 
 ROWS = {r["id"]: r for r in spec.load()["rows"]}
+BINDING = [r for r, x in ROWS.items() if x["kind"] == "binding"]
+VIEWS = ("pre", "post")
 MARGIN = 0.05
 
 
 def test_drc_clean(reports):
-    drc = reports["spine"]["drc"]
-    assert drc["count"] == 0, f"DRC violations on the spine: {drc}"
+    drc = reports["ref"]["drc"]
+    assert drc["count"] == 0, f"DRC violations on dco_core: {drc}"
 
 
 def test_lvs_match(reports):
-    lvs = reports["spine"]["lvs"]
+    lvs = reports["ref"]["lvs"]
     assert lvs["match"], f"LVS does not match: {lvs}"
 
 
 def test_views_at_every_corner(reports):
     corners = set(spec.load()["corners"])
-    assert set(reports["ref"]["views"]["pre"]) == corners
-    assert reports["ref"]["views"]["post"] == {}
-    assert set(reports["spine"]["views"]) == {"pre", "post"}
-    for v in reports["spine"]["views"].values():
-        assert set(v) == corners
+    for view in VIEWS:
+        assert set(reports["ref"]["views"][view]) == corners
 
 
 def test_spec_rows_gate(reports):
-    """Binding rows unmet and not on the open-figures list fail; listed rows that are met fail too."""
+    """Every binding row is met in both views: no failure, and nothing stands on the open-figures list."""
     assert reports["ref"]["failures"] == []
-    assert reports["spine"]["failures"] == []
-    assert reports["spine"]["tuning_word"] == []
-
-
-def test_open_figures_are_the_post_layout_ones(reports):
-    """Only dco_core's post-layout figures stand open: one line per binding row."""
-    binding = [r for r, x in ROWS.items() if x["kind"] == "binding"]
-    assert sorted(x.split(" ")[0] for x in reports["ref"]["open"]) == sorted(binding)
-    assert all("(post)" in x for x in reports["ref"]["open"])
+    assert reports["ref"]["open"] == []
+    assert spec.load()["open"] == []
 
 
 def _margin(rid, value):
@@ -53,20 +47,22 @@ def _margin(rid, value):
     return (value - lim) / lim if row["direction"] == "min" else (lim - value) / lim
 
 
-@pytest.mark.parametrize("rid", [r for r, x in ROWS.items() if x["kind"] == "binding"])
-def test_margin_at_every_corner(reports, rid):
-    """Every binding row holds with at least 5 % margin at every corner (schematic; the amplitude and
-    current figures include every Monte Carlo sample and mean -+ 3 sigma). Coverage: 5 % of the band
-    spare at each edge."""
-    for c, fig in reports["ref"]["views"]["pre"].items():
-        assert _margin(rid, fig[rid]) >= MARGIN, (rid, c, fig[rid])
+@pytest.mark.parametrize("view", VIEWS)
+@pytest.mark.parametrize("rid", BINDING)
+def test_margin_at_every_corner(reports, rid, view):
+    """Every binding row holds with at least 5 % margin at every corner, pre- and post-layout (the
+    amplitude and current figures include every Monte Carlo sample and mean -+ 3 sigma). Coverage: 5 % of
+    the band spare at each edge."""
+    for c, fig in reports["ref"]["views"][view].items():
+        assert _margin(rid, fig[rid]) >= MARGIN, (rid, view, c, fig[rid])
 
 
 def test_monte_carlo_forty_samples(reports):
     """40 fixed-seed samples: the fine steps at tt and at the corner with the largest step (all 63, each
     > 0), amplitude and current at both codes in use at tt; mean -+ 3 sigma within the rows."""
     pre = reports["ref"]["views"]["pre"]
-    n = len(core.MC_SEEDS) * core.MC_PER_SEED
+    seeds, per = core.MC_FULL
+    n = len(seeds) * per
     assert n == 40
     biggest = max(pre, key=lambda c: max(pre[c]["steps_ac"]))
     for c in {"tt", biggest}:
@@ -80,45 +76,63 @@ def test_monte_carlo_forty_samples(reports):
         assert mc[code]["amp_sigma"] > 0 and mc[code]["icore_sigma"] > 0     # mismatch was drawn
 
 
-def test_ac_sweep_against_transient(reports):
+def test_post_layout_monte_carlo_near_the_schematic(reports):
+    """The short post-layout Monte Carlo (8 samples at tt) gives the fine step and the core current within
+    10 % of the schematic Monte Carlo's (mean over the samples)."""
+    pre, post = reports["ref"]["views"]["pre"]["tt"], reports["ref"]["views"]["post"]["tt"]
+    seeds, per = core.MC_SHORT
+    assert len(post["mc_steps"]) == len(seeds) * per == 8
+    def mean_step(fig):
+        flat = [s for smp in fig["mc_steps"] for s in smp]
+        return sum(flat) / len(flat)
+    assert abs(mean_step(post) / mean_step(pre) - 1) < 0.10, (mean_step(post), mean_step(pre))
+    for code in ("off", "on"):
+        a, b = post["mc"][code]["icore_mean"], pre["mc"][code]["icore_mean"]
+        assert abs(a / b - 1) < 0.10, (code, a, b)
+
+
+@pytest.mark.parametrize("view", VIEWS)
+def test_ac_sweep_against_transient(reports, view):
     """The small-signal resonance (AC sweep) lies within 1 % of the transient frequency at the two codes in
-    use of every corner; one fine step in transient lies within 10 % of its AC figure."""
-    pre = reports["ref"]["views"]["pre"]
-    for c, fig in pre.items():
-        cc = reports["ref"]["coarse"][c]
-        for code in core.codes_in_use(design.CORE, cc):
+    use of every corner; one fine step in transient (schematic, tt) lies within 10 % of its AC figure."""
+    figs = reports["ref"]["views"][view]
+    for c, fig in figs.items():
+        (cc, _), = fig["coverage"].items()
+        for code in core.codes_in_use(design.CORE, int(cc)):
             f_ac, f_tr = fig["freq_ac"][core.tag(code)], fig["freq"][core.tag(code)]
-            assert abs(f_ac / f_tr - 1) < 0.01, (c, code, f_ac, f_tr)
-        assert abs(fig["step_tran"] / fig["steps_ac"][0] - 1) < 0.10, (c, fig["step_tran"], fig["steps_ac"][0])
+            assert abs(f_ac / f_tr - 1) < 0.01, (view, c, code, f_ac, f_tr)
+    tt = reports["ref"]["views"]["pre"]["tt"]
+    assert abs(tt["step_tran"] / tt["steps_ac"][0] - 1) < 0.10, (tt["step_tran"], tt["steps_ac"][0])
 
 
-def test_coarse_code_per_corner(reports):
+@pytest.mark.parametrize("key", ["coarse", "coarse_post"])
+def test_coarse_code_per_corner(reports, key):
     """Slow corner (caps +10 %) needs fewer coarse bits on than tt, fast more; each is inside the word."""
-    cc = reports["ref"]["coarse"]
+    cc = reports["ref"][key]
     assert 0 < cc["slow"] < cc["tt"] < cc["fast"] < 2 ** design.CORE["coarse"]["bits"] - 1
 
 
-def test_datasheet_has_every_row(reports):
-    for name in ("ref", "spine"):
-        text = (flow.BUILD / name / "datasheet.md").read_text()
-        for row in spec.load()["rows"]:
-            if name == "spine" and row["id"] in flow.WORD_ROWS:
-                continue
-            assert f"| {row['id']} | {row['kind']} |" in text
-        assert "Open-figures list" in text
+def test_datasheet_has_every_row_and_the_layout(reports):
+    text = (flow.BUILD / "ref" / "datasheet.md").read_text()
+    for row in spec.load()["rows"]:
+        assert f"| {row['id']} | {row['kind']} |" in text
+    assert "Open-figures list" in text and "- (empty)" in text
+    png = flow.BUILD / "ref" / "dco_core_layout.png"
+    assert "(dco_core_layout.png)" in text and png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert png.stat().st_size < 300_000, "the layout picture is committed: keep it small"
 
 
-def test_coarse_step_below_fine_range_less_band():
+@pytest.mark.parametrize("view", VIEWS)
+def test_coarse_step_below_fine_range_less_band(reports, view):
     """Every coarse step of the word (AC, fine bank off) is positive (the coarse word is monotonic) and
     smaller than the corner's fine range less the 60 MHz band: wherever the band falls, one coarse code
     covers it."""
-    import json
-    sims = json.loads((flow.BUILD / "ref" / "sim_pre.json").read_text())
+    sims = json.loads((flow.BUILD / "ref" / f"sim_{view}.json").read_text())
     lo, hi = spec.limit(ROWS["coverage"])
     nb, nf = design.CORE["coarse"]["bits"], design.CORE["fine"]["units"]
     for c, sim in sims.items():
         t, cc = sim["tune"], sim["coarse"]
         steps = [t[core.tag((k, 0))][0] - t[core.tag((k + 1, 0))][0] for k in range(2 ** nb - 1)]
         fine_range = t[core.tag((cc, 0))][0] - t[core.tag((cc, nf))][0]
-        assert min(steps) > 0, c
-        assert max(steps) < fine_range - (hi - lo) * 1e9, (c, max(steps), fine_range)
+        assert min(steps) > 0, (view, c)
+        assert max(steps) < fine_range - (hi - lo) * 1e9, (view, c, max(steps), fine_range)

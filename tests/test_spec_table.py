@@ -68,7 +68,7 @@ def test_corners_are_kit_sections(kit_root):
 
 def test_open_entry_with_unknown_view(tmp_path):
     bad = tmp_path / "dco.toml"
-    bad.write_text(spec.SPEC.read_text().replace('view = "post"', 'view = "postlayout"', 1))
+    bad.write_text(spec.SPEC.read_text() + '\n[[open]]\nrow = "amplitude"\nview = "postlayout"\nreason = "x"\n')
     with pytest.raises(spec.SpecError, match="unknown view"):
         spec.load(bad)
 

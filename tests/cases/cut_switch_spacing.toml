@@ -1,5 +1,5 @@
-# Student layout: a spacing at a bank switch cut below the rule.
-block = "dco_core_spine"
+# Student layout: the gate bar of one MSB switch grown to 0.10 um from its source/drain strips.
+block = "dco_core"
 description = "cut switch spacing in layout"
 fault = "cut_switch_spacing"
 steps = ["layout", "drc"]

@@ -1,9 +1,9 @@
-# Student layout: the coarse (MSB) bank switch left unconnected to its capacitor.
-block = "dco_core_spine"
+# Student layout: every switch of the coarse MSB (bit 4, 16 unit cells) left unconnected to its cap
+# (no Via2 in the drain stack). The fast corner needs the MSB on to reach the band. The fault is one of
+# connectivity: the benches run on the layout's devices as LVS extracts them (step devices).
+block = "dco_core"
 description = "opened MSB bank switch in layout"
 fault = "open_msb_switch"
-steps = ["pre", "layout", "lvs", "post"]
-corners = ["tt"]
-# The brief names coverage; coverage stands on the open-figures list (the reference misses it too), so
-# the case is held to the frequency code of the MSB (tuning_word) until the full banks close coverage.
-must_fail = ["lvs", "tuning_word"]
+steps = ["layout", "lvs", "devices"]
+corners = ["fast"]
+must_fail = ["lvs", "coverage"]

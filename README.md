@@ -7,8 +7,9 @@ A reference digitally controlled LC oscillator (DCO) on IHP SG13G2 that anyone c
 ## The two commands
 
 ```sh
-make all    # main job: dco_core through every bench, the spine size through layout and sign-off; datasheets
-make test   # the tests (what CI runs): the same references plus every planted fault, held against the spec table
+make all    # main job: dco_core through every bench, layout, DRC, LVS, R and C extraction and the
+            # post-layout benches; datasheet/dco_core.md and its layout picture
+make test   # the tests (what CI runs): the same reference plus every planted fault, held against the spec table
 ```
 
 Both set up what they need on a fresh machine: `.venv` (Python 3.11: hdl21, ihp-hdl21, pytest, from
@@ -18,36 +19,29 @@ They need the tools of the `chip` machine on PATH (ngspice 45, KLayout 0.30) and
 
 `make all` prints one line per step (`[case i/n mm:ss] what runs`), then a verdict table; the flow
 exits 0 only when the block meets its spec (no miss and an empty open-figures list), else 1 and make
-reports the error. Today it exits 1: dco_core's post-layout figures stand open. It took 9.7 minutes on
-6 cores after set-up. It writes `build/<case>/datasheet.md` and publishes them to
-`datasheet/dco_core.md` and `datasheet/dco_core_spine.md`. `make test` writes under `build/` only; a test
-fails when a committed datasheet differs from the run's beyond the run-to-run tolerance (0.2 %).
-`make test` took 31 minutes on 2 cores (`taskset -c 0,1`, clean clone, empty HOME, venvs included;
-about 60 CPU-minutes). Run one of the two at a time in a checkout: each case has one build folder
-(`build/<case>`). The layout steps run first, beside the ngspice pool.
-The ngspice runs of all cases share one pool of workers sized from the cores the process may use
+reports the error. It writes `build/ref/datasheet.md` and the layout picture and publishes both to
+`datasheet/`. `make test` writes under `build/` only; a test fails when the committed datasheet differs
+from the run's beyond the run-to-run tolerance (0.2 %). Run one of the two at a time in a checkout: each
+case has one build folder (`build/<case>`). The layout steps run in a thread beside the pre-layout
+benches. The ngspice runs of all cases share one pool of workers sized from the cores the process may use
 (`os.sched_getaffinity`), one thread per ngspice run.
+TIMES
 
 ## The block: dco_core
 
-One Hdl21 generator (`dotank/gen.py`, with ihp-hdl21) writes every size of the core, both its
-simulation netlist and its LVS schematic (flat CDL, `dotank/cdl.py`). Sizes live in one place,
-`dotank/design.py`:
+One Hdl21 generator (`dotank/gen.py`, with ihp-hdl21) writes the core, both its simulation netlist and
+its LVS schematic (flat CDL, `dotank/cdl.py`). Sizes live in one place, `dotank/design.py`: 5 binary
+coarse bits (bit b is 2^b unit cells), 63 unary fine units, pins `VDD VSS P N IREF C[4:0] F[62:0]`
+(netlisted `C_4 .. C_0`, `F_62 .. F_0`; the fine word is thermometer-coded, its binary-to-thermometer
+decoder is digital and outside the core).
 
-- **dco_core** (the reference): 5 binary coarse bits (bit b is 2^b unit cells), 63 unary fine units,
-  pins `VDD VSS P N IREF C[4:0] F[62:0]` (netlisted `C_4 .. C_0`, `F_62 .. F_0`; the fine word is
-  thermometer-coded, its binary-to-thermometer decoder is digital and outside the core).
-- **dco_core_spine**: the same generator at 1 coarse bit and 1 fine unit (pins `C`, `F`). It is the
-  laid-out, signed-off size until dco_core is laid out (next issue): DRC, LVS, R and C extraction and
-  the layout faults run on it. It is held to the rows its size defines (current, amplitude, start-up,
-  loop gain); the word rows (coverage, fine_step) bind dco_core.
-
-A unit cell is a cap_cmim from each tank port to its switch node and an rhigh from each switch node to
-VSS (the switch's drain/source bias); the k unit cells of a coarse bit share one pair of switch nodes
-and one sg13_lv_nmos switch of k times the unit's width. The cross-coupled npn13G2 pair (Nx = 4) sits
-on an sg13_lv_nmos tail mirrored from IREF; two anti-parallel cap_cmim form the fixed tank cap.
-The spiral is outside the LVS cell: benches attach a stated coil pi-model at P/N (`benches/coil.inc`:
-L = 4.0 nH differential with centre tap, series loss for Q = 12 at 1.83 GHz, 50 fF to substrate per side).
+A unit cell (coarse or fine) is a cap_cmim from each tank port to its switch node, an sg13_lv_nmos
+switch between the two switch nodes and an rhigh from each switch node to VSS (the switch's drain/source
+bias); a coarse bit is 2^b coarse unit cells with their gates tied (each with its own switch, 12 um in 4
+fingers, as drawn). The cross-coupled npn13G2 pair (Nx = 4) sits on an sg13_lv_nmos tail mirrored from
+IREF; two anti-parallel cap_cmim form the fixed tank cap. The spiral is outside the LVS cell: benches
+attach a stated coil pi-model at P/N (`benches/coil.inc`: L = 4.0 nH differential with centre tap,
+series loss for Q = 12 at 1.83 GHz, 50 fF to substrate per side).
 
 ### Hand analysis (dotank/hand.py; tests/test_hand.py holds each figure against the benches)
 
@@ -90,65 +84,91 @@ ohm/sq with its end caps).
 
 ### Benches (benches/, ngspice 45 in batch, each in its own run folder with the kit's .spiceinit)
 
-- `tune_ac.cir`: the **tuning sweep**. Small-signal resonance of core plus coil at every code of the
-  word (32 x 64 codes) at every corner: Y = 1/(V(P)-V(N)) under a differential AC current at three
-  points around each code's hand estimate; Im Y = 0 from a fit in omega^2. `.option noopiter`: at the
-  slow corner the direct Newton step fails at every code and gmin stepping follows anyway.
-- **Coarse code per corner**: transients at the word's two extremes give the corner's large-signal
-  shift (transient over AC frequency, about +0.4 %); the AC sweep times that shift picks the coarse
-  code whose fine range leaves the most band to spare at its worse edge.
+- `tune_ac.cir`: the **tuning sweep**. Small-signal resonance of core plus coil: Y = 1/(V(P)-V(N))
+  under a differential AC current at three points around each code's hand estimate; Im Y = 0 from a fit
+  in omega^2. The coarse sweep takes every coarse code with the fine bank all off and all on (64 codes a
+  corner), the fine sweep every fine count at the corner's coarse code. `.option noopiter`: at the slow
+  corner the direct Newton step fails at every code and gmin stepping follows anyway.
+- **Coarse code per corner**: the coarse sweep times the large-signal shift (transient over AC
+  frequency, about +0.4 %) picks the coarse code whose fine range leaves the most band to spare at its
+  worse edge. The shift is first guessed (+0.4 %), then measured at the codes in use; where the
+  measured shift picks another code, the benches at the code run again there.
 - `tran.cir`: start-up transient (supply and IREF step, 80 ns, largest step 4 ps; frequency over 40
   periods from 50 ns): frequency, amplitude, time to 90 %, core current (VDD pin plus IREF), peak Vce
   at each pair device's own nodes. At each corner's **codes in use** (its coarse code with the fine
-  bank all off and all on: the coverage figure), at fine count 1 (one fine step in transient, held
-  within 10 % of the AC step) and at the word's extremes (printed only).
+  bank all off and all on: the coverage figure) and, on the schematic at tt, at fine count 1 (one fine
+  step in transient, held within 10 % of the AC step).
 - `ac_loop.cir`: loop gain gm Rp, gm = -2 Re(Y_diff) of the core at the code's own resonance, Rp the
   coil model's parallel loss at that frequency (`design.coil_rp_at`).
 - `mc_ac.cir`: fixed-seed mismatch Monte Carlo (the kit's `*_mismatch` sections, `setseed` before a
   `reset` loop; seeds 11 to 14, 10 samples each): all 63 fine steps at tt and at the corner with the
-  largest step, 40 samples.
-- `mc_tran.cir`: the same 40 samples at tt, amplitude and core current at both codes in use (largest
+  largest step, 40 samples. After extraction a short one: seed 11, 8 samples, at tt.
+- `mc_tran.cir`: the same samples at tt, amplitude and core current at both codes in use (largest
   step 16 ps: amplitude and current only); each sample and mean -+ 3 sigma are held to their rows.
-- `isf.cir`, `noise.cir`: phase noise at 1 MHz (stretch row) at tt: ISF by charge injection in
-  transient (8 points a period) with the core's .noise current and the coil's 4kT/Rp.
+- `isf.cir`, `noise.cir`: phase noise at 1 MHz (stretch row) at tt on the schematic: ISF by charge
+  injection in transient (8 points a period) with the core's .noise current and the coil's 4kT/Rp.
 
 Corners (specs/dco.toml): tt (mos_tt, hbt_typ, cap_typ, res_typ, 27 C), slow (mos_ss, hbt_wcs, cap_wcs,
 res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
 
-## The spine: layout and sign-off (dotank/flow.py steps layout, drc, lvs, post)
+## Layout and sign-off (dotank/flow.py steps layout, drc, lvs, devices, post)
 
-1. **Layout** (`layout/dco_core_spine.py`, KLayout Python from the SG13_dev PCells, own wiring). GDS goes
-   to `build/` and is never committed. Every KLayout run (layout, DRC, LVS, extraction) gets a temp
-   folder of its own (`TMPDIR`): the kit's PCell library writes and removes fixed-name files in the
-   temp folder, and two runs at once raced there.
+1. **Layout** (`layout/dco_core.py`, KLayout Python from the SG13_dev PCells, own wiring; GDS goes to
+   `build/`, never committed). The tank axis runs along the cell, P above and N below as mirror
+   images: two TopMetal1 buses, `[coarse bank: bit 4 .. bit 0] [cfp | pair over bias | cfn] [F_0 ..
+   F_62]`. Every unit cell is one tile: cp under the P bus, cn under the N bus, the switch on the axis
+   under the two caps' Metal5 bottom plates (drain stacked straight up into cp's plate, source into
+   cn's), rp and rn straight out from the buses to a VSS bus at the top and bottom edge. A VSS tie line
+   (Metal1 over substrate ties every 12 um) runs beside each bus, within the latch-up distance (LU.b,
+   20 um) of every switch; Metal2 straps at both ends join the tie lines and the VSS buses. The pair:
+   q2 is q1 turned 180 degrees, so each device reaches P above and N below (q1's collector and q2's base
+   to P). Gate lines (Metal3) go straight down to pins on the bottom edge (a Metal2 bar joins the tiles
+   of a coarse bit). Cell 590 um x 380 um; the datasheet shows it. Every KLayout run (layout, DRC, LVS,
+   extraction) gets a temp folder of its own (`TMPDIR`): the kit's PCell library writes and removes
+   fixed-name files in the temp folder, and two runs at once raced there.
 2. **DRC** with the kit's `run_drc.py` (full deck, no density: density only on a finished tile).
-3. **LVS** with the kit's `run_lvs.py --run_mode=deep`, verdict read from its report.
-4. **R and C extraction** and the same benches on the extracted netlist (`dotank/pex.py`). Route:
-   klayout-pex 0.6.12 2.5D `--mode RC --blackbox true --reduce floating` on a copy of the layout in
-   which each npn13G2 is cut down to its terminal metals with a port label per terminal (kpex's tech
-   has no emitter-window layer and refuses the HBT; Magic mis-extracts it); the HBTs are put back on
-   those port nodes, and the device list is checked against the kit LVS extraction of the untouched
-   layout. kpex numbers its anonymous nets in no fixed order from run to run (measured: two runs, one
-   thread each, named the same net $14 and $15), so `dotank.pex.canonical_nets` renumbers them by what
-   they connect. For simulation three steps follow, each with a stated physical reason:
+3. **LVS** with the kit's `run_lvs.py --run_mode=deep`, verdict read from its report; own cells are
+   flattened in the CDL, and a subcircuit call left in the layout netlist fails it.
+4. **Devices** (fault cases only): the benches on the devices and connections the LVS run extracted
+   (`cdl.lvs_to_spice`), no parasitics. A connectivity fault (an open switch, a short) shows there as it
+   would after extraction, without the extraction's cost.
+5. **R and C extraction** and the same benches on the extracted netlist (`dotank/pex.py`), at every
+   corner with the kit's one typical RC technology. Route: klayout-pex 0.6.12 2.5D `--mode RC --blackbox
+   true --reduce floating` on a copy of the layout in which each npn13G2 is cut down to its terminal
+   metals with a port label per terminal (kpex's tech has no emitter-window layer and refuses the HBT;
+   Magic mis-extracts it); the HBTs are put back on those port nodes, and the device list is checked
+   against the kit LVS extraction of the untouched layout.
+   - kpex hands each capacitance to the nearest node of its net's resistor network by clipping it to
+     the Voronoi cell of every candidate node, O(k^2) in the nodes near it; on dco_core's buses (a node
+     per MIM and TopVia1 cut) one run had not finished after 20 CPU-minutes. `dotank/kpex_tiled.py` runs
+     kpex with that step tiled where more than 12 nodes are candidates: 1 um tiles (edge pieces), each
+     to the node nearest its centre, which is kpex's rule to within a tile.
+   - kpex numbers its anonymous nets in no fixed order from run to run, so `dotank.pex.canonical_nets`
+     renumbers them by what they connect, and the unit cells of one coarse bit (which connect alike) by
+     their place in the layout (kpex's LVS database).
+   For simulation these steps follow, each with a stated physical reason:
    - each cap_cmim top plate is tied to its terminal (`dotank/plates.py`): kpex tiles the MIM plate
      (13.4 ohm/sq) and hangs the terminal on one node of it; in silicon the current rises through the
      PCell's TopVia1 array over the whole plate. The TopVia1 resistors stay, in parallel;
    - the fingers of each MOS become one multi-finger device whose finger terminals are tied, so the
      contact straps stay in parallel (`dotank/fingers.py`);
-   - the RC network is reduced (`dotank/reduce.py`: same-net caps dropped, couplings under 0.05 fF
-     grounded, nodes with RC under 0.5 ps eliminated by star-mesh).
+   - the RC network is reduced (`dotank/reduce.py`): same-net caps dropped, couplings under 0.05 fF
+     grounded; the quiet nets (every pin but P and N: supplies, IREF with the tail gate's large cap on
+     it, the bank gate lines, all held by a source) collapsed onto their pin with their caps to ground;
+     then nodes with at most 4 resistors and RC under 2 ps eliminated (star-mesh, their grounded and
+     coupling caps moved to the neighbours by conductance share).
    The full netlist stays beside it (`*_rc_full.spice`).
-5. **Checker** (`dotank/checker.py`): every figure against the table per view and corner, the
+6. **Checker** (`dotank/checker.py`): every figure against the table per view and corner, the
    datasheet, and the open-figures list (printed by every test run).
 
 ## Planted faults (tests/cases/*.toml)
 
-Each is a known-bad submission that must fail the checks it names while its reference passes them;
-until dco_core is laid out they run on the spine: tail at half width (amplitude), opened MSB switch in
-layout (LVS and the MSB's frequency step, `tuning_word`), shorted pair base nets in layout (LVS and
-start-up), cut switch spacing (DRC). A case fails a row only on a measured miss. A malformed case, an
-unknown block or fault, or layout steps on a size without a layout is refused in one line.
+Each is a known-bad submission that must fail the checks it names while the reference passes them; each
+runs only the steps its checks need: tail at half width (amplitude; schematic at tt), opened MSB switch
+in layout (LVS, and coverage at the fast corner, which needs the MSB: devices view), shorted pair base
+nets in layout (LVS and start-up: devices view), cut switch spacing (DRC). A case fails a row only on a
+measured miss. A malformed case, an unknown block or fault, sizes with layout steps (the layout draws
+the reference sizes) or a step without the step it needs is refused in one line.
 
 ## Layout of the repository
 
