@@ -17,12 +17,23 @@ LETTER = {"sg13_lv_nmos": "M", "npn13G2": "Q", "cap_cmim": "C", "rhigh": "R", "p
 NPN_EMITTER = {k: design.CORE["pair"].get(k, v) for k, v in (("le", 0.9e-6), ("we", 0.07e-6))}
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
 class CdlError(ValueError):
     pass
 
 
+def num(text):
+    """SPICE number ('0.5u', '3e-06', '12f') -> float."""
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?\w*", text.strip().lower())
+    if not m:
+        raise ValueError(text)
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
 def _num(v):
-    return float(v.strip("'\""))
+    return num(v.strip("'\""))
 
 
 def _fmt(v):
@@ -128,16 +139,36 @@ SIM_PARAMS = {"sg13_lv_nmos": ("w", "l", "as", "ad", "ps", "pd"), "npn13G2": ("n
 
 def lvs_to_spice(text, top, pins):
     """Simulation subckt of the devices and connections a KLayout LVS run extracted from the layout
-    (no wiring parasitics), with the pins in the given order: each device an X instance of its kit
-    model, sized as drawn (m=k as k instances); anonymous nets \\$N become nN. A net that carries
-    several pin labels (pins shorted in the layout) is the first of them, the others tied to it by
-    the metal of the short (R_SHORT)."""
-    lines = spice_lines(text)
-    head = next((ln.split() for ln in lines if ln.upper().startswith(".SUBCKT") and ln.split()[1] == top), None)
-    if head is None:
+    (no wiring parasitics), flat, with the pins in the given order: each device an X instance of its
+    kit model, sized as drawn (m=k as k instances); internal nets get their instance path, anonymous
+    ones (\\$N) an n. A net that carries several pin labels (pins shorted in the layout) is the first of
+    them, the others tied to it by the metal of the short (R_SHORT)."""
+    subs, cur = {}, None
+    for ln in spice_lines(text):
+        tok = ln.split()
+        if tok[0].upper() == ".SUBCKT":
+            cur = subs.setdefault(tok[1], (tok[2:], []))
+        elif tok[0].upper() == ".ENDS":
+            cur = None
+        elif cur is not None:
+            cur[1].append(tok)
+    if top not in subs:
         raise CdlError(f"no subckt '{top}' in the layout netlist")
+    devices = []
+
+    def walk(name, path, netmap):
+        for tok in subs[name][1]:
+            nets = [t for t in tok[1:] if "=" not in t]
+            params = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
+            model = nets.pop()
+            nets = [netmap.get(n) or path + n.replace("\\", "").replace("$", "n") for n in nets]
+            if tok[0][0] in "Xx" and model in subs:
+                walk(model, f"{path}{re.sub(r'[^A-Za-z0-9]', '', tok[0])}_", dict(zip(subs[model][0], nets)))
+            else:
+                devices.append((path + re.sub(r"[^A-Za-z0-9_]", "", tok[0]), nets, model, params))
+    walk(top, "", {n: n for n in subs[top][0]})
     alias, ties = {}, []
-    for net in head[2:]:
+    for net in sorted({n for _, nets, _, _ in devices for n in nets} | set(subs[top][0])):
         labels = [x for x in pins if x in net.split("|")]
         for x in labels:
             alias[net] = labels[0]
@@ -146,24 +177,14 @@ def lvs_to_spice(text, top, pins):
     missing = [p for p in pins if p not in alias.values() and not any(t.split()[1] == p for t in ties)]
     if missing:
         raise CdlError(f"layout netlist of {top} lacks pins {missing}")
-    body, inside = [], False
-    for ln in lines:
-        tok = ln.split()
-        kw = tok[0].upper()
-        if kw in (".SUBCKT", ".ENDS"):
-            inside = kw == ".SUBCKT" and tok[1] == top
-            continue
-        if not inside:
-            continue
-        nets = [t for t in tok[1:] if "=" not in t]
-        params = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
-        model = nets.pop()
+    body = []
+    for name, nets, model, params in devices:
         if model not in SIM_PARAMS:
-            raise CdlError(f"no simulation model for layout device {tok[0]} ({model})")
-        nets = [alias.get(n) or n.replace("\\", "").replace("$", "n").replace("|", "_") for n in nets]
-        ps = " ".join(f"{'Nx' if k == 'nx' else k}={params[k]}" for k in SIM_PARAMS[model] if k in params)
-        name = "X" + re.sub(r"[^A-Za-z0-9_]", "", tok[0])
-        for k in range(int(float(params.get("m", "1")))):
-            body.append(f"{name}{'_' + str(k) if k else ''} {' '.join(nets)} {model} {ps}".rstrip())
+            raise CdlError(f"no simulation model for layout device {name} ({model})")
+        nets = [alias.get(n) or n.replace("|", "_") for n in nets]
+        ps = " ".join(f"Nx={int(num(params[k]))}" if k == "nx" else f"{k}={num(params[k]):.6g}"
+                      for k in SIM_PARAMS[model] if k in params)
+        for k in range(int(num(params.get("m", "1")))):
+            body.append(f"X{name}{'_' + str(k) if k else ''} {' '.join(nets)} {model} {ps}".rstrip())
     return "\n".join([f"* {top}: devices and connections of the layout (KLayout LVS), no parasitics (dotank.cdl)",
                       f".subckt {top} {' '.join(pins)}", *body, *ties, f".ends {top}", ""])

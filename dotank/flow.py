@@ -65,8 +65,6 @@ def load_case(path):
         raise CaseError(f"case {path.name}: a layout fault needs the layout step")
     if set(case["steps"]) & set(LAYOUT_STEPS) and "layout" not in case["steps"]:
         raise CaseError(f"case {path.name}: steps {sorted(set(case['steps']) & set(LAYOUT_STEPS))} need the layout step")
-    if "devices" in case["steps"] and "lvs" not in case["steps"]:
-        raise CaseError(f"case {path.name}: the devices step simulates the LVS extraction: it needs the lvs step")
     rows = {r["id"] for r in specmod.load()["rows"]}
     bad = [m for m in case["must_fail"] if m not in rows and m not in CHECKS]
     if bad or not case["must_fail"]:
@@ -91,7 +89,7 @@ class Progress:
 
 
 def n_steps(case):
-    per = {"pre": 3 + bool(case["mc"]), "layout": 1, "drc": 1, "lvs": 1, "devices": 3, "post": 4 + bool(case["mc"])}
+    per = {"pre": 3 + bool(case["mc"]), "layout": 1, "drc": 1, "lvs": 1, "devices": 4, "post": 4 + bool(case["mc"])}
     n = sum(per[s] for s in case["steps"]) + 1                       # + the checks
     return n + (1 if wants_phase_noise(case) else 0)
 
@@ -123,6 +121,7 @@ def run_case(case, build=BUILD, out=print):
         if devnet is not None:
             sims = core.run(devnet, sz, corners, d / "sim_devices", step=False,
                             log=lambda w: log(f"{cell} devices: {w}"))
+            (d / "sim_devices.json").write_text(json.dumps(sims, default=_json))
             report["views"]["devices"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
     if rc is not None:
         mc = core.MC_SHORT if case["mc"] else None
@@ -160,7 +159,10 @@ def layout_steps(case, cell, net, d, log):
     if "lvs" in case["steps"]:
         log(f"{cell}: LVS (kit deck)")
         out["lvs"] = layoutflow.lvs(gds, net.with_suffix(".cdl"), d / "lvs", cell)
-    devnet = layoutflow.devices(d / "lvs", d / "devices", cell) if "devices" in case["steps"] else None
+    devnet = None
+    if "devices" in case["steps"]:
+        log(f"{cell}: the layout's devices and connections (kit LVS deck, net only)")
+        devnet = layoutflow.devices(gds, d / "devices", cell)
     rc = None
     if "post" in case["steps"]:
         log(f"{cell}: R and C extraction")
@@ -172,7 +174,7 @@ def pre_view(case, report, net, sz, corners, d, log, amp_lim):
     """The pre-layout (schematic) benches and, for the reference, the phase noise."""
     cell = sz["name"]
     mc = core.MC_FULL if case["mc"] else None
-    sims = core.run(net, sz, corners, d / "sim_pre", mc=mc, log=lambda w: log(f"{cell} pre: {w}"))
+    sims = core.run(net, sz, corners, d / "sim_pre", mc=mc, step=case["mc"], log=lambda w: log(f"{cell} pre: {w}"))
     (d / "sim_pre.json").write_text(json.dumps(sims, default=_json))
     report["seconds"] = dict(pre=ngspice_seconds(sims))
     report["views"]["pre"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}

@@ -62,15 +62,16 @@ def pex(gds, outdir, cell):
     return rc
 
 
-def devices(lvsdir, outdir, cell):
-    """The layout's devices and connections as the LVS run extracted them, as a simulation netlist."""
+def devices(gds, outdir, cell):
+    """The layout's devices and connections as the kit's LVS deck extracts them, every finger its own
+    device, then the fingers of each MOS merged (ng as drawn): a simulation netlist, no parasitics."""
     from dotank import cdl, design
-    cir = next(Path(lvsdir).glob("*_extracted.cir"), None)
-    if cir is None:
-        raise RuntimeError(f"devices: the LVS run left no extracted netlist in {lvsdir}")
-    out = Path(outdir) / f"{cell}.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(cdl.lvs_to_spice(cir.read_text(), cell, design.pins()))
+    from dotank.fingers import merge_fingers
+    outdir = Path(outdir)
+    cir = signoff.extract(gds, outdir / "extract", cell)
+    text, _, _ = merge_fingers(cdl.lvs_to_spice(cir.read_text(), cell, design.pins()))
+    out = outdir / f"{cell}.spice"
+    out.write_text(text)
     return out
 
 

@@ -24,7 +24,7 @@ from collections import Counter
 from pathlib import Path
 
 from dotank import design
-from dotank.cdl import spice_lines
+from dotank.cdl import num, spice_lines
 from dotank.fingers import merge_fingers
 from dotank.plates import tie_plates
 from dotank.reduce import reduce_subckt
@@ -37,19 +37,10 @@ EMWIND = (33, 0)
 HBT_PIN_LAYERS = {(8, 2): (8, 25), (10, 2): (10, 25)}  # pin shape -> its text layer (Metal1, Metal2)
 HBT_KEEP = {(8, 0), (8, 2), (19, 0), (10, 0), (10, 2)}  # Metal1, Via1, Metal2 of the HBT stay
 MARK = ".dotank_pex"
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class PexError(Exception):
     pass
-
-
-def num(text):
-    """SPICE number ('0.5u', '3e-06', '12f') -> float."""
-    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?\w*", text.strip().lower())
-    if not m:
-        raise ValueError(text)
-    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
 
 
 def kit():

@@ -13,7 +13,7 @@ from dotank.fingers import _nets
 
 C_COUPLE = 0.05e-15     # coupling caps below this go to ground, half at each end
 TAU = 2e-12           # a node is eliminated only if (its caps) x (its largest R) is below this
-MAX_DEG = 4             # star-mesh up to this many resistors (4 -> 6 at most)
+MAX_DEG = 6             # star-mesh up to this many resistors (6 -> 15 at most)
 
 
 def reduce_subckt(text, quiet=()):
@@ -62,6 +62,11 @@ def reduce_subckt(text, quiet=()):
                     gnd[n] += c / 2 if "0" not in (a, b) else c
     n_before = len({n for e in list(res) + list(cap) for n in e} | set(gnd))
     eliminate(res, cap, gnd, fixed)
+    for (a, b), c in list(cap.items()):           # the elimination splits couplings: tiny ones again
+        if c < C_COUPLE:
+            del cap[(a, b)]
+            gnd[a] += c / 2
+            gnd[b] += c / 2
     out = lines[:head + 1] + keep
     for i, ((a, b), g) in enumerate(sorted(res.items())):
         out.append(f"Rr{i} {a} {b} {1 / g:.6g}")

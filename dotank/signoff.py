@@ -116,6 +116,21 @@ def lvs(gds, cdl, rundir=None, topcell=TOPCELL):
                 seconds=round(dt, 1), notes=notes)
 
 
+def extract(gds, rundir, topcell=TOPCELL):
+    """The layout's devices and connections, every finger its own device (the kit's LVS deck,
+    --net_only --no_simplify); returns the path of the extracted netlist."""
+    gds = _need(gds, "layout")
+    rundir = _rundir(rundir, "ext", gds)
+    cmd = [_python(), str(KLAYOUT_DIR / "tech" / "lvs" / "run_lvs.py"), f"--layout={gds}",
+           f"--run_dir={rundir}", f"--topcell={topcell}", "--run_mode=deep", "--net_only", "--no_simplify"]
+    with open(rundir / "run_lvs.out", "w") as log:
+        subprocess.run(cmd, env=_env(rundir), stdout=log, stderr=subprocess.STDOUT)
+    cir = next(rundir.glob("*_extracted.cir"), None)
+    if cir is None:
+        raise RuntimeError(f"extraction wrote no netlist; see {rundir / 'run_lvs.out'}")
+    return cir
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     try:

@@ -149,11 +149,12 @@ def tile_cell(d, name, s, pitch, yr0, fault=None):
     fingers = sorted(shapes_bbox(d, sw, "GatPoly"), key=lambda b: b.left)
     xw = XS + shapes_bbox(d, sw, "Activ")[0].right
     xg = snap(xw + 0.9)                                       # gate line (Metal3) x
-    # drain (odd strips) up: M1 to a bar, stack to Metal5, Metal5 up into cp's plate
+    # drain (odd strips) up: M1 to a bar over the whole device, via arrays (9 ohm a cut) up to Metal5,
+    # Metal5 up into cp's plate
     dx = [(XS + b.left, XS + b.right) for b in strips[1::2]]
     for x0, x1 in dx:
-        d.box(cell, "M1", x0, h - 0.1, x1, h + 0.95)
-    db = (dx[0][0] - 0.11, h + 0.45, dx[-1][1] + 0.11, h + 0.95)
+        d.box(cell, "M1", x0, h - 0.1, x1, h + 1.15)
+    db = (XS, h + 0.35, xw, h + 1.15)
     d.stack(cell, db, "M1", "M5", skip=("Via2",) if fault == "open" else ())
     d.box(cell, "M5", db[0], db[1], db[2], YC - 0.5)
     # source (even strips): Via1 columns to a Metal2 bar over the device, down its left end past the
@@ -165,7 +166,7 @@ def tile_cell(d, name, s, pitch, yr0, fault=None):
         d.box(cell, "M1", c - 0.105, vy0 - 0.05, c + 0.105, vy1 + 0.05)
         d.array(cell, "Via1", c - 0.095, vy0, c + 0.095, vy1, 0.19, 0.29)
     d.box(cell, "M2", sx[0][0] - 0.03, vy0 - 0.05, sx[-1][1] + 0.03, vy1 + 0.05)
-    sb = (sx[0][0] - 0.13, -h - 1.45, sx[0][1] + 0.13, -h - 0.85)
+    sb = (sx[0][0] - 0.13, -h - 1.75, xg - 0.3, -h - 0.95)        # below the gate bar, clear of its stack
     d.box(cell, "M2", sb[0], sb[1], sx[0][1] + 0.03, vy1)
     d.stack(cell, sb, "M2", "M5")
     d.box(cell, "M5", sb[0], -YC + 0.5, sb[2], sb[3])
@@ -385,9 +386,12 @@ def build(fault="none", sz=None):
     xend = x + 1.0
     xstrap_r = (xend, xend + 3.0)
 
-    # P and N buses (the fixed caps' columns are covered by their own TopMetal1)
+    # P and N buses, inside the caps' MIM rows (TopMetal1 over a bottom plate's rim beyond the MIM is
+    # parasitic cap from the tank to the switch node); the fixed caps are covered by their own TopMetal1
+    band = {s: (YC + 0.3, YC + sz[s]["cap"]["l"] * 1e6 - 0.3) for s in ("coarse", "fine")}
     for sgn in (1, -1):
-        d.box(top, "TM1", 0.0, sgn * (YC - 0.2), xend - 1.0, sgn * bus_far)
+        for x0, x1, (y0, y1) in ((0.0, xcore_end, band["coarse"]), (xcore_end - 1.0, xend - 1.0, band["fine"])):
+            d.box(top, "TM1", x0, sgn * y0, x1, sgn * y1)
     # tie lines (jog around the fixed cap whose top plate fills that side), VSS buses, end straps
     for sgn, (cx0, cx1) in ((1, (xcfp, xcfp1)), (-1, (xcfn, xcfn1))):
         yin, yout = sgn * ytie[0], sgn * ytie[1]
@@ -431,8 +435,9 @@ def build(fault="none", sz=None):
                 d.array(top, "Via2", a, ypin[0] + 0.05, b, ypin[1] - 0.05, 0.19, 0.29)
             d.label(top, "M2", pin, bar)
     d.label(top, "M3", "IREF", iref_pin)
-    d.label(top, "TM1", "P", (xmid - 2, YC, xmid + 2, bus_far - 0.5))
-    d.label(top, "TM1", "N", (xmid - 2, -bus_far + 0.5, xmid + 2, -YC))
+    y0, y1 = band["coarse"]
+    d.label(top, "TM1", "P", (xmid - 2, y0, xmid + 2, y1))
+    d.label(top, "TM1", "N", (xmid - 2, -y1, xmid + 2, -y0))
     d.label(top, "TM1", "VDD", (xmid - 2, ycd + cdl / 2 - 2, xmid + 2, ycd + cdl / 2 + 2))
     d.label(top, "M2", "VSS", (xstrap[0], -ybus - 3.0, xstrap[1], -ybus))
     return ly

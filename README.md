@@ -155,7 +155,7 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
    - the RC network is reduced (`dotank/reduce.py`): same-net caps dropped, couplings under 0.05 fF
      grounded; the quiet nets (every pin but P and N: supplies, IREF with the tail gate's large cap on
      it, the bank gate lines, all held by a source) collapsed onto their pin with their caps to ground;
-     then nodes with at most 4 resistors and RC under 2 ps eliminated (star-mesh, their grounded and
+     then nodes with at most 6 resistors and RC under 2 ps eliminated (star-mesh, their grounded and
      coupling caps moved to the neighbours by conductance share).
    The full netlist stays beside it (`*_rc_full.spice`).
 6. **Checker** (`dotank/checker.py`): every figure against the table per view and corner, the
