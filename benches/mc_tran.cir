@@ -1,6 +1,6 @@
 * Fixed-seed mismatch Monte Carlo of amplitude and core current (transient) at the two codes in use
-* of the corner: its coarse code with the fine bank all off, then all on. Each sample is a new draw
-* of the kit's *_mismatch sections (reset). Start-up as tran.cir, shorter.
+* of the corner: its coarse code with the fine bank all off, then (BOTH = 1) all on. Each sample is a
+* new draw of the kit's *_mismatch sections (reset). Start-up as tran.cir, shorter.
 .include corner.inc
 .include coil.inc
 .include {{DUT}}
@@ -28,6 +28,7 @@ meas tran ivdd avg i(vdd) from={{TMCW}} to={{TMC}}
 let icore = -ivdd
 echo "mcicoreoff_$&mc = $&icore"
 destroy all
+if {{BOTH}}
 {{FINE_ON}}
 tran 2p {{TMC}} 0 {{TMCMAX}}
 let vd = v(p)-v(n)
@@ -39,6 +40,7 @@ meas tran ivdd avg i(vdd) from={{TMCW}} to={{TMC}}
 let icore = -ivdd
 echo "mcicoreon_$&mc = $&icore"
 destroy all
+end
 let mc = mc + 1
 end
 .endc

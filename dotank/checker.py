@@ -50,11 +50,14 @@ def figures(sim, sz, amp_limit_mv):
 
 def mc_stats(mct):
     """Amplitude (mV) and core current (mA) of every Monte Carlo sample per code in use ('off': fine
-    bank off, 'on': on), in seed order, with mean and sigma and the 3-sigma edge toward the limit."""
+    bank off, 'on': on; a code the run left out is not reported), in seed order, with mean and sigma
+    and the 3-sigma edge toward the limit."""
     out = {}
     for c in ("off", "on"):
         amp = [v * 1e3 for seed in sorted(mct, key=int) for v in _series(mct[seed], f"mcamp{c}")]
         cur = [v * 1e3 for seed in sorted(mct, key=int) for v in _series(mct[seed], f"mcicore{c}")]
+        if c == "on" and not amp and not cur:
+            continue
         if len(amp) < 2 or len(cur) < 2:
             amp, cur = amp + [math.nan] * 2, cur + [math.nan] * 2
         st = dict(amp=amp, icore=cur, n=len(amp), amp_mean=statistics.mean(amp), amp_sigma=statistics.stdev(amp),

@@ -16,7 +16,8 @@ from pathlib import Path
 from dotank import benches, design
 
 MC_FULL = ((11, 12, 13, 14), 10)                  # 40 samples, fixed seeds (same on any machine)
-MC_SHORT = ((11,), 8)                             # the short post-layout Monte Carlo, at tt
+MC_SHORT = ((11,), 8)                             # the short post-layout Monte Carlo, at tt: fine
+                                                  # steps, amplitude and current with the fine bank off
 BAND = (1.80e9, 1.86e9)                           # only to pick the coarse code; the gate reads the spec
 SHIFT_GUESS = 1.004                               # first guess of the large-signal shift (measured +0.41 to
                                                   # +0.43 % on dco_core); the measured one decides
@@ -117,7 +118,8 @@ def run(dut, sz, corners, rundir, mc=None, step=True, log=print):
         cc = out["tt"]["coarse"]
         for seed in seeds:
             vals = benches.mc_values(corners["tt"], dict(benches.values(corners["tt"], (cc, 0), dut, sz),
-                                     SEED=seed, NMC=per_seed, FINE_ON=fine_on(sz, cc)))
+                                     SEED=seed, NMC=per_seed, FINE_ON=fine_on(sz, cc),
+                                     BOTH=int(mc == MC_FULL)))
             jobs.append(("mc_tran", rundir / "tt" / f"mc_tran_{seed}", vals, ("tt", "mc_tran", str(seed))))
     if not jobs:
         return out

@@ -18,7 +18,7 @@ CORE = dict(
     pair=dict(Nx=4, le=0.9e-6, we=0.07e-6),
     mirror=dict(w=4e-6, l=1e-6, ng=1),
     tail=dict(w=96e-6, l=1e-6, ng=24),
-    cfix=dict(w=20e-6, l=20e-6),
+    cfix=dict(w=19.75e-6, l=19.75e-6),                    # 20 um less the layout's wiring (README, hand 4)
     coarse=dict(bits=5, cap=dict(w=5.2e-6, l=5.2e-6),
                 sw=dict(w=12e-6, l=0.13e-6, ng=4),
                 rb=dict(w=0.5e-6, l=56e-6)),

@@ -62,7 +62,8 @@ def tool(name):
 
 
 def run(cmd, log, cwd):
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    # kpex iterates over sets of net names: a fixed hash seed gives one order, so two runs one netlist
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PYTHONHASHSEED="0")
     with open(log, "w") as f:
         rc = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env).returncode
     if rc:

@@ -13,5 +13,5 @@ view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.l
 view.max_hier()
 view.zoom_fit()
 w = int(g.get("width") or 900)
-bb = view.box()
-view.save_image(g["png"], w, int(w * bb.height() / bb.width()))
+bb = view.active_cellview().layout().top_cell().dbbox()
+view.save_image(g["png"], w, int(w * 1.05 * bb.height() / bb.width()))

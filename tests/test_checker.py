@@ -182,3 +182,16 @@ def test_verdict_table():
     table = {ln.split()[1]: ln.split(None, 2)[2] for ln in flow.verdict_table([report]).splitlines()[2:]}
     assert table == {"amplitude": "open", "startup": "met", "loop_gain": "MISS", "area": "printed (stretch)",
                      "lvs": "MISS"}
+
+
+def test_short_monte_carlo_reports_the_code_it_ran():
+    """The short post-layout Monte Carlo runs the fine bank off only: it reports that code, and its
+    samples still reach the rows."""
+    from dotank import design
+    r = {f"mcampoff_{i}": 0.36 + 0.002 * i for i in range(8)}
+    r.update({f"mcicoreoff_{i}": 1.25e-3 for i in range(8)})
+    st = checker.mc_stats({"11": r})
+    assert set(st) == {"off"} and st["off"]["n"] == 8
+    low = dict(r, mcampoff_3=0.295)
+    fig = checker.figures(_word_sim({"11": low}), design.CORE, 300.0)
+    assert not checker.judge(ROWS["amplitude"], fig["amplitude"])[0]

@@ -77,8 +77,8 @@ def test_monte_carlo_forty_samples(reports):
 
 
 def test_post_layout_monte_carlo_near_the_schematic(reports):
-    """The short post-layout Monte Carlo (8 samples at tt) gives the fine step and the core current within
-    10 % of the schematic Monte Carlo's (mean over the samples)."""
+    """The short post-layout Monte Carlo (8 samples at tt) gives the fine step and the core current (fine
+    bank off) within 10 % of the schematic Monte Carlo's (mean over the samples)."""
     pre, post = reports["ref"]["views"]["pre"]["tt"], reports["ref"]["views"]["post"]["tt"]
     seeds, per = core.MC_SHORT
     assert len(post["mc_steps"]) == len(seeds) * per == 8
@@ -86,9 +86,9 @@ def test_post_layout_monte_carlo_near_the_schematic(reports):
         flat = [s for smp in fig["mc_steps"] for s in smp]
         return sum(flat) / len(flat)
     assert abs(mean_step(post) / mean_step(pre) - 1) < 0.10, (mean_step(post), mean_step(pre))
-    for code in ("off", "on"):
-        a, b = post["mc"][code]["icore_mean"], pre["mc"][code]["icore_mean"]
-        assert abs(a / b - 1) < 0.10, (code, a, b)
+    assert set(post["mc"]) == {"off"} and post["mc"]["off"]["n"] == 8
+    a, b = post["mc"]["off"]["icore_mean"], pre["mc"]["off"]["icore_mean"]
+    assert abs(a / b - 1) < 0.10, (a, b)
 
 
 @pytest.mark.parametrize("view", VIEWS)

@@ -66,7 +66,11 @@ ohm/sq with its end caps).
    about +-5 %: about 90 MHz either way, plus the band (60 MHz). The coarse bank must span that with
    room: unit cell 5.2 um x 5.2 um cmim (41 fF), switch 12 um / 0.13 um. On, a unit adds 20.7 fF in
    series, off 5.1 fF (switch node 13.5 fF to VSS), so dC = 15.6 fF and the coarse LSB is 7 to 9 MHz
-   near the band; 31 LSBs span about 320 MHz at tt.
+   near the band; 31 LSBs span about 320 MHz at tt. The layout's wiring then adds about 120 fF to each
+   of P and N (the buses, the rims of the bottom plates under them, measured by extraction): f drops
+   about 2.3 %, 5 coarse codes (with the 20 um fixed caps the schematic used codes 15 / 5 / 27 at tt /
+   slow / fast and the extracted layout 10 / 0 / 23, the slow corner at the word's end). The fixed caps
+   are 19.75 um (30 fF less across P-N, 2 codes): the word keeps room at both ends in both views.
 5. **Fine step:** df = f/2 dC/C with C = 1/(omega^2 L) and f^3 growth over the fine range. A 2.65 um
    cmim (11.7 fF) with a 1.3 um switch gives dC of about 3.2 fF: about 1.3 to 1.5 MHz at tt, up to
    about 1.8 MHz at the top of the slow corner's fine range (caps +10 %), 5 % under the 2 MHz limit
