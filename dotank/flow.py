@@ -109,30 +109,14 @@ def run_case(case, build=BUILD, out=print):
     log = Progress(case["name"], n_steps(case), out)
     net = gen.write(d / "netlist", sz)
     report = dict(case=case["name"], block=case["block"], cell=cell, views={}, drc=None, lvs=None,
-                  phasenoise=None, coarse={}, coarse_post={}, shift={})
-    with ThreadPoolExecutor(max_workers=1) as side:   # the layout steps run beside the pre-layout benches
-        lay = side.submit(layout_steps, case, cell, net, d, log) if "layout" in case["steps"] else None
+                  phasenoise=None, coarse={}, shift={}, seconds={})
+    with ThreadPoolExecutor(max_workers=1) as side:   # layout, then the layout's views, beside the schematic's
+        lay = side.submit(layout_views, case, report, net, sz, corners, d, log, amp_lim) \
+            if "layout" in case["steps"] else None
         if "pre" in case["steps"]:
             pre_view(case, report, net, sz, corners, d, log, amp_lim)
-        rc = lay.result() if lay else None
-    if lay:
-        report.update(rc["report"])
-        devnet, rc = rc["devices"], rc["rc"]
-        if devnet is not None:
-            sims = core.run(devnet, sz, corners, d / "sim_devices", step=False,
-                            log=lambda w: log(f"{cell} devices: {w}"))
-            (d / "sim_devices.json").write_text(json.dumps(sims, default=_json))
-            report["views"]["devices"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
-    if rc is not None:
-        mc = core.MC_SHORT if case["mc"] else None
-        sims = core.run(rc, sz, corners, d / "sim_post", mc=mc, step=False, log=lambda w: log(f"{cell} post: {w}"))
-        (d / "sim_post.json").write_text(json.dumps(sims, default=_json))
-        report.setdefault("seconds", {})["post"] = ngspice_seconds(sims)
-        report["views"]["post"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
-        report["coarse_post"] = {c: s.get("coarse") for c, s in sims.items()}
-        report["shift"]["post"] = {c: s.get("shift") for c, s in sims.items()}
-        if "tt" in report["views"]["post"]:
-            report["views"]["post"]["tt"]["area"] = report["area_mm2"]
+        if lay:
+            lay.result()
     log(f"{cell}: checks against specs/dco.toml")
     verdicts = checker.evaluate(sp, report["views"])
     report["failed"] = failed_checks(report, verdicts)
@@ -143,31 +127,44 @@ def run_case(case, build=BUILD, out=print):
     return report
 
 
-def layout_steps(case, cell, net, d, log):
-    """Layout, DRC, LVS and R and C extraction, as the case asks; returns the report part and the
-    extracted netlist (None without the post step)."""
+def record(report, view, sims, sz, amp_lim, d):
+    """One view's bench results into the report: figures per corner, coarse codes, shifts, seconds."""
+    (d / f"sim_{view}.json").write_text(json.dumps(sims, default=_json))
+    report["views"][view] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
+    report["coarse"][view] = {c: s.get("coarse") for c, s in sims.items()}
+    report["shift"][view] = {c: s.get("shift") for c, s in sims.items()}
+    report["seconds"][view] = ngspice_seconds(sims)
+
+
+def layout_views(case, report, net, sz, corners, d, log, amp_lim):
+    """Layout, DRC, LVS, then the benches on the layout's devices and on its R and C extraction, as the
+    case asks."""
     from dotank import layoutflow
-    out = {}
+    cell = sz["name"]
     log(f"{cell}: layout (KLayout, SG13_dev PCells), fault {case['fault']}")
     gds = layoutflow.layout(d / "layout" / f"{cell}.gds", cell, case["fault"])
-    out["area_mm2"] = layoutflow.area_mm2(gds)
+    report["area_mm2"] = layoutflow.area_mm2(gds)
     if case["name"] == "ref":
         layoutflow.picture(gds, d / f"{cell}_layout.png")
     if "drc" in case["steps"]:
         log(f"{cell}: DRC (kit deck)")
-        out["drc"] = layoutflow.drc(gds, d / "drc", cell)
+        report["drc"] = layoutflow.drc(gds, d / "drc", cell)
     if "lvs" in case["steps"]:
         log(f"{cell}: LVS (kit deck)")
-        out["lvs"] = layoutflow.lvs(gds, net.with_suffix(".cdl"), d / "lvs", cell)
-    devnet = None
+        report["lvs"] = layoutflow.lvs(gds, net.with_suffix(".cdl"), d / "lvs", cell)
     if "devices" in case["steps"]:
         log(f"{cell}: the layout's devices and connections (kit LVS deck, net only)")
         devnet = layoutflow.devices(gds, d / "devices", cell)
-    rc = None
+        sims = core.run(devnet, sz, corners, d / "sim_devices", step=False, log=lambda w: log(f"{cell} devices: {w}"))
+        record(report, "devices", sims, sz, amp_lim, d)
     if "post" in case["steps"]:
         log(f"{cell}: R and C extraction")
         rc = layoutflow.pex(gds, d / "pex", cell)
-    return dict(report=out, devices=devnet, rc=rc)
+        mc = core.MC_SHORT if case["mc"] else None
+        sims = core.run(rc, sz, corners, d / "sim_post", mc=mc, step=False, log=lambda w: log(f"{cell} post: {w}"))
+        record(report, "post", sims, sz, amp_lim, d)
+        if "tt" in report["views"]["post"]:
+            report["views"]["post"]["tt"]["area"] = report["area_mm2"]
 
 
 def pre_view(case, report, net, sz, corners, d, log, amp_lim):
@@ -175,11 +172,7 @@ def pre_view(case, report, net, sz, corners, d, log, amp_lim):
     cell = sz["name"]
     mc = core.MC_FULL if case["mc"] else None
     sims = core.run(net, sz, corners, d / "sim_pre", mc=mc, step=case["mc"], log=lambda w: log(f"{cell} pre: {w}"))
-    (d / "sim_pre.json").write_text(json.dumps(sims, default=_json))
-    report["seconds"] = dict(pre=ngspice_seconds(sims))
-    report["views"]["pre"] = {c: checker.figures(s, sz, amp_lim) for c, s in sims.items()}
-    report["coarse"] = {c: s.get("coarse") for c, s in sims.items()}
-    report["shift"]["pre"] = {c: s.get("shift") for c, s in sims.items()}
+    record(report, "pre", sims, sz, amp_lim, d)
     if wants_phase_noise(case):
         log(f"{cell} pre: phase noise (ISF by charge injection, .noise) at tt")
         report["phasenoise"] = phase_noise(report["views"]["pre"], net, sz, sims, corners, d / "sim_pre")
@@ -225,7 +218,7 @@ def signoff_text(report):
                 (cc, (lo, hi)), = fig["coverage"].items()
                 tran = "" if math.isnan(fig["step_tran"]) else f"; one step in transient {fig['step_tran']:.3f} MHz"
                 ext = ", ".join(f"{t} {f:.4f}" for t, f in fig["extremes"].items())
-                lines.append(f"- {view}/{c}: coarse code {cc} (large-signal shift {report['shift'][view][c]:+.2%}); "
+                lines.append(f"- {view}/{c}: coarse code {cc} (large-signal shift {report['shift'][view][c] - 1:+.2%}); "
                              f"transient {lo:.4f} to {hi:.4f} GHz (fine all on, all off); AC fine steps "
                              f"{min(fig['steps_ac']):.3f} to {max(fig['steps_ac']):.3f} MHz{tran}; word extremes (AC, "
                              f"printed only) {ext} GHz")

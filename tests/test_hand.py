@@ -17,7 +17,7 @@ def sims(reports):
 
 
 def _use(reports, c):
-    return core.codes_in_use(SZ, reports["ref"]["coarse"][c])
+    return core.codes_in_use(SZ, reports["ref"]["coarse"]["pre"][c])
 
 
 def test_scale_is_the_kit_cap_corner():
@@ -37,7 +37,7 @@ def test_fine_step_and_lsb(reports, sims, c):
     """First and last fine step at the corner's coarse code within 5 % of df = f/2 dC/C (the first is
     the larger: f^3); the coarse LSB (bit 0 alone) next to the coarse code within 15 %."""
     steps = reports["ref"]["views"]["pre"][c]["steps_ac"]
-    cc = reports["ref"]["coarse"][c]
+    cc = reports["ref"]["coarse"]["pre"][c]
     lo, hi = _use(reports, c)
     assert steps[0] > steps[-1]
     assert abs(hand.fine_step(SZ, lo, SCALE[c]) / 1e6 / steps[0] - 1) < 0.05

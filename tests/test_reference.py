@@ -105,10 +105,11 @@ def test_ac_sweep_against_transient(reports, view):
     assert abs(tt["step_tran"] / tt["steps_ac"][0] - 1) < 0.10, (tt["step_tran"], tt["steps_ac"][0])
 
 
-@pytest.mark.parametrize("key", ["coarse", "coarse_post"])
-def test_coarse_code_per_corner(reports, key):
-    """Slow corner (caps +10 %) needs fewer coarse bits on than tt, fast more; each is inside the word."""
-    cc = reports["ref"][key]
+@pytest.mark.parametrize("view", VIEWS)
+def test_coarse_code_per_corner(reports, view):
+    """Slow corner (caps +10 %) needs fewer coarse bits on than tt, fast more; each is inside the word,
+    with room at both ends."""
+    cc = reports["ref"]["coarse"][view]
     assert 0 < cc["slow"] < cc["tt"] < cc["fast"] < 2 ** design.CORE["coarse"]["bits"] - 1
 
 

@@ -127,7 +127,7 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
    20 um) of every switch; Metal2 straps at both ends join the tie lines and the VSS buses. The pair:
    q2 is q1 turned 180 degrees, so each device reaches P above and N below (q1's collector and q2's base
    to P). Gate lines (Metal3) go straight down to pins on the bottom edge (a Metal2 bar joins the tiles
-   of a coarse bit). Cell 590 um x 380 um; the datasheet shows it. Every KLayout run (layout, DRC, LVS,
+   of a coarse bit). Cell 598 um x 373 um (0.223 mm2); the datasheet shows it. Every KLayout run (layout, DRC, LVS,
    extraction) gets a temp folder of its own (`TMPDIR`): the kit's PCell library writes and removes
    fixed-name files in the temp folder, and two runs at once raced there.
 2. **DRC** with the kit's `run_drc.py` (full deck, no density: density only on a finished tile).
