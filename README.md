@@ -24,8 +24,9 @@ reports the error. It writes `build/ref/datasheet.md` and the layout picture and
 from the run's beyond the run-to-run tolerance (0.2 %). Run one of the two at a time in a checkout: each
 case has one build folder (`build/<case>`). The layout steps run in a thread beside the pre-layout
 benches. The ngspice runs of all cases share one pool of workers sized from the cores the process may use
-(`os.sched_getaffinity`), one thread per ngspice run.
-TIMES
+(`os.sched_getaffinity`), one thread per ngspice run. `make all` took 15:20 on 8 cores (72 CPU-minutes)
+and exits 0: every binding row met in both views. `make test` took 34:41 on 2 cores (`taskset -c 0,1`,
+clean clone, empty HOME, venvs included; 66 CPU-minutes): 121 tests.
 
 ## The block: dco_core
 
