@@ -137,12 +137,10 @@ SIM_PARAMS = {"sg13_lv_nmos": ("w", "l", "as", "ad", "ps", "pd"), "npn13G2": ("n
               "rhigh": ("w", "l"), "ptap1": ()}
 
 
-def lvs_to_spice(text, top, pins):
-    """Simulation subckt of the devices and connections a KLayout LVS run extracted from the layout
-    (no wiring parasitics), flat, with the pins in the given order: each device an X instance of its
-    kit model, sized as drawn (m=k as k instances); internal nets get their instance path, anonymous
-    ones (\\$N) an n. A net that carries several pin labels (pins shorted in the layout) is the first of
-    them, the others tied to it by the metal of the short (R_SHORT)."""
+def lvs_flat(text, top):
+    """Flat device list [(instance path, nets, model, params)] of a KLayout LVS netlist (hierarchical,
+    X calls into its own subckts): nets of the top keep their names, internal ones get the instance path,
+    anonymous ones (\\$N) an n; parameter names in lower case."""
     subs, cur = {}, None
     for ln in spice_lines(text):
         tok = ln.split()
@@ -167,8 +165,20 @@ def lvs_to_spice(text, top, pins):
             else:
                 devices.append((path + re.sub(r"[^A-Za-z0-9_]", "", tok[0]), nets, model, params))
     walk(top, "", {n: n for n in subs[top][0]})
+    return devices
+
+
+def lvs_to_spice(text, top, pins):
+    """Simulation subckt of the devices and connections a KLayout LVS run extracted from the layout
+    (no wiring parasitics), flat, with the pins in the given order: each device an X instance of its
+    kit model, sized as drawn (m=k as k instances); internal nets get their instance path, anonymous
+    ones (\\$N) an n. A net that carries several pin labels (pins shorted in the layout) is the first of
+    them, the others tied to it by the metal of the short (R_SHORT)."""
+    devices = lvs_flat(text, top)
+    top_pins = next(ln.split()[2:] for ln in spice_lines(text)
+                    if ln.upper().startswith(".SUBCKT") and ln.split()[1] == top)
     alias, ties = {}, []
-    for net in sorted({n for _, nets, _, _ in devices for n in nets} | set(subs[top][0])):
+    for net in sorted({n for _, nets, _, _ in devices for n in nets} | set(top_pins)):
         labels = [x for x in pins if x in net.split("|")]
         for x in labels:
             alias[net] = labels[0]

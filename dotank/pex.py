@@ -24,7 +24,7 @@ from collections import Counter
 from pathlib import Path
 
 from dotank import design
-from dotank.cdl import num, spice_lines
+from dotank.cdl import CdlError, lvs_flat, num, spice_lines
 from dotank.fingers import merge_fingers
 from dotank.plates import tie_plates
 from dotank.reduce import reduce_subckt
@@ -80,26 +80,10 @@ def split_params(tokens):
 
 def lvs_devices(cir_text, top):
     """Flat device list [(model, params)] of a KLayout LVS netlist (hierarchical, X calls)."""
-    subs, cur = {}, None
-    for ln in spice_lines(cir_text):
-        tok = ln.split()
-        if tok[0].upper() == ".SUBCKT":
-            cur = subs.setdefault(tok[1], [])
-        elif tok[0].upper() == ".ENDS":
-            cur = None
-        elif cur is not None:
-            cur.append(tok)
-
-    def walk(name):
-        for tok in subs.get(name, []):
-            nodes, params = split_params(tok[1:])
-            if tok[0][0] in "Xx" and nodes[-1] in subs:
-                yield from walk(nodes[-1])
-            elif tok[0][0] in "MQRCDmqrcd":
-                yield nodes[-1], params
-    if top not in subs:
-        raise PexError(f"cell {top} not in the kit LVS netlist")
-    return list(walk(top))
+    try:
+        return [(model, params) for _, _, model, params in lvs_flat(cir_text, top)]
+    except CdlError:
+        raise PexError(f"cell {top} not in the kit LVS netlist") from None
 
 
 def device_key(model, params):
