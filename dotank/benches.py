@@ -10,7 +10,8 @@ import threading
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from dotank import design, hand, ngspice
+from dotank import design, ngspice
+from labs.lab2_tank import reference as tank
 from dotank.cdl import spice_lines
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -82,7 +83,7 @@ def values(corner, code, dut, sz, coil=design.COIL, tmax=TMAX):
     return dict(VCE1=f"v({c1})-v({e1})", VCE2=f"v({c2})-v({e2})", MOS=corner["mos"], HBT=corner["hbt"],
                 CAP=corner["cap"], RES=corner["res"], TEMP=corner["temp"], DUT=str(Path(dut).resolve()),
                 XDUT=dut_line(sz), GATES=gate_sources(sz, code), VDD=design.VDD, IREF=sz["iref"],
-                LH=coil["L_diff"] / 2, RS=design.coil_rs_half(coil), CSUB=coil["C_sub"],
+                **tank.coil_pi(coil),
                 TSTOP=TSTOP, TWIN=TWIN, TMC=TMC, TMCW=TMCW, TMAX=tmax, TMCMAX=TMCMAX)
 
 
@@ -103,8 +104,9 @@ def run_bench(bench, rundir, vals):
 # ---- the tuning sweep (AC): resonance of core plus coil at every code ----------------------------
 
 def estimate_f(sz, code, coil=design.COIL):
-    """Hand estimate of a code's resonance (dotank.hand): where the AC points of the sweep are placed."""
-    return 1 / (2 * math.pi * math.sqrt(coil["L_diff"] * hand.hand_c(sz, code)))
+    """Hand estimate of a code's resonance (Lab 2's tank at cap_typ with the estimated switch off C):
+    where the AC points of the sweep are placed."""
+    return tank.f_of(tank.tank_c(sz, code, tank.TYPICAL, coil), coil)
 
 
 def tune_control(sz, codes, coil=design.COIL):

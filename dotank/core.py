@@ -14,6 +14,7 @@ import math
 from pathlib import Path
 
 from dotank import benches, design
+from labs.lab2_tank import reference as tank
 
 MC_FULL = ((11, 12, 13, 14), 10)                  # 40 samples, fixed seeds (same on any machine)
 MC_SHORT = ((11,), 8)                             # the short post-layout Monte Carlo, at tt: fine
@@ -178,4 +179,4 @@ def fine_on(sz, cc):
 def loop_values(corner, code, dut, sz, f0, coil=design.COIL):
     """The loop-gain bench at the code's resonance f0 (at the coil's f0 where the AC sweep found none)."""
     f0 = f0 if math.isfinite(f0) else coil["f0"]
-    return dict(benches.values(corner, code, dut, sz), F0=f"{f0:.9e}", RP=f"{design.coil_rp_at(f0, coil):.9e}")
+    return dict(benches.values(corner, code, dut, sz), F0=f"{f0:.9e}", RP=f"{tank.rp_at(f0, coil):.9e}")

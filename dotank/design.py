@@ -1,23 +1,28 @@
 """Sizes of the DCO core and the bench coil: the one source of every design number.
 
 Pure Python (no Hdl21 import) so that the KLayout layout script reads it too.
-All lengths in metres, as SPICE wants them.
+All lengths in metres, as SPICE wants them. The labs' references are the sources: the coil comes from
+Lab 2 (labs/lab2_tank/reference.py), IREF, the mirror, the tail and the pair from Lab 1
+(labs/lab1_bias/reference.py: the tail sized by the UICM).
 """
-import math
+from labs.lab1_bias import reference as lab1
+from labs.lab2_tank import reference as lab2
 
-VDD = 1.2                 # supply, V
+VDD = 1.2                 # supply, V (specs/dco.toml supply; a test holds the two equal)
 
 # Coil pi-model that benches attach at P/N (the spiral is outside the LVS cell).
-COIL = dict(L_diff=4.0e-9, Q=12.0, f0=1.83e9, C_sub=50e-15)
+COIL = lab2.COIL
+if lab1.BIAS is None:
+    raise RuntimeError("design: labs/lab1_bias/uicm.json is missing (python -m labs.lab1_bias.reference writes it)")
 
 # The reference block dco_core: 5 binary coarse bits (bit b = 2**b unit cells), 63 unary fine units.
 # Unit sizes are per unit cell; the hand analysis behind them is in the README.
 CORE = dict(
     name="dco_core",
-    iref=50e-6,                                           # bias current into the IREF pin, A
-    pair=dict(Nx=4, le=0.9e-6, we=0.07e-6),
-    mirror=dict(w=4e-6, l=1e-6, ng=1),
-    tail=dict(w=96e-6, l=1e-6, ng=24),
+    iref=lab1.BIAS["iref"],                               # bias current into the IREF pin, A
+    pair=dict(lab1.PAIR),
+    mirror=dict(lab1.BIAS["mirror"]),
+    tail=dict(lab1.BIAS["tail"]),
     cfix=dict(w=19.75e-6, l=19.75e-6),                    # 20 um less the layout's wiring (README, hand 4)
     coarse=dict(bits=5, cap=dict(w=5.2e-6, l=5.2e-6),
                 sw=dict(w=12e-6, l=0.13e-6, ng=4),
@@ -37,19 +42,3 @@ def pins(sz=None):
         return [name] if n == 1 else [f"{name}_{i}" for i in reversed(range(n))]
     return ["VDD", "VSS", "P", "N", "IREF"] + bus("C", sz["coarse"]["bits"]) + bus("F", sz["fine"]["units"])
 
-
-def coil_rp(coil=COIL):
-    """Parallel loss resistance of the coil at f0: Rp = Q * omega * L (differential)."""
-    return coil["Q"] * 2 * math.pi * coil["f0"] * coil["L_diff"]
-
-
-def coil_rp_at(f, coil=COIL):
-    """Parallel loss resistance of the coil model at frequency f: its series loss is fixed, so
-    Q(f) = omega L / Rs and Rp = Q(f) * omega * L = (omega L)^2 / Rs (equals coil_rp at f0)."""
-    wl = 2 * math.pi * f * coil["L_diff"]
-    return wl ** 2 / (2 * coil_rs_half(coil))
-
-
-def coil_rs_half(coil=COIL):
-    """Series resistance of each half winding giving that Q at f0."""
-    return 2 * math.pi * coil["f0"] * coil["L_diff"] / coil["Q"] / 2

@@ -91,7 +91,7 @@ class Progress:
 def n_steps(case):
     per = {"pre": 3 + bool(case["mc"]), "layout": 1, "drc": 1, "lvs": 1, "devices": 4, "post": 4 + bool(case["mc"])}
     n = sum(per[s] for s in case["steps"]) + 1                       # + the checks
-    return n + (1 if wants_phase_noise(case) else 0)
+    return n + (2 if wants_phase_noise(case) else 0)                 # + phase noise, the milestone
 
 
 def wants_phase_noise(case):
@@ -122,6 +122,10 @@ def run_case(case, build=BUILD, out=print):
     report["failed"] = failed_checks(report, verdicts)
     report["open"], report["failures"] = checker.gate(verdicts, sp["open"])
     report["verdicts"] = [dict(row=v["row"]["id"], kind=v["row"]["kind"], met=v["met"]) for v in verdicts]
+    if wants_phase_noise(case):
+        from dotank import milestone
+        log(f"{cell}: hand analysis beside the benches (the first milestone)")
+        milestone.write(sp, report, sz, corners, d)
     (d / "report.json").write_text(json.dumps(report, indent=1, default=_json))
     (d / "datasheet.md").write_text(checker.datasheet(sp, verdicts, report["open"], signoff_text(report), cell))
     return report
@@ -275,6 +279,7 @@ def main(argv):
                 for name in (f"{r['cell']}.md", f"{r['cell']}_layout.png"):
                     src = BUILD / r["case"] / ("datasheet.md" if name.endswith(".md") else name)
                     shutil.copyfile(src, DATASHEETS / name)
+            shutil.copyfile(BUILD / "ref" / "MILESTONE.md", ROOT / "specs" / "MILESTONE.md")
     elif len(argv) == 2 and argv[0] == "case":
         reports = [run_case(load_case(argv[1]))]
         print(f"{reports[0]['case']}: fails {reports[0]['failed'] or 'nothing'}")

@@ -1,105 +1,69 @@
-"""Hand analysis of the DCO core: tank capacitance per code, coil loss, bank steps, amplitude.
+"""Hand figures of the binding rows (the first milestone), from the labs' references: Lab 1 (bias by the
+UICM, the pair) and Lab 2 (the tank). specs/MILESTONE.md prints each beside the benches' figure;
+tests/test_hand.py holds the two together.
 
-Kit numbers used (read from the kit's model files, cited here, not copied):
-  cap_cmim: C = cap_carea * w * l + CJSW * 2 (w + l), cap_carea = 1.5 fF/um2 (cornerCAP.lib cap_typ,
-  x0.9 cap_bcs, x1.1 cap_wcs), CJSW = 0.04 fF/um (capacitors_mod.lib, model cmim_core).
-  rhigh: 1360 ohm/sq; at each end a cap to the substrate of cax = 0.09 fF/um2 on half the body area
-  plus cpx = 0.025 fF/um on the body length (resistors_mod.lib, subckt rhigh: a1, p1).
-The switch off capacitance per um of width and the pair's capacitance are stated estimates, checked
-against the AC tuning sweep by a test.
+Kit data the hand analysis uses is measured or read once per corner (corner_data): the tank's cap
+scale and switch off capacitance (Lab 2), the UICM parameters (Lab 1, uicm.json), the gate oxide, and
+the mirror's current mismatch (a short Monte Carlo of the mirror alone, where the spec asks for one),
+the gm of one pair device at half the tail current (Lab 1: Ic / phi_t reads about 15 % high against the
+kit's npn13G2 at this current, its emitter and base resistance).
 """
 import math
 
 from dotank import design
+from labs.lab1_bias import reference as lab1
+from labs.lab2_tank import reference as lab2
 
-CAREA, CJSW = 1.5e-15 / 1e-12, 0.04e-15 / 1e-6      # F/m2, F/m
-RHIGH_SQ, RHIGH_CAX, RHIGH_CPX, RHIGH_HEAD = 1360.0, 0.09e-15 / 1e-12, 0.025e-15 / 1e-6, 0.86e-6
-C_SW_OFF = 0.9e-15 / 1e-6      # F per m of switch width: drain junction plus overlap, one side, off (estimate)
-C_PAIR = 40e-15                # differential capacitance of the pair at its bias (estimate)
-
-
-def cmim(p, scale=1.0):
-    """Capacitance of one cap_cmim of size p (dict w, l in m)."""
-    return scale * CAREA * p["w"] * p["l"] + CJSW * 2 * (p["w"] + p["l"])
+# Wiring of the layout on P and on N, each to ground, for the post-layout view: the TopMetal1 buses and
+# the rims of the bank caps' bottom plates under them, about 120 fF a side (README, hand 4; measured once
+# by extraction, stated here as the hand estimate of the layout).
+C_WIRE = 120e-15
+KB = 1.380649e-23
 
 
-def rhigh(p):
-    """Resistance of one rhigh (w, l in m), body only."""
-    return RHIGH_SQ * p["l"] / (p["w"] - 0.04e-6)
+def corner_data(corner, sz, rundir, mc=False):
+    """Kit data of a corner for the hand figures; mc: the mirror's mismatch sigma too (40 samples)."""
+    bias = bias_of(sz)
+    data = dict(corner=corner, temp=lab1.sim.corner(corner)["temp"], caps=lab2.corner_caps(corner, sz, rundir),
+                uicm=lab1.uicm_at(corner), cox=lab1.cox(corner), sigma=0.0,
+                gm=lab1.pair_op(lab1.tail_current(bias) / 2, corner, rundir)["gm"])
+    if mc:
+        vds = lab1.tail_vds(bias, corner, rundir)
+        st = lab1.mirror_mc(bias, corner, rundir, vds)
+        data["sigma"] = st["sigma"] / st["mean"]
+    return data
 
 
-def node_cap(bank, k=1):
-    """Capacitance of one switch node to VSS (one side, switch off) of a bit of k unit cells."""
-    rb = bank["rb"]
-    r_end = RHIGH_CAX * 0.5 * (rb["l"] + RHIGH_HEAD) * rb["w"] + RHIGH_CPX * (rb["l"] + RHIGH_HEAD + rb["w"])
-    return C_SW_OFF * bank["sw"]["w"] * k + k * r_end
+def bias_of(sz):
+    return dict(iref=sz["iref"], mirror=sz["mirror"], tail=sz["tail"])
 
 
-def bit_c(bank, k, on, scale=1.0):
-    """Differential capacitance of a bit of k unit cells (on: the two caps in series; off: each cap in
-    series with its switch node)."""
-    cu = k * cmim(bank["cap"], scale)
-    if on:
-        return cu / 2
-    cx = node_cap(bank, k)
-    return cu * cx / (cu + cx) / 2
+def figures(sz, coarse, data, view="pre", coil=design.COIL):
+    """Hand figure of every binding row at a corner and coarse code, in the spec's units. The codes in use
+    are the coarse code with the fine bank all off (hi) and all on (lo)."""
+    caps, bias, nf = data["caps"], bias_of(sz), sz["fine"]["units"]
+    wire = C_WIRE / 2 if view == "post" else 0.0          # two sides to ground: half of one, differential
 
+    def cap(code):
+        return lab2.tank_c(sz, code, caps, coil) + wire
 
-def hand_c(sz, code, scale=1.0):
-    """Differential tank capacitance of the core at a code, coil shunt C included."""
-    coarse, fine = code
-    c = 2 * cmim(sz["cfix"], scale) + C_PAIR + design.COIL["C_sub"] / 2
-    for b in range(sz["coarse"]["bits"]):
-        c += bit_c(sz["coarse"], 2 ** b, (coarse >> b) & 1, scale)
-    nf = sz["fine"]["units"]
-    c += fine * bit_c(sz["fine"], 1, True, scale) + (nf - fine) * bit_c(sz["fine"], 1, False, scale)
-    return c
-
-
-def phi_t(temp_c=27.0):
-    """Thermal voltage kT/q at a temperature in C, V."""
-    return 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19
-
-
-def tank_c(f, coil=design.COIL):
-    """Differential capacitance that resonates with the coil at f."""
-    return 1 / ((2 * math.pi * f) ** 2 * coil["L_diff"])
-
-
-def f_of(c, coil=design.COIL):
-    return 1 / (2 * math.pi * math.sqrt(coil["L_diff"] * c))
-
-
-def fine_step(sz, code, scale=1.0):
-    """Frequency step (Hz) of one more fine unit at a code: df = f/2 * dC/C."""
-    c = hand_c(sz, code, scale)
-    dc = bit_c(sz["fine"], 1, True, scale) - bit_c(sz["fine"], 1, False, scale)
-    return f_of(c) / 2 * dc / c
-
-
-def coarse_lsb(sz, code, scale=1.0):
-    """Frequency step (Hz) of the coarse LSB at a code."""
-    c = hand_c(sz, code, scale)
-    dc = bit_c(sz["coarse"], 1, True, scale) - bit_c(sz["coarse"], 1, False, scale)
-    return f_of(c) / 2 * dc / c
-
-
-def core_current(sz):
-    """IREF plus the tail: the mirror copies IREF by the ratio of widths (same L)."""
-    return sz["iref"] * (1 + sz["tail"]["w"] / sz["mirror"]["w"])
-
-
-def tail_current(sz):
-    return sz["iref"] * sz["tail"]["w"] / sz["mirror"]["w"]
-
-
-def amplitude(sz, f, coil=design.COIL):
-    """Current-limited differential amplitude: the pair steers the tail current fully, fundamental
-    (4/pi)(I/2) into the tank's differential Rp = coil Rp at f: (2/pi) I Rp (thesis 2.5)."""
-    return 2 / math.pi * tail_current(sz) * design.coil_rp_at(f, coil)
-
-
-def loop_gain(sz, f, temp_c=27.0, coil=design.COIL):
-    """gm of one pair device at half the tail current (Ic / phi_t, thesis 2.5 eq. 2.5 with n = 1 for
-    the HBT) times the coil's Rp at f. The bench's gm is net of the core's own losses, so it is lower."""
-    return tail_current(sz) / 2 / phi_t(temp_c) * design.coil_rp_at(f, coil)
+    def freq(code):
+        return lab2.f_of(cap(code), coil)
+    use = [(coarse, 0), (coarse, nf)]
+    f = {code: freq(code) for code in use}
+    lo3 = 1 - 3 * data["sigma"]                          # the Monte Carlo's 3-sigma edge of the tail current
+    amp = {code: min(lab1.amplitude(bias, f[code], coil) * lo3, design.VDD) for code in use}
+    lg = {code: data["gm"] * lab2.rp_at(f[code], coil) for code in use}    # the kit's gm at Ic = I/2
+    t_bias = lab1.bias_settle(bias, data["uicm"], data["cox"])
+    t90 = []
+    for code in use:
+        rp, c = lab2.rp_at(f[code], coil), cap(code)
+        sigma = (lg[code] - 2) / (4 * rp * c)            # envelope growth rate of the linear start-up
+        v0 = math.sqrt(KB * (data["temp"] + 273.15) / c)  # the tank's thermal noise, kT/C
+        t90.append(t_bias + math.log(0.9 * amp[code] / v0) / sigma)
+    current = sz["iref"] + lab1.tail_current(bias) * (1 + 3 * data["sigma"])
+    return dict(coverage=(f[(coarse, nf)] / 1e9, f[(coarse, 0)] / 1e9),
+                fine_step=(freq((coarse, 0)) - freq((coarse, 1))) / 1e6,
+                core_current=current * 1e3, amplitude=min(amp.values()) * 1e3,
+                amplitude_ceiling=design.VDD * 1e3, startup=max(t90) * 1e9, bias_settle=t_bias * 1e9,
+                loop_gain=min(lg.values()))

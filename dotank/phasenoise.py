@@ -10,7 +10,7 @@
    T/(2K) gives the numerical floor of the crossing times.
 2. benches/noise.cir: .noise of the core alone at f0 with P, N held at VDD through noiseless
    sense resistors: short-circuit differential noise current in A/sqrt(Hz). The coil's loss
-   noise 4kT/Rp (Rp = Q w L at f0, design.coil_rp_at) is added by hand: the coil is a stated model.
+   noise 4kT/Rp (Rp = Q w L at f0, Lab 2 rp_at) is added by hand: the coil is a stated model.
 3. L(df) = 10 log10(Gamma_rms^2 * in2 / (2 qmax^2 dw^2)).
 Assumptions: white noise around f0, noise from the DC operating point (both pair devices on,
 cyclostationary shaping ignored: an upper estimate), no 1/f up-conversion (offset >> corner).
@@ -22,6 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from dotank import benches, design
+from labs.lab2_tank import reference as tank
 
 K, M = 8, 4              # ISF points per period; periods between pulses
 DQ = (0.01, 0.02)        # pulse charge as a fraction of qmax (linearity check at two values)
@@ -127,7 +128,7 @@ def measure(dut_netlist, corner_dict, rundir, sz, code):
         raise RuntimeError(f"phasenoise: .noise gave no result (see {rundir / 'noise' / 'noise.out'})")
     temp_k = corner_dict["temp"] + 273.15
     in2_core = res["noise"]["in_core"] ** 2
-    in2_coil = 4 * KB * temp_k / design.coil_rp_at(f0)
+    in2_coil = 4 * KB * temp_k / tank.rp_at(f0)
     in2 = in2_core + in2_coil
     dw = 2 * math.pi * OFFSET
     pn = 10 * math.log10(gamma_rms ** 2 * in2 / (2 * qmax ** 2 * dw ** 2))

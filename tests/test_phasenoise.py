@@ -4,6 +4,7 @@ import math
 import pytest
 
 from dotank import design, phasenoise
+from labs.lab2_tank import reference as tank
 
 
 @pytest.fixture(scope="module")
@@ -47,7 +48,7 @@ def test_qmax_from_tank(pn):
 def test_noise_current(pn):
     """Core noise current is real (not zero) and the coil term is 4kT/Rp."""
     kt4 = 4 * phasenoise.KB * (27 + 273.15)
-    assert math.isclose(pn["in2_coil"], kt4 / design.coil_rp_at(pn["f0"]), rel_tol=1e-9)
+    assert math.isclose(pn["in2_coil"], kt4 / tank.rp_at(pn["f0"]), rel_tol=1e-9)
     assert 0.1 * pn["in2_coil"] < pn["in2_core"] < 100 * pn["in2_coil"]
 
 

@@ -1,0 +1,158 @@
+"""Lab 2 reference: the tank of dco_core (coil pi-model, parallel loss, tank capacitance per code).
+
+This is the source the block is built from: dotank/design.py takes COIL from here and the benches'
+coil model (benches/coil.inc) takes its element values from coil_pi(). The README teaches it.
+
+Kit numbers used (read from the kit's model files, cited, not copied):
+  cap_cmim: C = cap_carea * w * l + CJSW * 2 (w + l); cap_carea per section of cornerCAP.lib
+  (1.5 fF/um2 in cap_typ; kit.lib_param reads it), CJSW = 0.04 fF/um (capacitors_mod.lib, cmim_core).
+  rhigh: 1360 ohm/sq; at each end a cap to the substrate of cax = 0.09 fF/um2 on half the body area
+  plus cpx = 0.025 fF/um on the body length (resistors_mod.lib, subckt rhigh: a1, p1).
+The switch's off capacitance is measured from the kit (switch_off_c); before it is measured a stated
+estimate per um of width places the tuning sweep's AC points. The pair's capacitance is an estimate.
+"""
+import math
+
+from labs import sim, thesis
+
+# The stated coil (the spiral is outside the LVS cell): differential L with a centre tap, Q at f0,
+# shunt C to substrate per side. L = 4 nH, not 3 nH: README, "Why 4 nH".
+COIL = dict(L_diff=4.0e-9, Q=12.0, f0=1.83e9, C_sub=50e-15)
+
+CJSW = 0.04e-15 / 1e-6                                   # F/m, cmim_core
+RHIGH_SQ, RHIGH_CAX, RHIGH_CPX, RHIGH_HEAD = 1360.0, 0.09e-15 / 1e-12, 0.025e-15 / 1e-6, 0.86e-6
+C_SW_OFF = 0.9e-15 / 1e-6      # F per m of switch width, one side, off: the estimate before measuring
+C_PAIR = 40e-15                # differential capacitance of the pair at its bias (estimate)
+TYPICAL = dict(scale=1.0, coff=None)                     # cap_typ, switch off C from the estimate
+
+
+# ---- coil ----------------------------------------------------------------------------------------
+
+def coil_pi(coil=COIL):
+    """Element values of the coil pi-model per half winding: LH (H), RS (ohm) giving Q at f0
+    (thesis 2.4 eq. 2.3: Q = omega L / Rs), CSUB (F) from each port to the substrate."""
+    w0 = 2 * math.pi * coil["f0"]
+    return dict(LH=coil["L_diff"] / 2, RS=w0 * coil["L_diff"] / coil["Q"] / 2, CSUB=coil["C_sub"])
+
+
+def rp(coil=COIL):
+    """Parallel loss resistance of the coil at f0, differential: Rp = Q omega0 L (thesis 2.4 eq. 2.2-2.3)."""
+    return coil["Q"] * 2 * math.pi * coil["f0"] * coil["L_diff"]
+
+
+def rp_at(f, coil=COIL):
+    """Rp of the coil model at f: its series loss is fixed, so Q(f) = omega L / Rs and
+    Rp = (omega L)^2 / Rs (thesis 2.4 eq. 2.2); equals rp() at f0."""
+    wl = 2 * math.pi * f * coil["L_diff"]
+    return wl ** 2 / (2 * coil_pi(coil)["RS"])
+
+
+def c_at(f, coil=COIL):
+    """Differential capacitance that resonates with the coil at f."""
+    return 1 / ((2 * math.pi * f) ** 2 * coil["L_diff"])
+
+
+def f_of(c, coil=COIL):
+    """Resonance of the coil with a differential capacitance c."""
+    return 1 / (2 * math.pi * math.sqrt(coil["L_diff"] * c))
+
+
+# ---- tank capacitance ----------------------------------------------------------------------------
+
+def cmim(p, scale=1.0):
+    """Capacitance of one cap_cmim of size p (dict w, l in m); scale: the corner's cap_carea over cap_typ's."""
+    return scale * 1.5e-15 / 1e-12 * p["w"] * p["l"] + CJSW * 2 * (p["w"] + p["l"])
+
+
+def rhigh(p):
+    """Resistance of one rhigh (w, l in m), body only."""
+    return RHIGH_SQ * p["l"] / (p["w"] - 0.04e-6)
+
+
+def node_cap(bank, k=1, coff=None):
+    """Capacitance of one switch node to VSS (one side, switch off) of a bit of k unit cells: the
+    switch's off capacitance (measured, or the estimate) plus the end cap of the unit's rhigh."""
+    rb = bank["rb"]
+    r_end = RHIGH_CAX * 0.5 * (rb["l"] + RHIGH_HEAD) * rb["w"] + RHIGH_CPX * (rb["l"] + RHIGH_HEAD + rb["w"])
+    sw = C_SW_OFF * bank["sw"]["w"] if coff is None else coff
+    return k * (sw + r_end)
+
+
+def bit_c(bank, k, on, scale=1.0, coff=None):
+    """Differential capacitance of a bit of k unit cells (on: the two caps in series; off: each cap in
+    series with its switch node)."""
+    cu = k * cmim(bank["cap"], scale)
+    if on:
+        return cu / 2
+    cx = node_cap(bank, k, coff)
+    return cu * cx / (cu + cx) / 2
+
+
+def tank_c(sz, code, caps=TYPICAL, coil=COIL):
+    """Differential tank capacitance at a code (coarse word, fine count): the fixed caps, the pair, the
+    coil's shunt C and every bank unit on or off. caps: the corner's scale and measured switch off C."""
+    coarse, fine = code
+    scale, coff = caps["scale"], caps["coff"] or {}
+    c = 2 * cmim(sz["cfix"], scale) + C_PAIR + coil["C_sub"] / 2
+    cb, fb = sz["coarse"], sz["fine"]
+    for b in range(cb["bits"]):
+        c += bit_c(cb, 2 ** b, (coarse >> b) & 1, scale, coff.get("coarse"))
+    nf = fb["units"]
+    c += fine * bit_c(fb, 1, True, scale) + (nf - fine) * bit_c(fb, 1, False, scale, coff.get("fine"))
+    return c
+
+
+def step(sz, code, bank, caps=TYPICAL, coil=COIL):
+    """Frequency step (Hz) of one more unit of a bank ('fine', or 'coarse': the LSB) at a code:
+    df = f/2 dC/C."""
+    b = sz[bank]
+    c = tank_c(sz, code, caps, coil)
+    dc = bit_c(b, 1, True, caps["scale"]) - bit_c(b, 1, False, caps["scale"], (caps["coff"] or {}).get(bank))
+    return f_of(c, coil) / 2 * dc / c
+
+
+def switch_off_c(corner, sz, rundir):
+    """Off capacitance of each bank's switch, one side, as the tank drives it (drain and source swing in
+    opposite phase, gate and bulk at VSS, both at 0 V DC through the rhigh), from the kit at a corner of
+    the spec: {'coarse': F, 'fine': F}."""
+    f0 = COIL["f0"]
+    lines = [sim.header(corner)]
+    for b in ("coarse", "fine"):
+        s = sz[b]["sw"]
+        lines += [f"vd{b} d{b} 0 dc 0 ac 0.5", f"vs{b} s{b} 0 dc 0 ac 0.5 180",
+                  f"xm{b} d{b} 0 s{b} 0 sg13_lv_nmos w={s['w']:.4e} l={s['l']:.4e} ng={s['ng']}"]
+    lines += [".control", f"ac lin 1 {f0:.6e} {f0:.6e}"]
+    for b in ("coarse", "fine"):
+        lines += [f"let c{b} = imag(-i(vd{b}))/(2*pi*{f0:.6e})/0.5", f"print c{b}"]
+    lines += [".endc"]
+    out = sim.run("\n".join(lines), "switch_off_c", rundir)
+    return {b: out[f"c{b}"] for b in ("coarse", "fine")}
+
+
+def corner_caps(corner, sz, rundir):
+    """The tank's capacitance data at a corner: cap_carea of its cap section over cap_typ's (from the
+    kit) and the switches' measured off capacitance."""
+    from dotank import kit
+    cap = sim.corner(corner)["cap"]
+    scale = kit.lib_param("cornerCAP.lib", cap, "cap_carea") / kit.lib_param("cornerCAP.lib", "cap_typ", "cap_carea")
+    return dict(scale=scale, coff=switch_off_c(corner, sz, rundir))
+
+
+# ---- the transformer resonator (thesis 3.2, eq. 3.1; example of 5.3, Table 5.5) --------------------
+
+def transformer_rp(l1, q1, q2, km, f):
+    """Parallel resistance of a transformer resonator seen at the primary (thesis 3.2 eq. 3.1):
+    Rp = L1 omega Q1 (1 + km^2 Q2 / Q1)."""
+    return l1 * 2 * math.pi * f * q1 * (1 + km ** 2 * q2 / q1)
+
+
+def thesis_transformer():
+    """The thesis' 28 nm transformer (5.3, Table 5.5, Q at the frequency 5.3 states), read from the
+    thesis: Rp by eq. 3.1, the primary alone (L1 omega Q1) and their ratio (the resonator's gain), with
+    the Rp the thesis' own time-domain model gave (5.3, Figure 5.14)."""
+    t = {k: thesis.number(v) for k, v in thesis.table("Table 5.5").items() if k in ("L1", "Q1", "Q2", "k_m")}
+    f = thesis.number(thesis.find(r"quality factors obtained at ([\d.]+ GHz)"))
+    rp_t = transformer_rp(t["L1"], t["Q1"], t["Q2"], t["k_m"], f)
+    single = t["L1"] * 2 * math.pi * f * t["Q1"]
+    quoted = thesis.number(thesis.find(r"R_p = ([\d.]+ \\text\{K\}\\Omega)@"))
+    return dict(f=f, rp=rp_t, single=single, gain=rp_t / single, thesis_rp=quoted, **t)
