@@ -1,6 +1,7 @@
 # dotank flow. `make all`: the reference dco_core through every bench, layout, DRC, LVS, R and C
 # extraction and the post-layout benches to its datasheet, published to datasheet/. `make test`: set-up
-# plus the whole pytest suite (what CI runs); it writes under build/ only.
+# plus the whole pytest suite (what CI runs); it writes under build/ only. `make check-lab`: grade one
+# lab submission.
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -9,7 +10,7 @@ PY312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python) $(shell 
 VENV := .venv/bin/python
 VENV_PEX := .venv-pex/bin/python
 
-.PHONY: all test venv netlist clean
+.PHONY: all test venv netlist clean check-lab
 all: venv
 	$(VENV) -m dotank.flow ref --publish
 
@@ -28,6 +29,12 @@ $(VENV_PEX): env/requirements-pex.txt
 	$(PY312) -m venv .venv-pex
 	.venv-pex/bin/pip install -q -r env/requirements-pex.txt
 	touch $@
+
+# grade a lab submission: make check-lab LAB=1 SUBMISSION=labs/lab1_bias/student.py
+check-lab: $(VENV)
+	@test -n "$(wildcard labs/lab$(LAB)_*/checker.py)" || { echo "make check-lab: no lab '$(LAB)' (LAB=1 or 2)"; exit 2; }
+	@test -f "$(SUBMISSION)" || { echo "make check-lab: no submission file '$(SUBMISSION)'"; exit 2; }
+	$(VENV) -m pytest -q -p no:cacheprovider $(wildcard labs/lab$(LAB)_*/checker.py) --submission $(SUBMISSION)
 
 netlist: $(VENV)
 	$(VENV) -m dotank.gen build/netlist

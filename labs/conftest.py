@@ -32,6 +32,7 @@ def load(path):
     spec = importlib.util.spec_from_file_location(name, p)
     mod = importlib.util.module_from_spec(spec)
     sys.modules[name] = mod
+    sys.dont_write_bytecode = True              # no __pycache__ beside the student's file
     try:
         spec.loader.exec_module(mod)
     except Exception as err:          # noqa: BLE001 - any error in the student's file is reported as one line
@@ -39,12 +40,17 @@ def load(path):
     return mod
 
 
-@pytest.fixture(scope="session")
-def sub(request):
-    path = request.config.getoption("--submission")
+def pytest_configure(config):
+    """Load the submission before any check runs: bad input stops the checker with one line."""
+    path = config.getoption("--submission")
     if not path:
         raise pytest.UsageError("checker: give the submission: --submission PATH (make check-lab SUBMISSION=PATH)")
-    return load(path)
+    config.submission = load(path)
+
+
+@pytest.fixture(scope="session")
+def sub(request):
+    return request.config.submission
 
 
 @pytest.fixture(scope="module")
@@ -69,6 +75,27 @@ def call(fn, *args):
         pytest.fail(f"{fn.__name__}: not done yet ({err})", pytrace=False)
     except Exception as err:          # noqa: BLE001
         pytest.fail(f"{fn.__name__}: {type(err).__name__}: {err}", pytrace=False)
+
+
+class Problem(str):
+    """A fixture's failure, carried to every check that needs it (so each fails, named, not 'error')."""
+
+
+def settle(fn, *args):
+    """fn(*args), or the Problem that failed it (a submission's TODO, crash or bad answer)."""
+    if any(isinstance(a, Problem) for a in args):
+        return next(a for a in args if isinstance(a, Problem))
+    try:
+        return fn(*args)
+    except pytest.fail.Exception as err:
+        return Problem(str(err))
+
+
+def ok(value):
+    """The value, or the check fails with the Problem's line."""
+    if isinstance(value, Problem):
+        pytest.fail(value, pytrace=False)
+    return value
 
 
 def note(line):

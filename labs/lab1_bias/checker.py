@@ -11,7 +11,7 @@ import math
 import pytest
 
 from dotank import benches, core, design, gen, spec
-from labs.conftest import call, need, note
+from labs.conftest import call, need, note, ok, settle
 from labs.lab1_bias import reference as ref          # kit measurements only (sweeps, decks), not answers
 from labs.lab2_tank import reference as tank
 
@@ -48,16 +48,22 @@ def valid_bias(b):
 def bias(sub):
     """The submission's sizes from the kit's UICM parameters at tt (the reference's extraction: each
     check grades one step)."""
-    size_tail, = need(sub, "size_tail")
-    b = call(size_tail, ref.uicm_at("tt"))
-    bad = valid_bias(b)
-    if bad:
-        pytest.fail(f"size_tail: {bad}", pytrace=False)
-    return b
+    def sizes():
+        size_tail, = need(sub, "size_tail")
+        b = call(size_tail, ref.uicm_at("tt"))
+        bad = valid_bias(b)
+        if bad:
+            pytest.fail(f"size_tail: {bad}", pytrace=False)
+        return b
+    return settle(sizes)
 
 
 @pytest.fixture(scope="module")
 def mirror(bias, rundir):
+    return settle(kit_mirror, bias, rundir)
+
+
+def kit_mirror(bias, rundir):
     """The submission's mirror and tail from the kit at tt: nominal tail current, 40-sample sigma."""
     vds = ref.tail_vds(bias, "tt", rundir / "pair")
     nominal = ref.sim.run(ref.mirror_deck(bias, "tt", vds), "mirror", rundir / "mirror")["itail_0"]
@@ -67,6 +73,10 @@ def mirror(bias, rundir):
 
 @pytest.fixture(scope="module")
 def block(bias, rundir):
+    return settle(build_block, bias, rundir)
+
+
+def build_block(bias, rundir):
     """dco_core with the submission's bias at tt: the start-up transient and the loop gain at the coarse
     code whose fine range (Lab 2's tank) centres the band, fine bank all on (the lower amplitude)."""
     sz = gen.sizes_with(dict(iref=bias["iref"], mirror=bias["mirror"], tail=bias["tail"]))
@@ -105,6 +115,7 @@ def test_uicm_fit(sub, rundir, corner):
 
 
 def test_tail_sizes(bias):
+    bias = ok(bias)
     """size_tail gives sizes a designer can draw: IREF 1 uA to 1 mA, W, L and fingers of the kit's ranges."""
     note(f"bias: IREF {bias['iref'] * 1e6:.1f} uA, mirror {bias['mirror']}, tail {bias['tail']}")
     assert valid_bias(bias) is None
@@ -113,6 +124,7 @@ def test_tail_sizes(bias):
 def test_tail_current(sub, bias, mirror):
     """The submission's tail current (tail_current) within 5 % of the kit's mirror at tt, the tail's drain
     one V_BE under the supply."""
+    bias, mirror = ok(bias), ok(mirror)
     tail_current, = need(sub, "tail_current")
     claim = call(tail_current, bias)
     note(f"tail current: claimed {claim * 1e3:.4f} mA, kit {mirror['itail'] * 1e3:.4f} mA at V_DS {mirror['vds']:.3f} V")
@@ -122,6 +134,7 @@ def test_tail_current(sub, bias, mirror):
 def test_mirror_sigma(sub, bias, mirror, rundir):
     """The submission's Monte Carlo of the mirror (mirror_mc: the kit's mismatch sections, fixed seed)
     gives the tail current's sigma within 35 % of the checker's 40 samples."""
+    bias, mirror = ok(bias), ok(mirror)
     mirror_mc, = need(sub, "mirror_mc")
     st = call(mirror_mc, bias, "tt", rundir / "student_mc", mirror["vds"])
     rel = st["sigma"] / st["mean"]
@@ -131,6 +144,7 @@ def test_mirror_sigma(sub, bias, mirror, rundir):
 
 def test_current_row(bias, mirror):
     """IREF plus the kit's tail current at +3 sigma of its mismatch stays under the core current row."""
+    bias, mirror = ok(bias), ok(mirror)
     lim = spec.limit(ROWS["core_current"]) * 1e-3
     hi = bias["iref"] + mirror["itail"] * (1 + 3 * mirror["sigma"])
     note(f"core current at +3 sigma: {hi * 1e3:.4f} mA (row: {lim * 1e3} mA or less)")
@@ -139,6 +153,7 @@ def test_current_row(bias, mirror):
 
 def test_amplitude(block):
     """dco_core built with the submission's bias oscillates at tt with the amplitude row met."""
+    block = ok(block)
     amp = block["tran"].get("amp", 0.0) * 1e3
     lim = spec.limit(ROWS["amplitude"])
     note(f"block at tt, code {block['code']}: amplitude {amp:.1f} mV (row: {lim} mV or more), core current "
@@ -148,13 +163,14 @@ def test_amplitude(block):
 
 def test_core_current(block):
     """... and its core current (VDD pin plus IREF) meets the current row."""
-    assert block["tran"]["icore"] * 1e3 <= spec.limit(ROWS["core_current"])
+    assert ok(block)["tran"]["icore"] * 1e3 <= spec.limit(ROWS["core_current"])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_pair_gm(sub, bias, rundir, corner):
     """pair_gm at half the tail current within 20 % of the kit's npn13G2, and above 4 / Rp (thesis 2.5
     eq. 2.8: start-up and steady state)."""
+    bias = ok(bias)
     pair_gm, = need(sub, "pair_gm")
     ic = bias["iref"] * bias["tail"]["w"] / bias["mirror"]["w"] / 2
     temp = spec.load()["corners"][corner]["temp"]
@@ -169,6 +185,7 @@ def test_pair_gm(sub, bias, rundir, corner):
 def test_loop_gain(sub, bias, block):
     """loop_gain (gm Rp at the block's resonance, tt) within 40 % of the bench's (ac_loop), which meets
     the loop-gain row."""
+    bias, block = ok(bias), ok(block)
     loop_gain, = need(sub, "loop_gain")
     pred = call(loop_gain, bias, block["f0"], spec.load()["corners"]["tt"]["temp"])
     bench = block["loop"]["loopgain"]
