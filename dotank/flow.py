@@ -25,7 +25,7 @@ DATASHEETS = ROOT / "datasheet"
 # (no parasitics: for connectivity faults); post: benches on the R and C extracted layout
 STEPS = ("pre", "layout", "drc", "lvs", "devices", "post")
 LAYOUT_STEPS = ("layout", "drc", "lvs", "devices", "post")
-FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing")
+FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing", "wide_mirror")
 CHECKS = ("drc", "lvs")
 BLOCKS = {"dco_core": design.CORE}
 

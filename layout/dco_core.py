@@ -2,7 +2,8 @@
 
 Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
      klayout -zz -r layout/dco_core.py -rd out=build/layout/dco_core.gds [-rd fault=NAME]
-fault: none | open_msb_switch | short_base | cut_switch_spacing (each one small edit of the reference).
+fault: none | open_msb_switch | short_base | cut_switch_spacing | wide_mirror (each one small edit of the
+reference; wide_mirror: the IREF mirror drawn 0.5 um wider, in layout only).
 
 Floorplan (x right, y up; the tank axis is y = 0, P above, N below, mirror images of each other):
   [coarse bank: bit 4 .. bit 0] [core: cfp | pair over bias | cfn] [fine bank: F_0 .. F_62]
@@ -28,7 +29,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dotank import design  # noqa: E402
 from dotank.cdl import NPN_EMITTER  # noqa: E402
 
-FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing")
+FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing", "wide_mirror")
 GRID = 0.005
 L = {  # layer name -> (layer, datatype)
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "M1": (8, 0),
@@ -311,6 +312,8 @@ def build(fault="none", sz=None):
     if fault not in FAULTS:
         raise SystemExit(f"error: unknown fault '{fault}' (one of {', '.join(FAULTS)})")
     sz = sz or design.CORE
+    if fault == "wide_mirror":                            # a size change the schematic does not have
+        sz = dict(sz, mirror=dict(sz["mirror"], w=sz["mirror"]["w"] + 0.5e-6))
     ly = pya.Layout()
     ly.dbu = 0.001
     d = Drawer(ly)

@@ -37,3 +37,16 @@ def test_tail_case_is_half_the_reference():
     case = flow.load_case(CASES / "tail_half_width.toml")
     tail, ref = case["sizes"]["tail"], flow.BLOCKS[case["block"]]["tail"]
     assert tail["w"] == ref["w"] / 2 and tail["w"] / tail["ng"] == ref["w"] / ref["ng"]
+
+
+def test_layout_only_size_miss_is_one_property(reports):
+    """wide_mirror fails LVS on one device size alone: its layout netlist holds the reference layout's
+    devices and nets, one W differs (the schematic is unchanged)."""
+    def devices(case):
+        ext = next((flow.BUILD / case / "lvs").glob("*_extracted.cir"))
+        return sorted(ln for ln in ext.read_text().splitlines() if ln[:1] in "MmRrCcQq")
+    ref, bad = devices("ref"), devices("wide_mirror")
+    diff = sorted(set(bad) ^ set(ref))
+    assert len(ref) == len(bad) and len(diff) == 2, diff
+    assert [d.split()[:5] for d in diff][0] == [d.split()[:5] for d in diff][1]
+    assert {w for d in diff for w in d.split() if w.startswith("W=")} == {"W=4u", "W=4.5u"}

@@ -195,3 +195,14 @@ def test_short_monte_carlo_reports_the_code_it_ran():
     low = dict(r, mcampoff_3=0.295)
     fig = checker.figures(_word_sim({"11": low}), design.CORE, 300.0)
     assert not checker.judge(ROWS["amplitude"], fig["amplitude"])[0]
+
+
+def test_one_drc_error_or_one_lvs_miss_fails():
+    """One DRC violation fails the drc check (none passes); an LVS mismatch fails the lvs check."""
+    sp = spec.load()
+    verdicts = checker.evaluate(sp, {"pre": {"tt": _fig()}})
+    for count, ok in ((1, False), (0, True)):
+        report = dict(drc=dict(count=count, by_rule={"M1.b": count} if count else {}), lvs=dict(match=True))
+        assert ("drc" not in flow.failed_checks(report, verdicts)) == ok
+    report = dict(drc=dict(count=0, by_rule={}), lvs=dict(match=False))
+    assert flow.failed_checks(report, verdicts) == ["lvs"]

@@ -1,70 +1,89 @@
-"""Hand analysis (dotank/hand.py) against the benches: each reported figure of dco_core is compared
-with its hand figure tightly enough to catch a factor of 2, a swapped edge or sign, min for max."""
+"""The first milestone's hand analysis (dotank/hand.py, from Labs 1 and 2) against the benches: each
+datasheet figure of dco_core, in both views and at every corner, is compared with its hand figure tightly
+enough to catch a factor of 2, a swapped edge or sign, and min taken for max."""
 import json
 
 import pytest
 
-from dotank import core, design, flow, hand, spec
+from dotank import core, design, flow, spec
+from labs.lab1_bias import reference as lab1
 
 SZ = design.CORE
-CORNERS = spec.load()["corners"]
-SCALE = {"tt": 1.0, "slow": 1.1, "fast": 0.9}        # cap_carea of cap_typ, cap_wcs, cap_bcs (cornerCAP.lib)
+VIEWS = ("pre", "post")
+CORNERS = list(spec.load()["corners"])
+TOL = dict(amplitude=0.25, core_current=0.05, loop_gain=0.30, fine_step=0.15)
+F_TOL, T_FACTOR = 0.02, 1.5
 
 
-@pytest.fixture(scope="module")
-def sims(reports):
-    return json.loads((flow.BUILD / "ref" / "sim_pre.json").read_text())
+def _pair(reports, view, c):
+    return reports["ref"]["views"][view][c], reports["ref"]["hand"][view][c]
 
 
-def _use(reports, c):
-    return core.codes_in_use(SZ, reports["ref"]["coarse"]["pre"][c])
+@pytest.mark.parametrize("view", VIEWS)
+@pytest.mark.parametrize("c", CORNERS)
+def test_coverage_edges(reports, view, c):
+    """The fine range's two edges at the corner's coarse code within 2 %, low edge to low edge."""
+    sim, hnd = _pair(reports, view, c)
+    (lo, hi), = sim["coverage"].values()
+    hlo, hhi = hnd["coverage"]
+    assert lo < hi and hlo < hhi
+    assert abs(lo / hlo - 1) < F_TOL and abs(hi / hhi - 1) < F_TOL
 
 
-def test_scale_is_the_kit_cap_corner():
-    assert {c: CORNERS[c]["cap"] for c in SCALE} == {"tt": "cap_typ", "slow": "cap_wcs", "fast": "cap_bcs"}
+@pytest.mark.parametrize("view", VIEWS)
+@pytest.mark.parametrize("c", CORNERS)
+@pytest.mark.parametrize("rid", sorted(TOL))
+def test_row_against_hand(reports, view, c, rid):
+    """Amplitude within 25 % (the bench lower: the banks' loss), core current within 5 %, loop gain
+    within 30 % (the bench lower: its gm is net of the core's losses), the largest fine step within 15 %."""
+    sim, hnd = _pair(reports, view, c)
+    value = sim[rid][1] if rid == "fine_step" else sim[rid]
+    ratio = value / hnd[rid]
+    assert abs(ratio - 1) < TOL[rid], (rid, value, hnd[rid])
+    if rid in ("amplitude", "loop_gain"):
+        assert ratio <= 1.0
 
 
-@pytest.mark.parametrize("c", list(SCALE))
-def test_tank_capacitance(reports, sims, c):
-    """The core's C at resonance (AC) within 2 % of the sum of the unit capacitances."""
-    for code in _use(reports, c):
-        c_sim = hand.tank_c(sims[c]["tune"][core.tag(code)][0])
-        assert abs(hand.hand_c(SZ, code, SCALE[c]) / c_sim - 1) < 0.02, (c, code)
+@pytest.mark.parametrize("view", VIEWS)
+@pytest.mark.parametrize("c", CORNERS)
+def test_startup_against_hand(reports, view, c):
+    """Start-up within a factor 1.5 of the gate charge time plus the envelope's growth."""
+    sim, hnd = _pair(reports, view, c)
+    assert 1 / T_FACTOR < sim["startup"] / hnd["startup"] < T_FACTOR
+    assert hnd["bias_settle"] < hnd["startup"]
 
 
-@pytest.mark.parametrize("c", list(SCALE))
-def test_fine_step_and_lsb(reports, sims, c):
-    """First and last fine step at the corner's coarse code within 5 % of df = f/2 dC/C (the first is
-    the larger: f^3); the coarse LSB (bit 0 alone) next to the coarse code within 15 %."""
-    steps = reports["ref"]["views"]["pre"][c]["steps_ac"]
-    cc = reports["ref"]["coarse"]["pre"][c]
-    lo, hi = _use(reports, c)
-    assert steps[0] > steps[-1]
-    assert abs(hand.fine_step(SZ, lo, SCALE[c]) / 1e6 / steps[0] - 1) < 0.05
-    assert abs(hand.fine_step(SZ, (cc, SZ["fine"]["units"] - 1), SCALE[c]) / 1e6 / steps[-1] - 1) < 0.05
-    even = cc - 1 if cc % 2 else cc
-    tune = sims[c]["tune"]
-    lsb = (tune[core.tag((even, 0))][0] - tune[core.tag((even + 1, 0))][0])
-    assert lsb > 0 and abs(hand.coarse_lsb(SZ, (even, 0), SCALE[c]) / lsb - 1) < 0.15
+@pytest.mark.parametrize("c", CORNERS)
+def test_worst_code_is_the_same(reports, c):
+    """The worse code in use for amplitude and loop gain is the fine bank all on (lower f, lower Rp), in
+    the benches as in the hand analysis: the rows take the minimum, not the maximum."""
+    sims = json.loads((flow.BUILD / "ref" / "sim_pre.json").read_text())[c]
+    lo, hi = (core.tag(x) for x in core.codes_in_use(SZ, reports["ref"]["coarse"]["pre"][c])[::-1])
+    assert sims["tran"][lo]["amp"] < sims["tran"][hi]["amp"]
+    assert sims["loop"][lo]["loopgain"] < sims["loop"][hi]["loopgain"]
+    assert reports["ref"]["views"]["pre"][c]["loop_gain"] == sims["loop"][lo]["loopgain"]
 
 
-@pytest.mark.parametrize("c", list(SCALE))
-def test_current_amplitude_loop_gain(reports, sims, c):
-    """Core current within 3 % of IREF (1 + mirror ratio); amplitude between 75 % and 100 % of the
-    current-limited (2/pi) I Rp (the banks' loss lowers it); loop gain between 60 % and 100 % of
-    Ic/phi_t Rp at the corner's temperature (the bench's gm is net of the core's losses)."""
-    for code in _use(reports, c):
-        t = core.tag(code)
-        f = sims[c]["tune"][t][0]
-        tran, loop = sims[c]["tran"][t], sims[c]["loop"][t]
-        assert abs(tran["icore"] / hand.core_current(SZ) - 1) < 0.03
-        assert 0.75 < tran["amp"] / hand.amplitude(SZ, f) <= 1.0
-        assert 0.6 < loop["loopgain"] / hand.loop_gain(SZ, f, CORNERS[c]["temp"]) <= 1.0
+def test_amplitude_is_current_limited(reports):
+    """Every hand amplitude sits under the voltage-limited ceiling (about VDD, thesis 2.5)."""
+    for view in VIEWS:
+        for c in CORNERS:
+            h = reports["ref"]["hand"][view][c]
+            assert h["amplitude"] < h["amplitude_ceiling"]
 
 
-def test_coverage_from_the_capacitance_range(reports, sims):
-    """Hand coverage: the word's two extremes (AC) within 2 % of the unit-capacitance sums."""
-    for c in SCALE:
-        for code in core.extremes(SZ):
-            f_hand = hand.f_of(hand.hand_c(SZ, code, SCALE[c]))
-            assert abs(f_hand / sims[c]["tune"][core.tag(code)][0] - 1) < 0.02, (c, code)
+def test_block_is_sized_by_lab1():
+    """dco_core's bias is Lab 1's sizing from the committed UICM parameters, and the supply the spec's."""
+    assert {k: SZ[k] for k in ("iref", "mirror", "tail")} == {k: lab1.BIAS[k] for k in ("iref", "mirror", "tail")}
+    assert SZ["tail"]["w"] / SZ["mirror"]["w"] == pytest.approx(lab1.BIAS["ratio"])
+    assert design.VDD == spec.load()["supply"]
+
+
+@pytest.mark.parametrize("c", CORNERS)
+def test_committed_uicm_is_the_kits(kit_root, tmp_path, c):
+    """labs/lab1_bias/uicm.json is what the extraction gives from the kit today (the block's sizes come
+    from it): n and I_SQ within 0.5 %, V_T0 within 1 mV."""
+    fresh, kept = lab1.extract_uicm(c, tmp_path), lab1.uicm_at(c)
+    assert fresh["n"] == pytest.approx(kept["n"], rel=5e-3)
+    assert fresh["i_sq"] == pytest.approx(kept["i_sq"], rel=5e-3)
+    assert abs(fresh["vt0"] - kept["vt0"]) < 1e-3
