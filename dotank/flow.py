@@ -106,6 +106,8 @@ def run_case(case, build=BUILD, out=print):
     corners = {k: v for k, v in sp["corners"].items() if case["corners"] is None or k in case["corners"]}
     amp_lim = specmod.limit(next(r for r in sp["rows"] if r["id"] == "amplitude"))
     d = Path(build) / case["name"]
+    if d.is_dir():                  # the case's own build folder: every step writes it anew
+        shutil.rmtree(d)
     log = Progress(case["name"], n_steps(case), out)
     net = gen.write(d / "netlist", sz)
     report = dict(case=case["name"], block=case["block"], cell=cell, views={}, drc=None, lvs=None,

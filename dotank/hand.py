@@ -5,8 +5,8 @@ tests/test_hand.py holds the two together.
 Kit data the hand analysis uses is measured or read once per corner (corner_data): the tank's cap
 scale and switch off capacitance (Lab 2), the UICM parameters (Lab 1, uicm.json), the gate oxide, and
 the mirror's current mismatch (a short Monte Carlo of the mirror alone, where the spec asks for one),
-the gm of one pair device at half the tail current (Lab 1: Ic / phi_t reads about 15 % high against the
-kit's npn13G2 at this current, its emitter and base resistance).
+and, printed beside the hand loop gain (Ic / phi_t Rp), the kit's gm of one pair device at half the tail
+current: Ic / phi_t reads 14 to 18 % high against it (the device's emitter and base resistance).
 """
 import math
 
@@ -53,7 +53,7 @@ def figures(sz, coarse, data, view="pre", coil=design.COIL):
     f = {code: freq(code) for code in use}
     lo3 = 1 - 3 * data["sigma"]                          # the Monte Carlo's 3-sigma edge of the tail current
     amp = {code: min(lab1.amplitude(bias, f[code], coil) * lo3, design.VDD) for code in use}
-    lg = {code: data["gm"] * lab2.rp_at(f[code], coil) for code in use}    # the kit's gm at Ic = I/2
+    lg = {code: lab1.loop_gain(bias, f[code], data["temp"], coil) for code in use}     # Ic / phi_t Rp
     t_bias = lab1.bias_settle(bias, data["uicm"], data["cox"])
     t90 = []
     for code in use:

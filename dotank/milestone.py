@@ -90,8 +90,11 @@ def text(sp, report, hand_figs, data, transformer):
               f"({100 * t['sigma']:.2f} %, 40 samples of the mirror alone), as the benches' Monte Carlo does.",
               f"- Start-up: IREF charges the mirror and tail gates ({hand_figs['pre']['tt']['bias_settle']:.1f} ns "
               f"at tt), then the envelope grows from the tank's kT/C noise at (gm Rp - 2) / (4 Rp C).",
-              f"- Loop gain: the kit's gm of one npn13G2 at half the tail current ({1e3 * t['gm']:.2f} mS at tt) "
-              f"times the coil's Rp; the bench's gm is net of the core's own losses (banks, bias resistors).",
+              f"- Loop gain: Ic / phi_t of one npn13G2 at half the tail current times the coil's Rp (thesis 2.5). "
+              f"The kit's device gives {1e3 * t['gm']:.2f} mS at tt against Ic / phi_t = "
+              f"{1e3 * hand.lab1.pair_gm(hand.lab1.tail_current(hand.bias_of(hand.design.CORE)) / 2, t['temp']):.2f} mS "
+              f"(its emitter and base resistance), and the bench's gm is net of the core's own losses (banks, "
+              f"bias resistors): the bench reads about three quarters of the hand figure.",
               f"- Post-layout hand figures add {1e15 * hand.C_WIRE:.0f} fF of wiring on P and on N (README, hand 4).",
               f"- Lab 2: the thesis' transformer resonator (5.3, Table 5.5, eq. 3.1) would give Rp = "
               f"{transformer['rp']:.0f} ohm at {transformer['f'] / 1e9:.1f} GHz against {transformer['single']:.0f} "

@@ -21,7 +21,7 @@ ROWS = {r["id"]: r for r in spec.load()["rows"]}
 FIT = 0.10                  # the UICM against the kit: Id and gm/Id, weak to moderate inversion
 IF_RANGE = (0.1, 10.0)      # inversion levels of that range
 SIGMA_TOL = 0.35            # the submission's mirror sigma against the checker's (40 samples each)
-GM_TOL = 0.20               # Ic / phi_t against the kit's npn13G2 (its emitter resistance lowers gm)
+GM_TOL = 0.25               # Ic / phi_t against the kit's npn13G2 (reads 14 to 18 % high: emitter resistance)
 LOOP_TOL = 0.40             # predicted gm Rp against the bench's (the bench is net of the core's losses)
 RANGES = dict(iref=(1e-6, 1e-3), w=(0.15e-6, 1e-3), l=(0.13e-6, 10e-6), ng=(1, 400))
 
@@ -115,8 +115,8 @@ def test_uicm_fit(sub, rundir, corner):
 
 
 def test_tail_sizes(bias):
-    bias = ok(bias)
     """size_tail gives sizes a designer can draw: IREF 1 uA to 1 mA, W, L and fingers of the kit's ranges."""
+    bias = ok(bias)
     note(f"bias: IREF {bias['iref'] * 1e6:.1f} uA, mirror {bias['mirror']}, tail {bias['tail']}")
     assert valid_bias(bias) is None
 
@@ -142,13 +142,19 @@ def test_mirror_sigma(sub, bias, mirror, rundir):
     assert abs(rel / mirror["sigma"] - 1) <= SIGMA_TOL
 
 
-def test_current_row(bias, mirror):
-    """IREF plus the kit's tail current at +3 sigma of its mismatch stays under the core current row."""
+def test_current_row(sub, bias, mirror):
+    """IREF plus the kit's tail current at +3 sigma of its mismatch stays under the core current row, and
+    the submission's current_margin (its tail current, the checker's sigma) is that room within 1 %."""
     bias, mirror = ok(bias), ok(mirror)
+    current_margin, tail_current = need(sub, "current_margin", "tail_current")
     lim = spec.limit(ROWS["core_current"]) * 1e-3
     hi = bias["iref"] + mirror["itail"] * (1 + 3 * mirror["sigma"])
-    note(f"core current at +3 sigma: {hi * 1e3:.4f} mA (row: {lim * 1e3} mA or less)")
+    claimed = call(current_margin, bias, mirror["sigma"], lim)
+    want = (lim - bias["iref"] - call(tail_current, bias) * (1 + 3 * mirror["sigma"])) / lim
+    note(f"core current at +3 sigma: {hi * 1e3:.4f} mA (row: {lim * 1e3} mA or less); margin: submission "
+         f"{100 * claimed:.1f} %, kit {100 * (lim - hi) / lim:.1f} %")
     assert hi <= lim
+    assert abs(claimed - want) <= 0.01
 
 
 def test_amplitude(block):
@@ -168,7 +174,7 @@ def test_core_current(block):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_pair_gm(sub, bias, rundir, corner):
-    """pair_gm at half the tail current within 20 % of the kit's npn13G2, and above 4 / Rp (thesis 2.5
+    """pair_gm at half the tail current within 25 % of the kit's npn13G2, and above 4 / Rp (thesis 2.5
     eq. 2.8: start-up and steady state)."""
     bias = ok(bias)
     pair_gm, = need(sub, "pair_gm")

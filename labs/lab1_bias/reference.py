@@ -15,7 +15,7 @@ from labs.lab2_tank import reference as tank
 HERE = Path(__file__).resolve().parent
 UICM_FILE = HERE / "uicm.json"
 
-# Choices (README, "The choices"): the tail current the amplitude needs with room under the current
+# Choices (labs/lab1_bias/README.md, "The choices"): the tail current the amplitude needs with room under the current
 # row, IREF (the mirror gates must charge in a few ns), L of the mirror and tail (matching, output
 # resistance), the inversion level (the tail's V_DSsat under its V_DS), the width grid of a finger.
 I_TAIL = 1.2e-3

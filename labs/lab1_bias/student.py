@@ -49,6 +49,12 @@ def mirror_mc(bias, corner, rundir, vds, n=40, seed=11):
     raise NotImplementedError("TODO")
 
 
+def current_margin(bias, sigma_rel, limit):
+    """Room under the core current row (limit, A) at +3 sigma of the tail's mismatch (sigma_rel, a share
+    of the tail current), as a share of the limit."""
+    raise NotImplementedError("TODO")
+
+
 def pair_gm(ic, temp_c):
     """Small-signal gm (S) of one npn13G2 of the pair at collector current ic and temperature temp_c (C)."""
     raise NotImplementedError("TODO")

@@ -6,8 +6,9 @@ coil model (benches/coil.inc) takes its element values from coil_pi(). The READM
 Kit numbers used (read from the kit's model files, cited, not copied):
   cap_cmim: C = cap_carea * w * l + CJSW * 2 (w + l); cap_carea per section of cornerCAP.lib
   (1.5 fF/um2 in cap_typ; kit.lib_param reads it), CJSW = 0.04 fF/um (capacitors_mod.lib, cmim_core).
-  rhigh: 1360 ohm/sq; at each end a cap to the substrate of cax = 0.09 fF/um2 on half the body area
-  plus cpx = 0.025 fF/um on the body length (resistors_mod.lib, subckt rhigh: a1, p1).
+  rhigh: 1360 ohm/sq; at each end a cap to the substrate of cax = 0.09 fF/um2 on half the area of the
+  body and one 0.86 um head, plus cpx = 0.025 fF/um on the rim (length + head + width) (resistors_mod.lib,
+  subckt rhigh: a1, p1).
 The switch's off capacitance is measured from the kit (switch_off_c); before it is measured a stated
 estimate per um of width places the tuning sweep's AC points. The pair's capacitance is an estimate.
 """
@@ -16,7 +17,7 @@ import math
 from labs import sim, thesis
 
 # The stated coil (the spiral is outside the LVS cell): differential L with a centre tap, Q at f0,
-# shunt C to substrate per side. L = 4 nH, not 3 nH: README, "Why 4 nH".
+# shunt C to substrate per side. L = 4 nH, not 3 nH: labs/lab2_tank/README.md, "Why 4 nH".
 COIL = dict(L_diff=4.0e-9, Q=12.0, f0=1.83e9, C_sub=50e-15)
 
 CJSW = 0.04e-15 / 1e-6                                   # F/m, cmim_core
@@ -41,8 +42,8 @@ def rp(coil=COIL):
 
 
 def rp_at(f, coil=COIL):
-    """Rp of the coil model at f: its series loss is fixed, so Q(f) = omega L / Rs and
-    Rp = (omega L)^2 / Rs (thesis 2.4 eq. 2.2); equals rp() at f0."""
+    """Rp of the coil model at f: its series loss is fixed (2 RS, both halves), so Q(f) = omega L / (2 RS)
+    and Rp = (omega L)^2 / (2 RS) (thesis 2.4 eq. 2.2); equals rp() at f0."""
     wl = 2 * math.pi * f * coil["L_diff"]
     return wl ** 2 / (2 * coil_pi(coil)["RS"])
 

@@ -1,7 +1,7 @@
 # dotank
 
-A reference digitally controlled LC oscillator (DCO) on IHP SG13G2 that anyone can re-prove, and
-(in later releases) graded Python design labs that teach it. The user's brief is
+A reference digitally controlled LC oscillator (DCO) on IHP SG13G2 that anyone can re-prove, and the
+graded Python design labs that teach it (Labs 1 and 2 so far: `labs/`). The user's brief is
 `../shared/reference/brief.md`; the thesis it builds on is indexed in `../shared/reference/INDEX.md`.
 
 ## The two commands
@@ -11,6 +11,9 @@ make all    # main job: dco_core through every bench, layout, DRC, LVS, R and C 
             # post-layout benches; datasheet/dco_core.md and its layout picture
 make test   # the tests (what CI runs): the same reference plus every planted fault, held against the spec table
 ```
+
+and, for a student, `make check-lab LAB=1 SUBMISSION=labs/lab1_bias/student.py`: one lab's checker on one
+submission, without the block's flow (see "Labs").
 
 Both set up what they need on a fresh machine: `.venv` (Python 3.11: hdl21, ihp-hdl21, pytest, from
 `env/requirements-hdl.txt`) and `.venv-pex` (Python 3.12: klayout-pex, from `env/requirements-pex.txt`).
@@ -31,7 +34,9 @@ clean clone, empty HOME, venvs included; 66 CPU-minutes): 121 tests.
 ## The block: dco_core
 
 One Hdl21 generator (`dotank/gen.py`, with ihp-hdl21) writes the core, both its simulation netlist and
-its LVS schematic (flat CDL, `dotank/cdl.py`). Sizes live in one place, `dotank/design.py`: 5 binary
+its LVS schematic (flat CDL, `dotank/cdl.py`). Sizes live in one place, `dotank/design.py`, which takes the
+coil from Lab 2's reference and IREF, the mirror, the tail and the pair from Lab 1's (the tail sized by
+the UICM from the committed kit extraction `labs/lab1_bias/uicm.json`): 5 binary
 coarse bits (bit b is 2^b unit cells), 63 unary fine units, pins `VDD VSS P N IREF C[4:0] F[62:0]`
 (netlisted `C_4 .. C_0`, `F_62 .. F_0`; the fine word is thermometer-coded, its binary-to-thermometer
 decoder is digital and outside the core).
@@ -44,11 +49,13 @@ IREF; two anti-parallel cap_cmim form the fixed tank cap. The spiral is outside 
 attach a stated coil pi-model at P/N (`benches/coil.inc`: L = 4.0 nH differential with centre tap,
 series loss for Q = 12 at 1.83 GHz, 50 fF to substrate per side).
 
-### Hand analysis (dotank/hand.py; tests/test_hand.py holds each figure against the benches)
+### Hand analysis (Labs 1 and 2, dotank/hand.py; specs/MILESTONE.md; tests/test_hand.py)
 
-The numbers were chosen by hand first, then confirmed by the benches; `dotank/hand.py` is that
-analysis as code, from the kit's own model constants (cmim 1.5 fF/um2 and 0.04 fF/um; rhigh 1360
-ohm/sq with its end caps).
+The numbers were chosen by hand first, then confirmed by the benches. That analysis is code: Lab 1's
+reference (`labs/lab1_bias/reference.py`: UICM, tail, mirror mismatch, pair gm) and Lab 2's
+(`labs/lab2_tank/reference.py`: coil, Rp, tank capacitance per code from the kit's model constants,
+cmim and rhigh with its end caps, and the switch's off capacitance measured from the kit), and
+`dotank/hand.py` puts them together into one hand figure per binding row (the first milestone).
 
 1. **Coil, L = 4.0 nH (not 3.0).** The amplitude is current-limited: the pair steers the tail current
    I fully, so the differential amplitude is (2/pi) I Rp (the fundamental of thesis 2.5 eq. 2.7's
@@ -57,12 +64,14 @@ ohm/sq with its end caps).
    At 3.0 nH, Rp is 400 to 430 ohm over the band and (2/pi) I Rp = 306 to 327 mV: no margin over
    300 mV before any bank loss. At 4.0 nH Rp is 534 to 570 ohm and the hand amplitude 408 to 436 mV.
    Q stays the stated 12; the tank then needs about 1.9 pF at 1.83 GHz.
-2. **Bias:** IREF = 50 uA, mirror 4 um / 1 um, tail 24 fingers of the same: I_tail = 1.20 mA, core
-   current 1.25 mA. The ratio is 24 rather than 56 so that IREF charges the mirror gates in a few ns
-   (start-up from the IREF step).
+2. **Bias** (Lab 1): IREF = 50 uA, inversion level 64 (V_DSsat about 0.29 V under the tail's 0.40 V at
+   tt), so W/L = IREF / (i_f I_SQ) gives a 4 um / 1 um mirror; the tail is 24 fingers of the same:
+   I_tail = 1.20 mA, core current 1.25 mA. The ratio is 24 rather than 56 so that IREF charges the mirror
+   and tail gates in about 10 ns (start-up from the IREF step).
 3. **Loop gain:** gm = Ic / phi_t = 23 mS per device at 27 C; gm Rp = 12.4 to 13.2 (9.3 to 10.0 at
-   125 C), far above thesis eq. 2.4 (gm >= 2/Rp) and eq. 2.8 (>= 4/Rp). The bench's gm is net of the
-   core's own losses (banks, bias resistors), so it reads about 0.77 of this.
+   125 C), far above thesis eq. 2.4 (gm >= 2/Rp) and eq. 2.8 (>= 4/Rp). The kit's npn13G2 gives 19.9 mS
+   at this current (its emitter and base resistance), and the bench's gm is net of the core's own losses
+   (banks, bias resistors): the bench reads about 0.77 of Ic / phi_t Rp, 0.85 to 0.88 of the kit's gm Rp.
 4. **Coverage:** the MIM caps move +-10 % over the corners (cap_wcs / cap_bcs), so at one code f moves
    about +-5 %: about 90 MHz either way, plus the band (60 MHz). The coarse bank must span that with
    room: unit cell 5.2 um x 5.2 um cmim (41 fF), switch 12 um / 0.13 um. On, a unit adds 20.7 fF in
@@ -73,7 +82,7 @@ ohm/sq with its end caps).
    slow / fast and the extracted layout 10 / 0 / 23, the slow corner at the word's end). The fixed caps
    are 19.75 um (30 fF less across P-N, 2 codes): the word keeps room at both ends in both views.
 5. **Fine step:** df = f/2 dC/C with C = 1/(omega^2 L) and f^3 growth over the fine range. A 2.65 um
-   cmim (11.7 fF) with a 1.3 um switch gives dC of about 3.2 fF: about 1.3 to 1.5 MHz at tt, up to
+   cmim (11.0 fF) with a 1.3 um switch gives dC of about 2.9 fF: about 1.3 to 1.5 MHz at tt, up to
    about 1.8 MHz at the top of the slow corner's fine range (caps +10 %), 5 % under the 2 MHz limit
    with room for mismatch (cmim mismatch 1 %/sqrt(area) gives 0.4 % per unit).
 6. **Coarse LSB below (fine range - 60 MHz):** 63 units give 75 to 105 MHz of fine range over the
@@ -171,13 +180,59 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
 Each is a known-bad submission that must fail the checks it names while the reference passes them; each
 runs only the steps its checks need: tail at half width (amplitude; schematic at tt), opened MSB switch
 in layout (LVS, and coverage at the fast corner, which needs the MSB: devices view), shorted pair base
-nets in layout (LVS and start-up: devices view), cut switch spacing (DRC). A case fails a row only on a
-measured miss. A malformed case, an unknown block or fault, sizes with layout steps (the layout draws
+nets in layout (LVS and start-up: devices view), cut switch spacing (DRC), the IREF mirror 0.5 um wider
+in layout only (LVS: one device-size miss, the netlist unchanged; a test holds the two layout netlists to
+that one difference). A case fails a row only on a measured miss. A malformed case, an unknown block or fault, sizes with layout steps (the layout draws
 the reference sizes) or a step without the step it needs is refused in one line.
+
+## Labs (labs/)
+
+Each lab is a folder with a README that teaches, `reference.py` (the solution, and the very source the
+block is built from), `student.py` (the same functions with TODOs; it fails its checker as shipped) and
+`checker.py` (pytest; each test is one named check). A checker grades a submission given by path and
+runs only what that lab needs (kit simulations in `build/labs/lab<N>/<submission>/`, never beside the
+student's file):
+
+```sh
+make check-lab LAB=1 SUBMISSION=labs/lab1_bias/student.py
+.venv/bin/python -m pytest labs/lab2_tank/checker.py --submission path/to/mine.py     # the same
+```
+
+A missing or broken submission or an unknown lab stops it with one line. `tests/test_labs.py` proves in
+CI that each reference passes every check, each student start fails, and each known-bad submission in
+`tests/cases/lab1/` and `tests/cases/lab2/` (its `MUST_FAIL`) fails the check it names.
+
+- **Lab 1, bias** (`labs/lab1_bias/`): UICM parameters of sg13_lv_nmos extracted from the kit at tt,
+  slow and fast (`python -m labs.lab1_bias.reference` writes `uicm.json`; a test holds it to a fresh
+  extraction); the tail sized from them; the mirror's mismatch by a short Monte Carlo; the pair's gm
+  against the tank loss. Checks: `uicm_fit`, `tail_sizes`, `tail_current`, `mirror_sigma`,
+  `current_row`, `amplitude` and `core_current` (dco_core built with the submission's bias, start-up
+  transient at tt), `pair_gm`, `loop_gain`. Known-bad: slope factor forced to 1, tail at half width,
+  IREF in uA read as A.
+- **Lab 2, tank** (`labs/lab2_tank/`): the coil pi-model from (L, Q, f0, C_sub), Rp = Q omega L, the
+  tank capacitance per code. Checks: `coil_model` (the submission's model in ngspice: L, Rp at f0, the
+  shunt C from its self-resonance), `rp`, `tank_resonance` (three codes, every corner, against the AC
+  tuning sweep within 1 %). The transformer resonator of the thesis (3.2, eq. 3.1, on the example of
+  5.3, Table 5.5, read from `../shared/reference`) is printed beside our coil, not graded. Known-bad: Rp
+  with f for omega, Q at the band's edge, C_sub left out.
+
+## The first milestone (specs/MILESTONE.md)
+
+`make all` writes it (`dotank/milestone.py`): for every binding row the hand figure (`dotank/hand.py`,
+from the labs' references) beside the benches' at the worst corner of each view, the ratio and the
+decision. Every row is confirmed: no limit was revised (the spec's revision slots stay empty).
+`tests/test_hand.py` holds every datasheet figure to its hand figure in both views and at every corner
+(amplitude within 25 %, frequency edges within 2 %, loop gain within 30 %, core current within 5 %, fine
+step within 15 %, start-up within a factor 1.5; the bench's amplitude and loop gain must lie below the
+hand's, which has no bank losses). The hand start-up is the time IREF takes to charge the mirror and
+tail gates (2/3 Cox W L to V_GS) plus the linear envelope's growth from kT/C at (gm Rp - 2) / (4 Rp C);
+the hand loop gain is Ic / phi_t times Rp (the kit's gm, 14 to 18 % lower, is printed beside); the
+post-layout hand figures add 120 fF of wiring a side (hand item 4).
 
 ## Layout of the repository
 
-`dotank/` the engine (generator, sizes, hand analysis, spec loader, benches, core benches, checker,
-flow, layout steps, extraction), `benches/` ngspice decks, `layout/` KLayout Python, `specs/` the
-specification table (one file), `tests/` pytest (`tests/cases`: inputs the project writes itself,
-among them the known-bad submissions), `datasheet/` the published datasheets.
+`dotank/` the engine (generator, sizes, hand figures, milestone, spec loader, benches, core benches,
+checker, flow, layout steps, extraction), `labs/` the labs, `benches/` ngspice decks, `layout/` KLayout
+Python, `specs/` the specification table (one file) and the milestone, `tests/` pytest (`tests/cases`:
+inputs the project writes itself, among them the known-bad submissions), `datasheet/` the published
+datasheets.

@@ -1,0 +1,207 @@
+# Lab 2: the tank
+
+The tank of dco_core is a coil between the two tank ports P and N, with capacitance across them. The
+capacitance comes from the fixed caps, the pair, the coil's own shunt C and the two switched banks.
+The spiral is not drawn in this release. It sits outside the LVS cell and is stated as a pi-model with
+a given L, Q at f0 and shunt C. In this lab you:
+
+1. build that pi-model from the stated figures;
+2. compute the coil's parallel loss Rp, which sets amplitude and loop gain in Lab 1;
+3. write the tank capacitance at any code of the tuning word, at any corner;
+4. compute the transformer resonator's Rp that the thesis proposes, to compare (printed, not graded).
+
+`reference.py` is the solution, and the block is built from it:
+
+- `dotank/design.py` takes `COIL`;
+- the benches' coil (`benches/coil.inc`) takes its element values from `coil_pi()`;
+- the benches place their AC points with `tank_c`.
+
+Thesis sections (`../shared/reference/moreira2021_dco_thesis.txt`, lines in `INDEX.md`):
+
+- 2.4 (eq. 2.2, 2.3): coil loss and Q;
+- 4.2 (eq. 4.1 to 4.9): extracting a coil pi-model from two-port data;
+- 3.2 (eq. 3.1): the transformer resonator;
+- 5.3 (Table 5.5, Figure 5.14): the thesis' own transformer example.
+
+## What you write (student.py)
+
+SI units everywhere (H, ohm, F, Hz, m). Given to you: `COIL`, `C_PAIR`, `cmim`, `node_cap`, `c_at`
+and `f_of`.
+
+| function | inputs | returns |
+|---|---|---|
+| `coil_pi(coil)` | `dict(L_diff=, Q=, f0=, C_sub=)` | `dict(LH=, RS=, CSUB=)`, per half winding |
+| `rp(coil)` | the coil | differential Rp at f0 (ohm) |
+| `rp_at(f, coil)` | frequency (Hz) | Rp of the model at f (ohm) |
+| `bit_c(bank, k, on, scale=1.0, coff=None)` | unit sizes (`cap`, `sw`, `rb`), k unit cells, switch state, corner scale, measured switch off C | differential C of the bit (F) |
+| `tank_c(sz, code, caps, coil)` | core sizes (`dotank.design.CORE`), `(coarse word, fine count)`, `dict(scale=, coff=dict(coarse=, fine=))` | differential tank C (F) |
+| `transformer_rp(l1, q1, q2, km, f)` | primary L and Q, secondary Q, coupling, frequency | Rp seen at the primary (ohm) |
+
+To get a corner's `caps` for your own tests:
+`from labs.lab2_tank.reference import corner_caps; corner_caps("slow", CORE, "build/mine/slow")`.
+
+## Why 4 nH
+
+The amplitude is current-limited: (2/pi) I Rp (Lab 1, step 6), with Rp = Q omega L. At a given Q,
+Rp therefore scales with L. With the 1.2 mA tail that Lab 1 sizes, `rp_at` and
+`lab1.reference.amplitude` give:
+
+| L | Rp over 1.80 to 1.86 GHz (ohm) | amplitude (mV) |
+|---|---|---|
+| 3 nH | 400 to 428 | 306 to 327 |
+| 4 nH | 534 to 570 | 408 to 436 |
+
+At 3 nH there is no margin over the 300 mV row before any bank loss. At 4 nH there is. The price is
+that the tank needs less capacitance for the band: `c_at(1.83e9)` = 1.89 pF. Q stays the stated 12.
+
+## Method
+
+**1. The pi-model.** `benches/coil.inc` is the subcircuit your values go into:
+
+- from each port, an inductor LH in series with RS to the centre tap;
+- CSUB from each port to the substrate (ground).
+
+The halves are not coupled in the model, so LH = L/2. Q = omega L / Rs (eq. 2.3) fixes the total
+series loss at f0, and each half carries half of it: RS = omega0 L / (2 Q). CSUB is C_sub per side.
+
+**2. Parallel loss.**
+
+- At resonance the tank sees the coil's series loss as a parallel resistance, Rp ≈ (omega L)^2 / Rs
+  (eq. 2.2). With eq. 2.3 that is Rp = Q omega0 L: this is `rp()`.
+- The model's series loss is fixed, so away from f0 Rp follows the square of frequency:
+  `rp_at(f)` = (omega L)^2 / (2 RS). Q(f) = omega L / (2 RS) rises with f. A drawn spiral's loss
+  grows with frequency instead, but over a band of ±1.6 % around f0 the difference is small.
+- Eq. 2.2 drops one term. The exact parallel resistance of a series R-L is (omega L)^2 / R + R, which
+  is Rp (1 + 1/Q^2). At Q = 12 that is 0.7 % above `rp()`. This is why the checks give 1 %, not less.
+
+**3. How the model is measured (thesis 4.2, and the checker).**
+
+The thesis fits each coil's pi-model to a two-port EM simulation:
+
+- L from the low-frequency reactance of 1/Y21 (eq. 4.1);
+- the winding capacitance from the frequency where that reactance resonates (eq. 4.2);
+- the series loss from the real part (eq. 4.3);
+- the oxide and substrate branches from Y11 + Y12, at low and at high frequency (eq. 4.4 to 4.9).
+
+Our model has no winding capacitance and no substrate resistance: its shunt branch is a pure C_sub.
+The checker measures your model the same way, but differentially. It puts your element values into
+`coil.inc` in ngspice and drives P and N in opposite phase, centre tap at AC ground. Then:
+
+- L is Im(1/Y) / omega at f0/20;
+- Rp is 1/Re(Y) at f0 and at the band edges;
+- the shunt C comes from the self-resonance (the zero of Im Y), C = 1 / (omega_sr^2 L), as eq. 4.2 does.
+
+Driven differentially, the two CSUB are in series across the ports. The self-resonance therefore gives
+C_sub/2, and the checker reports it per side.
+
+**4. Tank capacitance per code.** `tank_c` is the differential capacitance across P and N. It sums:
+
+- **The fixed caps**: two cap_cmim across P and N, anti-parallel so that each port carries one bottom
+  plate. `cmim(p, scale)` is the kit's model: C = cap_carea w l + CJSW 2 (w + l). cap_carea depends on
+  the corner section of `cornerCAP.lib`, and `scale` is that corner's value over cap_typ's. The
+  perimeter term does not scale.
+- **The pair**: `C_PAIR`, a stated estimate.
+- **The coil's shunt C**: C_sub/2 (the two sides in series).
+- **Each bank bit of k unit cells.** A unit is a cap_cmim from each port to its switch node, an nMOS
+  switch between the two nodes, and an rhigh from each node to VSS.
+  - *On*: the switch joins the nodes at a differential virtual ground, so the node capacitance carries
+    no differential current. The bit is the two caps in series: k C_unit / 2.
+  - *Off*: each cap is in series with its node's capacitance to VSS, and the two sides are in series.
+    `node_cap(bank, k, coff)` gives the node's capacitance: the switch's off capacitance plus the end
+    cap of the unit's rhigh, k times.
+  - The switch's off capacitance is measured from the kit (`reference.switch_off_c`). The drain and
+    source are driven in opposite phase, as the tank drives them, with gate and bulk at VSS.
+  - Pass `scale` and `coff` through to `cmim` and `node_cap`.
+
+The coarse word is binary, so bit b holds 2^b units. The fine count is thermometer-coded: `fine` units
+are on and the rest are off.
+
+**5. Resonance and steps.**
+
+- f = 1 / (2 pi sqrt(L C)) (`f_of`), and back again with `c_at`.
+- One more unit adds dC = C_on - C_off. Since f goes as C^(-1/2), the step is df = (f/2) dC/C
+  (`reference.step`).
+- With C = 1/(omega^2 L), the step grows as f^3 over the word. The high-frequency end (low codes) has
+  the largest fine step, which is where the fine-step row is hardest to meet.
+
+**6. The transformer resonator (printed, not graded).**
+
+- Thesis 3.2 resonates a primary and a secondary, each with its own capacitor. Seen at the primary, the
+  loss is Rp ≈ L1 omega Q1 (1 + km^2 Q2/Q1) (eq. 3.1). With km = 1 and Q2 = Q1 the bracket is 2, so the
+  ideal gain over a single coil of the same L and Q is 2.
+- `reference.thesis_transformer()` reads the thesis' 28 nm example from Table 5.5. It gives eq. 3.1's
+  Rp, the primary alone, their ratio, and the Rp that the thesis' own model gave (Figure 5.14).
+- The checker calls your `transformer_rp` on those figures and prints the result beside our coil's
+  `rp()`. Run `.venv/bin/python -c "from labs.lab2_tank import reference as t; print(t.thesis_transformer())"`
+  to see them.
+
+This block keeps a single coil, for three reasons:
+
+- The gain rests on km and Q2, which only an EM simulation of a drawn transformer gives (4.2,
+  eq. 4.10 to 4.12). This release states its coil and draws none.
+- Eq. 3.1 holds only while both sides resonate. Every code of the tuning word would then have to tune
+  the secondary as well.
+- The single coil already meets the amplitude and loop-gain rows with margin (Lab 1). The transformer's
+  gain would buy current, not a row.
+
+## Running the checker
+
+```sh
+make check-lab LAB=2 SUBMISSION=labs/lab2_tank/student.py
+.venv/bin/python -m pytest -q -p no:cacheprovider labs/lab2_tank/checker.py --submission labs/lab2_tank/student.py -k coil_model
+```
+
+The second line runs a single check.
+
+- Runs go to `build/labs/lab2/<submission name>/`. The summary ("submission figures") prints your
+  figures beside the model's, the AC sweep's and the thesis'.
+- `coil_model` and `rp` both measure the model built from *your* `coil_pi`. A wrong `coil_pi`
+  therefore usually fails `rp` too, so fix `coil_model` first.
+- `tank_resonance` runs the tuning sweep of the reference dco_core with the stated coil at three
+  corners.
+
+## The checks (checker.py)
+
+| check | holds | tolerance |
+|---|---|---|
+| `coil_model` | Your pi-model in ngspice: L at f0/20 against the stated L; 1/Re(Y) at f0 against Q omega0 L; the shunt C per side from the self-resonance against C_sub. | L 1 %, Rp 1 %, C 3 % |
+| `rp` | `rp()` against the model's 1/Re(Y) at f0, and `rp_at` at 1.80 and 1.86 GHz against the model there. | 1 % |
+| `tank_resonance[tt/slow/fast]` | `tank_c(CORE, code, caps)` at codes (0, 0), (16, 32) and (31, 63), with the corner's kit data. The reference is C = 1/(omega0^2 L) from dco_core's AC tuning sweep (`tune_ac`). | 1 % at every code |
+
+## Known-bad submissions (tests/cases/lab2/)
+
+CI grades each of these and fails unless the check named in its `MUST_FAIL` fails, while the reference
+passes that same check.
+
+- `rp_with_f.py`: Rp = Q f L, with f in place of omega. It is 2 pi low, and `rp` fails.
+- `q_at_band_edge.py`: the series loss worked out from Q at 1.80 GHz, not at f0. RS is then too small,
+  and the model's Rp at f0 is 2.3 % high, so `coil_model` fails (and `rp` with it).
+- `csub_left_out.py`: C_sub/2 left out of the tank. It is 1.1 % (top of the word) to 1.6 % (bottom)
+  of the tank at tt, so `tank_resonance` fails.
+
+## Reference figures
+
+These come from `reference.py`, and from the checker's `measure` on the reference model. Run them
+yourself to check.
+
+**Coil model.**
+
+- `coil_pi()`: LH 2.0 nH, RS 1.916 ohm, CSUB 50 fF.
+- `rp()` 551.9 ohm; `rp_at` 534.0 ohm at 1.80 GHz and 570.2 ohm at 1.86 GHz.
+- Measured on the model: L 3.9998 nH, 1/Re(Y) at f0 555.7 ohm (the 1/Q^2 above), self-resonance
+  15.91 GHz, shunt C 50.0 fF per side.
+
+**Capacitors.** Fixed cap 588 fF each (two across P and N). Coarse unit 41.4 fF, fine unit 10.96 fF.
+
+**Switch off capacitance at tt** (`switch_off_c`): coarse 8.15 fF, fine 1.32 fF. cap_carea scale:
+slow 1.1, fast 0.9.
+
+**Bank units at tt** (on / off):
+
+| unit | on (fF) | off (fF) | dC (fF) |
+|---|---|---|---|
+| coarse | 20.7 | 4.30 | 16.4 |
+| fine | 5.48 | 2.54 | 2.94 |
+
+**`tank_c` against the AC sweep** over the three codes and corners: within -0.67 % (slow) to
++0.17 % (fast).
