@@ -34,5 +34,7 @@ let vce1 = {{VCE1}}
 let vce2 = {{VCE2}}
 meas tran vce1max max vce1 from={{TWIN}} to={{TSTOP}}
 meas tran vce2max max vce2 from={{TWIN}} to={{TSTOP}}
+* the datasheet's start-up waveform (one run): wrdata of vd, else a comment
+{{WAVE}}
 .endc
 .end

@@ -20,6 +20,7 @@ TMC, TMCW = 40e-9, 28e-9                           # Monte Carlo transient: leng
 TMAX, TMCMAX = "4p", "16p"                         # largest time step: start-up bench (frequency to about
                                                    # 0.4 MHz), Monte Carlo (amplitude and current only)
 TUNE_F = (0.9, 1.0, 1.1)                           # AC points of the tuning sweep, times the code's estimate
+PUSH = 0.05                                        # supply pushing: the start-up transient at VDD (1 -+ PUSH)
 
 
 def cores():
@@ -84,7 +85,7 @@ def values(corner, code, dut, sz, coil=design.COIL, tmax=TMAX):
                 CAP=corner["cap"], RES=corner["res"], TEMP=corner["temp"], DUT=str(Path(dut).resolve()),
                 XDUT=dut_line(sz), GATES=gate_sources(sz, code), VDD=design.VDD, IREF=sz["iref"],
                 **tank.coil_pi(coil),
-                TSTOP=TSTOP, TWIN=TWIN, TMC=TMC, TMCW=TMCW, TMAX=tmax, TMCMAX=TMCMAX)
+                TSTOP=TSTOP, TWIN=TWIN, TMC=TMC, TMCW=TMCW, TMAX=tmax, TMCMAX=TMCMAX, WAVE="* no waveform")
 
 
 def mc_values(corner, vals):

@@ -2,7 +2,8 @@
 import math
 import statistics
 
-from dotank import core, spec as specmod
+from dotank import core, design, spec as specmod
+from dotank.benches import PUSH
 
 NOT_STARTED = 0.1   # steady amplitude below this share of the amplitude limit: the core never started
 
@@ -38,6 +39,9 @@ def figures(sim, sz, amp_limit_mv):
     fig["fine_step"] = (min(every), max(every))
     fig["step_tran"] = (get(core.tag((cc, 0)), "freq") - get(core.tag((cc, 1)), "freq")) / 1e6
     fig["extremes"] = {t: tune[t][0] / 1e9 for t in map(core.tag, core.extremes(sz))}   # AC, printed only
+    if sim.get("push"):
+        f_lo, f_hi = (sim["push"][s].get("freq", math.nan) for s in ("lo", "hi"))
+        fig["pushing"] = (f_hi - f_lo) / (2 * PUSH * design.VDD) / 1e6          # MHz/V
     mct = sim.get("mc_tran")
     if mct:
         fig["mc"] = mc_stats(mct)

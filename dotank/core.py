@@ -20,6 +20,7 @@ MC_FULL = ((11, 12, 13, 14), 10)                  # 40 samples, fixed seeds (sam
 MC_SHORT = ((11,), 8)                             # the short post-layout Monte Carlo, at tt: fine
                                                   # steps, amplitude and current with the fine bank off
 BAND = (1.80e9, 1.86e9)                           # only to pick the coarse code; the gate reads the spec
+WAVE = "startup.txt"                              # the start-up waveform (tt, coarse code, fine off), build only
 SHIFT_GUESS = 1.004                               # first guess of the large-signal shift (measured +0.41 to
                                                   # +0.43 % on dco_core); the measured one decides
 
@@ -74,13 +75,13 @@ def fine_steps(freqs):
     return [a - b for a, b in zip(freqs, freqs[1:])]
 
 
-def run(dut, sz, corners, rundir, mc=None, step=True, log=print):
+def run(dut, sz, corners, rundir, mc=None, step=True, log=print, push=False):
     """All benches of one size on one DUT netlist; mc: (seeds, samples per seed) of the mismatch Monte
     Carlo, or None (the full one, 40 samples, runs the fine steps at tt and at the corner with the
     largest step; a shorter one at tt only); step: one fine step in transient too, at tt. Returns
     {corner: sim dict}."""
     rundir = Path(rundir)
-    out = {c: dict(tune={}, tran={}, loop={}) for c in corners}
+    out = {c: dict(tune={}, tran={}, loop={}, **({"push": {}} if push else {})) for c in corners}
     work = [w for cn, corner in corners.items()
             for w in benches.tune_jobs(dut, sz, corner, rundir / cn, coarse_codes(sz), 1)]
     log(f"coarse tuning sweep: {len(coarse_codes(sz))} codes x {len(corners)} corners (AC)")
@@ -88,8 +89,9 @@ def run(dut, sz, corners, rundir, mc=None, step=True, log=print):
     for i, cn in enumerate(corners):
         out[cn]["tune"].update({tag(k): v for k, v in res[i].items()})
     picks = {cn: pick_coarse(out[cn]["tune"], sz, SHIFT_GUESS) for cn in corners}
-    log(f"at each corner's coarse code {picks}: fine tuning sweep (AC), transients, loop gain")
-    at_code(dut, sz, corners, picks, rundir, out, step)
+    log(f"at each corner's coarse code {picks}: fine tuning sweep (AC), transients, loop gain"
+        + (", supply pushing" if push else ""))
+    at_code(dut, sz, corners, picks, rundir, out, step, push)
     moved = {}
     for cn in corners:
         out[cn]["shift"] = shift(out[cn], sz, picks[cn])
@@ -99,7 +101,7 @@ def run(dut, sz, corners, rundir, mc=None, step=True, log=print):
     shifts = ", ".join(f"{cn} {out[cn]['shift'] - 1:+.2%}" for cn in corners)
     if moved:
         log(f"large-signal shift {shifts} moves the coarse code {moved}: the same benches there")
-        at_code(dut, sz, corners, moved, rundir, out, step)
+        at_code(dut, sz, corners, moved, rundir, out, step, push)
     else:
         log(f"large-signal shift {shifts}: the coarse codes stand")
 
@@ -137,9 +139,10 @@ def run(dut, sz, corners, rundir, mc=None, step=True, log=print):
     return out
 
 
-def at_code(dut, sz, corners, picks, rundir, out, step):
+def at_code(dut, sz, corners, picks, rundir, out, step, push=False):
     """At each corner's coarse code (picks: {corner: code}): the fine tuning sweep (AC), transients at
-    the codes in use (and at fine count 1 with step), the loop gain at the codes in use."""
+    the codes in use (and at fine count 1 with step), the loop gain at the codes in use; with push, the
+    transient at the coarse code, fine bank off, at VDD (1 - PUSH) and (1 + PUSH) too."""
     work = [w for cn in picks
             for w in benches.tune_jobs(dut, sz, corners[cn], rundir / cn, fine_codes(sz, picks[cn]), 1,
                                        f"_fine{picks[cn]}")]
@@ -147,8 +150,13 @@ def at_code(dut, sz, corners, picks, rundir, out, step):
     for cn, cc in picks.items():
         corner = corners[cn]
         for code in codes_in_use(sz, cc) + ([(cc, 1)] if step and cn == "tt" else []):
-            jobs.append(("tran", rundir / cn / f"tran_{tag(code)}", benches.values(corner, code, dut, sz),
-                         (cn, "tran", tag(code))))
+            vals = benches.values(corner, code, dut, sz)
+            if push and cn == "tt" and code == (cc, 0):          # the datasheet's start-up waveform
+                vals["WAVE"] = f"wrdata {WAVE} vd"
+            jobs.append(("tran", rundir / cn / f"tran_{tag(code)}", vals, (cn, "tran", tag(code))))
+        for side, k in (("lo", -1), ("hi", 1)) if push else ():
+            vals = dict(benches.values(corner, (cc, 0), dut, sz), VDD=design.VDD * (1 + k * benches.PUSH))
+            jobs.append(("tran", rundir / cn / f"push_{side}", vals, (cn, "push", side)))
         for code in codes_in_use(sz, cc):
             f0 = out[cn]["tune"][tag(code)][0]
             jobs.append(("ac_loop", rundir / cn / f"loop_{tag(code)}", loop_values(corner, code, dut, sz, f0),

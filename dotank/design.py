@@ -3,10 +3,12 @@
 Pure Python (no Hdl21 import) so that the KLayout layout script reads it too.
 All lengths in metres, as SPICE wants them. The labs' references are the sources: the coil comes from
 Lab 2 (labs/lab2_tank/reference.py), IREF, the mirror, the tail and the pair from Lab 1
-(labs/lab1_bias/reference.py: the tail sized by the UICM).
+(labs/lab1_bias/reference.py: the tail sized by the UICM), the banks from Lab 3
+(labs/lab3_banks/reference.py: sized from the tank and the kit data of the corners).
 """
 from labs.lab1_bias import reference as lab1
 from labs.lab2_tank import reference as lab2
+from labs.lab3_banks import reference as lab3
 
 VDD = 1.2                 # supply, V (specs/dco.toml supply; a test holds the two equal)
 
@@ -24,15 +26,13 @@ CORE = dict(
     mirror=dict(lab1.BIAS["mirror"]),
     tail=dict(lab1.BIAS["tail"]),
     cfix=dict(w=19.75e-6, l=19.75e-6),                    # 20 um less the layout's wiring (README, hand 4)
-    coarse=dict(bits=5, cap=dict(w=5.2e-6, l=5.2e-6),
-                sw=dict(w=12e-6, l=0.13e-6, ng=4),
-                rb=dict(w=0.5e-6, l=56e-6)),
-    fine=dict(units=63, cap=dict(w=2.65e-6, l=2.65e-6),
-              sw=dict(w=1.3e-6, l=0.13e-6, ng=1),
-              rb=dict(w=0.5e-6, l=170e-6)),
+    coarse=None, fine=None,                               # the banks: Lab 3, below
     cdec=dict(w=20e-6, l=20e-6),
     ptap=dict(w=0.78e-6, l=0.78e-6),
 )
+
+
+CORE.update(lab3.size_banks(lab3.kit_data(), CORE))      # from the tank and the corners' kit data
 
 
 def pins(sz=None):

@@ -126,8 +126,9 @@ def run_case(case, build=BUILD, out=print):
     report["verdicts"] = [dict(row=v["row"]["id"], kind=v["row"]["kind"], met=v["met"]) for v in verdicts]
     if wants_phase_noise(case):
         from dotank import milestone
-        log(f"{cell}: hand analysis beside the benches (the first milestone)")
+        log(f"{cell}: hand analysis beside the benches (the first milestone), plots")
         milestone.write(sp, report, sz, corners, d)
+        plots(report, sz, sp, d)
     (d / "report.json").write_text(json.dumps(report, indent=1, default=_json))
     (d / "datasheet.md").write_text(checker.datasheet(sp, verdicts, report["open"], signoff_text(report), cell))
     return report
@@ -177,7 +178,8 @@ def pre_view(case, report, net, sz, corners, d, log, amp_lim):
     """The pre-layout (schematic) benches and, for the reference, the phase noise."""
     cell = sz["name"]
     mc = core.MC_FULL if case["mc"] else None
-    sims = core.run(net, sz, corners, d / "sim_pre", mc=mc, step=case["mc"], log=lambda w: log(f"{cell} pre: {w}"))
+    sims = core.run(net, sz, corners, d / "sim_pre", mc=mc, step=case["mc"], log=lambda w: log(f"{cell} pre: {w}"),
+                    push=case["mc"])
     record(report, "pre", sims, sz, amp_lim, d)
     if wants_phase_noise(case):
         log(f"{cell} pre: phase noise (ISF by charge injection, .noise) at tt")
@@ -192,6 +194,23 @@ def phase_noise(view, dut, sz, sims, corners, rundir):
     pn = phasenoise.measure(dut, corners["tt"], Path(rundir) / "phasenoise", sz, code)
     view["tt"]["phase_noise"] = pn["pn_dbc"]
     return pn
+
+
+def plots(report, sz, sp, d):
+    """The datasheet's tuning curves (every corner, pre and post) and the start-up waveform (tt, pre)."""
+    from dotank import plots as plot
+    sims = {v: json.loads((d / f"sim_{v}.json").read_text()) for v in ("pre", "post") if v in report["views"]}
+    band = spec_band(sp)
+    plot.tuning(sims, sz, band, d / f"{sz['name']}_tuning.png")
+    cc = report["coarse"]["pre"]["tt"]
+    wave = d / "sim_pre" / "tt" / f"tran_{core.tag((cc, 0))}" / core.WAVE
+    rows = [[float(x) for x in ln.split()[:2]] for ln in wave.read_text().splitlines() if ln.strip()]
+    tran = sims["pre"]["tt"]["tran"][core.tag((cc, 0))]
+    plot.startup(rows, tran["t90"], tran["amp"], d / f"{sz['name']}_startup.png")
+
+
+def spec_band(sp):
+    return specmod.limit(next(r for r in sp["rows"] if r["id"] == "coverage"))
 
 
 def failed_checks(report, verdicts):
@@ -218,6 +237,9 @@ def signoff_text(report):
         lines.append(f"- Cell bounding box: {report['area_mm2']:.4f} mm2")
     if report["case"] == "ref" and "area_mm2" in report:
         lines += ["", f"![layout of {report['cell']}]({report['cell']}_layout.png)", ""]
+    if report["case"] == "ref" and "pre" in report["views"]:
+        lines += [f"![tuning curves of {report['cell']}]({report['cell']}_tuning.png)", "",
+                  f"![start-up of {report['cell']}]({report['cell']}_startup.png)", ""]
     for view, corners in report["views"].items():
         for c, fig in corners.items():
             if "coverage" in fig:
@@ -278,7 +300,8 @@ def main(argv):
         if "--publish" in argv:
             DATASHEETS.mkdir(exist_ok=True)
             for r in reports:
-                for name in (f"{r['cell']}.md", f"{r['cell']}_layout.png"):
+                for name in (f"{r['cell']}.md", f"{r['cell']}_layout.png", f"{r['cell']}_tuning.png",
+                             f"{r['cell']}_startup.png"):
                     src = BUILD / r["case"] / ("datasheet.md" if name.endswith(".md") else name)
                     shutil.copyfile(src, DATASHEETS / name)
             shutil.copyfile(BUILD / "ref" / "MILESTONE.md", ROOT / "specs" / "MILESTONE.md")

@@ -57,8 +57,8 @@ def unit_cell(name, s):
 
 def core(sz=None):
     """The DCO core from a sizes dict (design.CORE: cell dco_core, 5 binary coarse bits, 63 unary fine
-    units). Pins VDD VSS P N IREF C[bits-1:0] F[units-1:0]; coarse bit b holds 2**b unit cells, each
-    fine unit one."""
+    units). Pins VDD VSS P N IREF C[bits-1:0] F[units-1:0]; coarse bit b holds 2**b unit cells (or
+    sz["coarse"]["weights"][b] where a bank states its own weights), each fine unit one."""
     sz = sz or design.CORE
     nb, nf = sz["coarse"]["bits"], sz["fine"]["units"]
     cunit = unit_cell("bank_coarse_unit", sz["coarse"])
@@ -79,8 +79,9 @@ def core(sz=None):
         cdec = _cap(sz["cdec"])(p=VDD, n=VSS)
         bf = h.InstanceArray(funit, nf)(p=P, n=N, g=F, vss=VSS)
         tap = PTAP1(TapParams(w=sz["ptap"]["w"], l=sz["ptap"]["l"]))(a=VSS, b=VSS)
+    weights = sz["coarse"].get("weights") or [2 ** b for b in range(nb)]
     for b in range(nb):
-        DcoCore.add(h.InstanceArray(cunit, 2 ** b)(p=DcoCore.P, n=DcoCore.N, g=DcoCore.C[b], vss=DcoCore.VSS),
+        DcoCore.add(h.InstanceArray(cunit, weights[b])(p=DcoCore.P, n=DcoCore.N, g=DcoCore.C[b], vss=DcoCore.VSS),
                     name=f"bc{b}")
     DcoCore.name = sz["name"]
     return DcoCore

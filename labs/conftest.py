@@ -89,6 +89,21 @@ def settle(fn, *args):
         return fn(*args)
     except pytest.fail.Exception as err:
         return Problem(str(err))
+    except Exception as err:          # noqa: BLE001 - a run the submission broke fails the checks that need it
+        return Problem(f"{type(err).__name__}: {err}")
+
+
+def answer(sub, name, args, check):
+    """The submission's name(*args), held by check (one line naming what is wrong, or None); or the
+    Problem that stopped it."""
+    def get():
+        fn, = need(sub, name)
+        value = call(fn, *args)
+        bad = check(value)
+        if bad:
+            pytest.fail(f"{name}: {bad}", pytrace=False)
+        return value
+    return settle(get)
 
 
 def ok(value):

@@ -35,3 +35,11 @@ def run(body, name, rundir):
 def table(path):
     """Rows of numbers that an ngspice wrdata wrote."""
     return [[float(x) for x in ln.split()] for ln in Path(path).read_text().splitlines() if ln.strip()]
+
+
+def write_corners(path, measure, lab):
+    """A lab's committed kit data: measure(corner, rundir) at every corner of the spec, to a JSON file."""
+    import json
+    out = {c: measure(c, BUILD / lab / "kit" / c) for c in spec.load()["corners"]}
+    Path(path).write_text(json.dumps(out, indent=1) + "\n")
+    print(f"wrote {path}")

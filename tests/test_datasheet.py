@@ -2,6 +2,8 @@
 within the run-to-run tolerance of this run's (build/<case>/datasheet.md). `make all` publishes them."""
 import re
 
+import pytest
+
 from dotank import flow
 
 TOL = 2e-3          # relative; the schematic figures repeat to the digit, extraction is pinned to one thread
@@ -34,11 +36,18 @@ def test_committed_datasheet_matches_the_run(reports):
     assert not bad, f"datasheet/{cell}.md differs from this run (make all publishes it): {bad[:4]}"
 
 
-def test_committed_layout_picture():
-    """The datasheet shows the layout: a small PNG beside it, committed."""
-    png = flow.DATASHEETS / "dco_core_layout.png"
+@pytest.mark.parametrize("what", ["layout", "tuning", "startup"])
+def test_committed_pictures(what):
+    """The datasheet shows the layout, the tuning curves and the start-up: small PNGs beside it, committed."""
+    png = flow.DATASHEETS / f"dco_core_{what}.png"
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and png.stat().st_size < 300_000
-    assert "(dco_core_layout.png)" in (flow.DATASHEETS / "dco_core.md").read_text()
+    assert f"(dco_core_{what}.png)" in (flow.DATASHEETS / "dco_core.md").read_text()
+
+
+def test_run_made_the_plots(reports):
+    for what in ("tuning", "startup"):
+        png = flow.BUILD / "ref" / f"dco_core_{what}.png"
+        assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and png.stat().st_size < 300_000
 
 
 def test_table_reader():

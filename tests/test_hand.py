@@ -87,3 +87,25 @@ def test_committed_uicm_is_the_kits(kit_root, tmp_path, c):
     assert fresh["n"] == pytest.approx(kept["n"], rel=5e-3)
     assert fresh["i_sq"] == pytest.approx(kept["i_sq"], rel=5e-3)
     assert abs(fresh["vt0"] - kept["vt0"]) < 1e-3
+
+
+@pytest.mark.parametrize("c", CORNERS)
+def test_pushing_against_ac(reports, tmp_path, c):
+    """Supply pushing (transient at VDD -+5 %) against an independent bench: the small-signal resonance
+    (AC tuning sweep) at the same two supplies, same code. Same sign, and a ratio from 0.55 to 1.8 (the
+    transient adds the large-signal shift's own change with VDD: measured 0.68 to 1.37): a factor of 2
+    either way fails."""
+    from dotank import benches
+    cc = reports["ref"]["coarse"]["pre"][c]
+    dut = flow.BUILD / "ref" / "netlist" / "dco_core.spice"
+    corner = spec.load()["corners"][c]
+    f = {}
+    for k in (-1, 1):
+        d = tmp_path / f"vdd{k}"
+        vals = dict(benches.values(corner, (cc, 0), dut, SZ), VDD=design.VDD * (1 + k * benches.PUSH),
+                    SWEEP=benches.tune_control(SZ, [(cc, 0)]))
+        benches.run_bench("tune_ac", d, vals)
+        f[k] = benches.read_tune(d / "tune.txt", [(cc, 0)])[(cc, 0)][0]
+    ac = (f[1] - f[-1]) / (2 * benches.PUSH * design.VDD) / 1e6
+    tran = reports["ref"]["views"]["pre"][c]["pushing"]
+    assert ac * tran > 0 and 0.55 < tran / ac < 1.8, (tran, ac)

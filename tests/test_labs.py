@@ -14,7 +14,8 @@ from dotank import benches
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-LABS = {1: ROOT / "labs" / "lab1_bias", 2: ROOT / "labs" / "lab2_tank"}
+LABS = {1: ROOT / "labs" / "lab1_bias", 2: ROOT / "labs" / "lab2_tank", 3: ROOT / "labs" / "lab3_banks",
+        4: ROOT / "labs" / "lab4_benches"}
 OUT = ROOT / "build" / "labs" / "junit"
 
 

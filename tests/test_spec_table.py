@@ -7,7 +7,7 @@ from dotank import spec
 
 BAD = Path(__file__).parent / "cases" / "bad_spec"
 BINDING = {"coverage", "fine_step", "core_current", "amplitude", "startup", "loop_gain"}
-STRETCH = {"phase_noise", "area", "vce_peak"}
+STRETCH = {"phase_noise", "area", "vce_peak", "pushing"}
 EXPECT = {"bad_direction": "direction 'sideways'", "missing_limit": "binding but has no limit",
           "open_unknown_row": "unknown row 'coverage'", "revision_factor": "more than a factor of 2",
           "unknown_corner": "unknown corners ['hot']"}

@@ -11,7 +11,7 @@ import math
 import pytest
 
 from dotank import benches, core, design, gen, spec
-from labs.conftest import call, need, note, ok, settle
+from labs.conftest import answer, call, need, note, ok, settle
 from labs.lab1_bias import reference as ref          # kit measurements only (sweeps, decks), not answers
 from labs.lab2_tank import reference as tank
 
@@ -48,14 +48,7 @@ def valid_bias(b):
 def bias(sub):
     """The submission's sizes from the kit's UICM parameters at tt (the reference's extraction: each
     check grades one step)."""
-    def sizes():
-        size_tail, = need(sub, "size_tail")
-        b = call(size_tail, ref.uicm_at("tt"))
-        bad = valid_bias(b)
-        if bad:
-            pytest.fail(f"size_tail: {bad}", pytrace=False)
-        return b
-    return settle(sizes)
+    return answer(sub, "size_tail", (ref.uicm_at("tt"),), valid_bias)
 
 
 @pytest.fixture(scope="module")
@@ -81,11 +74,9 @@ def build_block(bias, rundir):
     code whose fine range (Lab 2's tank) centres the band, fine bank all on (the lower amplitude)."""
     sz = gen.sizes_with(dict(iref=bias["iref"], mirror=bias["mirror"], tail=bias["tail"]))
     dut = gen.write(rundir / "netlist", sz)
-    nf = sz["fine"]["units"]
-    mid = sum(spec.limit(ROWS["coverage"])) / 2 * 1e9
-    cc = min(range(2 ** sz["coarse"]["bits"]), key=lambda c: abs(tank.f_of(tank.tank_c(sz, (c, nf // 2))) - mid))
+    cc = tank.centre_coarse(sz, [x * 1e9 for x in spec.limit(ROWS["coverage"])])
     corner = spec.load()["corners"]["tt"]
-    code = (cc, nf)
+    code = (cc, sz["fine"]["units"])
     tran = benches.run_bench("tran", rundir / "tran", benches.values(corner, code, dut, sz))
     f0 = tank.f_of(tank.tank_c(sz, code))
     loop = benches.run_bench("ac_loop", rundir / "loop", core.loop_values(corner, code, dut, sz, f0))

@@ -235,10 +235,7 @@ BIAS = size_tail(uicm_tt()) if UICM_FILE.is_file() else None     # None until ma
 
 def main():
     """Extract the UICM parameters at every corner of the spec and write uicm.json."""
-    from dotank import spec
-    out = {c: extract_uicm(c, sim.BUILD / "lab1" / "extract" / c) for c in spec.load()["corners"]}
-    UICM_FILE.write_text(json.dumps(out, indent=1) + "\n")
-    print(f"wrote {UICM_FILE}")
+    sim.write_corners(UICM_FILE, extract_uicm, "lab1")
 
 
 if __name__ == "__main__":

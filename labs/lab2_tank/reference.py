@@ -103,6 +103,12 @@ def tank_c(sz, code, caps=TYPICAL, coil=COIL):
     return c
 
 
+def centre_coarse(sz, band, coil=COIL):
+    """The coarse code whose fine range (at cap_typ, fine bank half on) centres the band (Hz pair)."""
+    nf, mid = sz["fine"]["units"], sum(band) / 2
+    return min(range(2 ** sz["coarse"]["bits"]), key=lambda c: abs(f_of(tank_c(sz, (c, nf // 2)), coil) - mid))
+
+
 def step(sz, code, bank, caps=TYPICAL, coil=COIL):
     """Frequency step (Hz) of one more unit of a bank ('fine', or 'coarse': the LSB) at a code:
     df = f/2 dC/C."""
@@ -112,22 +118,30 @@ def step(sz, code, bank, caps=TYPICAL, coil=COIL):
     return f_of(c, coil) / 2 * dc / c
 
 
-def switch_off_c(corner, sz, rundir):
-    """Off capacitance of each bank's switch, one side, as the tank drives it (drain and source swing in
-    opposite phase, gate and bulk at VSS, both at 0 V DC through the rhigh), from the kit at a corner of
-    the spec: {'coarse': F, 'fine': F}."""
+def switch_ac(corner, sw, vg, expr, name, rundir):
+    """Each bank's switch from the kit at a corner, as the tank drives it: drain and source at 0 V DC
+    (through the rhigh) swing in opposite phase at f0, 0.5 V each (1 V across), the gate at vg, the bulk
+    at VSS.
+    sw: {bank: dict(w, l, ng)}; expr: an ngspice expression of the drain's source current i(vd{b}).
+    Returns {bank: value}."""
     f0 = COIL["f0"]
-    lines = [sim.header(corner)]
-    for b in ("coarse", "fine"):
-        s = sz[b]["sw"]
+    lines = [sim.header(corner), f"vg g 0 {vg}"]
+    for b, s in sw.items():
         lines += [f"vd{b} d{b} 0 dc 0 ac 0.5", f"vs{b} s{b} 0 dc 0 ac 0.5 180",
-                  f"xm{b} d{b} 0 s{b} 0 sg13_lv_nmos w={s['w']:.4e} l={s['l']:.4e} ng={s['ng']}"]
+                  f"xm{b} d{b} g s{b} 0 sg13_lv_nmos w={s['w']:.4e} l={s['l']:.4e} ng={s['ng']}"]
     lines += [".control", f"ac lin 1 {f0:.6e} {f0:.6e}"]
-    for b in ("coarse", "fine"):
-        lines += [f"let c{b} = imag(-i(vd{b}))/(2*pi*{f0:.6e})/0.5", f"print c{b}"]
+    for b in sw:
+        lines += [f"let m{b} = " + expr.format(b=b, f0=f"{f0:.6e}"), f"print m{b}"]
     lines += [".endc"]
-    out = sim.run("\n".join(lines), "switch_off_c", rundir)
-    return {b: out[f"c{b}"] for b in ("coarse", "fine")}
+    out = sim.run("\n".join(lines), name, rundir)
+    return {b: out[f"m{b}"] for b in sw}
+
+
+def switch_off_c(corner, sz, rundir):
+    """Off capacitance of each bank's switch, one side (gate at VSS), from the kit at a corner of the
+    spec: {'coarse': F, 'fine': F}."""
+    sw = {b: sz[b]["sw"] for b in ("coarse", "fine")}
+    return switch_ac(corner, sw, 0, "imag(-i(vd{b}))/(2*pi*{f0})/0.5", "switch_off_c", rundir)
 
 
 def corner_caps(corner, sz, rundir):

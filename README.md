@@ -1,7 +1,7 @@
 # dotank
 
 A reference digitally controlled LC oscillator (DCO) on IHP SG13G2 that anyone can re-prove, and the
-graded Python design labs that teach it (Labs 1 and 2 so far: `labs/`). The user's brief is
+graded Python design labs that teach it (Labs 1 to 4 so far: `labs/`). The user's brief is
 `../shared/reference/brief.md`; the thesis it builds on is indexed in `../shared/reference/INDEX.md`.
 
 ## The two commands
@@ -74,9 +74,10 @@ cmim and rhigh with its end caps, and the switch's off capacitance measured from
    (banks, bias resistors): the bench reads about 0.77 of Ic / phi_t Rp, 0.85 to 0.88 of the kit's gm Rp.
 4. **Coverage:** the MIM caps move +-10 % over the corners (cap_wcs / cap_bcs), so at one code f moves
    about +-5 %: about 90 MHz either way, plus the band (60 MHz). The coarse bank must span that with
-   room: unit cell 5.2 um x 5.2 um cmim (41 fF), switch 12 um / 0.13 um. On, a unit adds 20.7 fF in
-   series, off 5.1 fF (switch node 13.5 fF to VSS), so dC = 15.6 fF and the coarse LSB is 7 to 9 MHz
-   near the band; 31 LSBs span about 320 MHz at tt. The layout's wiring then adds about 120 fF to each
+   room: unit cell 5.2 um x 5.2 um cmim (41 fF), switch 12 um / 0.13 um (Lab 3 sizes both). On, a unit
+   adds 20.7 fF in series, off 4.3 fF at tt (its switch node 10.9 fF to VSS: the kit's off C of the
+   switch and the rhigh's end cap), so dC = 16.4 fF and the coarse LSB is 7 to 9 MHz near the band; 31
+   LSBs span about 250 MHz at tt (Lab 3's hand figures). The layout's wiring then adds about 120 fF to each
    of P and N (the buses, the rims of the bottom plates under them, measured by extraction): f drops
    about 2.3 %, 5 coarse codes (with the 20 um fixed caps the schematic used codes 15 / 5 / 27 at tt /
    slow / fast and the extracted layout 10 / 0 / 23, the slow corner at the word's end). The fixed caps
@@ -88,8 +89,9 @@ cmim and rhigh with its end caps, and the switch's off capacitance measured from
 6. **Coarse LSB below (fine range - 60 MHz):** 63 units give 75 to 105 MHz of fine range over the
    corners (smallest at fast, caps -10 %), so the fine range covers the band plus one coarse LSB
    wherever the band falls; what is left is the margin at the worse band edge.
-7. **Bias resistors and settling.** Off, a unit loads the tank through its rhigh (the cap is nearly a
-   short at f): the conductance of all off resistors is 156 uS differential, 8.6 % of the coil's.
+7. **Bias resistors and settling.** Off, a unit loads the tank through its rhigh, divided down by its
+   cap and the node's: every unit off costs 3.2 % (coarse) and 1.0 % (fine) of the coil's conductance
+   (Lab 3's hand figures, tt; 8.6 % if the cap were a short).
    But the switch nodes settle after the supply step with tau = R (C_unit + C_node): with one pair of
    large resistors per bit, the MSB's nodes took over 100 ns and the amplitude and frequency crept for
    hundreds of ns (measured). So every unit cell has its own resistors (166 kOhm coarse, 503 kOhm fine)
@@ -109,7 +111,11 @@ cmim and rhigh with its end caps, and the switch's off capacitance measured from
   measured shift picks another code, the benches at the code run again there.
 - `tran.cir`: start-up transient (supply and IREF step, 80 ns, largest step 4 ps; frequency over 40
   periods from 50 ns): frequency, amplitude, time to 90 %, core current (VDD pin plus IREF), peak Vce
-  at each pair device's own nodes. At each corner's **codes in use** (its coarse code with the fine
+  at each pair device's own nodes. **Supply pushing** (stretch row, schematic, every corner): the same
+  transient at the corner's coarse code, fine bank off, at VDD -5 % and +5 %: df/dVDD in MHz/V; a test
+  holds it to an independent bench (the AC resonance at the same two supplies: same sign, within a
+  factor 1.5). The datasheet plots the tuning curves (the coarse AC sweep, every corner, pre and post)
+  and the start-up waveform (tt). At each corner's **codes in use** (its coarse code with the fine
   bank all off and all on: the coverage figure) and, on the schematic at tt, at fine count 1 (one fine
   step in transient, held within 10 % of the AC step).
 - `ac_loop.cir`: loop gain gm Rp, gm = -2 Re(Y_diff) of the core at the code's own resonance, Rp the
@@ -215,6 +221,26 @@ CI that each reference passes every check, each student start fails, and each kn
   tuning sweep within 1 %). The transformer resonator of the thesis (3.2, eq. 3.1, on the example of
   5.3, Table 5.5, read from `../shared/reference`) is printed beside our coil, not graded. Known-bad: Rp
   with f for omega, Q at the band's edge, C_sub left out.
+
+- **Lab 3, banks** (`labs/lab3_banks/`): the binary coarse and unary fine banks sized from the tank
+  and the corner spread (`python -m labs.lab3_banks.reference` writes the kit data `kit.json`: cap scale,
+  switch off C and on R per corner; a test holds it to the kit; `dotank/design.py` takes the banks from
+  `size_banks`). Rules: the fine unit the largest whose step at the slow corner stays under 90 % of the
+  row; each switch the smallest whose bank, every unit on, costs at most its share of the coil's
+  conductance; the coarse unit the smallest that takes the fast corner 1.2 % under the band. Hand
+  figures: Con, Coff, ratio, Q on and off, loss share, the fine step at the band's edges. The checker
+  builds the submission's banks into the core: `bank_sizes`, `coverage`, `fine_steps` (all 63, each
+  > 0 and within the row), `coarse_monotonic`, `bank_loss` (loop gain and amplitude at slow, fine bank
+  on), `step_estimate`. Known-bad: MSB at half size, fine switch at a tenth, one fine unit missing, a
+  fine unit twice the size.
+- **Lab 4, benches** (`labs/lab4_benches/`): the benches as ngspice control decks; the reference is the
+  project's own `benches/*.cir` (read, not copied). The harness runs a deck on the reference block at tt
+  at the code that centres the band (a 50 ns transient, window from 25 ns; identical runs are cached
+  under `build/labs/lab4/cache/`, so the reference's runs happen once). Checks against the reference
+  bench: `tuning` and `frequency` 0.2 %, `amplitude` 3 %, `startup` 10 %, `core_current` 1 % (IREF is
+  4 % of it), `pushing` 10 %, `loop_gain` 5 %. Known-bad: amplitude peak to peak, frequency on both
+  crossings, start-up to 10 %, core current at the centre tap (no IREF, wrong sign), loop gain with f
+  for omega, pushing from one supply step.
 
 ## The first milestone (specs/MILESTONE.md)
 

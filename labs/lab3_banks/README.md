@@ -1,0 +1,204 @@
+# Lab 3: the capacitor banks
+
+dco_core is tuned by two switched-capacitor banks across the tank ports P and N. The coarse bank is
+binary: 5 bits `C[4:0]`, and bit b is 2^b unit cells. The fine bank is unary: 63 units, driven by a
+thermometer word `F[62:0]` (its binary-to-thermometer decoder is digital and sits outside the core).
+In this lab you:
+
+1. work out one unit's figures by hand: on and off capacitance, their ratio, Q, loss, the fine step;
+2. size the fine unit from the fine-step row, the switches from a loss budget, the coarse unit from
+   the corner spread of f; the checker then holds the block with your banks to its rows.
+
+`reference.py` is the solution, and the block is built from it: `dotank/design.py` calls `size_banks`
+on the committed kit data `kit.json`, so your sizes here are the ones on the chip. The tank functions
+are Lab 2's (`labs.lab2_tank.reference`: `cmim`, `rhigh`, `node_cap`, `bit_c`, `tank_c`, `c_at`, `f_of`).
+
+Thesis sections (`../shared/reference/moreira2021_dco_thesis.txt`, lines in `INDEX.md`): 2.3
+(Figure 2.7, the binary switchable cell, used in two states only), 2.4 (eq. 2.2, 2.3, the coil's
+parallel loss, which the banks add to), 4.6 (the capacitor bank: wiring parasitics, number of bits).
+The thesis' cells are MOS varactors; ours are cap_cmim with an sg13_lv_nmos switch, as the brief asks.
+
+## The unit cell
+
+```
+P --| cmim |-- xp --[ sg13_lv_nmos, gate C[b] or F[k] ]-- xn --| cmim |-- N
+                |                                           |
+              rhigh                                       rhigh
+                |                                           |
+               VSS                                         VSS
+```
+
+- A cap_cmim from each tank port to its switch node, the switch between the nodes, an rhigh from each
+  node to VSS (`dotank/gen.py`, `unit_cell`). The rhigh holds drain and source at 0 V DC: the bias.
+- A coarse bit is 2^b unit cells, gates tied, each with its own switch and resistors. `gen.core` also
+  takes `coarse["weights"]` (unit cells per bit) where a bank states its own.
+- **On** (gate at VDD): the switch joins xp and xn at a differential virtual ground. The unit is the two
+  caps in series: Con = C_unit / 2, in series with the switch's R_on.
+- **Off** (gate at VSS): each cap is in series with its node, and the two sides in series. The node is
+  the switch's off C plus the rhigh's end cap (`tank.node_cap`) to VSS, with the rhigh beside it.
+
+## What you write (student.py)
+
+SI units everywhere (m, F, ohm, Hz). Given: `BAND`, `KIT_W`, `SW`, `RB` from the reference, and
+Lab 2's tank functions. The other choices below are yours to import or restate.
+
+| function | inputs | returns |
+|---|---|---|
+| `size_banks(kit, sz)` | kit data per corner (below); `sz`: the rest of the core (`cfix`, `pair`, ...; the checker passes `design.CORE` with `coarse` and `fine` set to None) | `dict(coarse=dict(bits=, cap=dict(w, l), sw=dict(w, l, ng), rb=dict(w, l)), fine=dict(units=, cap=, sw=, rb=))` |
+| `hand_figures(banks, kit, sz, corner="tt")` | your banks, the kit data, the core with them, a corner | per bank `dict(c_on=, c_off=, ratio=, q_on=, q_off=, loss_on=, loss_off=)` (F, F, -, -, -, share, share); the fine bank also `steps={1.80e9: df, 1.86e9: df}` (Hz) |
+
+## The kit data (kit.json)
+
+Per corner (tt, slow, fast): `scale`, the corner's cap_carea over cap_typ's (cornerCAP.lib); `coff`,
+each switch's off capacitance, one side (Lab 2's `switch_off_c`: drain and source driven in opposite
+phase, gate and bulk at VSS); `ron`, each switch's on resistance (`switch_on_r`: gate at the supply,
+drain and source at 0 V DC, driven in opposite phase at f0, R = Re(1/I)). Both are measured at the kit
+widths `KIT_W`. At another width W, `reference.coff` scales the off C by W / KIT_W, and R_on goes as
+KIT_W / W. `python -m labs.lab3_banks.reference` measures every corner again (two small ngspice runs
+each) and rewrites the file; `tests/test_lab_data.py` holds the committed file within 0.5 % of a fresh
+measurement.
+
+## Method
+
+**1. Con and Coff.** With C_unit = `cmim(cap, scale)` and C_node = `node_cap(unit, 1, coff)`:
+Con = C_unit / 2 and Coff = (C_unit C_node / (C_unit + C_node)) / 2 (Lab 2's `bit_c`). One unit moves
+the tank by dC = Con - Coff. The ratio Con/Coff says how much of the cap is useful: the node
+capacitance is dead weight. The coarse node is mostly the 12 um switch (8.15 fF of 10.87 fF at tt);
+the fine node is mostly the rhigh's end cap (8.13 fF of 9.45 fF), hence the fine ratio of only 2.16.
+
+**2. Q and loss.** Each unit's impedance across P-N at f0 (`reference.unit_z`): on,
+Z = 2/(j omega C_unit) + R_on, so Q on = 1/(omega R_on Con); off, Z = 2/(j omega C_unit) + 2 Z_node,
+with Z_node = C_node beside the rhigh, whose loss is the only one. Q = -Im Z / Re Z, C = -1/(omega Im Z).
+The bank's share of the coil's conductance is n Re(1/Z) Rp, with n its unit count (31, or the sum of
+`weights`) and Rp = `tank.rp()` (thesis 2.4, eq. 2.2, 2.3); for a high Q, Re(1/Z) ≈ omega C / Q. This
+loss lowers the tank's resistance, and with it Lab 1's amplitude and loop gain.
+
+**3. Fine step.** C at resonance is 1/(omega^2 L) (`c_at`), so one unit moves f by df = (f/2) dC/C:
+the step grows as f^3 over the word. Give it at the band's two edges, 1.80 and 1.86 GHz.
+
+**4. Sizing (`size_banks`), in this order.**
+
+1. Fine cap (`fine_cap`): the largest side on the grid whose step at F_TOP × 1.86 GHz, at the slow
+   corner (caps +10 %: the largest dC), stays under STEP_ROOM × 2 MHz. Round down.
+2. Fine switch (`switch_w`): a unit on conducts about (omega Con)^2 R_on. The bank, every unit on,
+   may cost LOSS of the coil's conductance 1/Rp: R_on ≤ LOSS / (Rp n (omega Con)^2). R_on W comes from
+   the kit at tt; the width is that over the largest R_on, rounded up.
+3. Coarse cap (`coarse_cap`): the smallest side on the grid for which the full tank (fixed caps, pair,
+   every coarse and fine unit on) at the fast corner (caps -10 %: the highest f) resonates at or below
+   1.80 GHz × (1 - LOW_ROOM). Round up.
+4. Coarse switch: as step 2, with the coarse unit.
+
+Check by hand: at tt, `tank.step` gives a coarse LSB of 7.1 to 10.8 MHz over the word, and the fine
+range over the word is 75 to 113 MHz (90 MHz at code 16). The fine range less the 60 MHz band is well over one LSB,
+so wherever the band falls, some coarse code's fine range covers it.
+
+## The choices
+
+The constants at the top of `reference.py`.
+
+| choice | value | why |
+|---|---|---|
+| `COARSE_BITS` | 5 | 31 LSBs span the corner spread of f (caps ±10 %) plus the band; at tt the word runs 1.686 to 2.031 GHz by hand. |
+| `FINE_UNITS` | 63 | Unary, the thermometer decode of a 6-bit word: each count adds one more unit, so the fine word is monotonic by construction. |
+| `STEP_ROOM` | 0.9 | The largest nominal step stays 10 % under the row: room for mismatch (the 40-sample Monte Carlo of the fine-step row) and for layout. |
+| `F_TOP` | 1.01 | The row must hold where the picked code's fine range ends, past 1.86 GHz by its spare and part of a coarse LSB. The sweep's fine ranges end at most at 1.874 GHz (AC, slow). |
+| `LOW_ROOM` | 0.012 | All units on, the fast corner must still reach under 1.80 GHz. The margin covers the large-signal shift (+0.4 %, it raises f) and the hand tank's error against the sweep (Lab 2: -0.67 to +0.17 %). |
+| `LOSS` | coarse 0.06, fine 0.075 | A budget: with every unit of both banks on, 13.5 % of the coil's conductance. A wider switch costs off C (a lower Con/Coff, most of all in the coarse unit) and area. |
+| `GRID` | fine cap 0.05 um, coarse cap 0.1 um, fine switch 0.1 um, coarse switch 2 um | Drawable sizes. The fine cap's grid is fine because the step is steep in it. The coarse switch's 2 um is 0.5 um per finger. |
+| `SW` | L 0.13 um; coarse 4 fingers, fine 1 | The kit's shortest L: the least R_on for a given off C. The coarse switch is drawn as 4 fingers under the caps' bottom plates (`layout/dco_core.py`). |
+| `RB` | 0.5 um wide; coarse 56 um, fine 170 um long | See "Bias resistors". 0.5 um is the narrowest rhigh (the kit's rule Rhi.a): for a given R, the least body and end cap. |
+| `KIT_W` | coarse 12 um, fine 1.3 um | The widths at which kit.json holds off C and R_on: the reference's own widths, so its figures need no scaling. |
+
+Where the sizing lands on the reference: fine cap 2.65 um, whose step at slow at 1.01 × 1.86 GHz is
+1.754 MHz against 1.8 MHz allowed (2.70 um would give 1.849); fine switch W ≥ 1.258 um, so 1.3 um;
+coarse switch W ≥ 10.37 um, so 12 um (4 fingers of 3 um); coarse cap 5.2 um, which reaches 1.7727 GHz
+at fast with every unit on against the 1.7784 GHz target (5.1 um: 1.7824).
+
+`fine_cap` and `coarse_cap` take each switch at `KIT_W` and size the switches after: consistent only
+because the widths come out at `KIT_W`. If you change `LOSS` or the kit, size again with the new widths.
+
+## Bias resistors
+
+- Off, a unit loads the tank through its rhigh: the cap is in series, and the node's capacitance to VSS
+  sits beside the rhigh. All 31 + 63 units' resistors alone, two in series per unit, are 156 uS
+  differential: 8.6 % of the coil's 1812 uS. Seen through the divider C_unit / (C_unit + C_node)
+  (its square scales the conductance), `hand_figures` gives an off loss share of 3.2 % (coarse) and 1.0 % (fine) at tt.
+- After the supply step the switch nodes settle through the rhigh with tau = R (C_unit + C_node);
+  until then the amplitude and the frequency drift. Each unit has its own pair of resistors, so every
+  bit settles with the unit's tau; one pair per bit would put the MSB's 16 units on one pair (project
+  README, hand item 7).
+- Longer resistors mean less off loss (conductance as 1/l) but slower settling: R grows as l and the
+  end cap grows with it, so tau grows faster than l. The fine node is already mostly end cap.
+- The lengths are stated choices, 56 um (165.6 kohm) and 170 um (502.6 kohm). They put tau at 8.7 ns
+  (coarse: 41.4 + 10.9 fF) and 10.3 ns (fine: 11.0 + 9.4 fF), about the 10.5 ns that IREF takes to charge
+  the mirror and tail gates (Lab 1).
+- `hand_figures` gives the off loss and the tau (`tau`, s) of each bank; the checker prints both.
+
+## Running the checker
+
+```sh
+make check-lab LAB=3 SUBMISSION=labs/lab3_banks/student.py
+.venv/bin/python -m pytest -q -p no:cacheprovider labs/lab3_banks/checker.py --submission path/to/mine.py -k fine_steps
+```
+
+- Runs go to `build/labs/lab3/<submission name>/`; your file is not touched. The second line runs one
+  check. With the reference the checker took 49 s (12 passed); the untouched `student.py` fails all
+  (every check needs your sizes, so a failing `size_banks` fails them all with the same line).
+- It builds dco_core from your `size_banks` on the committed kit data, with the reference's pair, bias
+  and fixed caps and the stated coil. The AC tuning sweep runs at tt, slow and fast: every coarse code
+  with the fine bank all off and all on, the pick of the coarse code (as the block's benches pick it),
+  every fine count there. At slow it adds the loop gain and a short transient.
+
+## The checks (checker.py)
+
+| check | holds | tolerance |
+|---|---|---|
+| `bank_sizes` | Sizes in the kit's ranges: cap 1 to 30 um, switch W 0.15 to 100 um and L 0.13 to 10 um, rhigh W 0.4 to 10 um and L 1 to 500 um, at least 1 finger, 1 to 8 coarse bits, 1 to 255 fine units. | range |
+| `coverage[tt/slow/fast]` | At the picked coarse code, the fine range (AC, times the first guess of the large-signal shift, 1.004) covers the band. | 1.80 to 1.86 GHz |
+| `fine_steps[tt/slow/fast]` | The word's 63 steps (`F[62:0]`) are all there, each > 0 and within the row. | 63 steps, each ≤ 2 MHz |
+| `coarse_monotonic[tt/slow/fast]` | Every coarse code lowers f below the one before, fine bank off and on. | no step up |
+| `bank_loss` | Slow corner, its coarse code, fine bank all on (the lowest f, the most bank loss): loop gain (`ac_loop`) and amplitude (50 ns start-up transient). | ≥ 2.5; ≥ 300 mV |
+| `step_estimate` | Your `hand_figures` fine step at 1.80 and 1.86 GHz (tt) against the tt sweep's step nearest each edge. It also prints your unit figures. | 10 % |
+
+## Known-bad submissions (tests/cases/lab3/)
+
+Each must fail the check named in its `MUST_FAIL` while the reference passes it.
+
+- `msb_half.py`: the MSB at 8 unit cells, not 16 (`weights` [1, 2, 4, 8, 8]). Code 16 then has fewer
+  units on than code 15, so f rises there: `coarse_monotonic` fails. The whole word now holds 23 units,
+  not 31, so it also fails `coverage` at fast.
+- `fine_switch_tenth.py`: the fine switch at about a tenth of its width (0.15 um, the narrowest the
+  kit draws). R_on is about nine times higher and the fine unit's Q on falls from 30 to 3 (tt, by hand;
+  every unit on then costs 58 % of the coil's conductance). `bank_loss` fails: the amplitude at slow
+  (code (8, 63)) is 248.2 mV; the loop gain, 6.12, still meets its row.
+- `fine_unit_missing.py`: 62 fine units. The word has 63 counts, so `fine_steps` fails (62 steps).
+- `fine_unit_double.py`: the fine cap at twice the area. dC is more than doubled, because the node
+  capacitance does not grow with it: the steps reach about 4.7 MHz and `fine_steps` fails.
+
+## Reference figures
+
+These come from running the checker on `reference.py` (and `hand_figures`). Run them yourself to check.
+
+**Sizes.** Coarse unit: cmim 5.2 um (41.4 fF), switch 12 um / 0.13 um in 4 fingers, rhigh 0.5 um ×
+56 um. Fine unit: cmim 2.65 um (11.0 fF), switch 1.3 um / 0.13 um, rhigh 0.5 um × 170 um.
+
+**Kit data** (kit.json): off C at tt coarse 8.15 fF, fine 1.32 fF; R_on coarse / fine 53.5 / 526 ohm
+at tt, 68.1 / 672 at slow, 47.8 / 467 at fast.
+
+**Units at tt** (`hand_figures`):
+
+| unit | Con (fF) | Coff (fF) | ratio | Q on | Q off | loss share on / off |
+|---|---|---|---|---|---|---|
+| coarse | 20.70 | 4.31 | 4.80 | 79 | 26 | 5.2 % / 3.2 % |
+| fine | 5.48 | 2.54 | 2.16 | 30 | 102 | 7.2 % / 1.0 % |
+
+**The block** (the tuning sweep; coverage is AC times 1.004):
+
+| corner | coarse code | coverage (GHz) | fine steps (MHz) | coarse steps up |
+|---|---|---|---|---|
+| tt | 17 | 1.7843 to 1.8740 | 1.320 to 1.523 | 0 |
+| slow | 7 | 1.7795 to 1.8816 | 1.489 to 1.751 | 0 |
+| fast | 29 | 1.7928 to 1.8706 | 1.156 to 1.308 | 0 |
+
+- Slow, code (7, 63): loop gain 6.83, amplitude 345.0 mV.
+- Fine step, hand / sweep: 1.354 / 1.368 MHz at 1.80 GHz, 1.495 / 1.508 MHz at 1.86 GHz.
