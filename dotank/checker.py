@@ -122,10 +122,11 @@ def evaluate(spec, results, rows=None):
     return out
 
 
-def gate(verdicts, open_entries):
+def gate(verdicts, open_entries, measured_only=False):
     """Return (open_list_lines, failures). A binding row's cells that miss (or were not measured) fail
     unless the open-figures list names that row (for that view, or for every view); a listed row whose
-    listed cells are all met fails too: it must come off the list."""
+    listed cells are all met fails too: it must come off the list. measured_only (a case that runs some
+    steps or corners): only the cells it measured and missed fail."""
     open_lines, failures = [], []
     for v in verdicts:
         rid, row = v["row"]["id"], v["row"]
@@ -140,7 +141,7 @@ def gate(verdicts, open_entries):
                 failures.append(f"{rid}{'/' + e['view'] if e.get('view') else ''}: met now, take it off the open-figures list")
             else:
                 open_lines.append(f"{rid}{' (' + e['view'] + ')' if e.get('view') else ''}: {row['brief']} -- {e['reason']}")
-        bad = [c for c in v["cells"] if not c["met"] and listed(c) is None]
+        bad = [c for c in v["cells"] if (c["met"] is False if measured_only else not c["met"]) and listed(c) is None]
         if bad:
             failures.append(f"{rid}: misses {row['brief']} at "
                             + ", ".join(f"{c['view']}/{c['corner']}={fmt(c['value'])}" for c in bad))

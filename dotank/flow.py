@@ -25,8 +25,10 @@ DATASHEETS = ROOT / "datasheet"
 # (no parasitics: for connectivity faults); post: benches on the R and C extracted layout
 STEPS = ("pre", "layout", "drc", "lvs", "devices", "post")
 LAYOUT_STEPS = ("layout", "drc", "lvs", "devices", "post")
-FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing", "wide_mirror")
-CHECKS = ("drc", "lvs")
+FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing", "wide_mirror", "cut_vss_trunk",
+          "no_ptap", "coarse_switch_finger", "long_fine_rhigh", "iref_on_vss", "short_pn_tm1",
+          "cut_tm1_m5_spacing")
+CHECKS = ("drc", "lvs", "supply")
 BLOCKS = {"dco_core": design.CORE}
 
 
@@ -110,7 +112,7 @@ def run_case(case, build=BUILD, out=print):
         shutil.rmtree(d)
     log = Progress(case["name"], n_steps(case), out)
     net = gen.write(d / "netlist", sz)
-    report = dict(case=case["name"], block=case["block"], cell=cell, views={}, drc=None, lvs=None,
+    report = dict(case=case["name"], block=case["block"], cell=cell, views={}, drc=None, lvs=None, supply=None,
                   phasenoise=None, coarse={}, shift={}, seconds={})
     with ThreadPoolExecutor(max_workers=1) as side:   # layout, then the layout's views, beside the schematic's
         lay = side.submit(layout_views, case, report, net, sz, corners, d, log, amp_lim) \
@@ -122,7 +124,8 @@ def run_case(case, build=BUILD, out=print):
     log(f"{cell}: checks against specs/dco.toml")
     verdicts = checker.evaluate(sp, report["views"])
     report["failed"] = failed_checks(report, verdicts)
-    report["open"], report["failures"] = checker.gate(verdicts, sp["open"])
+    report["open"], report["failures"] = checker.gate(verdicts, sp["open"], measured_only=case["name"] != "ref")
+    report["failures"] += [f"{c}: the layout misses its sign-off check" for c in CHECKS if c in report["failed"]]
     report["verdicts"] = [dict(row=v["row"]["id"], kind=v["row"]["kind"], met=v["met"]) for v in verdicts]
     if wants_phase_noise(case):
         from dotank import milestone
@@ -151,6 +154,8 @@ def layout_views(case, report, net, sz, corners, d, log, amp_lim):
     log(f"{cell}: layout (KLayout, SG13_dev PCells), fault {case['fault']}")
     gds = layoutflow.layout(d / "layout" / f"{cell}.gds", cell, case["fault"])
     report["area_mm2"] = layoutflow.area_mm2(gds)
+    from dotank import supplynet
+    report["supply"] = supplynet.check(gds, cell)          # with every layout: metal alone, no substrate
     if case["name"] == "ref":
         layoutflow.picture(gds, d / f"{cell}_layout.png")
     if "drc" in case["steps"]:
@@ -222,7 +227,14 @@ def failed_checks(report, verdicts):
         failed.append("drc")
     if report["lvs"] is not None and not report["lvs"]["match"]:
         failed.append("lvs")
+    if report.get("supply") is not None and not supply_ok(report["supply"]):
+        failed.append("supply")
     return failed
+
+
+def supply_ok(sup):
+    """Each supply one net in metal alone, VSS holding every substrate tie; both supplies present."""
+    return set(sup) == {"VSS", "VDD"} and all(s["nets"] == 1 and s["ties_off"] == 0 for s in sup.values())
 
 
 def signoff_text(report):
@@ -233,6 +245,11 @@ def signoff_text(report):
         lines.append(f"- DRC (kit deck, full, no density): {drc['count']} violations{' (' + rules + ')' if rules else ''}")
     if lvs:
         lines.append(f"- LVS (kit deck, deep): {'match' if lvs['match'] else 'NO MATCH'}")
+    if report.get("supply"):
+        sup = report["supply"]
+        lines.append("- Supply nets in metal alone (no substrate): " + ", ".join(
+            f"{s} {v['nets']} net(s)" + (f", {v['ties']} tie contacts, {v['ties_off']} off its net" if s == "VSS" else "")
+            for s, v in sup.items()) + (" (pass)" if supply_ok(sup) else " (FAIL)"))
     if "area_mm2" in report:
         lines.append(f"- Cell bounding box: {report['area_mm2']:.4f} mm2")
     if report["case"] == "ref" and "area_mm2" in report:
@@ -291,6 +308,8 @@ def verdict_table(reports):
             lines.append(f"{r['cell']:<16}{'drc':<14}{'clean' if r['drc']['count'] == 0 else 'MISS'}")
         if r["lvs"] is not None:
             lines.append(f"{r['cell']:<16}{'lvs':<14}{'match' if r['lvs']['match'] else 'MISS'}")
+        if r.get("supply") is not None:
+            lines.append(f"{r['cell']:<16}{'supply':<14}{'one net each' if supply_ok(r['supply']) else 'MISS'}")
     return "\n".join(lines)
 
 

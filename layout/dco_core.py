@@ -2,8 +2,13 @@
 
 Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
      klayout -zz -r layout/dco_core.py -rd out=build/layout/dco_core.gds [-rd fault=NAME]
-fault: none | open_msb_switch | short_base | cut_switch_spacing | wide_mirror (each one small edit of the
-reference; wide_mirror: the IREF mirror drawn 0.5 um wider, in layout only).
+fault: none or one of FAULTS, each one small edit of the reference: open_msb_switch, short_base,
+cut_switch_spacing; wide_mirror: the IREF mirror drawn 0.5 um wider, in layout only; cut_vss_trunk: every
+Metal1 VSS run (tie lines, buses) cut between the coarse bank and the core, each side keeping its ties;
+no_ptap: the bias cell's ptap1 left out; coarse_switch_finger: the coarse switch drawn with a fifth finger
+and long_fine_rhigh: the fine rhigh 1 um longer, both in layout only; iref_on_vss: the IREF pin label on
+the VSS strap; short_pn_tm1: a TopMetal1 strap from the P bus to the N bus; cut_tm1_m5_spacing: two
+TopMetal1 boxes and two Metal5 boxes beside the cell, each pair closer than its spacing rule.
 
 Floorplan (x right, y up; the tank axis is y = 0, P above, N below, mirror images of each other):
   [coarse bank: bit 4 .. bit 0] [core: cfp | pair over bias | cfn] [fine bank: F_0 .. F_62]
@@ -29,7 +34,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dotank import design  # noqa: E402
 from dotank.cdl import NPN_EMITTER  # noqa: E402
 
-FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing", "wide_mirror")
+FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing", "wide_mirror", "cut_vss_trunk",
+          "no_ptap", "coarse_switch_finger", "long_fine_rhigh", "iref_on_vss", "short_pn_tm1",
+          "cut_tm1_m5_spacing")
 GRID = 0.005
 L = {  # layer name -> (layer, datatype)
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "M1": (8, 0),
@@ -263,7 +270,7 @@ def mos(d, cell, p, x0, ytop, s_bus_h, s_gap):
                 dstrips=dx)
 
 
-def bias_cell(d, sz):
+def bias_cell(d, sz, ptap=True):
     """Mirror (left) and tail (right): shared gate bar (IREF) on top, sources to one M1 bus (VSS) below,
     a ptap1 on the bus. Drawn gate-up; the core places it mirrored (bus up against the tie line)."""
     cell = d.ly.create_cell("dco_bias")
@@ -279,9 +286,10 @@ def bias_cell(d, sz):
     xd = m["dstrips"][0]
     d.box(cell, "M1", xd - 0.08, m["dbar"][1], xd + 0.08, m["gbar"][3])           # diode
     bus = d.box(cell, "M1", m["bus"][0] - 0.5, m["bus"][1], t["bus"][2] + 0.5, m["bus"][3])
-    tap = d.pcell("ptap1", w=um(sz["ptap"]["w"]), l=um(sz["ptap"]["l"]))
-    tb = tap.dbbox()
-    d.place(cell, tap, (t["x0"] + t["x1"]) / 2 - tb.center().x, (bus[1] + bus[3]) / 2 - tb.center().y)
+    if ptap:
+        tap = d.pcell("ptap1", w=um(sz["ptap"]["w"]), l=um(sz["ptap"]["l"]))
+        tb = tap.dbbox()
+        d.place(cell, tap, (t["x0"] + t["x1"]) / 2 - tb.center().x, (bus[1] + bus[3]) / 2 - tb.center().y)
     for xt in ((m["x0"] + m["x1"]) / 2, t["x1"] - 2.0):   # plain ties at both ends (latch-up LU.b)
         tie(d, cell, xt - 1.5, bus[1] + 0.2, xt + 1.5, bus[3] - 0.2)
     out["bus"] = bus
@@ -312,8 +320,13 @@ def build(fault="none", sz=None):
     if fault not in FAULTS:
         raise SystemExit(f"error: unknown fault '{fault}' (one of {', '.join(FAULTS)})")
     sz = sz or design.CORE
-    if fault == "wide_mirror":                            # a size change the schematic does not have
+    if fault == "wide_mirror":                            # size changes the schematic does not have
         sz = dict(sz, mirror=dict(sz["mirror"], w=sz["mirror"]["w"] + 0.5e-6))
+    if fault == "coarse_switch_finger":
+        sw = sz["coarse"]["sw"]
+        sz = dict(sz, coarse=dict(sz["coarse"], sw=dict(sw, w=sw["w"] * (sw["ng"] + 1) / sw["ng"], ng=sw["ng"] + 1)))
+    if fault == "long_fine_rhigh":
+        sz = dict(sz, fine=dict(sz["fine"], rb=dict(sz["fine"]["rb"], l=sz["fine"]["rb"]["l"] + 1e-6)))
     ly = pya.Layout()
     ly.dbu = 0.001
     d = Drawer(ly)
@@ -354,7 +367,7 @@ def build(fault="none", sz=None):
 
     # core
     pair, e = pair_cell(d, sz, fault)
-    bias, bo = bias_cell(d, sz)
+    bias, bo = bias_cell(d, sz, ptap=fault != "no_ptap")
     pbb, bbb = pair.dbbox(), bias.dbbox()
     xcfp = xc_end + 1.0
     _, xcfp1, cfl = fixed_cap(d, top, sz, xcfp, 1, bus_far)
@@ -437,12 +450,28 @@ def build(fault="none", sz=None):
             for a, b in spans:
                 d.array(top, "Via2", a, ypin[0] + 0.05, b, ypin[1] - 0.05, 0.19, 0.29)
             d.label(top, "M2", pin, bar)
-    d.label(top, "M3", "IREF", iref_pin)
+    d.label(top, "M3", "IREF", iref_pin) if fault != "iref_on_vss" else \
+        d.label(top, "M2", "IREF", (xstrap[0], ybus, xstrap[1], ybus + 3.0))
     y0, y1 = band["coarse"]
     d.label(top, "TM1", "P", (xmid - 2, y0, xmid + 2, y1))
     d.label(top, "TM1", "N", (xmid - 2, -y1, xmid + 2, -y0))
     d.label(top, "TM1", "VDD", (xmid - 2, ycd + cdl / 2 - 2, xmid + 2, ycd + cdl / 2 + 2))
     d.label(top, "M2", "VSS", (xstrap[0], -ybus - 3.0, xstrap[1], -ybus))
+    if fault == "short_pn_tm1":               # P to N across the axis, over the last fine tile
+        y1 = band["fine"][1]
+        d.box(top, "TM1", xend - 1.0 - PITCH["fine"] / 2 - 1.0, -y1, xend - 1.0 - PITCH["fine"] / 2 + 1.0, y1)
+    if fault == "cut_tm1_m5_spacing":         # beside the cell: TopMetal1 0.5 um apart, Metal5 0.1 um apart
+        x0 = xstrap_r[1] + 5.0
+        d.box(top, "TM1", x0, -2.0, x0 + 3.0, 2.0)
+        d.box(top, "TM1", x0 + 3.5, -2.0, x0 + 6.5, 2.0)
+        d.box(top, "M5", x0, 4.0, x0 + 2.0, 6.0)
+        d.box(top, "M5", x0 + 2.1, 4.0, x0 + 4.1, 6.0)
+    if fault == "cut_vss_trunk":              # a 1 um gap through the top cell's Metal1 beside the fixed cap
+        m1 = top.shapes(d.idx["M1"])
+        cut = pya.Region(pya.DBox(xc_end + 0.2, -ybus - 10, xc_end + 1.2 - 0.2, ybus + 10).to_itype(ly.dbu))
+        kept = pya.Region(m1) - cut
+        m1.clear()
+        m1.insert(kept)
     return ly
 
 

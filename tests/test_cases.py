@@ -50,3 +50,16 @@ def test_layout_only_size_miss_is_one_property(reports):
     assert len(ref) == len(bad) and len(diff) == 2, diff
     assert [d.split()[:5] for d in diff][0] == [d.split()[:5] for d in diff][1]
     assert {w for d in diff for w in d.split() if w.startswith("W=")} == {"W=4u", "W=4.5u"}
+
+
+def test_spacing_cut_is_caught_by_rule(reports):
+    """cut_tm1_m5_spacing: the kit deck finds exactly the two planted spacing violations."""
+    assert reports["cut_tm1_m5_spacing"]["drc"]["by_rule"] == {"TM1.b": 1, "M5.b": 1}
+
+
+def test_vss_trunk_cut_is_caught_in_metal(reports):
+    """cut_vss_trunk: VSS falls apart into two metal nets, the cut-off one holding substrate ties, which
+    LVS joins through the substrate (it matches); the supply-net check names it."""
+    vss = reports["cut_vss_trunk"]["supply"]["VSS"]
+    assert vss["nets"] == 2 and 0 < vss["ties_off"] < vss["ties"]
+    assert reports["cut_vss_trunk"]["lvs"]["match"]

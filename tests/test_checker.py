@@ -206,3 +206,14 @@ def test_one_drc_error_or_one_lvs_miss_fails():
         assert ("drc" not in flow.failed_checks(report, verdicts)) == ok
     report = dict(drc=dict(count=0, by_rule={}), lvs=dict(match=False))
     assert flow.failed_checks(report, verdicts) == ["lvs"]
+
+
+def test_case_prints_only_measured_misses():
+    """A case that ran tt alone lists a failure only for what it measured and missed, never 'not
+    measured' for the corners and views it left out; the reference's gate still fails those."""
+    sp = spec.load()
+    verdicts = checker.evaluate(sp, {"pre": {"tt": _fig(amp=250.0)}})
+    _, failures = checker.gate(verdicts, [], measured_only=True)
+    assert [x.split(":")[0] for x in failures] == ["amplitude"] and "not measured" not in failures[0]
+    _, failures = checker.gate(verdicts, [])
+    assert any("not measured" in x for x in failures)

@@ -137,3 +137,10 @@ def test_coarse_step_below_fine_range_less_band(reports, view):
         fine_range = t[core.tag((cc, 0))][0] - t[core.tag((cc, nf))][0]
         assert min(steps) > 0, (view, c)
         assert max(steps) < fine_range - (hi - lo) * 1e9, (view, c, max(steps), fine_range)
+
+
+def test_supply_nets_in_metal(reports):
+    """Each supply of the reference layout is one net in metal alone, and every substrate tie (the ptap1
+    and the plain ties) sits on the VSS net."""
+    sup = reports["ref"]["supply"]
+    assert flow.supply_ok(sup) and sup["VSS"]["ties"] > 300
