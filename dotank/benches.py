@@ -82,14 +82,15 @@ def hbt_nodes(dut):
 def values(corner, code, dut, sz, coil=design.COIL, tmax=TMAX):
     (c1, e1), (c2, e2) = hbt_nodes(dut)
     return dict(VCE1=f"v({c1})-v({e1})", VCE2=f"v({c2})-v({e2})", MOS=corner["mos"], HBT=corner["hbt"],
-                CAP=corner["cap"], RES=corner["res"], TEMP=corner["temp"], DUT=str(Path(dut).resolve()),
+                CAP=corner["cap"], RES=corner["res"], DIO=corner["dio"], TEMP=corner["temp"], DUT=str(Path(dut).resolve()),
                 XDUT=dut_line(sz), GATES=gate_sources(sz, code), VDD=design.VDD, IREF=sz["iref"],
                 **tank.coil_pi(coil),
                 TSTOP=TSTOP, TWIN=TWIN, TMC=TMC, TMCW=TMCW, TMAX=tmax, TMCMAX=TMCMAX, WAVE="* no waveform")
 
 
 def mc_values(corner, vals):
-    """The corner's *_mismatch sections (device mismatch on top of the corner)."""
+    """The corner's *_mismatch sections (device mismatch on top of the corner; the antenna diodes, which
+    have no mismatch section and sit on gate lines a source drives, keep the corner's)."""
     return dict(vals, MOS=corner["mos"] + "_mismatch", HBT=corner["hbt"] + "_mismatch",
                 CAP=corner["cap"] + "_mismatch", RES=corner["res"] + "_mismatch")
 

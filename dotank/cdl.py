@@ -2,7 +2,8 @@
 
 Each X instance of a kit model becomes the element letter the LVS reader expects:
   sg13_lv_nmos -> M (W total, L), npn13G2 -> Q (le, we, Nx), cap_cmim -> C (w, l),
-  rhigh -> R (3 terminals, w, l), ptap1 -> R (tap, A and P from w, l).
+  rhigh -> R (3 terminals, w, l), ptap1 -> R (tap, A and P from w, l), dantenna -> D (anode, cathode;
+  A and P from w, l).
 Own subcircuits are flattened into the top cell (instance path joined by '.'), so LVS
 compares one circuit and no own cell can become a black box.
 """
@@ -10,7 +11,7 @@ import re
 
 from dotank import design
 
-LETTER = {"sg13_lv_nmos": "M", "npn13G2": "Q", "cap_cmim": "C", "rhigh": "R", "ptap1": "R"}
+LETTER = {"sg13_lv_nmos": "M", "npn13G2": "Q", "cap_cmim": "C", "rhigh": "R", "ptap1": "R", "dantenna": "D"}
 # npn13G2 is a fixed-geometry HBT: its PCell draws emitters 0.07 um x 0.9 um, which LVS extracts as
 # we/le (the model's own defaults, 0.12 x 0.96, are not drawable and do not scale the model). The Hdl21
 # netlist leaves them to the model, so they are added here; the layout draws the same values.
@@ -100,7 +101,8 @@ def device_line(name, nets, model, p):
     if model == "rhigh":
         return f"R{name} {n} {model} w={_fmt(_num(p['w']))} l={_fmt(_num(p['l']))} m={_fmt(m)}"
     w, l = _num(p["w"]), _num(p["l"])
-    return f"R{name} {n} {model} A={_fmt(w * l)} P={_fmt(2 * (w + l))}"
+    letter = LETTER[model]
+    return f"{letter}{name} {n} {model} A={_fmt(w * l)} P={_fmt(2 * (w + l))}"
 
 
 def _flatten(subckts, name, prefix, netmap, out):
@@ -134,7 +136,15 @@ def spice_to_cdl(text, top=None):
 # the layout's devices for simulation: KLayout LVS netlist (letters, as extracted) -> ngspice X lines
 R_SHORT = 1e-3        # ohm: the metal of a short between two pins in the layout
 SIM_PARAMS = {"sg13_lv_nmos": ("w", "l", "as", "ad", "ps", "pd"), "npn13G2": ("nx",), "cap_cmim": ("w", "l"),
-              "rhigh": ("w", "l"), "ptap1": ()}
+              "rhigh": ("w", "l"), "ptap1": (), "dantenna": ("w", "l")}
+
+
+def area_wl(params):
+    """w, l (m) of a rectangular device LVS reports by area A and perimeter P: w + l = P/2, w l = A."""
+    a, p = num(params["a"]), num(params["p"])
+    half = p / 4
+    d = max(half * half - a, 0.0) ** 0.5
+    return half + d, half - d
 
 
 def lvs_flat(text, top):
@@ -192,6 +202,8 @@ def lvs_to_spice(text, top, pins):
         if model not in SIM_PARAMS:
             raise CdlError(f"no simulation model for layout device {name} ({model})")
         nets = [alias.get(n) or n.replace("|", "_") for n in nets]
+        if model == "dantenna" and "w" not in params:
+            params = dict(params, **dict(zip(("w", "l"), (f"{v:.6g}" for v in area_wl(params)))))
         ps = " ".join(f"Nx={int(num(params[k]))}" if k == "nx" else f"{k}={num(params[k]):.6g}"
                       for k in SIM_PARAMS[model] if k in params)
         for k in range(int(num(params.get("m", "1")))):

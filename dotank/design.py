@@ -29,6 +29,7 @@ CORE = dict(
     coarse=None, fine=None,                               # the banks: Lab 3, below
     cdec=dict(w=20e-6, l=20e-6),
     ptap=dict(w=0.78e-6, l=0.78e-6),
+    antenna=dict(w=0.78e-6, l=0.78e-6),                   # dantenna on each fine gate line (Ant.b)
 )
 
 

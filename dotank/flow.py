@@ -242,7 +242,8 @@ def signoff_text(report):
     drc, lvs = report["drc"], report["lvs"]
     if drc:
         rules = ", ".join(f"{k} {v}" for k, v in drc["by_rule"].items())
-        lines.append(f"- DRC (kit deck, full, no density): {drc['count']} violations{' (' + rules + ')' if rules else ''}")
+        lines.append(f"- DRC (kit deck: every FEOL and BEOL table, antenna rules, no density): {drc['count']} "
+                     f"violations{' (' + rules + ')' if rules else ''}")
     if lvs:
         lines.append(f"- LVS (kit deck, deep): {'match' if lvs['match'] else 'NO MATCH'}")
     if report.get("supply"):

@@ -23,6 +23,11 @@ class TapParams:
 
 PTAP1 = h.ExternalModule(name="ptap1", port_list=[h.Port(name="a"), h.Port(name="b")],
                          paramtype=TapParams, desc="ihp-sg13g2 ptap1 substrate tie")
+# dantenna (n+ diode in the substrate, anode a to the substrate, cathode c) is not in ihp-hdl21 either:
+# the antenna diode of each fine gate line (the kit's antenna rules, Ant.b: a fine switch's gate is too
+# small for its gate line's metal without a diode).
+DANTENNA = h.ExternalModule(name="dantenna", port_list=[h.Port(name="a"), h.Port(name="c")],
+                            paramtype=TapParams, desc="ihp-sg13g2 dantenna antenna diode")
 
 
 def _mos(p):
@@ -37,11 +42,12 @@ def _res(p):
     return RHIGH(IhpResParams(w=p["w"], l=p["l"]))
 
 
-def unit_cell(name, s):
+def unit_cell(name, s, diode=None):
     """One unit cell of a switched-capacitor bank: a cmim from each tank port to its switch node, the
     nmos switch between the two switch nodes, and an rhigh from each switch node to VSS (the switch's
     drain/source bias). Every unit has its own switch nodes, so each settles with the unit's time
-    constant, rhigh times the unit's capacitance; a coarse bit is 2**b of these with their gates tied."""
+    constant, rhigh times the unit's capacitance; a coarse bit is 2**b of these with their gates tied.
+    diode: the size of an antenna diode on the gate (a fine unit's), or None."""
     @h.module
     class Unit:
         p, n, g, vss = h.Ports(4)
@@ -51,6 +57,8 @@ def unit_cell(name, s):
         sw = _mos(s["sw"])(d=xp, g=g, s=xn, b=vss)
         rp = _res(s["rb"])(p=xp, n=vss, b=vss)
         rn = _res(s["rb"])(p=xn, n=vss, b=vss)
+    if diode:
+        Unit.add(DANTENNA(TapParams(w=diode["w"], l=diode["l"]))(a=Unit.vss, c=Unit.g), name="da")
     Unit.name = name
     return Unit
 
@@ -62,7 +70,7 @@ def core(sz=None):
     sz = sz or design.CORE
     nb, nf = sz["coarse"]["bits"], sz["fine"]["units"]
     cunit = unit_cell("bank_coarse_unit", sz["coarse"])
-    funit = unit_cell("bank_fine_unit", sz["fine"])
+    funit = unit_cell("bank_fine_unit", sz["fine"], sz.get("antenna"))
 
     @h.module
     class DcoCore:

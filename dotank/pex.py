@@ -24,7 +24,7 @@ from collections import Counter
 from pathlib import Path
 
 from dotank import design
-from dotank.cdl import CdlError, lvs_flat, num, spice_lines
+from dotank.cdl import CdlError, area_wl, lvs_flat, num, spice_lines
 from dotank.fingers import merge_fingers
 from dotank.plates import tie_plates
 from dotank.reduce import reduce_subckt
@@ -93,7 +93,8 @@ def device_key(model, params):
         return (model, int(num(p.get("nx", "1"))))
     if model == "ptap1":
         return (model,)
-    return (model, round(num(p["w"]) * 1e9), round(num(p["l"]) * 1e9))
+    w, l = (num(p["w"]), num(p["l"])) if "w" in p else area_wl(p)
+    return (model, round(w * 1e9), round(l * 1e9))
 
 
 # ---- the HBT stubs -------------------------------------------------------------------------

@@ -62,11 +62,12 @@ def count_lyrdb(path):
 
 
 def drc(gds, rundir=None, topcell=TOPCELL):
-    """Full kit deck without density. Returns dict(count, by_rule, rundir, seconds)."""
+    """The kit deck: every FEOL and BEOL rule and the antenna rules (--antenna), without density (density
+    and fill only on a finished tile). Returns dict(count, by_rule, rundir, seconds)."""
     gds = _need(gds, "layout")
     rundir = _rundir(rundir, "drc", gds)
     cmd = [_python(), str(KLAYOUT_DIR / "tech" / "drc" / "run_drc.py"), f"--path={gds}",
-           f"--run_dir={rundir}", f"--topcell={topcell}", "--no_density", f"--mp={MP}"]
+           f"--run_dir={rundir}", f"--topcell={topcell}", "--no_density", "--antenna", f"--mp={MP}"]
     t0 = time.time()
     with open(rundir / "run_drc.out", "w") as log:
         rc = subprocess.run(cmd, env=_env(rundir), stdout=log, stderr=subprocess.STDOUT).returncode
@@ -74,6 +75,8 @@ def drc(gds, rundir=None, topcell=TOPCELL):
     dbs = sorted(rundir.glob("*_full.lyrdb"))
     if not dbs:
         raise RuntimeError(f"DRC produced no *_full.lyrdb (exit {rc}); see {rundir / 'run_drc.out'}")
+    if not any(rundir.glob("*_antenna.log")):             # the antenna table writes into the full database
+        raise RuntimeError(f"DRC ran no antenna rules; see {rundir / 'run_drc.out'}")
     counts = count_lyrdb(dbs[0])
     n = sum(counts.values())
     if rc not in (0, 1) or (rc == 1) != (n > 0):

@@ -5,7 +5,7 @@ from pathlib import Path
 SPEC = Path(__file__).resolve().parent.parent / "specs" / "dco.toml"
 FIELDS = ("id", "kind", "text", "brief", "unit", "direction", "corners", "revision")
 DIRECTIONS = ("min", "max", "cover")
-CORNER_KEYS = ("mos", "hbt", "cap", "res", "temp", "rc")
+CORNER_KEYS = ("mos", "hbt", "cap", "res", "dio", "temp", "rc")
 
 
 class SpecError(ValueError):

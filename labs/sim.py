@@ -5,7 +5,8 @@ from dotank import ngspice, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "labs"
-LIBS = {"mos": "cornerMOSlv.lib", "hbt": "cornerHBT.lib", "cap": "cornerCAP.lib", "res": "cornerRES.lib"}
+LIBS = {"mos": "cornerMOSlv.lib", "hbt": "cornerHBT.lib", "cap": "cornerCAP.lib", "res": "cornerRES.lib",
+        "dio": "cornerDIO.lib"}
 
 
 def corner(name):

@@ -136,10 +136,11 @@ def tie(d, cell, x0, y0, x1, y1):
 
 
 # ---------------------------------------------------------------- one bank unit (tile)
-def tile_cell(d, name, s, pitch, yr0, fault=None):
+def tile_cell(d, name, s, pitch, yr0, fault=None, diode=None):
     """One unit cell: cp (P bus side) and cn, the switch on the axis, rp and rn. Origin: tile's left edge
     on the axis. fault: None | 'open' (drain not stacked to cp) | 'spacing' (gate bar grown into the
-    strips). Returns the cell and the gate line's x span."""
+    strips); diode: the size of the gate line's antenna diode (dantenna under the gate stack), or None.
+    Returns the cell and the gate line's x span."""
     cell = d.ly.create_cell(name)
     cw, cl = s["cap"]["w"] * 1e6, s["cap"]["l"] * 1e6
     ng = int(s["sw"]["ng"])
@@ -190,6 +191,13 @@ def tile_cell(d, name, s, pitch, yr0, fault=None):
         d.box(cell, "M1", gx0, -h - 0.23, gx1, -h - 0.10)
     gy1 = -h - 0.23
     d.stack(cell, (xg - 0.05, gy1 - 0.5, xg + 0.35, gy1), "M1", "M3")
+    if diode:                   # dantenna below the gate stack, its cathode's Metal1 up into the stack
+        da = d.pcell("dantenna", w=um(diode["w"]), l=um(diode["l"]))
+        yd = snap(gy1 - 0.5 - 1.2 - diode["l"] * 1e6)
+        d.place(cell, da, xg - 0.2, yd)
+        ld = diode["l"] * 1e6                 # Metal1 over the contacts with the endcap enclosure (M1.c1),
+        d.box(cell, "M1", xg - 0.2 + 0.07, yd + 0.07, xg - 0.2 + ld - 0.07, yd + ld - 0.07)   # which the
+        d.box(cell, "M1", xg, yd + 0.14, xg + 0.3, gy1 - 0.5)          # PCell's own Metal1 misses here
     d.box(cell, "M3", xg, -yr0, xg + 0.3, gy1 - 0.5)
     # rp and rn: near head (switch node) at |y| = yr0, body straight out, far head to VSS
     r = d.pcell("rhigh", w=um(s["rb"]["w"]), l=um(s["rb"]["l"]))
@@ -337,7 +345,7 @@ def build(fault="none", sz=None):
     ytie = (snap(bus_far + 0.8), snap(bus_far + 0.8 + TIE))
     yr0 = snap(ytie[1] + 1.5)                             # near head of every rhigh
 
-    ftile, fg, frl = tile_cell(d, "bank_fine_unit", sz["fine"], PITCH["fine"], yr0)
+    ftile, fg, frl = tile_cell(d, "bank_fine_unit", sz["fine"], PITCH["fine"], yr0, diode=sz.get("antenna"))
     ctile, cg, crl = tile_cell(d, "bank_coarse_unit", sz["coarse"], PITCH["coarse"], yr0)
     cfault = {"open_msb_switch": "open", "cut_switch_spacing": "spacing"}.get(fault)
     ctile_f = tile_cell(d, f"bank_coarse_unit_{cfault}", sz["coarse"], PITCH["coarse"], yr0, cfault)[0] \

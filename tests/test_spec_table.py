@@ -51,7 +51,8 @@ def test_missing_table_named():
 def test_corners_are_kit_sections(kit_root):
     """Every corner names sections that exist in the kit's corner libraries (and their *_mismatch
     twins, which the Monte Carlo uses), at the temperatures the kit's corners are meant for."""
-    libs = {"mos": "cornerMOSlv.lib", "hbt": "cornerHBT.lib", "cap": "cornerCAP.lib", "res": "cornerRES.lib"}
+    libs = {"mos": "cornerMOSlv.lib", "hbt": "cornerHBT.lib", "cap": "cornerCAP.lib", "res": "cornerRES.lib",
+            "dio": "cornerDIO.lib"}
     sections = {}
     for key, lib in libs.items():
         text = (kit_root / "libs.tech" / "ngspice" / "models" / lib).read_text()
@@ -60,10 +61,11 @@ def test_corners_are_kit_sections(kit_root):
     for name, c in corners.items():
         for key in libs:
             assert c[key] in sections[key], (name, key, c[key])
-            assert c[key] + "_mismatch" in sections[key], (name, key)
+            assert key == "dio" or c[key] + "_mismatch" in sections[key], (name, key)
     assert {n: c["temp"] for n, c in corners.items()} == {"tt": 27, "slow": 125, "fast": -40}
     assert (corners["slow"]["mos"], corners["fast"]["mos"]) == ("mos_ss", "mos_ff")
     assert (corners["slow"]["cap"], corners["fast"]["cap"]) == ("cap_wcs", "cap_bcs")
+    assert (corners["slow"]["dio"], corners["fast"]["dio"]) == ("dio_ss", "dio_ff")
 
 
 def test_open_entry_with_unknown_view(tmp_path):

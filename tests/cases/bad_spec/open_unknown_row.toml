@@ -7,6 +7,7 @@ mos = "mos_tt"
 hbt = "hbt_typ"
 cap = "cap_typ"
 res = "res_typ"
+dio = "dio_tt"
 temp = 27
 
 [[row]]

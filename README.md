@@ -44,7 +44,10 @@ decoder is digital and outside the core).
 A unit cell (coarse or fine) is a cap_cmim from each tank port to its switch node, an sg13_lv_nmos
 switch between the two switch nodes and an rhigh from each switch node to VSS (the switch's drain/source
 bias); a coarse bit is 2^b coarse unit cells with their gates tied (each with its own switch, 12 um in 4
-fingers, as drawn). The cross-coupled npn13G2 pair (Nx = 4) sits on an sg13_lv_nmos tail mirrored from
+fingers, as drawn). Each fine unit also has a dantenna (0.78 um x 0.78 um n+ diode to the substrate) on
+its gate: the fine switch's gate (0.17 um2) is too small for its gate line's metal under the kit's antenna
+rules (Ant.b, ratio 200 without a diode: the reference drew 63 violations at each of Metal3 to TopMetal2
+until the diodes came; with one the limit is Ant.e, 20000). The cross-coupled npn13G2 pair (Nx = 4) sits on an sg13_lv_nmos tail mirrored from
 IREF; two anti-parallel cap_cmim form the fixed tank cap. The spiral is outside the LVS cell: benches
 attach a stated coil pi-model at P/N (`benches/coil.inc`: L = 4.0 nH differential with centre tap,
 series loss for Q = 12 at 1.83 GHz, 50 fF to substrate per side).
@@ -146,7 +149,13 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
    of a coarse bit). Cell 598 um x 373 um (0.223 mm2); the datasheet shows it. Every KLayout run (layout, DRC, LVS,
    extraction) gets a temp folder of its own (`TMPDIR`): the kit's PCell library writes and removes
    fixed-name files in the temp folder, and two runs at once raced there.
-2. **DRC** with the kit's `run_drc.py` (full deck, no density: density only on a finished tile).
+2. **DRC** with the kit's `run_drc.py`: every FEOL and BEOL table and the antenna rules (`--antenna`:
+   the kit runs them only when asked; the run fails unless its antenna log is there), no density
+   (`--no_density`: density and fill only on a finished tile). **Supply nets** (`dotank/supplynet.py`,
+   with every layout): each supply is one net in metal alone, without the substrate (Metal1 to
+   TopMetal2 and their vias; the contacts only where they land on a substrate tie), and the VSS net holds
+   every substrate tie. LVS joins VSS through the substrate ties, so a VSS trunk cut between two parts
+   that both hold ties passes LVS; this check fails it.
 3. **LVS** with the kit's `run_lvs.py --run_mode=deep`, verdict read from its report; own cells are
    flattened in the CDL, and a subcircuit call left in the layout netlist fails it.
 4. **Devices** (fault cases only): the benches on the devices and connections the LVS run extracted
@@ -188,7 +197,13 @@ runs only the steps its checks need: tail at half width (amplitude; schematic at
 in layout (LVS, and coverage at the fast corner, which needs the MSB: devices view), shorted pair base
 nets in layout (LVS and start-up: devices view), cut switch spacing (DRC), the IREF mirror 0.5 um wider
 in layout only (LVS: one device-size miss, the netlist unchanged; a test holds the two layout netlists to
-that one difference). A case fails a row only on a measured miss. A malformed case, an unknown block or fault, sizes with layout steps (the layout draws
+that one difference), a VSS trunk cut between the coarse bank and the core (the supply-net check: VSS
+falls into two metal nets, 204 of its 356 tie contacts off the pin's net; LVS matches through the
+substrate), the bias cell's ptap1 left out, the coarse switch with a fifth finger and the fine rhigh 1 um
+longer in layout only, the IREF label on the VSS strap (each LVS), P shorted to N by a TopMetal1 strap
+(LVS, and start-up and amplitude in the devices view at tt), a TopMetal1 pair 0.5 um apart and a Metal5
+pair 0.1 um apart beside the cell (DRC: TM1.b 1, M5.b 1). A case fails a row only on a measured miss, and
+prints only those (a case left corners or views out: nothing "not measured"). A malformed case, an unknown block or fault, sizes with layout steps (the layout draws
 the reference sizes) or a step without the step it needs is refused in one line.
 
 ## Labs (labs/)
