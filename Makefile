@@ -32,7 +32,7 @@ $(VENV_PEX): env/requirements-pex.txt
 
 # grade a lab submission: make check-lab LAB=1 SUBMISSION=labs/lab1_bias/student.py
 check-lab: $(VENV)
-	@test -n "$(wildcard labs/lab$(LAB)_*/checker.py)" || { echo "make check-lab: no lab '$(LAB)' (LAB=1 to 4)"; exit 2; }
+	@test -n "$(wildcard labs/lab$(LAB)_*/checker.py)" || { echo "make check-lab: no lab '$(LAB)' (LAB=1 to 5)"; exit 2; }
 	@test -f "$(SUBMISSION)" || { echo "make check-lab: no submission file '$(SUBMISSION)'"; exit 2; }
 	$(VENV) -m pytest -q -p no:cacheprovider $(wildcard labs/lab$(LAB)_*/checker.py) --submission $(SUBMISSION)
 

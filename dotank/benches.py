@@ -21,6 +21,8 @@ TMAX, TMCMAX = "4p", "16p"                         # largest time step: start-up
                                                    # 0.4 MHz), Monte Carlo (amplitude and current only)
 TUNE_F = (0.9, 1.0, 1.1)                           # AC points of the tuning sweep, times the code's estimate
 PUSH = 0.05                                        # supply pushing: the start-up transient at VDD (1 -+ PUSH)
+TSHORT, TSHORTW = 50e-9, 25e-9                     # a short start-up transient (frequency over 41 periods
+                                                   # from 25 ns): supply pushing, the labs' checkers
 
 
 def cores():

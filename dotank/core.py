@@ -142,7 +142,8 @@ def run(dut, sz, corners, rundir, mc=None, step=True, log=print, push=False):
 def at_code(dut, sz, corners, picks, rundir, out, step, push=False):
     """At each corner's coarse code (picks: {corner: code}): the fine tuning sweep (AC), transients at
     the codes in use (and at fine count 1 with step), the loop gain at the codes in use; with push, the
-    transient at the coarse code, fine bank off, at VDD (1 - PUSH) and (1 + PUSH) too."""
+    transient at the coarse code, fine bank off, at VDD (1 - PUSH) and (1 + PUSH) too (the short one:
+    its frequency is all it gives)."""
     work = [w for cn in picks
             for w in benches.tune_jobs(dut, sz, corners[cn], rundir / cn, fine_codes(sz, picks[cn]), 1,
                                        f"_fine{picks[cn]}")]
@@ -155,7 +156,8 @@ def at_code(dut, sz, corners, picks, rundir, out, step, push=False):
                 vals["WAVE"] = f"wrdata {WAVE} vd"
             jobs.append(("tran", rundir / cn / f"tran_{tag(code)}", vals, (cn, "tran", tag(code))))
         for side, k in (("lo", -1), ("hi", 1)) if push else ():
-            vals = dict(benches.values(corner, (cc, 0), dut, sz), VDD=design.VDD * (1 + k * benches.PUSH))
+            vals = dict(benches.values(corner, (cc, 0), dut, sz), VDD=design.VDD * (1 + k * benches.PUSH),
+                        TSTOP=benches.TSHORT, TWIN=benches.TSHORTW)
             jobs.append(("tran", rundir / cn / f"push_{side}", vals, (cn, "push", side)))
         for code in codes_in_use(sz, cc):
             f0 = out[cn]["tune"][tag(code)][0]

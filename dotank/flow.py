@@ -27,7 +27,7 @@ STEPS = ("pre", "layout", "drc", "lvs", "devices", "post")
 LAYOUT_STEPS = ("layout", "drc", "lvs", "devices", "post")
 FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing", "wide_mirror", "cut_vss_trunk",
           "no_ptap", "coarse_switch_finger", "long_fine_rhigh", "iref_on_vss", "short_pn_tm1",
-          "cut_tm1_m5_spacing")
+          "cut_tm1_m5_spacing", "no_antenna_diode")
 CHECKS = ("drc", "lvs", "supply")
 BLOCKS = {"dco_core": design.CORE}
 

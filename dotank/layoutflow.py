@@ -18,11 +18,12 @@ def _klayout(script, args, rundir, what):
     return proc.returncode
 
 
-def layout(gds, cell, fault="none"):
-    """Draw the cell (layout/<cell>.py) with one planted fault, or none, into gds."""
+def layout(gds, cell, fault="none", script=None):
+    """Draw the cell (layout/<cell>.py, or another KLayout script: a Lab 5 submission) with one planted
+    fault, or none, into gds."""
     gds = Path(gds).resolve()
     gds.parent.mkdir(parents=True, exist_ok=True)
-    script = ROOT / "layout" / f"{cell}.py"
+    script = Path(script).resolve() if script else ROOT / "layout" / f"{cell}.py"
     if not script.is_file():
         raise RuntimeError(f"layout: no layout script for cell {cell} ({script.name})")
     rc = _klayout(script, dict(out=gds, fault=fault), gds.parent, "layout")

@@ -7,6 +7,7 @@ Each test of a checker is one named check; the summary at the end shows the subm
 beside the limits. Runs go to build/labs/lab<N>/<submission name>/ (nothing the student wrote is touched).
 """
 import importlib.util
+import shutil
 import sys
 from pathlib import Path
 
@@ -41,11 +42,27 @@ def load(path):
 
 
 def pytest_configure(config):
-    """Load the submission before any check runs: bad input stops the checker with one line."""
+    """Load the submission before any check runs: bad input stops the checker with one line. A layout
+    submission (Lab 5: a KLayout script, run by klayout itself) is only read and compiled here."""
     path = config.getoption("--submission")
     if not path:
         raise pytest.UsageError("checker: give the submission: --submission PATH (make check-lab SUBMISSION=PATH)")
-    config.submission = load(path)
+    if any("lab5_layout" in str(a) for a in config.args):
+        config.submission = compiled(path)
+    else:
+        config.submission = load(path)
+
+
+def compiled(path):
+    """A script submission's path, once it compiles; a missing or broken file is one line."""
+    p = Path(path)
+    if not p.is_file():
+        raise pytest.UsageError(f"submission: no file {p}")
+    try:
+        compile(p.read_text(), str(p), "exec")
+    except SyntaxError as err:
+        raise pytest.UsageError(f"submission {p}: SyntaxError: {err.msg} (line {err.lineno})")
+    return p.resolve()
 
 
 @pytest.fixture(scope="session")
@@ -55,8 +72,12 @@ def sub(request):
 
 @pytest.fixture(scope="module")
 def rundir(request, sub):
-    """build/labs/<lab>/<submission name>: one folder per checker run (the checker module's LAB)."""
-    return sim.BUILD / request.module.LAB / Path(request.config.getoption("--submission")).stem
+    """build/labs/<lab>/<submission name>: one folder per checker run (the checker module's LAB), emptied
+    first (it holds only what the checker wrote)."""
+    d = sim.BUILD / request.module.LAB / Path(request.config.getoption("--submission")).stem
+    if d.is_dir():
+        shutil.rmtree(d)
+    return d
 
 
 def need(sub, *names):

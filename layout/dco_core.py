@@ -8,7 +8,8 @@ Metal1 VSS run (tie lines, buses) cut between the coarse bank and the core, each
 no_ptap: the bias cell's ptap1 left out; coarse_switch_finger: the coarse switch drawn with a fifth finger
 and long_fine_rhigh: the fine rhigh 1 um longer, both in layout only; iref_on_vss: the IREF pin label on
 the VSS strap; short_pn_tm1: a TopMetal1 strap from the P bus to the N bus; cut_tm1_m5_spacing: two
-TopMetal1 boxes and two Metal5 boxes beside the cell, each pair closer than its spacing rule.
+TopMetal1 boxes and two Metal5 boxes beside the cell, each pair closer than its spacing rule;
+no_antenna_diode: F_0's unit drawn without its antenna diode (the kit's antenna rules, and LVS).
 
 Floorplan (x right, y up; the tank axis is y = 0, P above, N below, mirror images of each other):
   [coarse bank: bit 4 .. bit 0] [core: cfp | pair over bias | cfn] [fine bank: F_0 .. F_62]
@@ -36,7 +37,7 @@ from dotank.cdl import NPN_EMITTER  # noqa: E402
 
 FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing", "wide_mirror", "cut_vss_trunk",
           "no_ptap", "coarse_switch_finger", "long_fine_rhigh", "iref_on_vss", "short_pn_tm1",
-          "cut_tm1_m5_spacing")
+          "cut_tm1_m5_spacing", "no_antenna_diode")
 GRID = 0.005
 L = {  # layer name -> (layer, datatype)
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "M1": (8, 0),
@@ -346,6 +347,8 @@ def build(fault="none", sz=None):
     yr0 = snap(ytie[1] + 1.5)                             # near head of every rhigh
 
     ftile, fg, frl = tile_cell(d, "bank_fine_unit", sz["fine"], PITCH["fine"], yr0, diode=sz.get("antenna"))
+    ftile0 = tile_cell(d, "bank_fine_unit_nodiode", sz["fine"], PITCH["fine"], yr0)[0] \
+        if fault == "no_antenna_diode" else ftile
     ctile, cg, crl = tile_cell(d, "bank_coarse_unit", sz["coarse"], PITCH["coarse"], yr0)
     cfault = {"open_msb_switch": "open", "cut_switch_spacing": "spacing"}.get(fault)
     ctile_f = tile_cell(d, f"bank_coarse_unit_{cfault}", sz["coarse"], PITCH["coarse"], yr0, cfault)[0] \
@@ -404,7 +407,7 @@ def build(fault="none", sz=None):
     # fine bank
     x = xcore_end + 1.0
     for k in range(nf):
-        d.place(top, ftile, x, 0)
+        d.place(top, ftile0 if k == 0 else ftile, x, 0)
         gates.append((f"F_{k}" if nf > 1 else "F", [(x + fg[0], x + fg[1])]))
         x += PITCH["fine"]
     xend = x + 1.0
@@ -493,4 +496,5 @@ def main():
     print(f"wrote {out} (fault={fault})")
 
 
-main()
+if __name__ == "__main__":      # klayout -zz -r runs it as __main__; Lab 5's student start imports it
+    main()

@@ -9,7 +9,8 @@ import pytest
 from dotank import flow, kit, spec
 
 CASES = Path(__file__).parent / "cases"
-CASE_FILES = sorted(CASES.glob("*.toml"))
+# the flow's cases: the schematic ones here, the planted layout faults as Lab 5's known-bad cases
+CASE_FILES = sorted(CASES.glob("*.toml")) + sorted((CASES / "lab5").glob("*.toml"))
 
 
 @pytest.fixture(scope="session")

@@ -10,7 +10,8 @@ CASES = Path(__file__).parent / "cases"
 REF_OF = {block: ref["name"] for block, ref in flow.REFS.items()}
 
 
-@pytest.mark.parametrize("path", sorted(CASES.glob("*.toml")), ids=lambda p: p.stem)
+@pytest.mark.parametrize("path", sorted(CASES.glob("*.toml")) + sorted((CASES / "lab5").glob("*.toml")),
+                         ids=lambda p: p.stem)
 def test_fault_is_caught(reports, path):
     case = flow.load_case(path)
     failed = reports[case["name"]]["failed"]
@@ -63,3 +64,9 @@ def test_vss_trunk_cut_is_caught_in_metal(reports):
     vss = reports["cut_vss_trunk"]["supply"]["VSS"]
     assert vss["nets"] == 2 and 0 < vss["ties_off"] < vss["ties"]
     assert reports["cut_vss_trunk"]["lvs"]["match"]
+
+
+def test_antenna_violation_is_caught(reports):
+    """no_antenna_diode: DRC fails on the antenna rules alone (Ant.b on F_0's gate line)."""
+    rules = reports["no_antenna_diode"]["drc"]["by_rule"]
+    assert rules and all(r.startswith("Ant.b_") for r in rules), rules

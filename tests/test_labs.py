@@ -15,7 +15,11 @@ from dotank import benches
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 LABS = {1: ROOT / "labs" / "lab1_bias", 2: ROOT / "labs" / "lab2_tank", 3: ROOT / "labs" / "lab3_banks",
-        4: ROOT / "labs" / "lab4_benches"}
+        4: ROOT / "labs" / "lab4_benches", 5: ROOT / "labs" / "lab5_layout"}
+# the checks a student start is graded on where it cannot fail them all (Lab 5's start has its supplies
+# wired and fails LVS; its DRC, a full deck run, and its post rows, which wait on it, are left to the
+# student: `make check-lab LAB=5` runs them all)
+START_FAILS = {5: ["lvs"]}
 OUT = ROOT / "build" / "labs" / "junit"
 
 
@@ -27,13 +31,24 @@ def submissions():
     return out
 
 
+def only(lab, path):
+    """The checks a known-bad submission or a student start is graded on in CI: the ones it must fail
+    (a case runs only what its checks need); a reference is graded on every check."""
+    if path.parent.parent == CASES:
+        return must_fail(path)
+    return START_FAILS.get(lab) if path.name == "student.py" else None
+
+
 def grade(lab, path):
     """Run the lab's checker on a submission: (exit code, {check: 'passed'|'failed'}, output)."""
     OUT.mkdir(parents=True, exist_ok=True)
     xml = OUT / f"lab{lab}_{path.stem}.xml"
     xml.unlink(missing_ok=True)
+    checks = only(lab, path)
+    select = ["-k", " or ".join(checks)] if checks else []
     proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(LABS[lab] / "checker.py"),
-                           "--submission", str(path), f"--junitxml={xml}"], cwd=ROOT, capture_output=True, text=True)
+                           "--submission", str(path), f"--junitxml={xml}", *select], cwd=ROOT, capture_output=True,
+                          text=True)
     checks = {}
     if xml.is_file():
         for tc in ET.parse(xml).getroot().iter("testcase"):
@@ -67,7 +82,8 @@ def test_reference_passes(graded, lab):
 @pytest.mark.parametrize("lab", LABS)
 def test_student_start_fails(graded, lab):
     code, checks, out = graded[(lab, LABS[lab] / "student.py")]
-    assert code != 0 and checks and all(v == "failed" for v in checks.values()), out[-3000:]
+    must = START_FAILS.get(lab, list(checks))
+    assert code != 0 and checks and all(checks.get(c) == "failed" for c in must), out[-3000:]
 
 
 @pytest.mark.parametrize("lab,path", [s for s in submissions() if s[1].parent.parent == CASES],

@@ -44,6 +44,8 @@ def _key(model, params):
         return (model, int(p["nx"]))
     if model == "ptap1":
         return (model,)
+    if model == "dantenna" and "w" not in p:                     # the CDL gives the diode's A and P
+        p["w"], p["l"] = cdl.area_wl({k.lower(): v.strip("'") for k, v in params.items()})
     return (model, round(p["w"] * 1e9), round(p["l"] * 1e9), int(p.get("ng", 1)))
 
 
@@ -66,7 +68,8 @@ def test_reference_layout_devices_are_the_schematic(reports, tmp_path):
     net = layoutflow.devices(flow.BUILD / "ref" / "layout" / "dco_core.gds", tmp_path, "dco_core")
     got = _devices(net.read_text().splitlines(), "X")
     cdl_text = (flow.BUILD / "ref" / "netlist" / "dco_core.cdl").read_text().splitlines()
-    want = _devices(cdl_text, "MQCR")
+    want = _devices(cdl_text, "MQCRD")
     assert got == want
     units = 2 ** design.CORE["coarse"]["bits"] - 1 + design.CORE["fine"]["units"]
-    assert len(got) == 2 + 2 + 2 + 1 + 1 + 5 * units     # pair, bias, fixed caps, decap, tap; 5 a unit
+    # pair, bias, fixed caps, decap, tap; 5 a unit; an antenna diode a fine unit
+    assert len(got) == 2 + 2 + 2 + 1 + 1 + 5 * units + design.CORE["fine"]["units"]

@@ -77,7 +77,8 @@ def build_block(bias, rundir):
     cc = tank.centre_coarse(sz, [x * 1e9 for x in spec.limit(ROWS["coverage"])])
     corner = spec.load()["corners"]["tt"]
     code = (cc, sz["fine"]["units"])
-    tran = benches.run_bench("tran", rundir / "tran", benches.values(corner, code, dut, sz))
+    tran = benches.run_bench("tran", rundir / "tran", dict(benches.values(corner, code, dut, sz),
+                                                           TSTOP=benches.TSHORT, TWIN=benches.TSHORTW))
     f0 = tank.f_of(tank.tank_c(sz, code))
     loop = benches.run_bench("ac_loop", rundir / "loop", core.loop_values(corner, code, dut, sz, f0))
     return dict(code=code, tran=tran, loop=loop, f0=f0, sz=sz)

@@ -87,7 +87,7 @@ def slow_benches(block, rundir):
     f0 = s["tune"][core.tag(code)][0]
     loop = benches.run_bench("ac_loop", rundir / "slow_loop", core.loop_values(corner, code, dut, sz, f0))
     tran = benches.run_bench("tran", rundir / "slow_tran", dict(benches.values(corner, code, dut, sz),
-                                                                 TSTOP=50e-9, TWIN=30e-9))
+                                                                 TSTOP=benches.TSHORT, TWIN=benches.TSHORTW))
     return dict(code=code, loop=loop["loopgain"], amp=tran.get("amp", 0.0) * 1e3)
 
 

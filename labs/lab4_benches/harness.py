@@ -25,7 +25,7 @@ from labs.lab2_tank import reference as tank
 BUILD = sim.BUILD / "lab4"
 CACHE = BUILD / "cache"
 INCLUDES = ("corner.inc", "coil.inc")
-TSTOP, TWIN = 50e-9, 25e-9        # the checker's start-up transient: 41 periods fit after TWIN (the flow: 80, 50 ns)
+TSTOP, TWIN = benches.TSHORT, benches.TSHORTW   # the checker's start-up transient (the flow's: 80, 50 ns)
 
 
 def centre_code(sz=design.CORE):

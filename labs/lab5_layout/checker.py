@@ -1,0 +1,140 @@
+"""Lab 5 checker: the layout of dco_core and its sign-off.
+
+  make check-lab LAB=5 SUBMISSION=labs/lab5_layout/student.py
+
+The submission is a KLayout Python script (like layout/dco_core.py, the reference). The checker draws it
+(klayout -zz -r SUBMISSION -rd out=GDS), runs the kit's DRC (every table and the antenna rules, no
+density), the kit's LVS against dco_core's schematic, the supply-net check (each supply one net in metal
+alone), and, once those pass, R and C extraction and the post-layout benches: each binding row at every
+corner. A layout identical to the reference's (build/ref, from `make all` or the tests) takes the
+reference's results instead of running them again.
+"""
+import json
+import math
+
+import pytest
+
+from dotank import checker, core, design, flow, gen, layoutflow, spec, supplynet
+from labs.conftest import note, ok, settle
+
+LAB = "lab5"
+CELL = design.CORE["name"]
+SP = spec.load()
+BINDING = [r["id"] for r in SP["rows"] if r["kind"] == "binding"]
+REF = flow.BUILD / "ref"
+
+
+def identical(a, b):
+    """True when two GDS files hold the same geometry (klayout's LayoutDiff)."""
+    import klayout.db as kdb
+    if not b.is_file():
+        return False
+    la, lb = kdb.Layout(), kdb.Layout()
+    la.read(str(a))
+    lb.read(str(b))
+    return kdb.LayoutDiff().compare(la, lb, kdb.LayoutDiff.Silent)
+
+
+@pytest.fixture(scope="module")
+def gds(sub, rundir):
+    return settle(layoutflow.layout, rundir / "layout" / f"{CELL}.gds", CELL, "none", sub)
+
+
+@pytest.fixture(scope="module")
+def reference(gds):
+    """The reference's report where the submission draws the reference's geometry, else None."""
+    if isinstance(gds, str) or not (REF / "report.json").is_file():
+        return None
+    return json.loads((REF / "report.json").read_text()) if identical(gds, REF / "layout" / f"{CELL}.gds") else None
+
+
+def checked(kind, gds, reference, rundir):
+    """One sign-off check of the layout (the reference's result for the reference's geometry)."""
+    def run(gds):
+        if reference:
+            return reference[kind]
+        if kind == "drc":
+            return layoutflow.drc(gds, rundir / "drc", CELL)
+        if kind == "lvs":
+            return layoutflow.lvs(gds, gen.write(rundir / "netlist").with_suffix(".cdl"), rundir / "lvs", CELL)
+        return supplynet.check(gds, CELL)
+    return settle(run, gds)
+
+
+@pytest.fixture(scope="module")
+def drc(gds, reference, rundir):
+    return checked("drc", gds, reference, rundir)
+
+
+@pytest.fixture(scope="module")
+def lvs(gds, reference, rundir):
+    return checked("lvs", gds, reference, rundir)
+
+
+@pytest.fixture(scope="module")
+def supply(gds, reference, rundir):
+    return checked("supply", gds, reference, rundir)
+
+
+@pytest.fixture(scope="module")
+def signoff(drc, lvs, supply):
+    return settle(lambda d, v, s: dict(drc=d, lvs=v, supply=s), drc, lvs, supply)
+
+
+@pytest.fixture(scope="module")
+def post(signoff, reference, gds, rundir):
+    def run(s, gds):
+        if s["drc"]["count"] or not s["lvs"]["match"] or not flow.supply_ok(s["supply"]):
+            pytest.fail("post-layout rows not run: the layout fails DRC, LVS or the supply-net check", pytrace=False)
+        if reference:
+            return reference["views"]["post"]
+        rc = layoutflow.pex(gds, rundir / "pex", CELL)
+        sims = core.run(rc, design.CORE, SP["corners"], rundir / "sim_post", step=False, log=note)
+        lim = spec.limit(next(r for r in SP["rows"] if r["id"] == "amplitude"))
+        return {c: checker.figures(s_, design.CORE, lim) for c, s_ in sims.items()}
+    return settle(run, signoff, gds)
+
+
+def test_drc(drc):
+    """The kit's DRC (every FEOL and BEOL table, the antenna rules, no density): no violation."""
+    d = ok(drc)
+    note(f"DRC: {d['count']} violations" + (": " + ", ".join(f"{k} {v}" for k, v in d["by_rule"].items())
+                                            if d["count"] else "") + (f" (report in {d['rundir']})" if d.get("rundir") else ""))
+    assert d["count"] == 0
+
+
+def test_lvs(lvs):
+    """The kit's LVS (deep) against dco_core's schematic: the netlists match, no own cell as a black box."""
+    v = ok(lvs)
+    note(f"LVS: {v['verdict']}" + (f"; {'; '.join(v['notes'])}" if v.get("notes") else "")
+         + ("" if v["match"] else f" (the kit's report: {v.get('rundir', '')}, open its .lvsdb in KLayout)"))
+    assert v["match"]
+
+
+def test_supply(supply):
+    """Each supply is one net in metal alone (no substrate), and the VSS net holds every substrate tie."""
+    s = ok(supply)
+    note("supply nets: " + ", ".join(f"{k}: {v['nets']} metal net(s)" + (f", {v['ties_off']} of {v['ties']} tie "
+                                                                        "contacts off it" if k == "VSS" else "")
+                                     for k, v in (s or {}).items()))
+    assert flow.supply_ok(s or {})
+
+
+@pytest.mark.parametrize("rid", BINDING)
+def test_post_row(post, rid):
+    """Each binding row after R and C extraction, at every corner."""
+    views = ok(post)
+    row = next(r for r in SP["rows"] if r["id"] == rid)
+    cells = []
+    for c in row["corners"]:
+        fig = views.get(c, {})
+        value = fig.get(rid)
+        if isinstance(value, list):
+            value = tuple(value) if rid == "fine_step" else value
+        if rid == "coverage" and value:
+            value = {k: tuple(v) for k, v in value.items()}
+        met, _ = checker.judge(row, value) if value is not None else (False, None)
+        cells.append((c, value, met))
+    note(f"post {rid}: " + ", ".join(f"{c} {checker.fmt(v)}{'' if m else ' MISS'}" for c, v, m in cells)
+         + f" (row: {row['brief']})")
+    assert all(m for _, _, m in cells)

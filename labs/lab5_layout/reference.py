@@ -1,0 +1,1 @@
+../../layout/dco_core.py

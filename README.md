@@ -1,7 +1,7 @@
 # dotank
 
 A reference digitally controlled LC oscillator (DCO) on IHP SG13G2 that anyone can re-prove, and the
-graded Python design labs that teach it (Labs 1 to 4 so far: `labs/`). The user's brief is
+graded Python design labs that teach it (Labs 1 to 5: `labs/`). The user's brief is
 `../shared/reference/brief.md`; the thesis it builds on is indexed in `../shared/reference/INDEX.md`.
 
 ## The two commands
@@ -190,7 +190,7 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
 6. **Checker** (`dotank/checker.py`): every figure against the table per view and corner, the
    datasheet, and the open-figures list (printed by every test run).
 
-## Planted faults (tests/cases/*.toml)
+## Planted faults (tests/cases/*.toml, tests/cases/lab5/*.toml)
 
 Each is a known-bad submission that must fail the checks it names while the reference passes them; each
 runs only the steps its checks need: tail at half width (amplitude; schematic at tt), opened MSB switch
@@ -202,7 +202,8 @@ falls into two metal nets, 204 of its 356 tie contacts off the pin's net; LVS ma
 substrate), the bias cell's ptap1 left out, the coarse switch with a fifth finger and the fine rhigh 1 um
 longer in layout only, the IREF label on the VSS strap (each LVS), P shorted to N by a TopMetal1 strap
 (LVS, and start-up and amplitude in the devices view at tt), a TopMetal1 pair 0.5 um apart and a Metal5
-pair 0.1 um apart beside the cell (DRC: TM1.b 1, M5.b 1). A case fails a row only on a measured miss, and
+pair 0.1 um apart beside the cell (DRC: TM1.b 1, M5.b 1), F_0's fine unit without its antenna diode (DRC:
+Ant.b at Metal3 to TopMetal2, 1 each). A case fails a row only on a measured miss, and
 prints only those (a case left corners or views out: nothing "not measured"). A malformed case, an unknown block or fault, sizes with layout steps (the layout draws
 the reference sizes) or a step without the step it needs is refused in one line.
 
@@ -221,7 +222,9 @@ make check-lab LAB=1 SUBMISSION=labs/lab1_bias/student.py
 
 A missing or broken submission or an unknown lab stops it with one line. `tests/test_labs.py` proves in
 CI that each reference passes every check, each student start fails, and each known-bad submission in
-`tests/cases/lab1/` and `tests/cases/lab2/` (its `MUST_FAIL`) fails the check it names.
+`tests/cases/lab<N>/` (its `MUST_FAIL`) fails the check it names. To keep CI in its budget a known-bad
+submission is graded on the checks it names only (`pytest -k`), and Lab 5's start on `lvs` (its DRC, a
+full deck run, is the student's to run); each checker run starts in an emptied folder of its own.
 
 - **Lab 1, bias** (`labs/lab1_bias/`): UICM parameters of sg13_lv_nmos extracted from the kit at tt,
   slow and fast (`python -m labs.lab1_bias.reference` writes `uicm.json`; a test holds it to a fresh
@@ -256,6 +259,15 @@ CI that each reference passes every check, each student start fails, and each kn
   4 % of it), `pushing` 10 %, `loop_gain` 5 %. Known-bad: amplitude peak to peak, frequency on both
   crossings, start-up to 10 %, core current at the centre tap (no IREF, wrong sign), loop gain with f
   for omega, pushing from one supply step.
+
+- **Lab 5, layout and sign-off** (`labs/lab5_layout/`): the reference is `layout/dco_core.py` itself
+  (`reference.py` links to it); a submission is a KLayout Python script. The checker draws it, runs the
+  kit's DRC (every table and the antenna rules), LVS against dco_core's schematic and the supply-net
+  check, and once those pass R and C extraction and the post-layout rows at every corner; a layout
+  identical to the reference's takes the reference's results (`build/ref`). Checks: `drc`, `lvs`,
+  `supply`, `post_row[...]`. The start is the reference cell with the banks unwired (the TopMetal1
+  buses and Metal3 gate lines taken out): DRC 190 violations, LVS mismatch. The planted layout faults
+  (`tests/cases/lab5/*.toml`, below) are its known-bad cases.
 
 ## The first milestone (specs/MILESTONE.md)
 

@@ -1,0 +1,226 @@
+# Lab 5: the layout of dco_core, and its sign-off
+
+Labs 1 to 4 size and bench dco_core as a schematic. Here it becomes a layout built from the kit's SG13_dev
+PCells, which must close sign-off and still meet its rows once its wiring is extracted. In this lab you:
+
+1. wire the reference floorplan: the P and N buses on TopMetal1 and the gate lines on Metal3;
+2. close DRC on the kit's deck (antenna rules included) and LVS against the schematic;
+3. pass the supply-net check (each supply one net in metal alone);
+4. read the binding rows after R and C extraction.
+
+`reference.py` is a symlink to `layout/dco_core.py`: the layout the block is built from. It draws the
+sizes in `dotank/design.py` (Labs 1 and 3), so the layout and the schematic hold the same devices.
+
+Thesis sections (`../shared/reference/moreira2021_dco_thesis.txt`, lines in `INDEX.md`): 2.4 (tank losses),
+4.6 (the bank's layout: routing resistance against parasitic capacitance, and the number of bits). The
+thesis's banks are MOS varactors; ours are cap_cmim with a switch (Lab 3).
+
+## The submission
+
+A KLayout Python script that draws cell `dco_core` and writes it as GDS:
+
+```sh
+KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+  klayout -zz -r labs/lab5_layout/student.py -rd out=build/mine/dco_core.gds
+```
+
+- `-rd out=GDS` reaches the script as the global `out` (the checker also passes `fault=none`; ignore it).
+- Without KLAYOUT_PATH at the kit's klayout folder SG13_dev is not loaded, and `Drawer` stops with one line.
+- The pins are the schematic's: `VDD VSS P N IREF C_4 .. C_0 F_62 .. F_0`.
+- Cells of your own (tiles) are fine. The reference has them. But a subcircuit call left in LVS's
+  extracted netlist fails the `lvs` check (no black box of own cells).
+
+## Wiring the banks (student.py)
+
+**What the start gives.** `unwired()` builds the reference (`ref.build("none")`), then clears TopMetal1
+and Metal3 from the top cell. Everything in the sub-cells stays: each tile (caps, switch with its drain
+and source stacks up to the Metal5 plates, gate stack up to the tile's own Metal3 stub, rhigh, dantenna),
+the pair (`dco_pair`, with its stacks up to TopMetal1) and the bias. In the top cell, the tie lines, the VSS
+buses, the Metal2 straps, the coarse bits' Metal2 pin bars with their Via2 arrays, and every label and pin
+box stay. Taken out:
+
+- the P and N buses;
+- the fixed caps' TopMetal1 (over each top plate, and where each bottom plate's stack lands in the
+  opposite bus; the TopVia1 arrays stay);
+- every gate line from its tile down to its pin;
+- the IREF line, and the Metal3 of the IREF stack on the mirror's gate;
+- the Metal3 of the decoupling cap's stack, which joins its bottom plate to the P-side tie line (VSS).
+  `unwired()`'s docstring does not list this one, but it goes with the rest of the top cell's Metal3.
+
+**What you write.** `wire_banks(ly, top)` draws these back on `top`. Use the reference's helpers
+(`ref.Drawer(ly)`, `d.box`, `d.stack`, `d.array`, `ref.snap`). You can get the geometry in two ways. You
+can recompute it as `build()` does (`YC`, `bus_far`, `ytie`, `yr0`, `ybus`, `ypin` from `design.CORE`). Or
+you can read it back from the layout: the tile instances (`top.each_inst()`, cells `bank_coarse_unit` and
+`bank_fine_unit`) and the pin boxes on `<layer>/2`, which stay.
+
+- Buses: on each side, one TopMetal1 band over the coarse tiles and the core, and one over the fine tiles.
+  Each band lies inside its caps' MIM row (`YC + 0.3` to `YC + l - 0.3` um, with l the bank's cap side),
+  and N is the mirror of P.
+- Gate lines: 0.3 um of Metal3 at each tile's gate-line x, from the pin row below the bottom VSS bus up
+  over the tile's stub. F_k and C_0 (one tile) end on their Metal3 pin box. A coarse bit's lines land on
+  its Metal2 bar through the Via2 arrays the start kept.
+- IREF: the Metal3 of the mirror's gate stack, and its line down to the IREF pin box.
+- The decoupling cap: the Metal3 of its stack. Without it the bottom plate floats and LVS fails (the
+  supply check, which looks only at labelled nets and nets with ties, passes).
+
+You may draw it otherwise (widths, routes); the checker then runs every step on your layout.
+
+## The floorplan (layout/dco_core.py)
+
+```
+  [coarse: bit 4 .. bit 0]   [cfp | pair | cfn]   [fine: F_0 .. F_62]
+  VSS bus (Metal1) ------------------------------------------------------ top edge
+  rp rp rp ...  (rhigh)                 cdec (VDD)        rp rp rp ...
+  tie line (Metal1 over ties) ---- jogs round cfp ------------------------
+  P bus (TopMetal1) over cp row   cfp   q1  q2   cfn*     P bus over cp row
+  sw sw sw ...  ---------------------- tank axis y = 0 ----- sw sw sw ...
+  N bus (TopMetal1) over cn row   cfp*  q1  q2   cfn      N bus over cn row
+  tie line ---------------------------- bias (mirror, tail) --------------
+  rn rn rn ...                                            rn rn rn ...
+  VSS bus ---------------------------------------------------------------
+  pins C_4 .. C_0 (Metal2 bars)          IREF             F_0 .. F_62 (Metal3)
+```
+(* the other fixed cap's bottom plate, stacked into that bus)
+
+- **Tank axis, P above, N below,** mirror images about y = 0: each tile's caps and resistors, and the
+  pair and the fixed caps taken together. P and N then see the same capacitance to the substrate and to
+  VSS, and the tank stays balanced.
+- **The tank path on thick metal.** P and N run the length of the cell on TopMetal1, the thick top metal:
+  series resistance in the tank path lowers the tank's Q (thesis 2.4). Each bus lies *inside* its caps'
+  MIM rows. Over the MIM, TopMetal1 sees only its own top plate. Each cap's Metal5 bottom plate reaches
+  beyond the MIM, and the bottom plate is the switch node. A bus over that rim, or over the switch node's
+  Metal5 on either side, is a P-to-switch-node cap that the cap_cmim model does not hold. The buses are
+  therefore two bands: the coarse row is 5.2 um, the fine row 2.65 um. A wider bus means less R and more C
+  (thesis 4.6). The wiring still adds about 120 fF to each of P and N: hence 19.75 um fixed caps, not 20 um
+  (project README, hand item 4).
+- **Unit tiles.** One tile per unit, 7.0 um (coarse) or 4.4 um (fine) wide. cp sits under the P bus and cn
+  under the N bus. The switch sits on the axis under the two Metal5 bottom plates: the drain is stacked
+  straight up into cp's plate and the source goes down into cn's. rp and rn run straight out to a VSS bus
+  at the top and the bottom edge. A coarse bit is 2^b tiles, with each tile's own switch and resistors.
+- **The core.** The fixed caps are anti-parallel. cfp's top plate sits under the P bus and its bottom
+  plate goes up into the N bus; cfn is the mirror. Each port then holds one top plate and one bottom
+  plate. The pair: q2 is q1 turned 180 degrees, so each device reaches P above and N below (q1's collector
+  and q2's base to P), with the emitters linked on Metal2 on the axis. The bias (mirror and tail) sits
+  under the N-side tie line, with its VSS bus on the tie line. The VDD decoupling cap sits over the P-side
+  tie line.
+- **Gate lines.** The gate lines are Metal3. Each goes straight down from its switch, across the rn row
+  and the bottom VSS bus, to its pin on the bottom edge. A Metal2 bar joins the tiles of a coarse bit.
+- **Antenna diodes.** Each fine gate stack has a dantenna (0.78 um x 0.78 um) under it. A fine switch's
+  gate (1.3 um x 0.13 um) is too small for its gate line's metal under Ant.b (ratio 200 without a diode).
+  The reference drew 63 violations at each of Metal3 to TopMetal2 until the diodes came. With a diode the
+  limit is Ant.e (20000). The coarse gates are 12 um wide and need none. The diode is in the schematic
+  too, so LVS matches it. The reference adds Metal1 over the diode's contacts, which the PCell's own
+  Metal1 misses (M1.c1).
+- **Substrate ties.** LU.b wants every n-diffusion within 20 um of a tie. A VSS tie line (Metal1 over
+  substrate ties, at most 12 um apart: `TIE_EVERY`) runs beside each bus, within that distance of every
+  switch. The bias has plain ties at both ends of its VSS bus, plus the ptap1 of the schematic. The other
+  ties are plain (`tie()`: pSD Activ, contacts, Metal1), not ptap1: LVS counts a ptap1 as a device.
+- **Pins and labels.** `Drawer.label`: text on `<layer>/25`, pin box on `<layer>/2`, over the net's metal
+  (LVS and the supply check read them there). P and N on the buses at the pair, VDD on the decoupling
+  cap (TopMetal1), VSS on the left Metal2 strap.
+- **Supply nets in metal alone.** Metal2 straps at both ends join the tie lines and the VSS buses. LVS
+  also joins VSS through the substrate (every tie touches it). So a VSS trunk cut between two parts that
+  both hold ties still passes LVS, while in silicon the return current runs through the substrate. The
+  supply-net check (`dotank/supplynet.py`) traces Metal1 to TopMetal2 and their vias, with contacts only
+  where they land on a tie. Each supply must be one net there, and the VSS net must hold every tie.
+
+## Running the checker
+
+```sh
+make check-lab LAB=5 SUBMISSION=labs/lab5_layout/student.py
+.venv/bin/python -m pytest -q -p no:cacheprovider labs/lab5_layout/checker.py --submission path/to/mine.py -k lvs
+```
+
+- Runs go to `build/labs/lab5/<submission name>/`: `layout/` (the GDS and klayout's log), `drc/`, `lvs/`,
+  `netlist/` (the schematic CDL), `pex/` and `sim_post/`. Your file is not touched. A file that does not
+  compile stops the checker with one line.
+- If your GDS is identical to the reference's, the checker takes the reference's DRC, LVS, supply and post
+  results from `build/ref` instead of running them again: identical by KLayout's `LayoutDiff` against
+  `build/ref/layout/dco_core.gds`, with `build/ref/report.json` there (from `make all` or `make test`).
+- The post rows run only once DRC, LVS and the supply check pass. Until then they fail with "post-layout
+  rows not run".
+- Extraction is the project's route (project README, "Layout and sign-off", step 5). klayout-pex 2.5D RC
+  runs on a copy with each npn13G2 cut to its terminal metals, and the HBTs are put back on those nodes.
+  Each cmim top plate is tied to its terminal, each MOS's fingers are merged, and the RC network is
+  reduced. The benches then run at tt, slow and fast, without a Monte Carlo.
+- One step by hand: `python -m dotank.signoff drc GDS` or `... lvs GDS CDL`, with the CDL from
+  `make netlist` (`build/netlist/dco_core.cdl`).
+
+## The checks (checker.py)
+
+| check | holds | pass |
+|---|---|---|
+| `drc` | The kit's `run_drc.py --antenna --no_density`: every FEOL and BEOL table and the antenna rules; density and fill only on a finished tile. The run fails unless its antenna log is there. | 0 violations |
+| `lvs` | The kit's `run_lvs.py --run_mode=deep` against dco_core's CDL (own cells flattened): pins, nets and device sizes. | match, no subcircuit call |
+| `supply` | VDD and VSS, each in metal alone (`supplynet.check`). | one net each; VSS holds every tie contact |
+| `post_row[coverage]` | At each corner's coarse code, fine bank all off and all on. | 1.80 to 1.86 GHz |
+| `post_row[fine_step]` | Every fine step at the corner's coarse code. | each > 0 and 2 MHz or less |
+| `post_row[core_current]` | VDD pin plus IREF, at the codes in use. | 1.5 mA or less |
+| `post_row[amplitude]` | Peak differential amplitude, at the codes in use. | 300 mV or more |
+| `post_row[startup]` | Time to 90 % of the amplitude. | 100 ns or less |
+| `post_row[loop_gain]` | gm Rp at the code's resonance. | 2.5 or more |
+
+Each post row is held at tt, slow and fast on the extracted layout (`specs/dco.toml`).
+
+## Reading the DRC report
+
+- The kit writes `drc/*_full.lyrdb`, and a log per rule table (`*_metal1.log`, `*_antenna.log`, ...). Open
+  the report over your GDS: `klayout GDS -m drc/dco_core_dco_core_full.lyrdb`. The marker browser lists
+  the categories (rule names) with their counts, and a click on an item zooms onto the marker.
+- The checker prints the same counts per rule, for example `DRC: 190 violations: M3.c1 107, ...`.
+- The rule names tell the layer: M1.b and M1.c1 (Metal1), M5.b (Metal5), TM1.b (TopMetal1), V3.c1 (Via3),
+  Ant.b and Ant.e (antenna), LU.b (latch-up), Pin.f_M3 and Pin.g (pins). Look up what each rule holds in
+  the kit's rule documentation. Do not guess a value from the marker's size.
+- A missing metal (as in the start) shows as enclosure and pin markers at every cut and pin that lost it.
+
+## Reading the LVS report
+
+- `run_lvs.py` exits 0 even on a mismatch. The checker takes the verdict from its log (`lvs/run_lvs.out`:
+  "Netlists match" or "Netlists don't match"), never from the exit code.
+- Open the report in KLayout's netlist browser over your GDS: `klayout GDS -mn lvs/dco_core.lvsdb`.
+  The cross-reference shows dco_core's nets, devices and pins, layout beside schematic, with the
+  mismatches marked. A click on a net highlights its shapes.
+- **Device mismatch:** a device in one netlist and not the other (a missing ptap1, a fifth finger), or a
+  matched device whose W or L differs (a property error: the mirror drawn wider).
+- **Net mismatch:** nets joined in the layout (a short: P and N on one net, a pin label on the wrong net)
+  or split (an open: a switch whose drain never reaches its cap). The layout's extracted netlist is
+  `lvs/*_extracted.cir`.
+
+## Known-bad layouts (tests/cases/lab5/)
+
+Each is one planted fault of the reference script (`-rd fault=NAME`, `FAULTS` in `layout/dco_core.py`)
+and must fail the checks named here while the reference passes them. *devices*: found by the project flow
+(`make test`), which runs the benches on the devices and connections LVS extracts, without parasitics; in
+this checker those layouts fail LVS, so their post rows are not run.
+
+| fault | the layout | caught by |
+|---|---|---|
+| `open_msb_switch` | every MSB switch's drain stack without its Via2 | LVS; coverage at fast (*devices*: the fast corner needs the MSB) |
+| `short_base` | a Metal4 path from q1's base stack to q2's (P to N) | LVS; start-up (*devices*, tt) |
+| `cut_switch_spacing` | one MSB switch's gate bar grown to 0.10 um from its source/drain strips | DRC M1.b |
+| `wide_mirror` | the IREF mirror 0.5 um wider, in layout only | LVS (one device-size property) |
+| `cut_vss_trunk` | every Metal1 VSS run cut between the coarse bank and the core | supply check; LVS matches through the substrate |
+| `no_ptap` | the bias cell's ptap1 left out | LVS |
+| `coarse_switch_finger` | the coarse switch with a fifth finger, in layout only | LVS |
+| `long_fine_rhigh` | the fine rhigh 1 um longer, in layout only | LVS |
+| `iref_on_vss` | the IREF label on the VSS strap | LVS |
+| `short_pn_tm1` | a TopMetal1 strap from the P bus to the N bus | LVS; start-up and amplitude (*devices*, tt) |
+| `cut_tm1_m5_spacing` | a TopMetal1 pair and a Metal5 pair beside the cell, each too close | DRC TM1.b 1, M5.b 1 |
+| `no_antenna_diode` | F_0's fine unit without its antenna diode | DRC antenna: Ant.b at Metal3 to TopMetal2, 1 each |
+
+With the trunk cut, VSS falls into 2 metal nets, 204 of its 356 tie contacts off the pin's net.
+
+## Reference figures
+
+From the project's runs. Run the checker yourself to see them again.
+
+| layout | DRC (with the antenna rules) | LVS | supply check | post rows |
+|---|---|---|---|---|
+| reference | 0 | match | VSS 1 metal net, every tie on it | every row met at every corner |
+| student start | 190: M3.c1 107, Pin.f_M3 65, V3.c1 16, Pin.g 2 | mismatch | passes: VSS 1 metal net, 356 tie contacts on it | not run |
+
+- Cell: 598 um x 373 um (0.223 mm2), shown in `datasheet/dco_core.md`.
+- The start keeps its ties and straps: it passes `supply` and fails the rest. Its DRC markers sit where
+  Metal3 was taken out. M3.c1 107 is one per Via2 cut left bare: 90 under the coarse pin bars (30 tiles,
+  3 each), 1 in the IREF stack and 16 in the decoupling cap's stack. V3.c1 16 is that stack's Via3 cuts.
+  Pin.f_M3 65 is the Metal3 pins, F_0 to F_62, C_0 and IREF, each without its Metal3.
