@@ -113,6 +113,9 @@ def evaluate(spec, results, rows=None):
         for view, corners in results.items():
             for c in row["corners"]:
                 fig = corners.get(c)
+                if fig is not None and "failed" in fig:      # the view's run failed: a miss, with its reason
+                    cells.append(dict(view=view, corner=c, value=None, met=False, margin=None, why=fig["failed"]))
+                    continue
                 value = None if fig is None else fig.get(row["id"])
                 met, margin = judge(row, value) if value is not None else (None, None)
                 cells.append(dict(view=view, corner=c, value=value, met=met, margin=margin))
@@ -144,7 +147,9 @@ def gate(verdicts, open_entries, measured_only=False):
         bad = [c for c in v["cells"] if (c["met"] is False if measured_only else not c["met"]) and listed(c) is None]
         if bad:
             failures.append(f"{rid}: misses {row['brief']} at "
-                            + ", ".join(f"{c['view']}/{c['corner']}={fmt(c['value'])}" for c in bad))
+                            + ", ".join(f"{c['view']}/{c['corner']}="
+                                        + (f"not measured ({c['why']})" if c.get("why") else fmt(c["value"]))
+                                        for c in bad))
     return open_lines, failures
 
 
@@ -186,7 +191,7 @@ def datasheet(spec, verdicts, open_lines, extra="", cell="dco_core"):
             met = "" if c["met"] is None else ("yes" if c["met"] else "NO")
             margin = "" if c["margin"] is None else fmt(c["margin"])
             lines.append(f"| {row['id']} | {row['kind']} | {row['brief']} | {limtxt} | {row['unit']} | "
-                         f"{c['view']} | {c['corner']} | {fmt(c['value'])} | {margin} | "
+                         f"{c['view']} | {c['corner']} | {fmt(c['value']) if not c.get('why') else 'not measured'} | {margin} | "
                          f"{margin_pct(row, c['margin'])} | {met} |")
     lines += ["", "## Open-figures list", ""]
     lines += [f"- {x}" for x in open_lines] or ["- (empty)"]

@@ -27,7 +27,7 @@ STEPS = ("pre", "layout", "drc", "lvs", "devices", "post")
 LAYOUT_STEPS = ("layout", "drc", "lvs", "devices", "post")
 FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing", "wide_mirror", "cut_vss_trunk",
           "no_ptap", "coarse_switch_finger", "long_fine_rhigh", "iref_on_vss", "short_pn_tm1",
-          "cut_tm1_m5_spacing", "no_antenna_diode")
+          "cut_tm1_m5_spacing", "no_antenna_diode", "swapped_cap_plates")
 CHECKS = ("drc", "lvs", "supply")
 BLOCKS = {"dco_core": design.CORE}
 
@@ -126,7 +126,9 @@ def run_case(case, build=BUILD, out=print):
     report["failed"] = failed_checks(report, verdicts)
     report["open"], report["failures"] = checker.gate(verdicts, sp["open"], measured_only=case["name"] != "ref")
     report["failures"] += [f"{c}: the layout misses its sign-off check" for c in CHECKS if c in report["failed"]]
-    report["verdicts"] = [dict(row=v["row"]["id"], kind=v["row"]["kind"], met=v["met"]) for v in verdicts]
+    report["verdicts"] = [dict(row=v["row"]["id"], kind=v["row"]["kind"], met=v["met"],
+                               measured=any(c["value"] is not None or c.get("why") for c in v["cells"]))
+                          for v in verdicts]
     if wants_phase_noise(case):
         from dotank import milestone
         log(f"{cell}: hand analysis beside the benches (the first milestone), plots")
@@ -171,7 +173,13 @@ def layout_views(case, report, net, sz, corners, d, log, amp_lim):
         record(report, "devices", sims, sz, amp_lim, d)
     if "post" in case["steps"]:
         log(f"{cell}: R and C extraction")
-        rc = layoutflow.pex(gds, d / "pex", cell)
+        try:
+            rc = layoutflow.pex(gds, d / "pex", cell)
+        except RuntimeError as err:         # no extracted netlist: every post-layout row misses, with the reason
+            report["pex_error"] = str(err)
+            report["views"]["post"] = {c: {"failed": str(err)} for c in corners}
+            log(f"{cell} post: {err}")
+            return
         mc = core.MC_SHORT if case["mc"] else None
         sims = core.run(rc, sz, corners, d / "sim_post", mc=mc, step=False, log=lambda w: log(f"{cell} post: {w}"))
         record(report, "post", sims, sz, amp_lim, d)
@@ -204,7 +212,7 @@ def phase_noise(view, dut, sz, sims, corners, rundir):
 def plots(report, sz, sp, d):
     """The datasheet's tuning curves (every corner, pre and post) and the start-up waveform (tt, pre)."""
     from dotank import plots as plot
-    sims = {v: json.loads((d / f"sim_{v}.json").read_text()) for v in ("pre", "post") if v in report["views"]}
+    sims = {v: json.loads((d / f"sim_{v}.json").read_text()) for v in ("pre", "post") if (d / f"sim_{v}.json").is_file()}
     band = spec_band(sp)
     plot.tuning(sims, sz, band, d / f"{sz['name']}_tuning.png")
     cc = report["coarse"]["pre"]["tt"]
@@ -246,6 +254,8 @@ def signoff_text(report):
                      f"violations{' (' + rules + ')' if rules else ''}")
     if lvs:
         lines.append(f"- LVS (kit deck, deep): {'match' if lvs['match'] else 'NO MATCH'}")
+    if report.get("pex_error"):
+        lines.append(f"- R and C extraction: FAILED, every post-layout row misses: {report['pex_error']}")
     if report.get("supply"):
         sup = report["supply"]
         lines.append("- Supply nets in metal alone (no substrate): " + ", ".join(
@@ -295,15 +305,20 @@ def ngspice_seconds(sims):
 
 def verdict_table(reports):
     """Short table: one line per row and reference: met, open (on the open-figures list) or MISS for a
-    binding row; stretch rows are printed only."""
+    binding row; stretch rows are printed only. A case (not a reference) judges only what it ran: a row
+    it measured nowhere is 'not run', a row it measured is MISS only on a measured miss."""
     lines = ["", f"{'reference':<16}{'row':<14}verdict"]
     for r in reports:
         open_rows = {x.split(":")[0].split(" ")[0] for x in r["open"]}
+        case = r.get("case", "ref") != "ref"
         for v in r["verdicts"]:
             if v["kind"] != "binding":
                 lines.append(f"{r['cell']:<16}{v['row']:<14}printed (stretch)")
                 continue
-            state = "met" if v["met"] else ("open" if v["row"] in open_rows else "MISS")
+            if case:
+                state = ("MISS" if v["row"] in r["failed"] else "met where run") if v.get("measured") else "not run"
+            else:
+                state = "met" if v["met"] else ("open" if v["row"] in open_rows else "MISS")
             lines.append(f"{r['cell']:<16}{v['row']:<14}{state}")
         if r["drc"] is not None:
             lines.append(f"{r['cell']:<16}{'drc':<14}{'clean' if r['drc']['count'] == 0 else 'MISS'}")

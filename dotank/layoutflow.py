@@ -59,7 +59,9 @@ def pex(gds, outdir, cell):
     (outdir / "pex.out").write_text(proc.stdout + proc.stderr)
     rc = outdir / f"{cell}_rc.spice"
     if proc.returncode != 0 or not rc.is_file():
-        raise RuntimeError(f"pex: extraction failed, see {outdir / 'pex.out'}")
+        why = next((ln.split("error: ", 1)[1] for ln in reversed(proc.stderr.splitlines()) if "error: " in ln),
+                   f"exit {proc.returncode}, no netlist; see {outdir / 'pex.out'}")
+        raise RuntimeError(f"extraction failed: {why}")
     return rc
 
 

@@ -67,7 +67,28 @@ def run(cmd, log, cwd):
     with open(log, "w") as f:
         rc = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env).returncode
     if rc:
-        raise PexError(f"{Path(cmd[1] if cmd[0] == sys.executable else cmd[0]).name} failed (exit {rc}), see {log}")
+        why = log_error(Path(log).read_text(errors="replace"))
+        raise PexError(f"{Path(cmd[1] if cmd[0] == sys.executable else cmd[0]).name} failed (exit {rc})"
+                       f"{': ' + why if why else ''}; see {log}")
+
+
+def log_error(text, items=2):
+    """kpex's first ERROR message in one line, with its first few items (its console log wraps every
+    message over several lines in a fixed column)."""
+    lines = text.splitlines()
+    at = next((i for i, ln in enumerate(lines) if re.match(r"^\[[\d:]+\]\s+ERROR\s", ln)), None)
+    if at is None:
+        return ""
+    parts = [re.sub(r"^\[[\d:]+\]\s+ERROR\s+", "", lines[at])]
+    for ln in lines[at + 1:]:
+        if re.match(r"^\[[\d:]+\]", ln) or not ln.startswith(" "):
+            break
+        parts.append(ln)
+    msg = re.sub(r"\s+\S+\.py:\d+\s", " ", " ".join(parts) + " ")     # kpex's source place
+    msg = re.sub(r"\s+", " ", msg).strip()
+    bullets = msg.split(" - ")
+    more = len(bullets) - 1 - items
+    return " - ".join(bullets[:items + 1]) + (f" (and {more} more)" if more > 0 else "")
 
 
 # ---- SPICE text ----------------------------------------------------------------------------

@@ -18,7 +18,10 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KLAYOUT_DIR = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "klayout"
 TOPCELL = "dco_core"
 ROOT = Path(__file__).resolve().parent.parent
-MP = os.environ.get("DOTANK_DRC_MP", "3")   # DRC deck parts run in parallel (per-worker core budget)
+# The kit deck in one process (--mp=1: its main table set, then the antenna and maximal decks): the
+# same 893 rule categories as split into parts (--mp=3), at 31 s of CPU on dco_core against 126 s (each
+# part reads and prepares the layout again). Several DRC runs go side by side instead (one per case).
+MP = os.environ.get("DOTANK_DRC_MP", "1")
 
 
 def _python():

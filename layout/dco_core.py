@@ -9,7 +9,9 @@ no_ptap: the bias cell's ptap1 left out; coarse_switch_finger: the coarse switch
 and long_fine_rhigh: the fine rhigh 1 um longer, both in layout only; iref_on_vss: the IREF pin label on
 the VSS strap; short_pn_tm1: a TopMetal1 strap from the P bus to the N bus; cut_tm1_m5_spacing: two
 TopMetal1 boxes and two Metal5 boxes beside the cell, each pair closer than its spacing rule;
-no_antenna_diode: F_0's unit drawn without its antenna diode (the kit's antenna rules, and LVS).
+no_antenna_diode: F_0's unit drawn without its antenna diode (the kit's antenna rules, and LVS);
+swapped_cap_plates: F_62's P-side cap drawn beside the bank with its plates swapped (bottom plate to P,
+top plate to the switch node).
 
 Floorplan (x right, y up; the tank axis is y = 0, P above, N below, mirror images of each other):
   [coarse bank: bit 4 .. bit 0] [core: cfp | pair over bias | cfn] [fine bank: F_0 .. F_62]
@@ -37,7 +39,7 @@ from dotank.cdl import NPN_EMITTER  # noqa: E402
 
 FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing", "wide_mirror", "cut_vss_trunk",
           "no_ptap", "coarse_switch_finger", "long_fine_rhigh", "iref_on_vss", "short_pn_tm1",
-          "cut_tm1_m5_spacing", "no_antenna_diode")
+          "cut_tm1_m5_spacing", "no_antenna_diode", "swapped_cap_plates")
 GRID = 0.005
 L = {  # layer name -> (layer, datatype)
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "M1": (8, 0),
@@ -140,7 +142,9 @@ def tie(d, cell, x0, y0, x1, y1):
 def tile_cell(d, name, s, pitch, yr0, fault=None, diode=None):
     """One unit cell: cp (P bus side) and cn, the switch on the axis, rp and rn. Origin: tile's left edge
     on the axis. fault: None | 'open' (drain not stacked to cp) | 'spacing' (gate bar grown into the
-    strips); diode: the size of the gate line's antenna diode (dantenna under the gate stack), or None.
+    strips) | 'swapped' (cp drawn right of the tile, clear of the P bus, with its bottom plate to the bus
+    and its top plate to the drain and rp: the tile must be the last one under the bus);
+    diode: the size of the gate line's antenna diode (dantenna under the gate stack), or None.
     Returns the cell and the gate line's x span."""
     cell = d.ly.create_cell(name)
     cw, cl = s["cap"]["w"] * 1e6, s["cap"]["l"] * 1e6
@@ -150,7 +154,8 @@ def tile_cell(d, name, s, pitch, yr0, fault=None, diode=None):
     # caps: cp above the axis, cn below (bottom plates are the switch nodes xp, xn)
     cap = d.pcell("cmim", w=um(s["cap"]["w"]), l=um(s["cap"]["l"]))
     xc = snap((pitch - cw) / 2)
-    d.place(cell, cap, xc, YC)
+    if fault != "swapped":
+        d.place(cell, cap, xc, YC)
     d.place(cell, cap, xc, -YC - cl)
     # switch, Activ centred on the axis
     sw = d.pcell("nmos", w=um(s["sw"]["w"]), l=um(s["sw"]["l"]), ng=str(ng))
@@ -166,7 +171,8 @@ def tile_cell(d, name, s, pitch, yr0, fault=None, diode=None):
         d.box(cell, "M1", x0, h - 0.1, x1, h + 1.15)
     db = (XS, h + 0.35, xw, h + 1.15)
     d.stack(cell, db, "M1", "M5", skip=("Via2",) if fault == "open" else ())
-    d.box(cell, "M5", db[0], db[1], db[2], YC - 0.5)
+    if fault != "swapped":
+        d.box(cell, "M5", db[0], db[1], db[2], YC - 0.5)
     # source (even strips): Via1 columns to a Metal2 bar over the device, down its left end past the
     # gate bar to a Metal2..Metal5 stack, Metal5 down into cn's plate
     sx = [(XS + b.left, XS + b.right) for b in strips[0::2]]
@@ -210,9 +216,32 @@ def tile_cell(d, name, s, pitch, yr0, fault=None, diode=None):
         hb = (head[0], sgn * head[1], head[2], sgn * head[3])
         d.stack(cell, hb, "M1", "M5")
         plate = YC + cl if sgn > 0 else -YC - cl
+        if sgn > 0 and fault == "swapped":     # rp down to the drain bar (no cp plate above it)
+            plate = db[1]
         d.box(cell, "M5", head[0], plate, head[2], hb[1] if sgn > 0 else hb[3])
         d.box(cell, "M1", XR + 0.02, sgn * (yr0 + rl + 0.15), XR + 0.48, sgn * (yr0 + rl + 1.0))
+    if fault == "swapped":
+        swapped_cap(d, cell, cap, pitch, cw, cl, db)
     return cell, (xg, xg + 0.3), rl
+
+
+def swapped_cap(d, cell, cap, pitch, cw, cl, db):
+    """The tile's cp beside it, TopMetal1.b clear of the P bus's end (the tile's right edge): its bottom
+    plate (Metal5) runs back under the bus end and up through a TopVia1 array into the bus; its top plate
+    (TopMetal1) runs down to a TopVia1 pad on a Metal5 strip from the drain bar. So P meets the bottom
+    plate and the switch node the top plate: the plates swapped."""
+    x0 = snap(pitch + 1.8)
+    d.place(cell, cap, x0, YC)
+    y0, y1 = YC + 0.3, YC + cl - 0.3                        # the bus band
+    d.box(cell, "M5", 2.0, y0, x0, y1)
+    size, space, _, e_hi = VIA_RULE["TopVia1"]
+    d.array(cell, "TopVia1", 2.1, y0 + e_hi, pitch - e_hi, y1 - e_hi, size, space)
+    t0, t1 = x0 + 0.065, x0 + cw - 0.065                     # the PCell's top plate
+    pad = (t0 + 0.1, min(db[1], 0.2), t1 - 0.1, db[3])
+    d.box(cell, "M5", db[2], db[1], pad[2], db[3])
+    d.box(cell, "M5", *pad)
+    d.array(cell, "TopVia1", pad[0] + e_hi, pad[1] + 0.1, pad[2] - e_hi, pad[3] - 0.1, size, space)
+    d.box(cell, "TM1", t0, pad[1] - 0.32, t1, YC + 0.2)
 
 
 # ---------------------------------------------------------------- core: pair and bias
@@ -349,6 +378,8 @@ def build(fault="none", sz=None):
     ftile, fg, frl = tile_cell(d, "bank_fine_unit", sz["fine"], PITCH["fine"], yr0, diode=sz.get("antenna"))
     ftile0 = tile_cell(d, "bank_fine_unit_nodiode", sz["fine"], PITCH["fine"], yr0)[0] \
         if fault == "no_antenna_diode" else ftile
+    ftile_last = tile_cell(d, "bank_fine_unit_swapped", sz["fine"], PITCH["fine"], yr0, "swapped",
+                           diode=sz.get("antenna"))[0] if fault == "swapped_cap_plates" else ftile
     ctile, cg, crl = tile_cell(d, "bank_coarse_unit", sz["coarse"], PITCH["coarse"], yr0)
     cfault = {"open_msb_switch": "open", "cut_switch_spacing": "spacing"}.get(fault)
     ctile_f = tile_cell(d, f"bank_coarse_unit_{cfault}", sz["coarse"], PITCH["coarse"], yr0, cfault)[0] \
@@ -407,7 +438,7 @@ def build(fault="none", sz=None):
     # fine bank
     x = xcore_end + 1.0
     for k in range(nf):
-        d.place(top, ftile0 if k == 0 else ftile, x, 0)
+        d.place(top, ftile0 if k == 0 else ftile_last if k == nf - 1 else ftile, x, 0)
         gates.append((f"F_{k}" if nf > 1 else "F", [(x + fg[0], x + fg[1])]))
         x += PITCH["fine"]
     xend = x + 1.0

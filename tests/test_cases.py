@@ -60,10 +60,29 @@ def test_spacing_cut_is_caught_by_rule(reports):
 
 def test_vss_trunk_cut_is_caught_in_metal(reports):
     """cut_vss_trunk: VSS falls apart into two metal nets, the cut-off one holding substrate ties, which
-    LVS joins through the substrate (it matches); the supply-net check names it."""
-    vss = reports["cut_vss_trunk"]["supply"]["VSS"]
+    LVS joins through the substrate (it matches); the supply-net check names it. The extraction stops on
+    the same split (terminals off VSS's resistor network) and every post-layout row misses with that
+    reason, the flow does not crash."""
+    r = reports["cut_vss_trunk"]
+    vss = r["supply"]["VSS"]
     assert vss["nets"] == 2 and 0 < vss["ties_off"] < vss["ties"]
-    assert reports["cut_vss_trunk"]["lvs"]["match"]
+    assert r["lvs"]["match"]
+    assert "not on the resistor network of its net VSS" in r["pex_error"]
+    assert r["views"]["post"] == {"tt": {"failed": r["pex_error"]}}
+    assert all("post/tt=not measured (extraction failed: " in x for x in r["failures"] if "misses" in x)
+
+
+def test_swapped_plates_is_one_cap_turned(reports):
+    """swapped_cap_plates fails LVS on one cap's terminal order alone: the layout netlist holds the
+    reference's devices and sizes, and one more bank cap with P on its bottom plate (second terminal)."""
+    def caps(case):
+        ext = next((flow.BUILD / case / "lvs").glob("*_extracted.cir"))
+        lines = [ln.split() for ln in ext.read_text().splitlines() if ln[:1] in "MmRrCcQqDd"]
+        sizes = sorted(" ".join([[x for x in t if "=" not in x][-1]] + [x for x in t if "=" in x]) for t in lines)
+        turned = sum(1 for t in lines if "cap_cmim" in t and t[2] == "P")
+        return sizes, turned
+    (ref, ref_turned), (bad, bad_turned) = caps("ref"), caps("swapped_cap_plates")
+    assert ref == bad and ref_turned == 1 and bad_turned == 2
 
 
 def test_antenna_violation_is_caught(reports):

@@ -184,6 +184,16 @@ def test_verdict_table():
                      "lvs": "MISS"}
 
 
+def test_verdict_table_of_a_case():
+    """A case's table: a row it did not run is 'not run' (never MISS), a measured miss is MISS."""
+    report = dict(case="x", cell="dco_core", open=[], drc=None, lvs=None, failed=["amplitude"],
+                  verdicts=[dict(row="amplitude", kind="binding", met=False, measured=True),
+                            dict(row="startup", kind="binding", met=False, measured=True),
+                            dict(row="loop_gain", kind="binding", met=False, measured=False)])
+    table = {ln.split()[1]: ln.split(None, 2)[2] for ln in flow.verdict_table([report]).splitlines()[2:]}
+    assert table == {"amplitude": "MISS", "startup": "met where run", "loop_gain": "not run"}
+
+
 def test_short_monte_carlo_reports_the_code_it_ran():
     """The short post-layout Monte Carlo runs the fine bank off only: it reports that code, and its
     samples still reach the rows."""
@@ -217,3 +227,21 @@ def test_case_prints_only_measured_misses():
     assert [x.split(":")[0] for x in failures] == ["amplitude"] and "not measured" not in failures[0]
     _, failures = checker.gate(verdicts, [])
     assert any("not measured" in x for x in failures)
+
+
+def test_failed_view_misses_every_row_with_its_reason():
+    """A view whose run failed (no extracted netlist) misses every binding row at its corners, also in a
+    case that judges only what it ran; the failure line names the reason, the datasheet prints 'not
+    measured'."""
+    sp = spec.load()
+    views = {"post": {"tt": {"failed": "extraction failed: VSS off its resistor network"}}}
+    verdicts = checker.evaluate(sp, views)
+    failed = flow.failed_checks(dict(drc=None, lvs=None), verdicts)
+    assert sorted(failed) == BINDING
+    _, failures = checker.gate(verdicts, [], measured_only=True)
+    assert sorted(x.split(":")[0] for x in failures) == BINDING
+    assert all("post/tt=not measured (extraction failed: VSS off its resistor network)" in x for x in failures)
+    sheet = checker.datasheet(sp, verdicts, [])
+    assert "| post | tt | not measured |" in sheet
+    ok = checker.evaluate(sp, {"post": {"tt": _fig()}})
+    assert flow.failed_checks(dict(drc=None, lvs=None), ok) == []

@@ -91,3 +91,31 @@ def test_tiles_of_an_area():
     assert abs(sum(a for _, _, a in pieces) - r.merged().area()) < 1e-6
     assert max(a for _, _, a in pieces) <= kpex_tiled.TILE ** 2
     assert all(r.merged().bbox().contains(kdb.Point(round(x), round(y))) for x, y, _ in pieces)
+
+
+# kpex's console log (rich) as it wraps an error: message and items in a fixed column, its source place
+KPEX_LOG = """\
+[14:33:15] WARNING  the devices' terminals overlap no conductor   kpex_cli.py:1201
+                    of their net
+[14:33:15] ERROR    The extracted netlist is inconsistent with  kpex_cli.py:1440
+                    the LVS netlist (--check n to accept it):
+                      - resistors of the nodes
+                    VSS.$1000.Metal2 and 514 more touch no net
+                      - terminal S of device $1 is not on the
+                    resistor network of its net VSS
+                      - terminal D of device $3 is not on the
+                    resistor network of its net VSS
+                      - terminal S of device $4 is not on the
+                    resistor network of its net VSS
+Traceback (most recent call last):
+"""
+
+
+def test_kpex_error_in_one_line():
+    """A failed kpex run is reported by its first ERROR message in one line, its first items and how many
+    more; a log without one gives nothing (the caller then names the exit code)."""
+    msg = pex.log_error(KPEX_LOG)
+    assert msg == ("The extracted netlist is inconsistent with the LVS netlist (--check n to accept it): - resistors "
+                   "of the nodes VSS.$1000.Metal2 and 514 more touch no net - terminal S of device $1 is not on the "
+                   "resistor network of its net VSS (and 2 more)")
+    assert pex.log_error(KPEX_LOG.replace("ERROR   ", "WARNING ")) == ""

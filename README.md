@@ -149,9 +149,13 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
    of a coarse bit). Cell 598 um x 373 um (0.223 mm2); the datasheet shows it. Every KLayout run (layout, DRC, LVS,
    extraction) gets a temp folder of its own (`TMPDIR`): the kit's PCell library writes and removes
    fixed-name files in the temp folder, and two runs at once raced there.
-2. **DRC** with the kit's `run_drc.py`: every FEOL and BEOL table and the antenna rules (`--antenna`:
-   the kit runs them only when asked; the run fails unless its antenna log is there), no density
-   (`--no_density`: density and fill only on a finished tile). **Supply nets** (`dotank/supplynet.py`,
+2. **DRC** with the kit's `run_drc.py` in one process (`--mp=1`), which runs three of its decks: the main
+   deck (`ihp-sg13g2.drc`, every table: FEOL, BEOL, forbidden layers, off-grid and angle, pins, the
+   recommended rules), the antenna deck (`antenna.drc`, `--antenna`: the kit runs it only when asked; the
+   run fails unless its antenna log is there) and the extra rules (`sg13g2_maximal.drc`); not the density
+   deck (`--no_density`: density and fill only on a finished tile). Split into parts (`--mp=3`) the kit
+   reports the same 893 rule categories at 126 s of CPU on dco_core against 31 s in one process (each
+   part reads the layout again); cases run their DRCs side by side instead. **Supply nets** (`dotank/supplynet.py`,
    with every layout): each supply is one net in metal alone, without the substrate (Metal1 to
    TopMetal2 and their vias; the contacts only where they land on a substrate tie), and the VSS net holds
    every substrate tie. LVS joins VSS through the substrate ties, so a VSS trunk cut between two parts
@@ -162,7 +166,9 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
    (`cdl.lvs_to_spice`), no parasitics. A connectivity fault (an open switch, a short) shows there as it
    would after extraction, without the extraction's cost.
 5. **R and C extraction** and the same benches on the extracted netlist (`dotank/pex.py`), at every
-   corner with the kit's one typical RC technology. Route: klayout-pex 0.6.12 2.5D `--mode RC --blackbox
+   corner with the kit's one typical RC technology. An extraction that writes no netlist fails every
+   post-layout row at every corner the case asks, with the extractor's first error as the reason (the
+   datasheet prints "not measured"); the flow goes on. Route: klayout-pex 0.6.12 2.5D `--mode RC --blackbox
    true --reduce floating` on a copy of the layout in which each npn13G2 is cut down to its terminal
    metals with a port label per terminal (kpex's tech has no emitter-window layer and refuses the HBT;
    Magic mis-extracts it); the HBTs are put back on those port nodes, and the device list is checked
@@ -199,12 +205,16 @@ nets in layout (LVS and start-up: devices view), cut switch spacing (DRC), the I
 in layout only (LVS: one device-size miss, the netlist unchanged; a test holds the two layout netlists to
 that one difference), a VSS trunk cut between the coarse bank and the core (the supply-net check: VSS
 falls into two metal nets, 204 of its 356 tie contacts off the pin's net; LVS matches through the
-substrate), the bias cell's ptap1 left out, the coarse switch with a fifth finger and the fine rhigh 1 um
+substrate; the extraction at tt stops on the same split, 280 device terminals off VSS's resistor network,
+and every post-layout row misses with that reason), F_62's P-side bank cap with its plates swapped (its
+bottom plate on the P bus, its top plate on the switch node: LVS, one cap_cmim turned), the bias cell's ptap1 left out, the coarse switch with a fifth finger and the fine rhigh 1 um
 longer in layout only, the IREF label on the VSS strap (each LVS), P shorted to N by a TopMetal1 strap
 (LVS, and start-up and amplitude in the devices view at tt), a TopMetal1 pair 0.5 um apart and a Metal5
 pair 0.1 um apart beside the cell (DRC: TM1.b 1, M5.b 1), F_0's fine unit without its antenna diode (DRC:
-Ant.b at Metal3 to TopMetal2, 1 each). A case fails a row only on a measured miss, and
-prints only those (a case left corners or views out: nothing "not measured"). A malformed case, an unknown block or fault, sizes with layout steps (the layout draws
+Ant.b at Metal3 to TopMetal2, 1 each). A case fails a row only on a measured miss (a run that failed,
+such as an extraction that wrote no netlist, is a miss of every row it was to measure), and prints only
+those: for corners or views a case left out it prints nothing "not measured", and its verdict table says
+"not run" there. A malformed case, an unknown block or fault, sizes with layout steps (the layout draws
 the reference sizes) or a step without the step it needs is refused in one line.
 
 ## Labs (labs/)

@@ -150,7 +150,7 @@ make check-lab LAB=5 SUBMISSION=labs/lab5_layout/student.py
 
 | check | holds | pass |
 |---|---|---|
-| `drc` | The kit's `run_drc.py --antenna --no_density`: every FEOL and BEOL table and the antenna rules; density and fill only on a finished tile. The run fails unless its antenna log is there. | 0 violations |
+| `drc` | The kit's `run_drc.py --antenna --no_density --mp=1`, in one process: its main deck (`ihp-sg13g2.drc`, every table: FEOL, BEOL, forbidden layers, off-grid and angle, pins, the recommended rules), the antenna deck (`antenna.drc`) and the extra rules (`sg13g2_maximal.drc`); not the density deck (density and fill only on a finished tile). The run fails unless its antenna log is there. | 0 violations |
 | `lvs` | The kit's `run_lvs.py --run_mode=deep` against dco_core's CDL (own cells flattened): pins, nets and device sizes. | match, no subcircuit call |
 | `supply` | VDD and VSS, each in metal alone (`supplynet.check`). | one net each; VSS holds every tie contact |
 | `post_row[coverage]` | At each corner's coarse code, fine bank all off and all on. | 1.80 to 1.86 GHz |
@@ -199,7 +199,7 @@ this checker those layouts fail LVS, so their post rows are not run.
 | `short_base` | a Metal4 path from q1's base stack to q2's (P to N) | LVS; start-up (*devices*, tt) |
 | `cut_switch_spacing` | one MSB switch's gate bar grown to 0.10 um from its source/drain strips | DRC M1.b |
 | `wide_mirror` | the IREF mirror 0.5 um wider, in layout only | LVS (one device-size property) |
-| `cut_vss_trunk` | every Metal1 VSS run cut between the coarse bank and the core | supply check; LVS matches through the substrate |
+| `cut_vss_trunk` | every Metal1 VSS run cut between the coarse bank and the core | supply check; every post row (the extraction stops: the bank's VSS terminals lie off VSS's resistor network); LVS matches through the substrate |
 | `no_ptap` | the bias cell's ptap1 left out | LVS |
 | `coarse_switch_finger` | the coarse switch with a fifth finger, in layout only | LVS |
 | `long_fine_rhigh` | the fine rhigh 1 um longer, in layout only | LVS |
@@ -207,8 +207,13 @@ this checker those layouts fail LVS, so their post rows are not run.
 | `short_pn_tm1` | a TopMetal1 strap from the P bus to the N bus | LVS; start-up and amplitude (*devices*, tt) |
 | `cut_tm1_m5_spacing` | a TopMetal1 pair and a Metal5 pair beside the cell, each too close | DRC TM1.b 1, M5.b 1 |
 | `no_antenna_diode` | F_0's fine unit without its antenna diode | DRC antenna: Ant.b at Metal3 to TopMetal2, 1 each |
+| `swapped_cap_plates` | F_62's P-side bank cap drawn beside the bank with its plates swapped: its bottom plate (Metal5) to the P bus, its top plate (TopMetal1) to the switch node | LVS (one cap_cmim with its terminals turned; every device and size as in the schematic) |
 
-With the trunk cut, VSS falls into 2 metal nets, 204 of its 356 tie contacts off the pin's net.
+With the trunk cut, VSS falls into 2 metal nets, 204 of its 356 tie contacts off the pin's net. The
+project flow runs that case through extraction at tt: kpex stops with "The extracted netlist is
+inconsistent with the LVS netlist" (280 device terminals not on the resistor network of VSS), and every
+post row misses with that reason instead of the flow stopping. In this checker its post rows are not run
+(the supply check fails first).
 
 ## Reference figures
 
