@@ -1,5 +1,7 @@
 * Start-up transient of the DCO core with the coil model at P/N.
-* Measures frequency, differential peak amplitude, time to 90 % amplitude, core current, peak Vce.
+* Measures frequency, differential peak amplitude, time to 90 % amplitude, core current, peak Vce, and
+* the amplitude in each half of the window (dotank.checker: a run whose envelope still moves has not
+* settled, and its start-up is not placed).
 .include corner.inc
 .include coil.inc
 .include {{DUT}}
@@ -20,6 +22,16 @@ meas tran vmax max vd from={{TWIN}} to={{TSTOP}}
 meas tran vmin min vd from={{TWIN}} to={{TSTOP}}
 let amp = (vmax-vmin)/2
 print amp
+* the envelope in each half of the window: a run whose envelope still moves has not settled
+let tmid = ({{TWIN}}+{{TSTOP}})/2
+meas tran vmax1 max vd from={{TWIN}} to=$&tmid
+meas tran vmin1 min vd from={{TWIN}} to=$&tmid
+meas tran vmax2 max vd from=$&tmid to={{TSTOP}}
+meas tran vmin2 min vd from=$&tmid to={{TSTOP}}
+let amp1 = (vmax1-vmin1)/2
+let amp2 = (vmax2-vmin2)/2
+print amp1
+print amp2
 let thr = 0.9*amp
 meas tran t90 when vd=$&thr rise=1
 meas tran tp1 when vd=0 rise=2 from={{TWIN}}

@@ -209,6 +209,9 @@ def run_tune(work, extra=()):
         (Path(rundir) / "tune.txt").unlink(missing_ok=True)
     keyed = [(b, r, v, ("tune", i)) for i, (b, r, v, _) in enumerate(work)]
     done = run_jobs(keyed + list(extra))
+    for i, (_, r, _, _) in enumerate(work):
+        if done[("tune", i)].get("failed"):
+            raise RuntimeError(f"tuning sweep in {Path(r).name}: {done[('tune', i)]['failed']}")
     out = {i: read_tune(Path(r) / "tune.txt", chunk) for i, (_, r, _, chunk) in enumerate(work)}
     out["extra"] = {k: v for k, v in done.items() if not (isinstance(k, tuple) and k[0] == "tune")}
     return out

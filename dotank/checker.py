@@ -6,77 +6,206 @@ from dotank import core, design, spec as specmod
 from dotank.benches import PUSH
 
 NOT_STARTED = 0.1   # steady amplitude below this share of the amplitude limit: the core never started
+GROW_MAX = core.GROW_MAX   # a run whose envelope moves more between the halves of its window has not
+                           # settled: its start-up (and every steady figure) is not measured
+
+
+class Missing(str):
+    """A figure that was not measured: a run that failed or did not settle, a measure that is missing or
+    NaN, a Monte Carlo sample that is missing. A miss of its row, printed as 'not measured: <what>'."""
+
+
+def missing(v):
+    return v is None or isinstance(v, str) or (isinstance(v, float) and math.isnan(v))
+
+
+def worst(pick, items):
+    """(value, label) of pick (min or max) over items [(label, value)]; Missing naming every missing item
+    when one is missing (Python's min and max keep or drop a NaN by its place in the list)."""
+    gone = [v if isinstance(v, Missing) else f"{w}" for w, v in items if missing(v)]
+    if gone or not items:
+        return Missing("; ".join(gone) or "nothing measured"), None
+    label, value = pick(items, key=lambda x: x[1])
+    return value, label
+
+
+def least(items):
+    return worst(min, items)
+
+
+def greatest(items):
+    return worst(max, items)
+
+
+def run_value(runs, key, what, measure, scale=1.0, div=1.0):
+    """One measure of one run (runs: {key: measures}) in the spec's unit, or Missing naming it."""
+    r = runs.get(key)
+    if r is None:
+        return Missing(f"{what}: no run")
+    if r.get("failed"):
+        return Missing(f"{what}: {r['failed']}")
+    v = r.get(measure)
+    if v is None or (isinstance(v, float) and math.isnan(v)):
+        return Missing(f"{what}: no {measure}")
+    return v * scale / div
+
+
+def unsettled(tran, t):
+    """Missing when the start-up run t has not settled (its envelope grows or falls by more than GROW_MAX
+    between the two halves of its window) or its halves were not measured; else None."""
+    for k in ("amp1", "amp2"):
+        a = run_value(tran, t, f"tran {t}", k)
+        if missing(a):
+            return a
+    g = core.growth(tran[t])
+    if not abs(g) <= GROW_MAX:
+        return Missing(f"tran {t}: not settled, the envelope moves {100 * g:+.2f} % over the last half of "
+                       "the window (start-up not placed)")
+    return None
 
 
 def figures(sim, sz, amp_limit_mv):
-    """Spec figures of one view at one corner from its bench results (dotank.core.run)."""
+    """Spec figures of one view at one corner from its bench results (dotank.core.run). A figure that
+    was not measured is Missing; fig['at'] names the item each worst-of figure comes from."""
     tran = sim.get("tran", {})
-    def get(t, key):
-        return tran.get(t, {}).get(key, math.nan)
-    def started(t):
-        return get(t, "amp") * 1e3 >= NOT_STARTED * amp_limit_mv
+
+    def steady(t, key, scale, div=1.0):        # a steady-state figure of a started, settled run
+        return unsettled(tran, t) or run_value(tran, t, f"tran {t}", key, scale, div)
+
+    def started(t):                            # True, False or Missing
+        a = run_value(tran, t, f"tran {t}", "amp", 1e3)
+        return a if missing(a) else a >= NOT_STARTED * amp_limit_mv
+
+    def t90(t):
+        s = started(t)
+        if missing(s):
+            return s
+        return steady(t, "t90", 1e9) if s else math.inf
+
+    def freq(t):
+        s = started(t)
+        if missing(s):
+            return s
+        return steady(t, "freq", 1.0, 1e9) if s else math.nan     # not oscillating: no frequency
+
     cc = sim["coarse"]
     use = [core.tag(c) for c in core.codes_in_use(sz, cc)]
-    fig = dict(codes=use)
-    fig["amplitude"] = min(get(t, "amp") * 1e3 for t in use)
-    fig["core_current"] = max(get(t, "icore") * 1e3 for t in use)
-    fig["startup"] = max(get(t, "t90") * 1e9 if started(t) else math.inf for t in use)
-    fig["vce_peak"] = max(max(get(t, "vce1max"), get(t, "vce2max")) for t in use)
-    fig["freq"] = {t: get(t, "freq") / 1e9 if started(t) else math.nan for t in tran}
-    loop = sim.get("loop", {})
-    lg = [loop.get(t, {}).get("loopgain", math.nan) for t in use]
-    fig["loop_gain"] = math.nan if not lg or any(map(math.isnan, lg)) else min(lg)
+    fig = dict(codes=use, at={})
+
+    def put(row, pair):
+        fig[row], fig["at"][row] = pair
+    put("amplitude", least([(f"tran {t}", steady(t, "amp", 1e3)) for t in use]))
+    put("core_current", greatest([(f"tran {t}", steady(t, "icore", 1e3)) for t in use]))
+    put("startup", greatest([(f"tran {t}", t90(t)) for t in use]))
+    put("vce_peak", greatest([(f"tran {t} q{k}", run_value(tran, t, f"tran {t}", f"vce{k}max"))
+                              for t in use for k in (1, 2)]))
+    fig["freq"] = {t: freq(t) for t in tran}
+    put("loop_gain", least([(f"loop {t}", run_value(sim.get("loop", {}), t, f"loop {t}", "loopgain")) for t in use]))
     nf = sz["fine"]["units"]
-    lo, hi = fig["freq"][core.tag((cc, nf))], fig["freq"][core.tag((cc, 0))]
-    fig["coverage"] = {str(cc): (lo, hi)}
+    lo, hi = fig["freq"].get(core.tag((cc, nf)), Missing("no run")), fig["freq"].get(core.tag((cc, 0)), Missing("no run"))
+    gone = [v for v in (lo, hi) if isinstance(v, str)]
+    fig["coverage"] = Missing("; ".join(gone)) if gone else {str(cc): (lo, hi)}
     tune = sim["tune"]
-    fig["freq_ac"] = {t: tune[t][0] / 1e9 for t in use}
-    steps = [s / 1e6 for s in core.fine_steps([tune[core.tag((cc, k))][0] for k in range(nf + 1)])]
+    fig["freq_ac"] = {t: tune[t][0] / 1e9 for t in use if t in tune}
+    res = [tune.get(core.tag((cc, k)), (math.nan,))[0] for k in range(nf + 1)]
+    steps = [s / 1e6 for s in core.fine_steps(res)]
     fig["steps_ac"] = steps
+    items = [(f"AC step {k}-{k + 1}", v) for k, v in enumerate(steps)]
+    no_res = [k for k, f in enumerate(res) if missing(f)]
     mc = sim.get("mc_ac", [])
     fig["mc_steps"] = [[s / 1e6 for s in core.fine_steps(sample)] for sample in mc]
-    every = steps + [s for sample in fig["mc_steps"] for s in sample]
-    fig["fine_step"] = (min(every), max(every))
-    fig["step_tran"] = (get(core.tag((cc, 0)), "freq") - get(core.tag((cc, 1)), "freq")) / 1e6
-    fig["extremes"] = {t: tune[t][0] / 1e9 for t in map(core.tag, core.extremes(sz))}   # AC, printed only
-    if sim.get("push"):
-        f_lo, f_hi = (sim["push"][s].get("freq", math.nan) for s in ("lo", "hi"))
-        fig["pushing"] = (f_hi - f_lo) / (2 * PUSH * design.VDD) / 1e6          # MHz/V
-    mct = sim.get("mc_tran")
-    if mct:
-        fig["mc"] = mc_stats(mct)
-        st = fig["mc"]
-        fig["amplitude"] = min([fig["amplitude"]] + [min(st[c]["amp"]) for c in st] + [st[c]["amp_lo3"] for c in st])
-        fig["core_current"] = max([fig["core_current"]] + [max(st[c]["icore"]) for c in st]
-                                  + [st[c]["icore_hi3"] for c in st])
+    items += [(f"MC sample {i} step {k}-{k + 1}", v) for i, smp in enumerate(fig["mc_steps"]) for k, v in enumerate(smp)]
+    plan = sim.get("mc_plan", {})
+    short = plan.get("ac") is not None and len(mc) != plan["ac"]
+    if no_res or short:
+        fig["fine_step"] = Missing("; ".join(
+            ([f"AC resonance at fine count {', '.join(map(str, no_res))} not found"] if no_res else [])
+            + ([f"Monte Carlo of the fine steps: {len(mc)} of {plan['ac']} samples"
+                 + (f" ({'; '.join(plan['why'])})" if plan.get("why") else "")] if short else [])))
+        fig["at"]["fine_step"] = None
+    else:
+        (small, a), (big, b) = least(items), greatest(items)
+        fig["fine_step"] = Missing(small if missing(small) else big) if missing(small) or missing(big) else (small, big)
+        fig["at"]["fine_step"] = f"smallest {a}, largest {b}"
+    fig["step_tran"] = _num(run_value(tran, core.tag((cc, 0)), "", "freq")) / 1e6 \
+        - _num(run_value(tran, core.tag((cc, 1)), "", "freq")) / 1e6
+    fig["extremes"] = {t: tune[t][0] / 1e9 for t in map(core.tag, core.extremes(sz)) if t in tune}   # AC, printed only
+    if "push" in sim:
+        f_lo, f_hi = (run_value(sim["push"], s, f"push {s}", "freq") for s in ("lo", "hi"))
+        gone = [v for v in (f_lo, f_hi) if missing(v)]
+        fig["pushing"] = Missing("; ".join(gone)) if gone else (f_hi - f_lo) / (2 * PUSH * design.VDD) / 1e6   # MHz/V
+    if sim.get("mc_tran") is not None or plan.get("tran"):
+        st = mc_stats(sim.get("mc_tran") or {}, plan.get("tran"))
+        if isinstance(st, Missing):
+            put("amplitude", (st, None))
+            put("core_current", (st, None))
+            fig["mc"] = {}
+        else:
+            fig["mc"] = st
+            put("amplitude", least([(fig["at"]["amplitude"], fig["amplitude"])]
+                                   + [(f"MC {c} {lab}", v) for c in st for lab, v in st[c]["amp_items"]]
+                                   + [(f"MC {c} mean - 3 sigma", st[c]["amp_lo3"]) for c in st]))
+            put("core_current", greatest([(fig["at"]["core_current"], fig["core_current"])]
+                                         + [(f"MC {c} {lab}", v) for c in st for lab, v in st[c]["icore_items"]]
+                                         + [(f"MC {c} mean + 3 sigma", st[c]["icore_hi3"]) for c in st]))
     return fig
 
 
-def mc_stats(mct):
+def _num(v):
+    return math.nan if missing(v) else v
+
+
+def mc_stats(mct, plan=None):
     """Amplitude (mV) and core current (mA) of every Monte Carlo sample per code in use ('off': fine
-    bank off, 'on': on; a code the run left out is not reported), in seed order, with mean and sigma
-    and the 3-sigma edge toward the limit."""
-    out = {}
-    for c in ("off", "on"):
-        amp = [v * 1e3 for seed in sorted(mct, key=int) for v in _series(mct[seed], f"mcamp{c}")]
-        cur = [v * 1e3 for seed in sorted(mct, key=int) for v in _series(mct[seed], f"mcicore{c}")]
-        if c == "on" and not amp and not cur:
+    bank off, 'on': on), in seed order, with mean and sigma and the 3-sigma edge toward the limit.
+    plan: {'seeds': [...], 'per_seed': n, 'codes': ['off', ...]}, what the run was to give (default: what
+    mct holds, every code with samples); a seed, a sample or a code missing from it, or a value that is
+    not a number, makes the whole result Missing naming what is missing."""
+    if plan is None:
+        seeds = sorted(mct, key=int)
+        codes = [c for c in ("off", "on") if any(f"mcamp{c}_0" in mct[s] for s in seeds)]
+        plan = dict(seeds=seeds, per_seed=None, codes=codes or ["off"])
+    out, gone = {}, []
+    for c in plan["codes"]:
+        items = {"amp": [], "icore": []}
+        for seed in plan["seeds"]:
+            r = mct.get(str(seed))
+            if r is None or r.get("failed"):
+                gone.append(f"MC seed {seed}: {'no run' if r is None else r['failed']}")
+                continue
+            for key, scale in (("amp", 1e3), ("icore", 1e3)):
+                got = _series(r, f"mc{key}{c}")
+                n = plan["per_seed"] if plan["per_seed"] is not None else max(got, default=-1) + 1
+                for k in range(n):
+                    v = got.get(k)
+                    if missing(v):
+                        gone.append(f"MC seed {seed} sample {k} {key} ({c})")
+                    else:
+                        items[key].append((f"seed {seed} sample {k}", v * scale))
+                extra = sorted(set(got) - set(range(n)))
+                if extra:
+                    gone.append(f"MC seed {seed}: samples {extra} past the {n} planned ({key}, {c})")
+        if len(items["amp"]) < 2 or len(items["icore"]) < 2:
+            gone.append(f"MC ({c}): fewer than 2 samples")
+        if gone:
             continue
-        if len(amp) < 2 or len(cur) < 2:
-            amp, cur = amp + [math.nan] * 2, cur + [math.nan] * 2
-        st = dict(amp=amp, icore=cur, n=len(amp), amp_mean=statistics.mean(amp), amp_sigma=statistics.stdev(amp),
+        amp, cur = [v for _, v in items["amp"]], [v for _, v in items["icore"]]
+        st = dict(amp=amp, icore=cur, amp_items=items["amp"], icore_items=items["icore"], n=len(amp),
+                  amp_mean=statistics.mean(amp), amp_sigma=statistics.stdev(amp),
                   icore_mean=statistics.mean(cur), icore_sigma=statistics.stdev(cur))
         st["amp_lo3"] = st["amp_mean"] - 3 * st["amp_sigma"]
         st["icore_hi3"] = st["icore_mean"] + 3 * st["icore_sigma"]
         out[c] = st
-    return out
+    return Missing("; ".join(gone)) if gone else out
 
 
 def _series(r, key):
-    out, k = [], 0
-    while f"{key}_{k}" in r:
-        out.append(r[f"{key}_{k}"])
-        k += 1
+    """{sample index: value} of the keys key_0, key_1, ... in one Monte Carlo run's measures (gaps kept)."""
+    out = {}
+    for k, v in r.items():
+        head, _, idx = k.rpartition("_")
+        if head == key and idx.isdigit():
+            out[int(idx)] = v
     return out
 
 
@@ -86,6 +215,8 @@ def judge(row, value):
     d = row["direction"]
     if lim is None:
         return None, None
+    if isinstance(value, str):                          # not measured (Missing, or read back from JSON)
+        return False, None
     if d == "cover":
         lo, hi = lim
         best = max((min(lo - b[0], b[1] - hi) for b in value.values()
@@ -156,6 +287,8 @@ def gate(verdicts, open_entries, measured_only=False):
 def fmt(value):
     if value is None:
         return "not measured"
+    if isinstance(value, str):
+        return f"not measured: {value}"
     if isinstance(value, dict):
         return " ".join(f"c{k}:{a:.4f}-{b:.4f}" for k, (a, b) in sorted(value.items()))
     if isinstance(value, tuple):

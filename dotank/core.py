@@ -34,10 +34,24 @@ def untag(t):
     return int(c), int(k)
 
 
+GROW_MAX = 0.005     # envelope growth between the two halves of a start-up run's window above which the
+                     # run has not settled (dotank.checker): the reference moves at most 0.07 % (post-layout,
+                     # slow); a core that starts after 100 ns grows by 7 to 20 %
+
+
+def growth(run):
+    """Relative change of a start-up run's envelope between the two halves of its window (NaN where the
+    run did not give them)."""
+    a1, a2 = run.get("amp1", math.nan), run.get("amp2", math.nan)
+    return a2 / a1 - 1 if a1 and math.isfinite(a1) and math.isfinite(a2) else math.nan
+
+
 def shift(sim, sz, cc):
     """Large-signal shift of a corner: transient over AC frequency, mean of the two codes in use at the
-    coarse code cc (1 where the core does not oscillate)."""
-    r = [sim["tran"][tag(c)].get("freq", math.nan) / sim["tune"][tag(c)][0] for c in codes_in_use(sz, cc)]
+    coarse code cc (1 where the core does not oscillate or has not settled)."""
+    runs = [sim["tran"][tag(c)] for c in codes_in_use(sz, cc)]
+    r = [t.get("freq", math.nan) / sim["tune"][tag(c)][0] if abs(growth(t)) <= GROW_MAX else math.nan
+         for c, t in zip(codes_in_use(sz, cc), runs)]
     return sum(r) / len(r) if all(map(math.isfinite, r)) else 1.0
 
 
@@ -45,9 +59,10 @@ def pick_coarse(tune, sz, ratio=1.0, band=BAND):
     """Coarse code whose fine range (AC, times the large-signal shift) covers the band with the most
     to spare at its worse edge."""
     nf = sz["fine"]["units"]
-    def spare(c):
+    def spare(c):                      # a code without a resonance at either end is never picked
         hi, lo = ratio * tune[tag((c, 0))][0], ratio * tune[tag((c, nf))][0]
-        return min(hi - band[1], band[0] - lo)
+        s = min(hi - band[1], band[0] - lo)
+        return s if math.isfinite(s) else -math.inf
     return max(range(2 ** sz["coarse"]["bits"]), key=spare)
 
 
@@ -108,8 +123,10 @@ def run(dut, sz, corners, rundir, mc=None, step=True, log=print, push=False):
     nf = sz["fine"]["units"]
     jobs, mc_corners, (seeds, per_seed) = [], [], mc or ((), 0)
     if mc and "tt" in corners:
-        biggest = max(corners, key=lambda c: max(fine_steps(
-            [out[c]["tune"][tag((out[c]["coarse"], k))][0] for k in range(nf + 1)])))
+        def largest(c):                # the corner's largest fine step (a step not found counts as largest)
+            steps = fine_steps([out[c]["tune"][tag((out[c]["coarse"], k))][0] for k in range(nf + 1)])
+            return math.inf if any(map(math.isnan, steps)) else max(steps)
+        biggest = max(corners, key=largest)
         mc_corners = sorted({"tt", biggest}) if mc == MC_FULL else ["tt"]
         for cn in mc_corners:
             cc = out[cn]["coarse"]
@@ -129,13 +146,25 @@ def run(dut, sz, corners, rundir, mc=None, step=True, log=print, push=False):
     log(f"Monte Carlo at {', '.join(mc_corners)}: {len(jobs)} ngspice runs of {per_seed} samples")
     for p in (j[1] for j in jobs if j[0] == "mc_ac"):
         (Path(p) / "tune.txt").unlink(missing_ok=True)
-    for (cn, kind, key), figs in benches.run_jobs(jobs).items():
+    for cn in mc_corners:              # what the Monte Carlo is to give: the gate holds the results to it
+        out[cn]["mc_plan"] = dict(ac=len(seeds) * per_seed)
+    out["tt"]["mc_plan"]["tran"] = dict(seeds=list(seeds), per_seed=per_seed,
+                                        codes=["off", "on"] if mc == MC_FULL else ["off"])
+    done = benches.run_jobs(jobs)
+    for (cn, kind, key), figs in done.items():
         out[cn].setdefault(kind, {})[key] = figs
     for cn in mc_corners:
         cc = out[cn]["coarse"]
         codes = [(cc, k) for k in range(nf + 1)]
-        out[cn]["mc_ac"] = [s for seed in seeds
-                            for s in split_samples(rundir / cn / f"mc_ac_{seed}" / "tune.txt", codes)]
+        out[cn]["mc_ac"] = []
+        for seed in seeds:             # a seed that failed is left out: the gate finds the samples short
+            try:
+                failed = done[(cn, "mc_ac", str(seed))].get("failed")
+                if failed:
+                    raise RuntimeError(failed)
+                out[cn]["mc_ac"] += split_samples(rundir / cn / f"mc_ac_{seed}" / "tune.txt", codes)
+            except RuntimeError as err:
+                out[cn]["mc_plan"].setdefault("why", []).append(f"seed {seed}: {err}")
     return out
 
 

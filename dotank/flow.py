@@ -10,6 +10,7 @@ Exit code: 0 when the reference meets its spec (no miss, empty open-figures list
 import json
 import math
 import shutil
+import subprocess
 import sys
 import time
 import tomllib
@@ -27,7 +28,7 @@ STEPS = ("pre", "layout", "drc", "lvs", "devices", "post")
 LAYOUT_STEPS = ("layout", "drc", "lvs", "devices", "post")
 FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing", "wide_mirror", "cut_vss_trunk",
           "no_ptap", "coarse_switch_finger", "long_fine_rhigh", "iref_on_vss", "short_pn_tm1",
-          "cut_tm1_m5_spacing", "no_antenna_diode", "swapped_cap_plates")
+          "cut_tm1_m5_spacing", "no_antenna_diode", "swapped_cap_plates", "cut_vdd_trunk", "cut_vdd_trunk_labels")
 CHECKS = ("drc", "lvs", "supply")
 BLOCKS = {"dco_core": design.CORE}
 
@@ -36,7 +37,7 @@ class CaseError(ValueError):
     """A malformed case file; one line naming the problem."""
 
 
-REF = dict(name="ref", block="dco_core", description="reference DCO core", sizes={}, fault="none",
+REF = dict(name="ref", block="dco_core", description="reference DCO core", sizes={}, fault="none", patch=None,
            steps=["pre", "layout", "drc", "lvs", "post"], corners=None, must_fail=[], mc=True)
 REFS = {"dco_core": REF}
 
@@ -63,10 +64,19 @@ def load_case(path):
     if case["sizes"] and set(case["steps"]) & set(LAYOUT_STEPS):
         raise CaseError(f"case {path.name}: sizes change the schematic only; the layout draws the reference "
                         "sizes (steps: pre only)")
+    if case["patch"] is not None:       # a planted schematic fault: a patch on the case's copy of the netlist
+        patch = path.parent / str(case["patch"])
+        if not patch.is_file():
+            raise CaseError(f"case {path.name}: no patch file {patch.name}")
+        if set(case["steps"]) & set(LAYOUT_STEPS):
+            raise CaseError(f"case {path.name}: a patch changes the schematic netlist only (steps: pre only)")
+        case["patch"] = str(patch)
     if case["fault"] != "none" and "layout" not in case["steps"]:
         raise CaseError(f"case {path.name}: a layout fault needs the layout step")
     if set(case["steps"]) & set(LAYOUT_STEPS) and "layout" not in case["steps"]:
         raise CaseError(f"case {path.name}: steps {sorted(set(case['steps']) & set(LAYOUT_STEPS))} need the layout step")
+    if "supply" in case["must_fail"] and "lvs" not in case["steps"]:
+        raise CaseError(f"case {path.name}: the supply check reads the LVS run (steps: add lvs)")
     rows = {r["id"] for r in specmod.load()["rows"]}
     bad = [m for m in case["must_fail"] if m not in rows and m not in CHECKS]
     if bad or not case["must_fail"]:
@@ -76,6 +86,17 @@ def load_case(path):
     except (KeyError, TypeError, ValueError) as err:
         raise CaseError(f"case {path.name}: bad sizes: {err}") from None
     return case
+
+
+def apply_patch(patch, target):
+    """Apply a case's patch (a unified diff) to its own copy of a file; a patch that does not apply is an
+    error (CaseError), never a case that runs unpatched."""
+    proc = subprocess.run(["patch", "--batch", "--forward", "--no-backup-if-mismatch", "-r", "-", "-s", str(target), "-i",
+                           str(patch)], capture_output=True, text=True)
+    if proc.returncode != 0:
+        why = (proc.stdout + proc.stderr).strip().splitlines()
+        raise CaseError(f"case: patch {Path(patch).name} does not apply to {Path(target).name}: "
+                        f"{why[0] if why else 'exit ' + str(proc.returncode)}")
 
 
 class Progress:
@@ -112,6 +133,8 @@ def run_case(case, build=BUILD, out=print):
         shutil.rmtree(d)
     log = Progress(case["name"], n_steps(case), out)
     net = gen.write(d / "netlist", sz)
+    if case["patch"]:
+        apply_patch(case["patch"], net)
     report = dict(case=case["name"], block=case["block"], cell=cell, views={}, drc=None, lvs=None, supply=None,
                   phasenoise=None, coarse={}, shift={}, seconds={})
     with ThreadPoolExecutor(max_workers=1) as side:   # layout, then the layout's views, beside the schematic's
@@ -154,48 +177,89 @@ def layout_views(case, report, net, sz, corners, d, log, amp_lim):
     from dotank import layoutflow
     cell = sz["name"]
     log(f"{cell}: layout (KLayout, SG13_dev PCells), fault {case['fault']}")
-    gds = layoutflow.layout(d / "layout" / f"{cell}.gds", cell, case["fault"])
+    try:
+        gds = layoutflow.layout(d / "layout" / f"{cell}.gds", cell, case["fault"])
+    except Exception as err:          # noqa: BLE001 - no layout: every check the case asks of it fails
+        why = f"no layout: {one_line(err)}"
+        log(f"{cell}: {why}")
+        report["supply"] = dict(error=why) if "lvs" in case["steps"] else None
+        report["drc"] = dict(count=None, by_rule={}, error=why) if "drc" in case["steps"] else None
+        report["lvs"] = dict(match=False, verdict="no result", notes=[], error=why) if "lvs" in case["steps"] else None
+        for name in ("devices", "post"):
+            if name in case["steps"]:
+                report["views"][name] = {c: {"failed": why} for c in corners}
+        return
     report["area_mm2"] = layoutflow.area_mm2(gds)
-    from dotank import supplynet
-    report["supply"] = supplynet.check(gds, cell)          # with every layout: metal alone, no substrate
     if case["name"] == "ref":
         layoutflow.picture(gds, d / f"{cell}_layout.png")
     if "drc" in case["steps"]:
         log(f"{cell}: DRC (kit deck)")
-        report["drc"] = layoutflow.drc(gds, d / "drc", cell)
+        report["drc"] = signoff_step(lambda: layoutflow.drc(gds, d / "drc", cell), dict(count=None, by_rule={}))
     if "lvs" in case["steps"]:
         log(f"{cell}: LVS (kit deck)")
-        report["lvs"] = layoutflow.lvs(gds, net.with_suffix(".cdl"), d / "lvs", cell)
+        report["lvs"] = signoff_step(lambda: layoutflow.lvs(gds, net.with_suffix(".cdl"), d / "lvs", cell),
+                                     dict(match=False, verdict="no result", notes=[]))
+        from dotank import supplynet        # where LVS runs: metal alone, and the LVS run's device terminals
+        report["supply"] = signoff_step(lambda: supplynet.check(gds, cell, d / "lvs" / f"{gds.stem}.lvsdb"), {})
     if "devices" in case["steps"]:
         log(f"{cell}: the layout's devices and connections (kit LVS deck, net only)")
-        devnet = layoutflow.devices(gds, d / "devices", cell)
-        sims = core.run(devnet, sz, corners, d / "sim_devices", step=False, log=lambda w: log(f"{cell} devices: {w}"))
-        record(report, "devices", sims, sz, amp_lim, d)
+        def devices():
+            devnet = layoutflow.devices(gds, d / "devices", cell)
+            return core.run(devnet, sz, corners, d / "sim_devices", step=False, log=lambda w: log(f"{cell} devices: {w}"))
+        view(report, "devices", devices, sz, corners, amp_lim, d, log)
     if "post" in case["steps"]:
         log(f"{cell}: R and C extraction")
-        try:
-            rc = layoutflow.pex(gds, d / "pex", cell)
-        except RuntimeError as err:         # no extracted netlist: every post-layout row misses, with the reason
-            report["pex_error"] = str(err)
-            report["views"]["post"] = {c: {"failed": str(err)} for c in corners}
-            log(f"{cell} post: {err}")
-            return
-        mc = core.MC_SHORT if case["mc"] else None
-        sims = core.run(rc, sz, corners, d / "sim_post", mc=mc, step=False, log=lambda w: log(f"{cell} post: {w}"))
-        record(report, "post", sims, sz, amp_lim, d)
-        if "tt" in report["views"]["post"]:
+        def post():
+            try:
+                rc = layoutflow.pex(gds, d / "pex", cell)
+            except RuntimeError as err:          # no extracted netlist: every post-layout row misses
+                report["pex_error"] = str(err)
+                raise
+            mc = core.MC_SHORT if case["mc"] else None
+            return core.run(rc, sz, corners, d / "sim_post", mc=mc, step=False, log=lambda w: log(f"{cell} post: {w}"))
+        if view(report, "post", post, sz, corners, amp_lim, d, log) and "tt" in report["views"]["post"]:
             report["views"]["post"]["tt"]["area"] = report["area_mm2"]
+
+
+def signoff_step(fn, failed):
+    """A sign-off run's result; a run that cannot finish or be read (a tool error, a report missing or
+    garbled) is that check failed, with the reason: failed plus 'error'."""
+    try:
+        return fn()
+    except Exception as err:          # noqa: BLE001 - any failure of the run fails its check, never the flow
+        return dict(failed, error=one_line(err))
+
+
+def one_line(err):
+    text = str(err).strip().splitlines()
+    return f"{type(err).__name__}: {text[0] if text else ''}"
+
+
+def view(report, name, fn, sz, corners, amp_lim, d, log):
+    """One view's benches (fn() returns their results) into the report. A run that fails (extraction, a
+    sweep without its rows, a tool error) fails every row of the view at every corner the case asks, with
+    the reason; the flow goes on. True when the benches ran."""
+    try:
+        sims = fn()
+    except Exception as err:          # noqa: BLE001
+        why = one_line(err)
+        report["views"][name] = {c: {"failed": why} for c in corners}
+        log(f"{sz['name']} {name}: failed: {why}")
+        return False
+    record(report, name, sims, sz, amp_lim, d)
+    return True
 
 
 def pre_view(case, report, net, sz, corners, d, log, amp_lim):
     """The pre-layout (schematic) benches and, for the reference, the phase noise."""
     cell = sz["name"]
     mc = core.MC_FULL if case["mc"] else None
-    sims = core.run(net, sz, corners, d / "sim_pre", mc=mc, step=case["mc"], log=lambda w: log(f"{cell} pre: {w}"),
-                    push=case["mc"])
-    record(report, "pre", sims, sz, amp_lim, d)
-    if wants_phase_noise(case):
+    ok = view(report, "pre", lambda: core.run(net, sz, corners, d / "sim_pre", mc=mc, step=case["mc"],
+                                               log=lambda w: log(f"{cell} pre: {w}"), push=case["mc"]),
+              sz, corners, amp_lim, d, log)
+    if ok and wants_phase_noise(case):
         log(f"{cell} pre: phase noise (ISF by charge injection, .noise) at tt")
+        sims = json.loads((d / "sim_pre.json").read_text())
         report["phasenoise"] = phase_noise(report["views"]["pre"], net, sz, sims, corners, d / "sim_pre")
 
 
@@ -241,26 +305,47 @@ def failed_checks(report, verdicts):
 
 
 def supply_ok(sup):
-    """Each supply one net in metal alone, VSS holding every substrate tie; both supplies present."""
-    return set(sup) == {"VSS", "VDD"} and all(s["nets"] == 1 and s["ties_off"] == 0 for s in sup.values())
+    """Both supplies measured (supplynet.check); each one net in metal alone holding its labels, its device
+    terminals and (VSS) every substrate tie, with the schematic's device terminals on it."""
+    return set(sup) == {"VSS", "VDD"} and all(
+        isinstance(s, dict) and not s.get("why") and s.get("nets") == 1 and s.get("ties_off") == 0
+        and s.get("terms_off") == 0 and s.get("differs") == "" for s in sup.values())
+
+
+def supply_text(s, v):
+    """One supply's figures as the datasheet prints them."""
+    if not isinstance(v, dict):                          # the whole check failed to run (s: 'error')
+        return f"not measured ({v})"
+    if v.get("why"):
+        return f"{s}: {v['why']}"
+    missing = [k for k in ("nets", "ties", "ties_off", "terms", "terms_off", "lvs_terms", "sch_terms", "differs")
+               if k not in v]
+    if missing:                                          # a result of an older check
+        return f"{s}: not measured (no {', '.join(missing)})"
+    ties = f", tie contacts {v['ties']} ({v['ties_off']} off its net)" if s == "VSS" else ""
+    return (f"{s}: {v['nets']} metal net(s){ties}, device terminals in metal {v['terms']} ({v['terms_off']} off its "
+            f"net), device terminals LVS layout/schematic {v['lvs_terms']}/{v['sch_terms']}"
+            + (f" (differ: {v['differs']})" if v["differs"] else ""))
 
 
 def signoff_text(report):
     lines = ["## Sign-off and evidence", ""]
     drc, lvs = report["drc"], report["lvs"]
-    if drc:
+    if drc and drc.get("error"):
+        lines.append(f"- DRC (kit deck): FAILED, no result: {drc['error']}")
+    elif drc:
         rules = ", ".join(f"{k} {v}" for k, v in drc["by_rule"].items())
         lines.append(f"- DRC (kit deck: every FEOL and BEOL table, antenna rules, no density): {drc['count']} "
                      f"violations{' (' + rules + ')' if rules else ''}")
     if lvs:
-        lines.append(f"- LVS (kit deck, deep): {'match' if lvs['match'] else 'NO MATCH'}")
+        lines.append(f"- LVS (kit deck, deep): {'match' if lvs['match'] else 'NO MATCH'}"
+                     + (f": {lvs['error']}" if lvs.get("error") else ""))
     if report.get("pex_error"):
         lines.append(f"- R and C extraction: FAILED, every post-layout row misses: {report['pex_error']}")
     if report.get("supply"):
         sup = report["supply"]
-        lines.append("- Supply nets in metal alone (no substrate): " + ", ".join(
-            f"{s} {v['nets']} net(s)" + (f", {v['ties']} tie contacts, {v['ties_off']} off its net" if s == "VSS" else "")
-            for s, v in sup.items()) + (" (pass)" if supply_ok(sup) else " (FAIL)"))
+        lines.append("- Supply nets in metal alone (no substrate, body terminals left to LVS): " + "; ".join(
+            supply_text(s, v) for s, v in sup.items()) + (" (pass)" if supply_ok(sup) else " (FAIL)"))
     if "area_mm2" in report:
         lines.append(f"- Cell bounding box: {report['area_mm2']:.4f} mm2")
     if report["case"] == "ref" and "area_mm2" in report:
@@ -270,19 +355,18 @@ def signoff_text(report):
                   f"![start-up of {report['cell']}]({report['cell']}_startup.png)", ""]
     for view, corners in report["views"].items():
         for c, fig in corners.items():
-            if "coverage" in fig:
+            if isinstance(fig.get("coverage"), dict):
                 (cc, (lo, hi)), = fig["coverage"].items()
                 tran = "" if math.isnan(fig["step_tran"]) else f"; one step in transient {fig['step_tran']:.3f} MHz"
                 ext = ", ".join(f"{t} {f:.4f}" for t, f in fig["extremes"].items())
                 lines.append(f"- {view}/{c}: coarse code {cc} (large-signal shift {report['shift'][view][c] - 1:+.2%}); "
                              f"transient {lo:.4f} to {hi:.4f} GHz (fine all on, all off); AC fine steps "
-                             f"{min(fig['steps_ac']):.3f} to {max(fig['steps_ac']):.3f} MHz{tran}; word extremes (AC, "
-                             f"printed only) {ext} GHz")
+                             f"{span(fig['steps_ac'])} MHz{tran}; word extremes (AC, printed only) {ext} GHz")
             if fig.get("mc_steps"):
                 flat = [s for smp in fig["mc_steps"] for s in smp]
+                mono = "not measured" if any(map(math.isnan, flat)) else ("yes" if min(flat) > 0 else "NO")
                 lines.append(f"- {view}/{c}: fine-step Monte Carlo, {len(fig['mc_steps'])} samples x "
-                             f"{len(fig['mc_steps'][0])} steps: {min(flat):.3f} to {max(flat):.3f} MHz, "
-                             f"monotonic {'yes' if min(flat) > 0 else 'NO'}")
+                             f"{len(fig['mc_steps'][0])} steps: {span(flat)} MHz, monotonic {mono}")
             for code, st in (fig.get("mc") or {}).items():
                 lines.append(f"- {view}/{c}: Monte Carlo at the code in use with the fine bank {code}, {st['n']} samples: "
                              f"amplitude mean {st['amp_mean']:.1f} mV, sigma {st['amp_sigma']:.1f} mV, min {min(st['amp']):.1f}, "
@@ -290,6 +374,13 @@ def signoff_text(report):
                              f"{st['icore_sigma'] / st['icore_mean'] * 100:.2f} %, max {max(st['icore']):.4f}, "
                              f"mean+3sigma {st['icore_hi3']:.4f}")
     return "\n".join(lines)
+
+
+def span(values):
+    """'least to greatest' of printed figures; 'not measured' when one is NaN (min and max would drop it)."""
+    if not values or any(map(math.isnan, values)):
+        return "not measured"
+    return f"{min(values):.3f} to {max(values):.3f}"
 
 
 def _json(x):

@@ -34,12 +34,31 @@ def run(deck_text, rundir, name="deck"):
                           capture_output=True, text=True)
     seconds = time.monotonic() - t0
     (rundir / f"{name}.out").write_text(proc.stdout + proc.stderr)
-    out = parse(proc.stdout)
+    why = failure(proc.stdout + proc.stderr, proc.returncode)
+    out = {"failed": f"{why} (see {rundir / (name + '.out')})"} if why else parse(proc.stdout)
     out["seconds"] = seconds           # wall time of the run (one thread: about its CPU time)
     return out
 
 
+# error lines a healthy run may print: a measure that found nothing (a core that does not oscillate has
+# no zero crossings), and a 'let' on that missing measure. Its figure is then left out of the result,
+# and the gate counts it as not measured where a row needs it.
+_MEASURE_MISS = re.compile(r"^\s*Error: (measure\b|RHS \".*\" invalid)")
+_ERROR = re.compile(r"error|aborted|timestep too small", re.IGNORECASE)
+
+
+def failure(text, returncode):
+    """Why a run failed ('' when it did not): a non-zero exit code, or an error line other than a measure
+    that found nothing (an aborted or non-converged analysis, a missing include or model, a syntax error)."""
+    if returncode != 0:
+        first = next((ln.strip() for ln in text.splitlines() if _ERROR.search(ln)), "")
+        return f"ngspice exit {returncode}" + (f": {first}" if first else "")
+    bad = [ln.strip() for ln in text.splitlines() if _ERROR.search(ln) and not _MEASURE_MISS.match(ln)]
+    return f"ngspice: {bad[0]}" + (f" (and {len(bad) - 1} more error lines)" if len(bad) > 1 else "") if bad else ""
+
+
 def parse(text):
+    """{measure: value} of the 'name = number' lines ngspice prints (meas, print, echo)."""
     out = {}
     for line in text.splitlines():
         m = _MEAS.match(line)

@@ -221,6 +221,8 @@ def canonical_nets(kpex_text, where=None):
 def net_places(lvsdb, cell):
     """{N: (x, y)} of each anonymous net $N of a KLayout LVS database: the centre of its shapes (DBU)."""
     import klayout.db as kdb
+    if not Path(lvsdb).is_file():
+        raise PexError(f"kpex wrote no LVS database: {lvsdb}")
     db = kdb.LayoutVsSchematic()
     db.read(str(lvsdb))
     top = db.netlist().circuit_by_name(cell)
@@ -336,6 +338,39 @@ def net_map(kpins, pin_of, rs, hbt_ports):
     return lambda raw: port_net.get(raw.replace("\\", "")) or plain(raw)
 
 
+def check_devices(ref, text):
+    """PexError unless the assembled netlist text holds the devices ref (lvs_devices of the kit LVS
+    netlist), each model and size as often."""
+    def keys(devs, where):
+        try:
+            return Counter(device_key(m, p) for m, p in devs)
+        except (KeyError, ValueError) as e:
+            raise PexError(f"a device of the {where} has no size ({e})") from None
+    ref = keys(ref, "kit LVS netlist")
+    got = keys([(n[-1], p) for n, p in (split_params(ln.split()[1:]) for ln in spice_lines(text)
+                                         if ln[0] in "Xx")], "extracted netlist")
+    if got != ref:
+        missing, extra = dict(ref - got), dict(got - ref)
+        raise PexError(f"devices differ from the kit LVS: missing {missing}, extra {extra}")
+
+
+def kit_netlist(rundir):
+    """The kit LVS netlist of the run (rundir/lvs); PexError when there is none."""
+    return _output(rundir / "lvs", "*_extracted.cir", "kit LVS", rundir / "lvs.log")
+
+
+def kpex_netlist(rundir, cell):
+    """kpex's RC netlist of the run (rundir/kpex); PexError when there is none."""
+    return _output(rundir / "kpex", f"*/{cell}_k25d_pex_netlist_reduced.spice", "kpex", rundir / "kpex.log")
+
+
+def _output(folder, pattern, what, log):
+    f = next(Path(folder).glob(pattern), None)
+    if f is None or f.stat().st_size == 0:
+        raise PexError(f"{what} wrote no netlist ({Path(folder) / pattern}); see {log}")
+    return f
+
+
 def check_cell(gds, cell):
     import klayout.db as kdb
     ly = kdb.Layout()
@@ -370,10 +405,7 @@ def extract(gds, outdir, cell=CELL, threads=1):
     run([sys.executable, str(k["lvs"]), f"--layout={gds}", f"--run_dir={rundir / 'lvs'}",
          f"--topcell={cell}", "--run_mode=deep", "--net_only", "--no_simplify"],
         rundir / "lvs.log", rundir)
-    cir = next((rundir / "lvs").glob("*_extracted.cir"), None)
-    if cir is None:
-        raise PexError(f"kit LVS wrote no netlist, see {rundir / 'lvs.log'}")
-    ref = Counter(device_key(m, p) for m, p in lvs_devices(cir.read_text(), cell))
+    ref = lvs_devices(kit_netlist(rundir).read_text(), cell)
 
     stub = rundir / f"{cell}_hbt_stub.gds"
     hbts = stub_hbts(gds, cell, stub)
@@ -381,17 +413,10 @@ def extract(gds, outdir, cell=CELL, threads=1):
          "--mode", "RC", "--blackbox", "true", "--log-level", "warning", "--cache-lvs", "false",
          "--threads", str(threads), "--out-dir", str(rundir / "kpex"), "--reduce", "floating"],
         rundir / "kpex.log", rundir)
-    rc = next((rundir / "kpex").glob(f"*/{cell}_k25d_pex_netlist_reduced.spice"), None)
-    if rc is None:
-        raise PexError(f"kpex wrote no RC netlist, see {rundir / 'kpex.log'}")
+    rc = kpex_netlist(rundir, cell)
     places = net_places(rc.with_name(f"{cell}.lvsdb.gz"), cell)
     text, stats = assemble(canonical_nets(rc.read_text(), places), hbts, cell)
-
-    got = Counter(device_key(n[-1], p) for n, p in
-                  (split_params(ln.split()[1:]) for ln in text.splitlines() if ln.startswith("X")))
-    if got != ref:
-        diff = (ref - got) + (got - ref)
-        raise PexError(f"devices differ from the kit LVS: {dict(diff)}")
+    check_devices(ref, text)
     (outdir / f"{cell}_rc_full.spice").write_text(text)
     text, stats["plates"] = tie_plates(text)
     text, stats["fingers"], stats["mos"] = merge_fingers(text)

@@ -7,8 +7,10 @@ Each test of a checker is one named check; the summary at the end shows the subm
 beside the limits. Runs go to build/labs/lab<N>/<submission name>/ (nothing the student wrote is touched).
 """
 import importlib.util
+import math
 import shutil
 import sys
+from numbers import Real
 from pathlib import Path
 
 import pytest
@@ -132,6 +134,130 @@ def ok(value):
     if isinstance(value, Problem):
         pytest.fail(value, pytrace=False)
     return value
+
+
+# ---- judgements shared by the checkers (plain functions: tests/test_lab_checks.py holds them) -------
+
+def finite(x):
+    """True for a finite real number (a bool is none, nor is NaN or inf)."""
+    return isinstance(x, Real) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def shown(x, n=60):
+    """A submission's answer as a failure line shows it: its repr, cut to n characters."""
+    s = repr(x)
+    return s if len(s) <= n else s[:n - 3] + "..."
+
+
+def not_number(name, x):
+    """One line naming the function and what it returned when x is no finite number, else None."""
+    return None if finite(x) else f"{name} returned {shown(x)}, not a finite number"
+
+
+def not_fields(name, x, keys, shape):
+    """One line naming the function and what it returned when x is no dict holding a finite number at
+    each key (shape: what it must return), else None."""
+    if not isinstance(x, dict):
+        return f"{name} returned {shown(x)}, not {shape}"
+    for k in keys:
+        if k not in x:
+            return f"{name} returned no {k}: {shown(x)}, not {shape}"
+        if not finite(x[k]):
+            return f"{name} returned {k}={shown(x[k])}, not a finite number"
+    return None
+
+
+def number(name, x, where=""):
+    """x as a float; anything else fails the check in one line (not_number, and where it was asked)."""
+    bad = not_number(name, x)
+    if bad:
+        pytest.fail(bad + (f" ({where})" if where else ""), pytrace=False)
+    return float(x)
+
+
+def fields(name, x, keys, shape):
+    """x when it is a dict with a finite number at each key; else the check fails in one line."""
+    bad = not_fields(name, x, keys, shape)
+    if bad:
+        pytest.fail(bad, pytrace=False)
+    return x
+
+
+def rel(a, b):
+    """a / b - 1; NaN when either is no finite number or b is 0 (a miss wherever it is judged)."""
+    if not finite(a) or not finite(b) or b == 0:
+        return math.nan
+    return a / b - 1
+
+
+def within(err, tol):
+    """|err| <= tol; a NaN or missing error never is."""
+    return finite(err) and abs(err) <= tol
+
+
+def pct(err):
+    """A relative error as a failure line gives it: '+1.23 %', or 'no number' for NaN."""
+    return f"{100 * err:+.2f} %" if finite(err) else "no number"
+
+
+def val(x, scale=1.0, unit=""):
+    """A figure in a failure line: x / scale with its unit, or what it is when it is no finite number."""
+    if finite(x):
+        return f"{x / scale:.6g}{' ' + unit if unit else ''}"
+    return "not measured" if x is None else shown(x)
+
+
+def off(what, got, want, err, tol, scale=1.0, unit=""):
+    """None when |err| <= tol; else one line: what, got against want, by how much, the tolerance. A NaN
+    err (a value that is no finite number) is a miss."""
+    if within(err, tol):
+        return None
+    return f"{what}: {val(got, scale, unit)} against {val(want, scale, unit)}, {pct(err)} (tolerance {100 * tol:g} %)"
+
+
+def past_limit(what, value, lim, side, scale=1.0, unit="", limit="the limit"):
+    """None when value meets the limit (side 'min': value >= lim, 'max': value <= lim); else one line:
+    what, the value, the limit (named limit), by how much. A NaN or missing value misses."""
+    if finite(value) and (value >= lim if side == "min" else value <= lim):
+        return None
+    if not finite(value):
+        return f"{what} {val(value)} ({limit} {val(lim, scale, unit)})"
+    word = "under" if side == "min" else "over"
+    return (f"{what} {val(value, scale, unit)} {word} {limit} {val(lim, scale, unit)} by "
+            f"{val(abs(value - lim), scale, unit)}")
+
+
+def worst(errs):
+    """(item, error) of {item: error} with the largest |error|, a NaN or missing error the worst of all
+    (Python's max keeps a first NaN and drops a later one); (None, nan) when there is none."""
+    if not errs:
+        return None, math.nan
+    return max(errs.items(), key=lambda kv: abs(kv[1]) if finite(kv[1]) else math.inf)
+
+
+def least(values):
+    """The smallest of values; NaN when any is no finite number or there is none (min drops a later NaN)."""
+    values = list(values)
+    return min(values) if values and all(map(finite, values)) else math.nan
+
+
+def greatest(values):
+    """The largest of values; NaN when any is no finite number or there is none."""
+    values = list(values)
+    return max(values) if values and all(map(finite, values)) else math.nan
+
+
+def listed(items, n=4):
+    """Up to n items of a list for a failure line, and how many more."""
+    items = list(items)
+    return ", ".join(map(str, items[:n])) + (f" and {len(items) - n} more" if len(items) > n else "")
+
+
+def verdict(lines):
+    """The check fails in one line with the misses given (None for each term met); passes without any."""
+    bad = [ln for ln in lines if ln]
+    if bad:
+        pytest.fail("; ".join(bad), pytrace=False)
 
 
 def note(line):

@@ -11,7 +11,9 @@ the VSS strap; short_pn_tm1: a TopMetal1 strap from the P bus to the N bus; cut_
 TopMetal1 boxes and two Metal5 boxes beside the cell, each pair closer than its spacing rule;
 no_antenna_diode: F_0's unit drawn without its antenna diode (the kit's antenna rules, and LVS);
 swapped_cap_plates: F_62's P-side cap drawn beside the bank with its plates swapped (bottom plate to P,
-top plate to the switch node).
+top plate to the switch node); cut_vdd_trunk: the VDD label on a TopMetal1 stub above the decoupling cap,
+the strap from the cap's top plate to the stub cut, the cap's own VDD label left out; cut_vdd_trunk_labels:
+the same cut, a VDD label on both sides.
 
 Floorplan (x right, y up; the tank axis is y = 0, P above, N below, mirror images of each other):
   [coarse bank: bit 4 .. bit 0] [core: cfp | pair over bias | cfn] [fine bank: F_0 .. F_62]
@@ -39,7 +41,7 @@ from dotank.cdl import NPN_EMITTER  # noqa: E402
 
 FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing", "wide_mirror", "cut_vss_trunk",
           "no_ptap", "coarse_switch_finger", "long_fine_rhigh", "iref_on_vss", "short_pn_tm1",
-          "cut_tm1_m5_spacing", "no_antenna_diode", "swapped_cap_plates")
+          "cut_tm1_m5_spacing", "no_antenna_diode", "swapped_cap_plates", "cut_vdd_trunk", "cut_vdd_trunk_labels")
 GRID = 0.005
 L = {  # layer name -> (layer, datatype)
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "M1": (8, 0),
@@ -497,7 +499,12 @@ def build(fault="none", sz=None):
     y0, y1 = band["coarse"]
     d.label(top, "TM1", "P", (xmid - 2, y0, xmid + 2, y1))
     d.label(top, "TM1", "N", (xmid - 2, -y1, xmid + 2, -y0))
-    d.label(top, "TM1", "VDD", (xmid - 2, ycd + cdl / 2 - 2, xmid + 2, ycd + cdl / 2 + 2))
+    if fault != "cut_vdd_trunk":
+        d.label(top, "TM1", "VDD", (xmid - 2, ycd + cdl / 2 - 2, xmid + 2, ycd + cdl / 2 + 2))
+    if fault in ("cut_vdd_trunk", "cut_vdd_trunk_labels"):   # a TopMetal1 strap up from cdec's top plate
+        yt = ycd + cdl - 0.55                                # (the PCell's plate: 0.55 um inside the MIM) to a
+        d.box(top, "TM1", xmid - 2, yt - 1, xmid + 2, yt + 4)   # stub, cut 2 um short of it (TM1.b: 1.64 um)
+        d.label(top, "TM1", "VDD", d.box(top, "TM1", xmid - 3, yt + 6, xmid + 3, yt + 12))
     d.label(top, "M2", "VSS", (xstrap[0], -ybus - 3.0, xstrap[1], -ybus))
     if fault == "short_pn_tm1":               # P to N across the axis, over the last fine tile
         y1 = band["fine"][1]

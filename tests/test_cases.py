@@ -45,7 +45,7 @@ def test_layout_only_size_miss_is_one_property(reports):
     devices and nets, one W differs (the schematic is unchanged)."""
     def devices(case):
         ext = next((flow.BUILD / case / "lvs").glob("*_extracted.cir"))
-        return sorted(ln for ln in ext.read_text().splitlines() if ln[:1] in "MmRrCcQq")
+        return sorted(ln for ln in ext.read_text().splitlines() if ln[:1] and ln[:1] in "MmRrCcQq")
     ref, bad = devices("ref"), devices("wide_mirror")
     diff = sorted(set(bad) ^ set(ref))
     assert len(ref) == len(bad) and len(diff) == 2, diff
@@ -68,8 +68,9 @@ def test_vss_trunk_cut_is_caught_in_metal(reports):
     assert vss["nets"] == 2 and 0 < vss["ties_off"] < vss["ties"]
     assert r["lvs"]["match"]
     assert "not on the resistor network of its net VSS" in r["pex_error"]
-    assert r["views"]["post"] == {"tt": {"failed": r["pex_error"]}}
-    assert all("post/tt=not measured (extraction failed: " in x for x in r["failures"] if "misses" in x)
+    assert set(r["views"]["post"]) == {"tt"} and r["pex_error"] in r["views"]["post"]["tt"]["failed"]
+    rows = [x for x in r["failures"] if not x.startswith("supply:")]
+    assert len(rows) == 6 and all("post/tt=not measured (RuntimeError: extraction failed: " in x for x in rows)
 
 
 def test_swapped_plates_is_one_cap_turned(reports):
@@ -77,7 +78,7 @@ def test_swapped_plates_is_one_cap_turned(reports):
     reference's devices and sizes, and one more bank cap with P on its bottom plate (second terminal)."""
     def caps(case):
         ext = next((flow.BUILD / case / "lvs").glob("*_extracted.cir"))
-        lines = [ln.split() for ln in ext.read_text().splitlines() if ln[:1] in "MmRrCcQqDd"]
+        lines = [ln.split() for ln in ext.read_text().splitlines() if ln[:1] and ln[:1] in "MmRrCcQqDd"]
         sizes = sorted(" ".join([[x for x in t if "=" not in x][-1]] + [x for x in t if "=" in x]) for t in lines)
         turned = sum(1 for t in lines if "cap_cmim" in t and t[2] == "P")
         return sizes, turned
@@ -89,3 +90,13 @@ def test_antenna_violation_is_caught(reports):
     """no_antenna_diode: DRC fails on the antenna rules alone (Ant.b on F_0's gate line)."""
     rules = reports["no_antenna_diode"]["drc"]["by_rule"]
     assert rules and all(r.startswith("Ant.b_") for r in rules), rules
+
+
+def test_patch_that_does_not_apply_is_refused(tmp_path):
+    """A planted fault's patch that no longer applies to the file it names stops the case with one line;
+    the case never runs unpatched, and the target is left as it was."""
+    target = tmp_path / "dco_core.spice"
+    target.write_text("* not the generated netlist\n")
+    with pytest.raises(flow.CaseError, match="slow_start.patch does not apply") as err:
+        flow.apply_patch(CASES / "slow_start.patch", target)
+    assert "\n" not in str(err.value) and target.read_text() == "* not the generated netlist\n"

@@ -139,7 +139,7 @@ def _word_sim(mct):
     nf = design.CORE["fine"]["units"]
     tune = {core.tag((15, k)): (1.88e9 - 1.4e6 * k, -7e-3) for k in range(nf + 1)}
     tune.update({core.tag((0, 0)): (2.03e9, -7e-3), core.tag((31, nf)): (1.68e9, -7e-3)})
-    tran = {core.tag(c): dict(amp=0.40, icore=1.25e-3, t90=15e-9, freq=f, vce1max=0.8, vce2max=0.8)
+    tran = {core.tag(c): dict(amp=0.40, amp1=0.40, amp2=0.40, icore=1.25e-3, t90=15e-9, freq=f, vce1max=0.8, vce2max=0.8)
             for c, f in (((15, 0), 1.885e9), ((15, 1), 1.8836e9), ((15, nf), 1.797e9),
                          ((0, 0), 2.03e9), ((31, nf), 1.68e9))}
     loop = {core.tag((15, 0)): dict(loopgain=9.0), core.tag((15, nf)): dict(loopgain=8.0)}

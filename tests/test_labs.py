@@ -16,10 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 LABS = {1: ROOT / "labs" / "lab1_bias", 2: ROOT / "labs" / "lab2_tank", 3: ROOT / "labs" / "lab3_banks",
         4: ROOT / "labs" / "lab4_benches", 5: ROOT / "labs" / "lab5_layout"}
-# the checks a student start is graded on where it cannot fail them all (Lab 5's start has its supplies
-# wired and fails LVS; its DRC, a full deck run, and its post rows, which wait on it, are left to the
-# student: `make check-lab LAB=5` runs them all)
-START_FAILS = {5: ["lvs"]}
+# the checks a student start is graded on in CI (Lab 5's start fails LVS and the supply check, which reads
+# the LVS run; its DRC, a full deck run, and its post rows, which wait on it, are left to the student:
+# `make check-lab LAB=5` runs them all)
+START_FAILS = {5: ["lvs", "supply"]}
 OUT = ROOT / "build" / "labs" / "junit"
 
 

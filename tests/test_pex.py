@@ -119,3 +119,71 @@ def test_kpex_error_in_one_line():
                    "of the nodes VSS.$1000.Metal2 and 514 more touch no net - terminal S of device $1 is not on the "
                    "resistor network of its net VSS (and 2 more)")
     assert pex.log_error(KPEX_LOG.replace("ERROR   ", "WARNING ")) == ""
+
+
+# the kit LVS netlist of a layout (--net_only --no_simplify, cut down) and the devices dotank.pex assembles
+KIT_LVS = """\
+.SUBCKT dco_core P N VSS C_0
+C$1 P N cap_cmim w=20u l=20u A=400p P=80u m=1
+M$2 \\$1 C_0 \\$2 VSS sg13_lv_nmos L=0.13u W=12u AS=2.73p AD=2.73p PS=16.2u PD=13.3u
+Q$3 P N \\$3 VSS npn13G2 we=70n le=900n Nx=4 m=1
+D$4 VSS C_0 dantenna A=0.6084p P=3.12u m=1
+.ENDS dco_core
+"""
+ASSEMBLED = """\
+* dco_core: R and C extracted by dotank.pex
+.subckt dco_core VDD VSS P N C_0
+X1 P N cap_cmim w=2e-05 l=2e-05 m=1
+X2 n1 C_0 n2 VSS sg13_lv_nmos w=1.2e-05 l=1.3e-07 as=2.73e-12 ad=2.73e-12
+X3 VSS C_0 dantenna w=7.8e-07 l=7.8e-07 m=1
+R1 P n1 2.5
+XQ0 P N n3 VSS npn13G2 Nx=4
+.ends dco_core
+"""
+
+
+def test_devices_as_the_kit_lvs_pass():
+    pex.check_devices(pex.lvs_devices(KIT_LVS, "dco_core"), ASSEMBLED)
+
+
+@pytest.mark.parametrize("why,old,new,match", [
+    ("a device missing", "X3 VSS C_0 dantenna w=7.8e-07 l=7.8e-07 m=1\n", "",
+     r"missing \{\('dantenna', 780, 780\): 1\}, extra \{\}"),
+    ("an HBT missing", "XQ0 P N n3 VSS npn13G2 Nx=4\n", "", r"missing \{\('npn13G2', 4\): 1\}"),
+    ("one device more", "R1 P n1 2.5\n", "X4 P N cap_cmim w=2e-05 l=2e-05 m=1\n",
+     r"missing \{\}, extra \{\('cap_cmim', 20000, 20000\): 1\}"),
+    ("a device of another size", "w=1.2e-05 l=1.3e-07", "w=1.2e-05 l=2.6e-07", "sg13_lv_nmos"),
+    ("a device without its size", "w=1.2e-05 l=1.3e-07 ", "", "device of the extracted netlist has no size"),
+])
+def test_devices_unlike_the_kit_lvs_fail(why, old, new, match):
+    """The extraction's device list against the kit LVS: any device missing, added or resized fails, in
+    one line."""
+    assert old in ASSEMBLED
+    with pytest.raises(pex.PexError, match="devices differ from the kit LVS|has no size") as e:
+        pex.check_devices(pex.lvs_devices(KIT_LVS, "dco_core"), ASSEMBLED.replace(old, new))
+    assert re.search(match, str(e.value)) and "\n" not in str(e.value), str(e.value)
+
+
+def test_kit_lvs_without_the_cell_fails():
+    with pytest.raises(pex.PexError, match="cell dco_core not in the kit LVS netlist"):
+        pex.lvs_devices(KIT_LVS.replace("dco_core", "other"), "dco_core")
+
+
+def test_missing_extraction_output_fails(tmp_path):
+    """No kpex netlist (none, or an empty file), no kit LVS netlist, no kpex LVS database: one-line
+    PexError naming the log to read."""
+    run = tmp_path / "pex_run"
+    with pytest.raises(pex.PexError, match="kpex wrote no netlist") as e:
+        pex.kpex_netlist(run, "dco_core")
+    assert "\n" not in str(e.value) and str(run / "kpex.log") in str(e.value)
+    out = run / "kpex" / "dco_core_hbt_stub__dco_core" / "dco_core_k25d_pex_netlist_reduced.spice"
+    out.parent.mkdir(parents=True)
+    out.write_text("")
+    with pytest.raises(pex.PexError, match="kpex wrote no netlist"):
+        pex.kpex_netlist(run, "dco_core")
+    out.write_text(KPEX)
+    assert pex.kpex_netlist(run, "dco_core") == out
+    with pytest.raises(pex.PexError, match="kit LVS wrote no netlist .*lvs.log"):
+        pex.kit_netlist(run)
+    with pytest.raises(pex.PexError, match="kpex wrote no LVS database"):
+        pex.net_places(out.with_name("dco_core.lvsdb.gz"), "dco_core")

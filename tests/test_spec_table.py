@@ -89,3 +89,54 @@ def test_corner_with_another_rc_refused(tmp_path):
     bad.write_text(spec.SPEC.read_text().replace('[corners.slow]\nrc = "typical"', '[corners.slow]\nrc = "rcworst"'))
     with pytest.raises(spec.SpecError, match="corner 'slow' pairs with RC 'rcworst'"):
         spec.load(bad)
+
+
+# The specification's values, written out once more: a change to a limit, unit, direction, corner list,
+# a corner's kit section, temperature, supply or RC pairing fails here (the table is the contract).
+CORNERS = {
+    "tt": dict(mos="mos_tt", hbt="hbt_typ", cap="cap_typ", res="res_typ", dio="dio_tt", temp=27, rc="typical"),
+    "slow": dict(mos="mos_ss", hbt="hbt_wcs", cap="cap_wcs", res="res_wcs", dio="dio_ss", temp=125, rc="typical"),
+    "fast": dict(mos="mos_ff", hbt="hbt_bcs", cap="cap_bcs", res="res_bcs", dio="dio_ff", temp=-40, rc="typical"),
+}
+ALL = ["tt", "slow", "fast"]
+ROWS = {  # id: (kind, limit, unit, direction, corners)
+    "coverage": ("binding", [1.80, 1.86], "GHz", "cover", ALL),
+    "fine_step": ("binding", 2.0, "MHz", "max", ALL),
+    "core_current": ("binding", 1.5, "mA", "max", ALL),
+    "amplitude": ("binding", 300.0, "mV", "min", ALL),
+    "startup": ("binding", 100.0, "ns", "max", ALL),
+    "loop_gain": ("binding", 2.5, "", "min", ALL),
+    "pushing": ("stretch", None, "MHz/V", "max", ALL),
+    "phase_noise": ("stretch", None, "dBc/Hz", "max", ["tt"]),
+    "area": ("stretch", None, "mm2", "max", ["tt"]),
+    "vce_peak": ("stretch", 1.5, "V", "max", ALL),
+}
+
+
+def test_every_corner_pinned():
+    """Every corner: its five kit sections, temperature and RC pairing; the supply of 1.2 V (the
+    benches drive design.VDD, which must be the spec's)."""
+    from dotank import design
+    sp = spec.load()
+    assert sp["corners"] == CORNERS
+    assert sp["supply"] == 1.2 and design.VDD == sp["supply"]
+    assert sp["extraction"] == dict(tool="klayout-pex 2.5D", pdk="ihp-sg13g2", rc="typical")
+
+
+def test_every_row_pinned():
+    """Every row: kind, limit, unit, direction and corner list, no revision."""
+    got = {r["id"]: (r["kind"], r.get("limit"), r["unit"], r["direction"], r["corners"]) for r in spec.load()["rows"]}
+    assert got == ROWS
+    assert all(r["revision"] == {} for r in spec.load()["rows"])
+
+
+def test_benches_take_the_corner_sections():
+    """The corner header the benches render names the spec's five sections and temperature."""
+    from dotank import benches
+    for name, c in CORNERS.items():
+        text = benches._fill((benches.BENCHES / "corner.inc").read_text(),
+                             dict(MOS=c["mos"], HBT=c["hbt"], CAP=c["cap"], RES=c["res"], DIO=c["dio"], TEMP=c["temp"]))
+        for lib, key in (("cornerMOSlv", "mos"), ("cornerHBT", "hbt"), ("cornerCAP", "cap"), ("cornerRES", "res"),
+                         ("cornerDIO", "dio")):
+            assert f".lib {lib}.lib {c[key]}" in text
+        assert f".temp {c['temp']}" in text

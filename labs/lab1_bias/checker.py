@@ -11,7 +11,8 @@ import math
 import pytest
 
 from dotank import benches, core, design, gen, spec
-from labs.conftest import answer, call, need, note, ok, settle
+from labs.conftest import (answer, call, fields, finite, need, note, number, off, ok, past_limit, pct, rel, settle,
+                           shown, val, verdict, within, worst)
 from labs.lab1_bias import reference as ref          # kit measurements only (sweeps, decks), not answers
 from labs.lab2_tank import reference as tank
 
@@ -21,27 +22,106 @@ ROWS = {r["id"]: r for r in spec.load()["rows"]}
 FIT = 0.10                  # the UICM against the kit: Id and gm/Id, weak to moderate inversion
 IF_RANGE = (0.1, 10.0)      # inversion levels of that range
 SIGMA_TOL = 0.35            # the submission's mirror sigma against the checker's (40 samples each)
+TAIL_TOL = 0.05             # the kit's tail current against the submission's claim
+MARGIN_TOL = 0.01           # current_margin against the room the submission's own tail current leaves
 GM_TOL = 0.25               # Ic / phi_t against the kit's npn13G2 (reads 14 to 18 % high: emitter resistance)
 LOOP_TOL = 0.40             # predicted gm Rp against the bench's (the bench is net of the core's losses)
 RANGES = dict(iref=(1e-6, 1e-3), w=(0.15e-6, 1e-3), l=(0.13e-6, 10e-6), ng=(1, 400))
 
 
 def valid_bias(b):
-    """One line naming the first size out of range, or None."""
+    """One line naming the first size out of range (or no number), or what size_tail returned when it is
+    not the dict it must be; None when every size is in range."""
+    shape = "dict(iref=, mirror=dict(w, l, ng), tail=dict(w, l, ng))"
     if not isinstance(b, dict) or not all(k in b for k in ("iref", "mirror", "tail")):
-        return "size_tail must return dict(iref=, mirror=dict(w, l, ng), tail=dict(w, l, ng))"
+        return f"returned {shown(b)}, not {shape}"
     lo, hi = RANGES["iref"]
-    if not lo <= b["iref"] <= hi:
-        return f"iref {b['iref']:g} A outside {lo:g}..{hi:g} A"
+    if not finite(b["iref"]) or not lo <= b["iref"] <= hi:
+        return f"iref {shown(b['iref'])} A outside {lo:g}..{hi:g} A"
     for dev in ("mirror", "tail"):
         d = b[dev]
+        if not isinstance(d, dict):
+            return f"{dev} {shown(d)}, not dict(w, l, ng)"
         for k in ("w", "l", "ng"):
             lo, hi = RANGES[k]
-            if k not in d or not lo <= d[k] <= hi:
-                return f"{dev} {k} = {d.get(k)} outside {lo:g}..{hi:g}"
+            if not finite(d.get(k)) or not lo <= d[k] <= hi:
+                return f"{dev} {k} = {shown(d.get(k))} outside {lo:g}..{hi:g}"
         if d["ng"] != int(d["ng"]) or d["w"] / d["ng"] < RANGES["w"][0]:
             return f"{dev}: {d['ng']} fingers of {d['w'] / d['ng']:g} m"
     return None
+
+
+def fit_points(kit):
+    """The kit's points the UICM is graded on: past its gm/Id plateau (the greatest gm/Id), those whose gm/Id
+    over the plateau's is that of an inversion level in IF_RANGE: [(vg, id, gm/Id)]."""
+    top = max(range(len(kit)), key=lambda k: kit[k][2] if finite(kit[k][2]) else -math.inf)
+    lo, hi = (2 / (1 + math.sqrt(1 + x)) for x in IF_RANGE[::-1])
+    return [(vg, i, g) for vg, i, g in kit[top:] if lo <= g / kit[top][2] <= hi]
+
+
+def uicm_errors(pts, model_id, model_gm, p, w, l):
+    """{vg: (Id error, gm/Id error)} of the submission's UICM (its uicm_id, gm_id with its parameters p)
+    against the kit's points, relative; an answer that is no finite number fails in one line."""
+    out, i_s = {}, p["i_sq"] * w / l
+    for vg, i, g in pts:
+        model = number(model_id.__name__, call(model_id, vg, p, w, l))
+        gm = number(model_gm.__name__, call(model_gm, model / i_s, p)) if i_s else math.nan
+        out[vg] = (rel(model, i), rel(gm, g))
+    return out
+
+
+def uicm_misses(corner, errs, tol=FIT):
+    """A line for each term (Id, gm/Id) whose worst point is off the kit by more than tol: where, by how
+    much, how many points are past; a NaN error is the worst."""
+    out = []
+    for t, what in enumerate(("Id", "gm/Id")):
+        vg, err = worst({vg: e[t] for vg, e in errs.items()})
+        if not within(err, tol):
+            past = sum(not within(e[t], tol) for e in errs.values())
+            out.append(f"{corner}: UICM {what} off the kit by {100 * err:+.1f} % at V_G {vg:.3f} V, {past} of "
+                       f"{len(errs)} points past the tolerance {100 * tol:g} %" if finite(err) else
+                       f"{corner}: UICM {what} no number at V_G {vg:.3f} V")
+    return out
+
+
+def tail_current_miss(claim, kit, tol=TAIL_TOL):
+    """None when the kit's tail current is within tol of the claim (relative to the claim); else one line."""
+    err = rel(kit, claim)
+    if within(err, tol):
+        return None
+    return (f"tail current: the kit's mirror gives {val(kit, 1e-3, 'mA')} against tail_current's {val(claim, 1e-3, 'mA')}: "
+            f"{pct(err)} of the claim (tolerance {100 * tol:g} %)")
+
+
+def sigma_miss(got, kit, tol=SIGMA_TOL):
+    """None when the submission's relative sigma is within tol of the checker's; else one line."""
+    return off("mirror sigma (sigma / mean) of mirror_mc against the checker's", got, kit, rel(got, kit), tol, 0.01, "%")
+
+
+def current_row_misses(hi, lim, claimed, want, tol=MARGIN_TOL):
+    """The two terms of current_row: IREF plus the kit's tail at +3 sigma (hi, A) under the row (lim, A),
+    and current_margin (claimed) within tol (absolute, either side) of the room the submission's own tail
+    current leaves (want)."""
+    out = [past_limit("IREF plus the kit's tail current at +3 sigma", hi, lim, "max", 1e-3, "mA", "the current row")]
+    diff = claimed - want if finite(claimed) and finite(want) else math.nan
+    if not within(diff, tol):
+        out.append(f"current_margin {shown(claimed)} against {want:.4f} (IREF and your tail current at +3 sigma "
+                   f"under the row): off by {diff:+.4f} (tolerance {tol:g})" if finite(diff) else
+                   f"current_margin {shown(claimed)} against {shown(want)}: no number")
+    return out
+
+
+def pair_gm_misses(corner, gm, kit, rp, tol=GM_TOL):
+    """The two terms of pair_gm: within tol of the kit's gm (either side), and at least 4 / Rp."""
+    return [off(f"{corner}: pair_gm against the kit's npn13G2", gm, kit, rel(gm, kit), tol, 1e-3, "mS"),
+            past_limit(f"{corner}: pair_gm", gm, 4 / rp, "min", 1e-3, "mS", "4 / Rp")]
+
+
+def loop_gain_misses(pred, bench, row, tol=LOOP_TOL):
+    """The two terms of loop_gain: the bench's loop gain meets the row, and the prediction is within tol of
+    it (either side)."""
+    return [past_limit("loop gain of the bench (ac_loop)", bench, row, "min", limit="the loop-gain row"),
+            off("loop_gain against the bench's", pred, bench, rel(pred, bench), tol)]
 
 
 @pytest.fixture(scope="module")
@@ -89,28 +169,24 @@ def test_uicm_fit(sub, rundir, corner):
     """The submission's UICM (its extracted n, V_T0, I_SQ in its own Id and gm/Id) within 10 % of the kit
     from weak to moderate inversion (i_f 0.1 to 10, by the kit's own gm/Id against its plateau)."""
     extract, model_id, model_gm = need(sub, "extract_uicm", "uicm_id", "gm_id")
-    p = call(extract, corner, rundir / "extract" / corner)
-    if not isinstance(p, dict) or not {"n", "vt0", "i_sq", "phit"} <= set(p):
-        pytest.fail("extract_uicm must return dict(n=, vt0=, i_sq=, phit=)", pytrace=False)
-    kit = ref.gm_id_curve(ref.kit_sweep(corner, rundir / "kit" / corner))
-    top = max(range(len(kit)), key=lambda k: kit[k][2])
-    lo, hi = (2 / (1 + math.sqrt(1 + x)) for x in IF_RANGE[::-1])
-    pts = [(vg, i, g) for vg, i, g in kit[top:] if lo <= g / kit[top][2] <= hi]
-    assert len(pts) >= 20, f"{corner}: only {len(pts)} kit points in the range"
-    w, l = ref.SWEEP["w"], ref.SWEEP["l"]
-    err_id = max(abs(call(model_id, vg, p, w, l) / i - 1) for vg, i, _ in pts)
-    err_gm = max(abs(call(model_gm, call(model_id, vg, p, w, l) / (p["i_sq"] * w / l), p) / g - 1) for vg, _, g in pts)
+    p = fields("extract_uicm", call(extract, corner, rundir / "extract" / corner), ("n", "vt0", "i_sq", "phit"),
+               "dict(n=, vt0=, i_sq=, phit=)")
+    pts = fit_points(ref.gm_id_curve(ref.kit_sweep(corner, rundir / "kit" / corner)))
+    if len(pts) < 20:
+        pytest.fail(f"{corner}: only {len(pts)} kit points in the range", pytrace=False)
+    errs = uicm_errors(pts, model_id, model_gm, p, ref.SWEEP["w"], ref.SWEEP["l"])
+    err_id, err_gm = (worst({vg: e[t] for vg, e in errs.items()})[1] for t in (0, 1))
     note(f"uicm {corner}: n {p['n']:.3f}, V_T0 {p['vt0'] * 1e3:.1f} mV, I_SQ {p['i_sq'] * 1e9:.1f} nA; against the "
-         f"kit (i_f {IF_RANGE[0]} to {IF_RANGE[1]}): Id within {100 * err_id:.1f} %, gm/Id within {100 * err_gm:.1f} %")
-    assert err_id <= FIT, f"{corner}: UICM Id off the kit by {100 * err_id:.1f} %"
-    assert err_gm <= FIT, f"{corner}: UICM gm/Id off the kit by {100 * err_gm:.1f} %"
+         f"kit (i_f {IF_RANGE[0]} to {IF_RANGE[1]}): Id within {100 * abs(err_id):.1f} %, gm/Id within "
+         f"{100 * abs(err_gm):.1f} %")
+    verdict(uicm_misses(corner, errs))
 
 
 def test_tail_sizes(bias):
     """size_tail gives sizes a designer can draw: IREF 1 uA to 1 mA, W, L and fingers of the kit's ranges."""
     bias = ok(bias)
     note(f"bias: IREF {bias['iref'] * 1e6:.1f} uA, mirror {bias['mirror']}, tail {bias['tail']}")
-    assert valid_bias(bias) is None
+    verdict([valid_bias(bias)])
 
 
 def test_tail_current(sub, bias, mirror):
@@ -118,9 +194,9 @@ def test_tail_current(sub, bias, mirror):
     one V_BE under the supply."""
     bias, mirror = ok(bias), ok(mirror)
     tail_current, = need(sub, "tail_current")
-    claim = call(tail_current, bias)
+    claim = number("tail_current", call(tail_current, bias))
     note(f"tail current: claimed {claim * 1e3:.4f} mA, kit {mirror['itail'] * 1e3:.4f} mA at V_DS {mirror['vds']:.3f} V")
-    assert abs(mirror["itail"] / claim - 1) <= 0.05
+    verdict([tail_current_miss(claim, mirror["itail"])])
 
 
 def test_mirror_sigma(sub, bias, mirror, rundir):
@@ -128,10 +204,11 @@ def test_mirror_sigma(sub, bias, mirror, rundir):
     gives the tail current's sigma within 35 % of the checker's 40 samples."""
     bias, mirror = ok(bias), ok(mirror)
     mirror_mc, = need(sub, "mirror_mc")
-    st = call(mirror_mc, bias, "tt", rundir / "student_mc", mirror["vds"])
-    rel = st["sigma"] / st["mean"]
-    note(f"mirror sigma: submission {100 * rel:.2f} %, checker {100 * mirror['sigma']:.2f} %")
-    assert abs(rel / mirror["sigma"] - 1) <= SIGMA_TOL
+    st = fields("mirror_mc", call(mirror_mc, bias, "tt", rundir / "student_mc", mirror["vds"]), ("mean", "sigma"),
+                "dict(itail=[...], mean=, sigma=)")
+    got = st["sigma"] / st["mean"] if st["mean"] else math.nan
+    note(f"mirror sigma: submission {100 * got:.2f} %, checker {100 * mirror['sigma']:.2f} %")
+    verdict([sigma_miss(got, mirror["sigma"])])
 
 
 def test_current_row(sub, bias, mirror):
@@ -141,27 +218,28 @@ def test_current_row(sub, bias, mirror):
     current_margin, tail_current = need(sub, "current_margin", "tail_current")
     lim = spec.limit(ROWS["core_current"]) * 1e-3
     hi = bias["iref"] + mirror["itail"] * (1 + 3 * mirror["sigma"])
-    claimed = call(current_margin, bias, mirror["sigma"], lim)
-    want = (lim - bias["iref"] - call(tail_current, bias) * (1 + 3 * mirror["sigma"])) / lim
+    claimed = number("current_margin", call(current_margin, bias, mirror["sigma"], lim))
+    want = (lim - bias["iref"] - number("tail_current", call(tail_current, bias)) * (1 + 3 * mirror["sigma"])) / lim
     note(f"core current at +3 sigma: {hi * 1e3:.4f} mA (row: {lim * 1e3} mA or less); margin: submission "
          f"{100 * claimed:.1f} %, kit {100 * (lim - hi) / lim:.1f} %")
-    assert hi <= lim
-    assert abs(claimed - want) <= 0.01
+    verdict(current_row_misses(hi, lim, claimed, want))
 
 
 def test_amplitude(block):
     """dco_core built with the submission's bias oscillates at tt with the amplitude row met."""
     block = ok(block)
-    amp = block["tran"].get("amp", 0.0) * 1e3
+    amp = block["tran"].get("amp", math.nan) * 1e3
     lim = spec.limit(ROWS["amplitude"])
     note(f"block at tt, code {block['code']}: amplitude {amp:.1f} mV (row: {lim} mV or more), core current "
          f"{block['tran'].get('icore', math.nan) * 1e3:.4f} mA")
-    assert amp >= lim
+    verdict([past_limit(f"amplitude at tt, code {block['code']}", amp, lim, "min", unit="mV", limit="the row")])
 
 
 def test_core_current(block):
     """... and its core current (VDD pin plus IREF) meets the current row."""
-    assert ok(block)["tran"]["icore"] * 1e3 <= spec.limit(ROWS["core_current"])
+    block = ok(block)
+    verdict([past_limit(f"core current at tt, code {block['code']}", block["tran"].get("icore", math.nan) * 1e3,
+                        spec.limit(ROWS["core_current"]), "max", unit="mA", limit="the row")])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -172,12 +250,11 @@ def test_pair_gm(sub, bias, rundir, corner):
     pair_gm, = need(sub, "pair_gm")
     ic = bias["iref"] * bias["tail"]["w"] / bias["mirror"]["w"] / 2
     temp = spec.load()["corners"][corner]["temp"]
-    gm = call(pair_gm, ic, temp)
+    gm = number("pair_gm", call(pair_gm, ic, temp))
     kit = ref.pair_op(ic, corner, rundir / "pair" / corner)["gm"]
     note(f"pair gm {corner} at Ic {ic * 1e3:.3f} mA: submission {gm * 1e3:.2f} mS, kit {kit * 1e3:.2f} mS, "
          f"4 / Rp = {4 / tank.rp() * 1e3:.2f} mS")
-    assert abs(gm / kit - 1) <= GM_TOL
-    assert gm >= 4 / tank.rp()
+    verdict(pair_gm_misses(corner, gm, kit, tank.rp()))
 
 
 def test_loop_gain(sub, bias, block):
@@ -185,9 +262,8 @@ def test_loop_gain(sub, bias, block):
     the loop-gain row."""
     bias, block = ok(bias), ok(block)
     loop_gain, = need(sub, "loop_gain")
-    pred = call(loop_gain, bias, block["f0"], spec.load()["corners"]["tt"]["temp"])
-    bench = block["loop"]["loopgain"]
+    pred = number("loop_gain", call(loop_gain, bias, block["f0"], spec.load()["corners"]["tt"]["temp"]))
+    bench = block["loop"].get("loopgain", math.nan)
     note(f"loop gain at {block['f0'] / 1e9:.4f} GHz: predicted {pred:.2f}, bench {bench:.2f} "
          f"(row: {spec.limit(ROWS['loop_gain'])} or more)")
-    assert bench >= spec.limit(ROWS["loop_gain"])
-    assert abs(pred / bench - 1) <= LOOP_TOL
+    verdict(loop_gain_misses(pred, bench, spec.limit(ROWS["loop_gain"])))

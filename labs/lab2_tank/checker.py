@@ -13,7 +13,7 @@ import pytest
 
 from dotank import benches, design, gen, spec
 from labs import sim
-from labs.conftest import call, need, note, ok, settle
+from labs.conftest import call, finite, need, note, number, off, ok, rel, settle, shown, verdict
 from labs.lab2_tank import reference as ref          # kit data (corner_caps) and the stated coil only
 
 LAB = "lab2"
@@ -50,15 +50,52 @@ def measure(pi, rundir):
     return dict(L=lmeas, rp=rp, f=pts, fsr=fsr, c_shunt=1 / ((2 * math.pi * fsr) ** 2 * lmeas))
 
 
+def valid_pi(pi):
+    """One line naming what coil_pi returned when it is not dict(LH=, RS=, CSUB=) of finite numbers, LH above
+    0 and the others not below; None when it is."""
+    if not isinstance(pi, dict) or not {"LH", "RS", "CSUB"} <= set(pi):
+        return f"coil_pi returned {shown(pi)}, not dict(LH=, RS=, CSUB=)"
+    if not all(finite(pi[k]) and pi[k] >= 0 for k in ("LH", "RS", "CSUB")) or pi["LH"] <= 0:
+        return f"coil_pi: element values must be positive numbers in SI units: {shown(pi, 120)}"
+    return None
+
+
+def coil_misses(m, coil=COIL):
+    """The three terms of coil_model, each within its tolerance on either side: the model's L against the
+    stated coil's, its Rp at f0 against Q omega0 L, its shunt C a side (from the self-resonance) against
+    C_sub. A NaN (no self-resonance) is a miss."""
+    want_rp = coil["Q"] * 2 * math.pi * coil["f0"] * coil["L_diff"]
+    c_side = 2 * m["c_shunt"]
+    return [off("inductance of the model", m["L"], coil["L_diff"], rel(m["L"], coil["L_diff"]), TOL_L, 1e-9, "nH"),
+            off("parallel loss at f0 against Q omega0 L", m["rp"]["f0"], want_rp, rel(m["rp"]["f0"], want_rp), TOL,
+                unit="ohm"),
+            off("shunt C to the substrate a side", c_side, coil["C_sub"], rel(c_side, coil["C_sub"]), TOL_C, 1e-15,
+                "fF")]
+
+
+def rp_misses(got, edges, m):
+    """rp() against the model's Rp at f0, rp_at at each band edge against the model's there: a line for
+    each point off by more than TOL (either side)."""
+    out = [off("rp() against the model's Rp at f0", got, m["rp"]["f0"], rel(got, m["rp"]["f0"]), TOL, unit="ohm")]
+    for k, v in edges.items():
+        out.append(off(f"rp_at({m['f'][k] / 1e9:.2f} GHz) against the model's", v, m["rp"][k], rel(v, m["rp"][k]), TOL,
+                       unit="ohm"))
+    return out
+
+
+def tank_misses(corner, rows):
+    """rows: [(code, tank_c, the AC sweep's C)]: a line for each code whose tank_c is off the sweep's by
+    more than TOL (either side); a code the sweep has no resonance at is a miss."""
+    return [off(f"{corner} code {code}: tank_c against the AC sweep's", c, c_ac, rel(c, c_ac), TOL, 1e-12, "pF")
+            for code, c, c_ac in rows]
+
+
 @pytest.fixture(scope="module")
 def model(sub, rundir):
     def build():
         coil_pi, = need(sub, "coil_pi")
         pi = call(coil_pi, COIL)
-        if not isinstance(pi, dict) or not {"LH", "RS", "CSUB"} <= set(pi):
-            pytest.fail("coil_pi must return dict(LH=, RS=, CSUB=)", pytrace=False)
-        if not all(isinstance(pi[k], (int, float)) and pi[k] >= 0 for k in ("LH", "RS", "CSUB")) or pi["LH"] <= 0:
-            pytest.fail(f"coil_pi: element values must be positive numbers in SI units: {pi}", pytrace=False)
+        verdict([valid_pi(pi)])
         return measure(pi, rundir / "coil")
     return settle(build)
 
@@ -90,22 +127,18 @@ def test_coil_model(model):
     note(f"coil model: L {m['L'] * 1e9:.4f} nH (stated {COIL['L_diff'] * 1e9} nH), Rp at f0 {m['rp']['f0']:.1f} ohm "
          f"(Q omega0 L = {want_rp:.1f} ohm), self-resonance {m['fsr'] / 1e9:.2f} GHz: shunt C {c_side * 1e15:.1f} fF "
          f"a side (stated {COIL['C_sub'] * 1e15:.0f} fF)")
-    assert abs(m["L"] / COIL["L_diff"] - 1) <= TOL_L, "inductance"
-    assert abs(m["rp"]["f0"] / want_rp - 1) <= TOL, "parallel loss at f0"
-    assert math.isfinite(c_side) and abs(c_side / COIL["C_sub"] - 1) <= TOL_C, "shunt C to the substrate"
+    verdict(coil_misses(m))
 
 
 def test_rp(sub, model):
     """rp() within 1 % of the model's Rp = 1/Re(Y) at f0, and rp_at(f) at the band's edges likewise."""
     m = ok(model)
     rp, rp_at = need(sub, "rp", "rp_at")
-    got = call(rp, COIL)
-    edges = {k: call(rp_at, m["f"][k], COIL) for k in ("b1", "b2")}
+    got = number("rp", call(rp, COIL))
+    edges = {k: number("rp_at", call(rp_at, m["f"][k], COIL), f"at {m['f'][k] / 1e9:.2f} GHz") for k in ("b1", "b2")}
     note(f"rp: submission {got:.1f} ohm, model {m['rp']['f0']:.1f} ohm at f0; rp_at band edges "
          + ", ".join(f"{edges[k]:.1f} / {m['rp'][k]:.1f}" for k in edges))
-    assert abs(got / m["rp"]["f0"] - 1) <= TOL
-    for k, v in edges.items():
-        assert abs(v / m["rp"][k] - 1) <= TOL, k
+    verdict(rp_misses(got, edges, m))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -114,14 +147,14 @@ def test_tank_resonance(sub, sweep, corner):
     resonates with the coil (C = 1 / (omega0^2 L)), at each corner with the kit's data of that corner."""
     tank_c, = need(sub, "tank_c")
     s = sweep[corner]
-    worst = 0.0
+    rows = []
     for code in CODES:
-        c_ac = ref.c_at(s["f"][code])
-        c = call(tank_c, design.CORE, code, s["caps"])
-        worst = max(worst, abs(c / c_ac - 1))
+        c_ac = ref.c_at(s["f"][code]) if finite(s["f"][code]) and s["f"][code] > 0 else math.nan
+        c = number("tank_c", call(tank_c, design.CORE, code, s["caps"]), f"{corner}, code {code}")
+        rows.append((code, c, c_ac))
         note(f"tank {corner} {code}: submission {c * 1e12:.4f} pF, AC sweep {c_ac * 1e12:.4f} pF "
-             f"({100 * (c / c_ac - 1):+.2f} %), f0 {s['f'][code] / 1e9:.4f} GHz")
-    assert worst <= TOL, f"{corner}: off by {100 * worst:.2f} %"
+             f"({100 * rel(c, c_ac):+.2f} %), f0 {s['f'][code] / 1e9:.4f} GHz")
+    verdict(tank_misses(corner, rows))
 
 
 @pytest.fixture(scope="module", autouse=True)

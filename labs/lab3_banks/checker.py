@@ -13,7 +13,8 @@ import math
 import pytest
 
 from dotank import benches, core, design, gen, spec
-from labs.conftest import answer, call, need, note, ok, settle
+from labs.conftest import (answer, call, finite, greatest, least, listed, need, not_fields, note, off, ok, past_limit,
+                           rel, settle, shown, verdict)
 from labs.lab3_banks import reference as ref          # the kit data and the band only
 
 LAB = "lab3"
@@ -25,19 +26,114 @@ EST_TOL = 0.10              # the submission's fine step at the band edges again
 
 
 def valid(banks):
-    """One line naming the first size out of range, or None."""
-    if not isinstance(banks, dict) or set(banks) != {"coarse", "fine"}:
-        return "size_banks must return dict(coarse=dict(bits, cap, sw, rb), fine=dict(units, cap, sw, rb))"
+    """One line naming the first size out of range (or no number), or what size_banks returned when it is
+    not the dict it must be; None when every size is in range."""
+    shape = "dict(coarse=dict(bits, cap, sw, rb), fine=dict(units, cap, sw, rb))"
+    if not isinstance(banks, dict) or set(banks) != {"coarse", "fine"} or \
+            not all(isinstance(b, dict) for b in banks.values()):
+        return f"returned {shown(banks)}, not {shape}"
     for b, bank in banks.items():
         for (part, k), (lo, hi) in RANGES.items():
-            v = (bank.get(part) or {}).get(k)
-            if not isinstance(v, (int, float)) or not lo <= v <= hi:
-                return f"{b} {part} {k} = {v} outside {lo:g}..{hi:g} m"
-        if int(bank["sw"].get("ng", 0)) < 1:
-            return f"{b} switch needs fingers (ng >= 1)"
-    if not 1 <= banks["coarse"].get("bits", 0) <= 8 or not 1 <= banks["fine"].get("units", 0) <= 255:
-        return "coarse bits 1..8, fine units 1..255"
+            d = bank.get(part)
+            v = d.get(k) if isinstance(d, dict) else None
+            if not finite(v) or not lo <= v <= hi:
+                return f"{b} {part} {k} = {shown(v)} outside {lo:g}..{hi:g} m"
+        ng = bank["sw"].get("ng", 0)
+        if not finite(ng) or int(ng) < 1:
+            return f"{b} switch needs fingers (ng a number >= 1), not {shown(ng)}"
+    bits, units = banks["coarse"].get("bits", 0), banks["fine"].get("units", 0)
+    if not finite(bits) or not finite(units) or not 1 <= bits <= 8 or not 1 <= units <= 255:
+        return f"coarse bits 1..8, fine units 1..255, not {shown(bits)} and {shown(units)}"
     return None
+
+
+def coverage_misses(corner, lo, hi, band):
+    """The two ends of coverage: the fine range's low end (Hz) at or under the band's low edge, its top at
+    or over the band's high edge (band in GHz); a NaN end misses."""
+    return [past_limit(f"{corner}: the fine range's low end", lo, band[0] * 1e9, "max", 1e9, "GHz",
+                       "the band's low edge"),
+            past_limit(f"{corner}: the fine range's top", hi, band[1] * 1e9, "min", 1e9, "GHz", "the band's high edge")]
+
+
+def fine_step_misses(corner, steps, lim, want):
+    """The fine word's steps (Hz, count k to k+1): want of them, each > 0 and at most lim. A line for the
+    count and one naming the steps outside (a NaN step is outside)."""
+    out = [None if len(steps) == want else f"{corner}: {len(steps)} fine steps, the word has {want}"]
+    bad = [f"count {k} to {k + 1}: {s / 1e6:.4f} MHz" if finite(s) else f"count {k} to {k + 1}: {shown(s)}"
+           for k, s in enumerate(steps) if not (finite(s) and 0 < s <= lim)]
+    if bad:
+        out.append(f"{corner}: {len(bad)} of {len(steps)} fine steps outside (0, {lim / 1e6:g} MHz]: {listed(bad)}")
+    return out
+
+
+def coarse_rises(f, codes, fine):
+    """[(c, k)]: the coarse codes c after which code c + 1 does not lower f (Hz, {(coarse, fine): f}) at
+    fine count k; a NaN or missing f counts as not lowered."""
+    bad = []
+    for k in fine:
+        for c in codes[:-1]:
+            a, b = f.get((c, k)), f.get((c + 1, k))
+            if not (finite(a) and finite(b) and b < a):
+                bad.append((c, k))
+    return bad
+
+
+def coarse_miss(corner, f, bad):
+    """One line naming the coarse steps that do not lower f (bad: coarse_rises), with f at both codes; None
+    without any."""
+    def ghz(x):
+        return f"{x / 1e9:.6f}" if finite(x) else shown(x)
+    return (f"{corner}: f does not fall from one coarse code to the next at " + listed(
+        f"coarse {c} to {c + 1}, fine {k}: {ghz(f.get((c, k)))} to {ghz(f.get((c + 1, k)))} GHz" for c, k in bad)
+            if bad else None)
+
+
+def bank_loss_misses(loop, amp, row_loop, row_amp):
+    """The two terms of bank_loss at the slow corner: the loop gain and the amplitude (mV) meet their rows."""
+    return [past_limit("slow, fine bank on: loop gain", loop, row_loop, "min", limit="the loop-gain row"),
+            past_limit("slow, fine bank on: amplitude", amp, row_amp, "min", unit="mV", limit="the amplitude row")]
+
+
+def nearest_step(f, edge):
+    """Index k of the fine step (f[k] to f[k + 1]) whose midpoint lies nearest edge (Hz); a NaN f is never
+    the nearest."""
+    def dist(i):
+        d = abs((f[i] + f[i + 1]) / 2 - edge)
+        return d if finite(d) else math.inf
+    return min(range(len(f) - 1), key=dist)
+
+
+FIG_KEYS = ("c_on", "c_off", "ratio", "q_on", "q_off", "loss_on", "loss_off", "tau")
+
+
+def valid_figures(figs):
+    """One line naming what hand_figures returned when it is not dict(coarse=dict(c_on, ...), fine=dict(c_on,
+    ..., steps={f: df})) of finite numbers; None when it is."""
+    shape = "dict(coarse=dict(c_on=, c_off=, ...), fine=dict(c_on=, ..., steps={1.80e9: df, 1.86e9: df}))"
+    if not isinstance(figs, dict) or not {"coarse", "fine"} <= set(figs):
+        return f"hand_figures returned {shown(figs)}, not {shape}"
+    for b in ("coarse", "fine"):
+        bad = not_fields(f"hand_figures ({b})", figs[b], FIG_KEYS, shape)
+        if bad:
+            return bad
+    steps = figs["fine"].get("steps")
+    if not isinstance(steps, dict) or not all(finite(k) and finite(v) for k, v in steps.items()):
+        return f"hand_figures (fine) returned steps={shown(steps)}, not {{f (Hz): df (Hz)}} of finite numbers"
+    return None
+
+
+def step_misses(given, f, band, tol=EST_TOL):
+    """The hand steps ({edge (Hz): df}) against the sweep's step nearest each (f: the fine counts' f):
+    a line for each off by more than tol (either side), and for each band edge (Hz) with no hand step."""
+    steps = core.fine_steps(f)
+    at = f"given at {listed(f'{x / 1e9:.4g} GHz' for x in given)}" if given else "none given"
+    out = [f"no hand step at the band edge {e / 1e9:.2f} GHz ({at})"
+           for e in band if not any(math.isclose(x, e, rel_tol=1e-6) for x in given)]
+    for edge, est in given.items():
+        k = nearest_step(f, edge)
+        out.append(off(f"fine step at {edge / 1e9:.2f} GHz: hand against the sweep's (count {k} to {k + 1})", est,
+                       steps[k], rel(est, steps[k]), tol, 1e6, "MHz"))
+    return out
 
 
 @pytest.fixture(scope="module")
@@ -106,7 +202,7 @@ def test_coverage(block, corner):
     lo, hi = (x * core.SHIFT_GUESS for x in (s["f"][-1], s["f"][0]))
     band = spec.limit(ROWS["coverage"])
     note(f"coverage {corner}: coarse code {s['cc']}, {lo / 1e9:.4f} to {hi / 1e9:.4f} GHz (band {band[0]}-{band[1]})")
-    assert lo <= band[0] * 1e9 and hi >= band[1] * 1e9
+    verdict(coverage_misses(corner, lo, hi, band))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -115,10 +211,9 @@ def test_fine_steps(block, corner):
     b = ok(block)
     steps = core.fine_steps(b[corner]["f"])
     lim = spec.limit(ROWS["fine_step"]) * 1e6
-    note(f"fine steps {corner}: {len(steps)}, {min(steps) / 1e6:.3f} to {max(steps) / 1e6:.3f} MHz")
+    note(f"fine steps {corner}: {len(steps)}, {least(steps) / 1e6:.3f} to {greatest(steps) / 1e6:.3f} MHz")
     want = design.CORE["fine"]["units"]          # the fine word's pins F[62:0]
-    assert len(steps) == want, f"{len(steps)} fine steps, the word has {want}"
-    assert min(steps) > 0 and max(steps) <= lim
+    verdict(fine_step_misses(corner, steps, lim, want))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -127,10 +222,11 @@ def test_coarse_monotonic(block, corner):
     b = ok(block)
     sz, tune = b["sz"], b[corner]["tune"]
     nf = sz["fine"]["units"]
-    f = {(c, k): tune[core.tag((c, k))][0] for c in range(2 ** sz["coarse"]["bits"]) for k in (0, nf)}
-    bad = [(c, k) for k in (0, nf) for c in range(2 ** sz["coarse"]["bits"] - 1) if f[(c + 1, k)] >= f[(c, k)]]
+    codes = range(2 ** sz["coarse"]["bits"])
+    f = {(c, k): tune.get(core.tag((c, k)), (math.nan,))[0] for c in codes for k in (0, nf)}
+    bad = coarse_rises(f, codes, (0, nf))
     note(f"coarse {corner}: {2 ** sz['coarse']['bits']} codes, {len(bad)} steps up")
-    assert not bad, f"f rises at coarse codes {bad[:4]}"
+    verdict([coarse_miss(corner, f, bad)])
 
 
 def test_bank_loss(slow):
@@ -138,8 +234,7 @@ def test_bank_loss(slow):
     loss (a short start-up transient)."""
     s = ok(slow)
     note(f"slow {s['code']}: loop gain {s['loop']:.2f}, amplitude {s['amp']:.1f} mV")
-    assert s["loop"] >= spec.limit(ROWS["loop_gain"])
-    assert s["amp"] >= spec.limit(ROWS["amplitude"])
+    verdict(bank_loss_misses(s["loop"], s["amp"], spec.limit(ROWS["loop_gain"]), spec.limit(ROWS["amplitude"])))
 
 
 def test_step_estimate(sub, banks, block):
@@ -148,12 +243,12 @@ def test_step_estimate(sub, banks, block):
     b, blk = ok(banks), ok(block)
     hand_figures, = need(sub, "hand_figures")
     figs = call(hand_figures, b, ref.kit_data(), blk["sz"], "tt")
+    verdict([valid_figures(figs)])
     f = blk["tt"]["f"]
     steps = core.fine_steps(f)
     for edge, est in figs["fine"]["steps"].items():
-        k = min(range(len(steps)), key=lambda i: abs((f[i] + f[i + 1]) / 2 - edge))
+        k = nearest_step(f, edge)
         note(f"fine step at {edge / 1e9:.2f} GHz: hand {est / 1e6:.3f} MHz, sweep {steps[k] / 1e6:.3f} MHz")
-        assert abs(est / steps[k] - 1) <= EST_TOL
     c = figs["coarse"]
     note(f"coarse unit: Con {c['c_on'] * 1e15:.2f} fF, Coff {c['c_off'] * 1e15:.2f} fF (ratio {c['ratio']:.2f}), Q on "
          f"{c['q_on']:.0f}, off {c['q_off']:.0f}; loss share on {100 * c['loss_on']:.1f} %, off {100 * c['loss_off']:.1f} %; "
@@ -162,3 +257,4 @@ def test_step_estimate(sub, banks, block):
     note(f"fine unit: Con {c['c_on'] * 1e15:.2f} fF, Coff {c['c_off'] * 1e15:.2f} fF (ratio {c['ratio']:.2f}), Q on "
          f"{c['q_on']:.0f}, off {c['q_off']:.0f}; loss share on {100 * c['loss_on']:.1f} %, off {100 * c['loss_off']:.1f} %; "
          f"tau {c['tau'] * 1e9:.1f} ns")
+    verdict(step_misses(figs["fine"]["steps"], f, ref.BAND))

@@ -8,12 +8,11 @@ the checker's short transient), and each figure is held against the reference be
 the project's benches/*.cir) on the same harness. Identical runs are read from the harness's cache.
 """
 import math
-from numbers import Real
 
 import pytest
 
 from dotank import core
-from labs.conftest import call, need, note
+from labs.conftest import call, finite, listed, need, not_number, note, number, shown, val, verdict
 from labs.lab4_benches import reference as ref
 from labs.lab4_benches.harness import Harness
 
@@ -37,19 +36,51 @@ def harness(rundir):
     return Harness(rundir / "submission"), Harness(rundir / "reference")
 
 
-def number(figure, x):
-    if not isinstance(x, Real) or isinstance(x, bool) or not math.isfinite(x):
-        pytest.fail(f"{figure} must return a finite number, not {x!r}", pytrace=False)
-    return float(x)
+def error(got, want):
+    """(got - want) / |want|: the relative error against the reference bench; NaN when either is no finite
+    number or want is 0."""
+    return (got - want) / abs(want) if finite(got) and finite(want) and want else math.nan
+
+
+def miss(figure, got, want, where=""):
+    """One line when got is off want by more than the figure's tolerance (either side) or is no finite
+    number: what, against what, by how much; None within it."""
+    tol, scale, unit, _ = CHECKS[figure]
+    err = error(got, want)
+    if finite(err) and abs(err) <= tol:
+        return None
+    if not finite(got):
+        return not_number(figure, got) + (f" at {where}" if where else "")
+    if not finite(err):
+        return f"{figure} {where}: the reference bench gives {shown(want)}"
+    return (f"{figure} {where}: {val(got, scale, unit)} against the reference bench's {val(want, scale, unit)}, "
+            f"{100 * err:+.2f} % (tolerance {100 * tol:g} %)")
+
+
+def valid_tuning(got, codes):
+    """One line naming what tuning returned when it is not {code: f0} for exactly the codes, f0 a finite
+    number; else None."""
+    if not isinstance(got, dict) or set(got) != set(codes):
+        return f"tuning returned {shown(got)}, not {{code: f0}} for the codes {codes}"
+    bad = [c for c in codes if not finite(got[c])]
+    if bad:
+        return f"tuning returned {listed(f'{shown(got[c])} at code {c}' for c in bad)}, not a finite number"
+    return None
+
+
+def tuning_misses(got, want, codes):
+    """A line naming the codes whose f0 is off the reference bench's by more than the tolerance."""
+    bad = [m for m in (miss("tuning", got[c], want[c], f"code {c}") for c in codes) if m]
+    return [f"{len(bad)} of {len(codes)} codes: " + listed(bad) if bad else None]
 
 
 def held(figure, got, want, where=""):
-    """The relative error of got against want, noted beside both; fails beyond the figure's tolerance."""
+    """got against want, noted beside it; the check fails beyond the figure's tolerance (one line)."""
     tol, scale, unit, _ = CHECKS[figure]
-    err = (number(figure, got) - want) / abs(want)
+    got = number(figure, got)
     note(f"{figure} at tt, {where}: submission {got / scale:.6g} {unit}, reference bench {want / scale:.6g} {unit} "
-         f"({100 * err:+.3f} %, tolerance {100 * tol:g} %)")
-    assert abs(err) <= tol, f"{figure} {where}: {100 * err:+.2f} % off the reference bench"
+         f"({100 * error(got, want):+.3f} %, tolerance {100 * tol:g} %)")
+    verdict([miss(figure, got, want, where)])
 
 
 def test_tuning(sub, harness):
@@ -60,11 +91,13 @@ def test_tuning(sub, harness):
     ends = core.extremes(h.sz)
     codes = [ends[0], h.code, ends[1]]
     got = call(tuning, h, codes)
-    if not isinstance(got, dict) or set(got) != set(codes):
-        pytest.fail(f"tuning must return {{code: f0}} for the codes {codes}", pytrace=False)
+    verdict([valid_tuning(got, codes)])
     want = ref.tuning(rh, codes)
+    tol, scale, unit, _ = CHECKS["tuning"]
     for c in codes:
-        held("tuning", got[c], want[c], f"code {c}")
+        note(f"tuning at tt, code {c}: submission {got[c] / scale:.6g} {unit}, reference bench {want[c] / scale:.6g} "
+             f"{unit} ({100 * error(got[c], want[c]):+.3f} %, tolerance {100 * tol:g} %)")
+    verdict(tuning_misses(got, want, codes))
 
 
 def check(figure):

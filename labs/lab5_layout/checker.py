@@ -15,7 +15,7 @@ import math
 import pytest
 
 from dotank import checker, core, design, flow, gen, layoutflow, spec, supplynet
-from labs.conftest import note, ok, settle
+from labs.conftest import note, ok, settle, verdict
 
 LAB = "lab5"
 CELL = design.CORE["name"]
@@ -35,6 +35,34 @@ def identical(a, b):
     return kdb.LayoutDiff().compare(la, lb, kdb.LayoutDiff.Silent)
 
 
+def post_cells(row, views):
+    """[(corner, value, met)] of one binding row at each of its corners, from the post-layout figures
+    ({corner: figures}); a corner, run or figure not measured (None, or a string saying why) is a miss."""
+    rid, cells = row["id"], []
+    for c in row["corners"]:
+        fig = views.get(c) or {}
+        value = f"run failed: {fig['failed']}" if "failed" in fig else fig.get(rid)
+        if isinstance(value, list):
+            value = tuple(value) if rid == "fine_step" else value
+        if rid == "coverage" and isinstance(value, dict):
+            value = {k: tuple(v) for k, v in value.items()}
+        met = value is not None and not isinstance(value, str) and checker.judge(row, value)[0]
+        cells.append((c, value, met))
+    return cells
+
+
+def shown_post(value):
+    """A post-layout figure as the lines give it; a string is why it was not measured."""
+    return f"not measured ({value})" if isinstance(value, str) else checker.fmt(value)
+
+
+def post_miss(row, cells):
+    """One line naming the corners a binding row misses at, with the figure there and the row; None when
+    it is met at every corner."""
+    bad = [f"{c} {shown_post(v)}" for c, v, m in cells if not m]
+    return f"post {row['id']} misses at {', '.join(bad)} (row: {row['brief']})" if bad else None
+
+
 @pytest.fixture(scope="module")
 def gds(sub, rundir):
     return settle(layoutflow.layout, rundir / "layout" / f"{CELL}.gds", CELL, "none", sub)
@@ -48,17 +76,18 @@ def reference(gds):
     return json.loads((REF / "report.json").read_text()) if identical(gds, REF / "layout" / f"{CELL}.gds") else None
 
 
-def checked(kind, gds, reference, rundir):
-    """One sign-off check of the layout (the reference's result for the reference's geometry)."""
-    def run(gds):
+def checked(kind, gds, reference, rundir, *after):
+    """One sign-off check of the layout (the reference's result for the reference's geometry); after: the
+    checks whose runs it reads (their problem is its own)."""
+    def run(gds, *_):
         if reference:
             return reference[kind]
         if kind == "drc":
             return layoutflow.drc(gds, rundir / "drc", CELL)
         if kind == "lvs":
             return layoutflow.lvs(gds, gen.write(rundir / "netlist").with_suffix(".cdl"), rundir / "lvs", CELL)
-        return supplynet.check(gds, CELL)
-    return settle(run, gds)
+        return supplynet.check(gds, CELL, rundir / "lvs" / f"{CELL}.lvsdb")      # reads the LVS run's database
+    return settle(run, gds, *after)
 
 
 @pytest.fixture(scope="module")
@@ -72,8 +101,8 @@ def lvs(gds, reference, rundir):
 
 
 @pytest.fixture(scope="module")
-def supply(gds, reference, rundir):
-    return checked("supply", gds, reference, rundir)
+def supply(gds, reference, rundir, lvs):
+    return checked("supply", gds, reference, rundir, lvs)
 
 
 @pytest.fixture(scope="module")
@@ -112,11 +141,10 @@ def test_lvs(lvs):
 
 
 def test_supply(supply):
-    """Each supply is one net in metal alone (no substrate), and the VSS net holds every substrate tie."""
+    """Each supply is one net in metal alone (no substrate) holding its device terminals as LVS extracts
+    them (and, VSS, every substrate tie), with the schematic's device terminals on it."""
     s = ok(supply)
-    note("supply nets: " + ", ".join(f"{k}: {v['nets']} metal net(s)" + (f", {v['ties_off']} of {v['ties']} tie "
-                                                                        "contacts off it" if k == "VSS" else "")
-                                     for k, v in (s or {}).items()))
+    note("supply nets: " + "; ".join(flow.supply_text(k, v) for k, v in (s or {}).items()))
     assert flow.supply_ok(s or {})
 
 
@@ -125,16 +153,7 @@ def test_post_row(post, rid):
     """Each binding row after R and C extraction, at every corner."""
     views = ok(post)
     row = next(r for r in SP["rows"] if r["id"] == rid)
-    cells = []
-    for c in row["corners"]:
-        fig = views.get(c, {})
-        value = fig.get(rid)
-        if isinstance(value, list):
-            value = tuple(value) if rid == "fine_step" else value
-        if rid == "coverage" and value:
-            value = {k: tuple(v) for k, v in value.items()}
-        met, _ = checker.judge(row, value) if value is not None else (False, None)
-        cells.append((c, value, met))
-    note(f"post {rid}: " + ", ".join(f"{c} {checker.fmt(v)}{'' if m else ' MISS'}" for c, v, m in cells)
+    cells = post_cells(row, views)
+    note(f"post {rid}: " + ", ".join(f"{c} {shown_post(v)}{'' if m else ' MISS'}" for c, v, m in cells)
          + f" (row: {row['brief']})")
-    assert all(m for _, _, m in cells)
+    verdict([post_miss(row, cells)])

@@ -120,7 +120,16 @@ cmim and rhigh with its end caps, and the switch's off capacitance measured from
   factor 1.5). The datasheet plots the tuning curves (the coarse AC sweep, every corner, pre and post)
   and the start-up waveform (tt). At each corner's **codes in use** (its coarse code with the fine
   bank all off and all on: the coverage figure) and, on the schematic at tt, at fine count 1 (one fine
-  step in transient, held within 10 % of the AC step).
+  step in transient, held within 10 % of the AC step). **Settling:** the bench also gives the amplitude in
+  each half of its window (50 to 65 ns, 65 to 80 ns). A run whose envelope moves by more than 0.5 %
+  between the two (`core.GROW_MAX`; the reference moves at most 0.07 %, post-layout at slow) has not settled: its start-up,
+  amplitude, current and frequency are not measured, a miss. So a core that starts after the run's end
+  reads as a miss, never as started: the planted slow start (the tail gate charged through 60 kOhm,
+  `tests/cases/slow_start.patch`) reads t90 = 70.8 ns on this bench while its envelope still grows 20 %,
+  and reaches 90 % only at 128.9 ns when run to 200 ns. The window stays 80 ns: the test costs four
+  measures and no simulated time. Running to 110 ns instead, to place a t90 past 100 ns, would add about
+  37 % to every start-up transient (the largest share of CI's CPU time); the settle test is stricter than
+  that (a core still settling between 80 and 100 ns fails it).
 - `ac_loop.cir`: loop gain gm Rp, gm = -2 Re(Y_diff) of the core at the code's own resonance, Rp the
   coil model's parallel loss at that frequency (`design.coil_rp_at`).
 - `mc_ac.cir`: fixed-seed mismatch Monte Carlo (the kit's `*_mismatch` sections, `setseed` before a
@@ -152,16 +161,28 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
 2. **DRC** with the kit's `run_drc.py` in one process (`--mp=1`), which runs three of its decks: the main
    deck (`ihp-sg13g2.drc`, every table: FEOL, BEOL, forbidden layers, off-grid and angle, pins, the
    recommended rules), the antenna deck (`antenna.drc`, `--antenna`: the kit runs it only when asked; the
-   run fails unless its antenna log is there) and the extra rules (`sg13g2_maximal.drc`); not the density
-   deck (`--no_density`: density and fill only on a finished tile). Split into parts (`--mp=3`) the kit
+   run fails unless its antenna log is there) and the extra rules (`sg13g2_maximal.drc`, its log likewise);
+   not the density deck (`--no_density`: density and fill only on a finished tile). Split into parts (`--mp=3`) the kit
    reports the same 893 rule categories at 126 s of CPU on dco_core against 31 s in one process (each
    part reads the layout again); cases run their DRCs side by side instead. **Supply nets** (`dotank/supplynet.py`,
-   with every layout): each supply is one net in metal alone, without the substrate (Metal1 to
-   TopMetal2 and their vias; the contacts only where they land on a substrate tie), and the VSS net holds
-   every substrate tie. LVS joins VSS through the substrate ties, so a VSS trunk cut between two parts
-   that both hold ties passes LVS; this check fails it.
-3. **LVS** with the kit's `run_lvs.py --run_mode=deep`, verdict read from its report; own cells are
-   flattened in the CDL, and a subcircuit call left in the layout netlist fails it.
+   run where LVS runs: its inputs are the layout and the LVS run's `<cell>.lvsdb`): each supply is one net
+   in metal alone, without the substrate (Metal1 to TopMetal2 and their vias; each contact on its Metal1,
+   nothing under it), holding its labels, every device terminal the kit's LVS extraction puts on it (the
+   terminal's contacts, vias or plate, reached along the deck's own connections; body terminals, in the
+   substrate or a well, left to LVS) and, VSS, every substrate tie; and the device terminals on it in the
+   LVS layout netlist, per model and terminal, are the schematic CDL's (as that LVS run read it). LVS
+   joins VSS through the substrate ties, so a VSS trunk cut between two parts that both hold ties passes
+   LVS; a VDD trunk cut whose far part holds a label but no device passes a check of labelled nets; this
+   check fails both. A missing supply label, a missing or unreadable lvsdb, or VSS and VDD labels on one
+   metal net fail it, with a one-line reason (`tests/test_supplynet.py` draws and runs each, about 50 s).
+3. **LVS** with the kit's `run_lvs.py --run_mode=deep` and the deck's strict port check (never
+   `--ignore_top_ports_mismatch`; the deck's log must say "strict port mode"), verdict read from the deck's
+   log and run_lvs.py's summary; own cells are flattened in the CDL, and a subcircuit call left in the
+   layout netlist fails it.
+   A sign-off check that cannot run or be read (a missing report, log or netlist, a garbled report, an
+   exit code that disagrees with the report, no single verdict) raises `signoff.SignoffError` (one line:
+   the problem and the run folder), never reads as clean or a match; `tests/test_signoff.py` holds a
+   synthetic run folder for each.
 4. **Devices** (fault cases only): the benches on the devices and connections the LVS run extracted
    (`cdl.lvs_to_spice`), no parasitics. A connectivity fault (an open switch, a short) shows there as it
    would after extraction, without the extraction's cost.
@@ -194,7 +215,16 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
      coupling caps moved to the neighbours by conductance share).
    The full netlist stays beside it (`*_rc_full.spice`).
 6. **Checker** (`dotank/checker.py`): every figure against the table per view and corner, the
-   datasheet, and the open-figures list (printed by every test run).
+   datasheet, and the open-figures list (printed by every test run). A figure is met only where it was
+   measured and met: a measure that is missing, NaN or unparsed, a run that ngspice failed (a non-zero
+   exit code, an aborted analysis, any error line but a measure that found nothing), a run that did not
+   settle, or a Monte Carlo short of a seed, a sample or a code is a miss of its row at that corner and
+   view, printed as "not measured: <what>". Every worst-of (over the codes in use, the Monte Carlo
+   samples and their 3-sigma edges) names the item it comes from (`at`), and the datasheet's spans print
+   "not measured" rather than let min() or max() drop a NaN. A view whose benches cannot run at all (a
+   tuning sweep without its rows, a failed extraction, no layout) misses every row at every corner the
+   case asks, with the reason; a DRC or LVS run that cannot finish or be read fails its check. The flow
+   never stops on them.
 
 ## Planted faults (tests/cases/*.toml, tests/cases/lab5/*.toml)
 
@@ -211,7 +241,10 @@ bottom plate on the P bus, its top plate on the switch node: LVS, one cap_cmim t
 longer in layout only, the IREF label on the VSS strap (each LVS), P shorted to N by a TopMetal1 strap
 (LVS, and start-up and amplitude in the devices view at tt), a TopMetal1 pair 0.5 um apart and a Metal5
 pair 0.1 um apart beside the cell (DRC: TM1.b 1, M5.b 1), F_0's fine unit without its antenna diode (DRC:
-Ant.b at Metal3 to TopMetal2, 1 each). A case fails a row only on a measured miss (a run that failed,
+Ant.b at Metal3 to TopMetal2, 1 each), the VDD trunk above the decoupling cap cut with its label only on the
+far stub (the supply-net check: no cap_cmim terminal on VDD in the LVS layout netlist against the schematic's
+one; LVS: no VDD port on the cap's net) and the same cut with a VDD label on both sides (the supply-net
+check: VDD in two metal nets; LVS matches). A case fails a row only on a measured miss (a run that failed,
 such as an extraction that wrote no netlist, is a miss of every row it was to measure), and prints only
 those: for corners or views a case left out it prints nothing "not measured", and its verdict table says
 "not run" there. A malformed case, an unknown block or fault, sizes with layout steps (the layout draws
@@ -235,6 +268,11 @@ CI that each reference passes every check, each student start fails, and each kn
 `tests/cases/lab<N>/` (its `MUST_FAIL`) fails the check it names. To keep CI in its budget a known-bad
 submission is graded on the checks it names only (`pytest -k`), and Lab 5's start on `lvs` (its DRC, a
 full deck run, is the student's to run); each checker run starts in an emptied folder of its own.
+A check fails in one line: what was measured, against what, by how much, naming the corner, code or point
+that misses; an answer of the wrong type (a string, None, a list of the wrong length) names the function
+and what it returned, and a NaN or missing figure is a miss, never a pass. The checkers' judgements are
+plain functions that `tests/test_lab_checks.py` holds on synthetic figures (no simulation): each item
+alone just past and just inside its limit, on each side, and each worst-of in both orders.
 
 - **Lab 1, bias** (`labs/lab1_bias/`): UICM parameters of sg13_lv_nmos extracted from the kit at tt,
   slow and fast (`python -m labs.lab1_bias.reference` writes `uicm.json`; a test holds it to a fresh
@@ -242,7 +280,7 @@ full deck run, is the student's to run); each checker run starts in an emptied f
   against the tank loss. Checks: `uicm_fit`, `tail_sizes`, `tail_current`, `mirror_sigma`,
   `current_row`, `amplitude` and `core_current` (dco_core built with the submission's bias, start-up
   transient at tt), `pair_gm`, `loop_gain`. Known-bad: slope factor forced to 1, tail at half width,
-  IREF in uA read as A.
+  IREF in uA read as A, the tail current given as text.
 - **Lab 2, tank** (`labs/lab2_tank/`): the coil pi-model from (L, Q, f0, C_sub), Rp = Q omega L, the
   tank capacitance per code. Checks: `coil_model` (the submission's model in ngspice: L, Rp at f0, the
   shunt C from its self-resonance), `rp`, `tank_resonance` (three codes, every corner, against the AC

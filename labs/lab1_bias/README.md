@@ -164,6 +164,8 @@ passes that same check.
   transient shows the error.
 - `iref_amps.py`: IREF written as 50 (meant as uA, read as A). `tail_sizes` fails, and so does every
   check that needs the sizes.
+- `tail_current_text.py`: `tail_current` gives its answer as text ('1.2 mA'). `tail_current` fails in one
+  line naming the function and what it returned.
 
 ## Reference figures
 

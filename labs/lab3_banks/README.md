@@ -158,7 +158,7 @@ make check-lab LAB=3 SUBMISSION=labs/lab3_banks/student.py
 | `fine_steps[tt/slow/fast]` | The word's 63 steps (`F[62:0]`) are all there, each > 0 and within the row. | 63 steps, each ≤ 2 MHz |
 | `coarse_monotonic[tt/slow/fast]` | Every coarse code lowers f below the one before, fine bank off and on. | no step up |
 | `bank_loss` | Slow corner, its coarse code, fine bank all on (the lowest f, the most bank loss): loop gain (`ac_loop`) and amplitude (50 ns start-up transient). | ≥ 2.5; ≥ 300 mV |
-| `step_estimate` | Your `hand_figures` fine step at 1.80 and 1.86 GHz (tt) against the tt sweep's step nearest each edge. It also prints your unit figures. | 10 % |
+| `step_estimate` | Your `hand_figures` fine step at 1.80 and 1.86 GHz (tt) against the tt sweep's step nearest each edge (an edge without a step misses). It also prints your unit figures (each must be a number). | 10 % |
 
 ## Known-bad submissions (tests/cases/lab3/)
 

@@ -122,7 +122,8 @@ You may draw it otherwise (widths, routes); the checker then runs every step on 
   also joins VSS through the substrate (every tie touches it). So a VSS trunk cut between two parts that
   both hold ties still passes LVS, while in silicon the return current runs through the substrate. The
   supply-net check (`dotank/supplynet.py`) traces Metal1 to TopMetal2 and their vias, with contacts only
-  where they land on a tie. Each supply must be one net there, and the VSS net must hold every tie.
+  on their Metal1. Each supply must be one net there holding its labels, every device terminal LVS puts
+  on it and (VSS) every tie, and carry the schematic's device terminals.
 
 ## Running the checker
 
@@ -152,7 +153,7 @@ make check-lab LAB=5 SUBMISSION=labs/lab5_layout/student.py
 |---|---|---|
 | `drc` | The kit's `run_drc.py --antenna --no_density --mp=1`, in one process: its main deck (`ihp-sg13g2.drc`, every table: FEOL, BEOL, forbidden layers, off-grid and angle, pins, the recommended rules), the antenna deck (`antenna.drc`) and the extra rules (`sg13g2_maximal.drc`); not the density deck (density and fill only on a finished tile). The run fails unless its antenna log is there. | 0 violations |
 | `lvs` | The kit's `run_lvs.py --run_mode=deep` against dco_core's CDL (own cells flattened): pins, nets and device sizes. | match, no subcircuit call |
-| `supply` | VDD and VSS, each in metal alone (`supplynet.check`). | one net each; VSS holds every tie contact |
+| `supply` | VDD and VSS, each in metal alone (`supplynet.check`, on the layout and the LVS run's `.lvsdb`), with the device terminals LVS puts on it. | one net each, holding its labels, its device terminals and (VSS) every tie contact; the schematic's device terminals on it, per model and terminal |
 | `post_row[coverage]` | At each corner's coarse code, fine bank all off and all on. | 1.80 to 1.86 GHz |
 | `post_row[fine_step]` | Every fine step at the corner's coarse code. | each > 0 and 2 MHz or less |
 | `post_row[core_current]` | VDD pin plus IREF, at the codes in use. | 1.5 mA or less |
@@ -208,6 +209,8 @@ this checker those layouts fail LVS, so their post rows are not run.
 | `cut_tm1_m5_spacing` | a TopMetal1 pair and a Metal5 pair beside the cell, each too close | DRC TM1.b 1, M5.b 1 |
 | `no_antenna_diode` | F_0's fine unit without its antenna diode | DRC antenna: Ant.b at Metal3 to TopMetal2, 1 each |
 | `swapped_cap_plates` | F_62's P-side bank cap drawn beside the bank with its plates swapped: its bottom plate (Metal5) to the P bus, its top plate (TopMetal1) to the switch node | LVS (one cap_cmim with its terminals turned; every device and size as in the schematic) |
+| `cut_vdd_trunk` | the TopMetal1 strap from the decoupling cap's top plate to a stub cut, the VDD label only on the stub | supply check (no cap_cmim terminal on VDD in the LVS layout netlist, the schematic's 1); LVS (no VDD port on the cap's net) |
+| `cut_vdd_trunk_labels` | the same cut, a VDD label on both sides | supply check (VDD in 2 metal nets); LVS matches (it drops the stub's deviceless net) |
 
 With the trunk cut, VSS falls into 2 metal nets, 204 of its 356 tie contacts off the pin's net. The
 project flow runs that case through extraction at tt: kpex stops with "The extracted netlist is
@@ -222,10 +225,12 @@ From the project's runs. Run the checker yourself to see them again.
 | layout | DRC (with the antenna rules) | LVS | supply check | post rows |
 |---|---|---|---|---|
 | reference | 0 | match | VSS 1 metal net, every tie on it | every row met at every corner |
-| student start | 190: M3.c1 107, Pin.f_M3 65, V3.c1 16, Pin.g 2 | mismatch | passes: VSS 1 metal net, 356 tie contacts on it | not run |
+| student start | 190: M3.c1 107, Pin.f_M3 65, V3.c1 16, Pin.g 2 | mismatch | fails: VSS 1 metal net with its 356 tie contacts, but the decoupling cap's bottom plate off it (cap_cmim.mim_btm 0/1) | not run |
 
 - Cell: 598 um x 373 um (0.223 mm2), shown in `datasheet/dco_core.md`.
-- The start keeps its ties and straps: it passes `supply` and fails the rest. Its DRC markers sit where
+- The start keeps its ties and straps, but its decoupling cap's stack lacks Metal3, so the cap's bottom
+  plate is off VSS: it fails `supply` (the LVS layout netlist holds no cap_cmim bottom plate on VSS) and
+  the rest. Its DRC markers sit where
   Metal3 was taken out. M3.c1 107 is one per Via2 cut left bare: 90 under the coarse pin bars (30 tiles,
   3 each), 1 in the IREF stack and 16 in the decoupling cap's stack. V3.c1 16 is that stack's Via3 cuts.
   Pin.f_M3 65 is the Metal3 pins, F_0 to F_62, C_0 and IREF, each without its Metal3.
