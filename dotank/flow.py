@@ -26,9 +26,6 @@ DATASHEETS = ROOT / "datasheet"
 # (no parasitics: for connectivity faults); post: benches on the R and C extracted layout
 STEPS = ("pre", "layout", "drc", "lvs", "devices", "post")
 LAYOUT_STEPS = ("layout", "drc", "lvs", "devices", "post")
-FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing", "wide_mirror", "cut_vss_trunk",
-          "no_ptap", "coarse_switch_finger", "long_fine_rhigh", "iref_on_vss", "short_pn_tm1",
-          "cut_tm1_m5_spacing", "no_antenna_diode", "swapped_cap_plates", "cut_vdd_trunk", "cut_vdd_trunk_labels")
 CHECKS = ("drc", "lvs", "supply")
 BLOCKS = {"dco_core": design.CORE}
 
@@ -37,7 +34,7 @@ class CaseError(ValueError):
     """A malformed case file; one line naming the problem."""
 
 
-REF = dict(name="ref", block="dco_core", description="reference DCO core", sizes={}, fault="none", patch=None,
+REF = dict(name="ref", block="dco_core", description="reference DCO core", patch=None,
            steps=["pre", "layout", "drc", "lvs", "post"], corners=None, must_fail=[], mc=True)
 REFS = {"dco_core": REF}
 
@@ -56,23 +53,23 @@ def load_case(path):
     case = dict(REF, name=path.stem, mc=False, **{k: v for k, v in data.items() if k in REF and k != "name"})
     if case["block"] not in BLOCKS:
         raise CaseError(f"case {path.name}: unknown block '{case['block']}' ({', '.join(BLOCKS)})")
-    if case["fault"] not in FAULTS:
-        raise CaseError(f"case {path.name}: unknown layout fault '{case['fault']}'")
     bad = [s for s in case["steps"] if s not in STEPS]
     if bad:
         raise CaseError(f"case {path.name}: unknown steps {bad}")
-    if case["sizes"] and set(case["steps"]) & set(LAYOUT_STEPS):
-        raise CaseError(f"case {path.name}: sizes change the schematic only; the layout draws the reference "
-                        "sizes (steps: pre only)")
-    if case["patch"] is not None:       # a planted schematic fault: a patch on the case's copy of the netlist
+    if case["patch"] is not None:       # a planted fault: a patch on the case's own copy of a source
         patch = path.parent / str(case["patch"])
         if not patch.is_file():
             raise CaseError(f"case {path.name}: no patch file {patch.name}")
-        if set(case["steps"]) & set(LAYOUT_STEPS):
-            raise CaseError(f"case {path.name}: a patch changes the schematic netlist only (steps: pre only)")
+        target = patch_target(patch)
+        cell = BLOCKS[case["block"]]["name"]
+        if target == f"{cell}.spice" and set(case["steps"]) & set(LAYOUT_STEPS):
+            raise CaseError(f"case {path.name}: a patch on the netlist changes the schematic only (steps: pre only)")
+        if target == f"layout/{cell}.py" and "layout" not in case["steps"]:
+            raise CaseError(f"case {path.name}: a patch on the layout needs the layout step")
+        if target not in (f"{cell}.spice", f"layout/{cell}.py"):
+            raise CaseError(f"case {path.name}: patch {patch.name} changes {target or 'no file'}, neither the "
+                            f"layout script layout/{cell}.py nor the netlist {cell}.spice")
         case["patch"] = str(patch)
-    if case["fault"] != "none" and "layout" not in case["steps"]:
-        raise CaseError(f"case {path.name}: a layout fault needs the layout step")
     if set(case["steps"]) & set(LAYOUT_STEPS) and "layout" not in case["steps"]:
         raise CaseError(f"case {path.name}: steps {sorted(set(case['steps']) & set(LAYOUT_STEPS))} need the layout step")
     if "supply" in case["must_fail"] and "lvs" not in case["steps"]:
@@ -81,11 +78,15 @@ def load_case(path):
     bad = [m for m in case["must_fail"] if m not in rows and m not in CHECKS]
     if bad or not case["must_fail"]:
         raise CaseError(f"case {path.name}: must_fail names unknown checks {bad or '(none)'}")
-    try:
-        gen.sizes_with(case["sizes"], BLOCKS[case["block"]])
-    except (KeyError, TypeError, ValueError) as err:
-        raise CaseError(f"case {path.name}: bad sizes: {err}") from None
     return case
+
+
+def patch_target(patch):
+    """The file a unified diff changes (its first '+++ ' line), or ''."""
+    for ln in Path(patch).read_text().splitlines():
+        if ln.startswith("+++ "):
+            return ln[4:].split("\t")[0].strip()
+    return ""
 
 
 def apply_patch(patch, target):
@@ -97,6 +98,16 @@ def apply_patch(patch, target):
         why = (proc.stdout + proc.stderr).strip().splitlines()
         raise CaseError(f"case: patch {Path(patch).name} does not apply to {Path(target).name}: "
                         f"{why[0] if why else 'exit ' + str(proc.returncode)}")
+
+
+def patched_copy(patch, dest):
+    """A copy at dest of the project file a patch changes (its '+++' path, from the project root),
+    patched: a planted fault on a copy, the source left as it is."""
+    dest = Path(dest)
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(ROOT / patch_target(patch), dest)
+    apply_patch(patch, dest)
+    return dest
 
 
 class Progress:
@@ -124,7 +135,7 @@ def wants_phase_noise(case):
 def run_case(case, build=BUILD, out=print):
     kit.kit_root()
     sp = specmod.load()
-    sz = gen.sizes_with(case["sizes"], BLOCKS[case["block"]])
+    sz = BLOCKS[case["block"]]
     cell = sz["name"]
     corners = {k: v for k, v in sp["corners"].items() if case["corners"] is None or k in case["corners"]}
     amp_lim = specmod.limit(next(r for r in sp["rows"] if r["id"] == "amplitude"))
@@ -133,7 +144,7 @@ def run_case(case, build=BUILD, out=print):
         shutil.rmtree(d)
     log = Progress(case["name"], n_steps(case), out)
     net = gen.write(d / "netlist", sz)
-    if case["patch"]:
+    if case["patch"] and patch_target(case["patch"]) == net.name:
         apply_patch(case["patch"], net)
     report = dict(case=case["name"], block=case["block"], cell=cell, views={}, drc=None, lvs=None, supply=None,
                   phasenoise=None, coarse={}, shift={}, seconds={})
@@ -176,9 +187,12 @@ def layout_views(case, report, net, sz, corners, d, log, amp_lim):
     case asks."""
     from dotank import layoutflow
     cell = sz["name"]
-    log(f"{cell}: layout (KLayout, SG13_dev PCells), fault {case['fault']}")
+    patch = case["patch"] if case["patch"] and patch_target(case["patch"]) == f"layout/{cell}.py" else None
+    log(f"{cell}: layout (KLayout, SG13_dev PCells)" + (f", patched by {Path(patch).name}" if patch else ""))
+    # the case's own copy of the layout script, patched (a patch that does not apply stops the case)
+    script = patched_copy(patch, d / "src" / f"{cell}.py") if patch else None
     try:
-        gds = layoutflow.layout(d / "layout" / f"{cell}.gds", cell, case["fault"])
+        gds = layoutflow.layout(d / "layout" / f"{cell}.gds", cell, script)
     except Exception as err:          # noqa: BLE001 - no layout: every check the case asks of it fails
         why = f"no layout: {one_line(err)}"
         log(f"{cell}: {why}")

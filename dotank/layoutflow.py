@@ -1,4 +1,5 @@
 """Layout steps of the flow: draw (KLayout Python), DRC, LVS, RC extraction, cell area, picture."""
+import os
 import subprocess
 from pathlib import Path
 
@@ -9,34 +10,56 @@ PEX_PY = ROOT / ".venv-pex" / "bin" / "python"
 
 
 def _klayout(script, args, rundir, what):
-    env = dict(signoff._env(rundir), KLAYOUT_PATH=str(kit.kit_root() / "libs.tech" / "klayout"))
+    """Run a KLayout Python script in batch; (exit code, its output). The project's root is on the
+    script's Python path, so a copy of a layout script anywhere (a Lab 5 submission, a patched copy)
+    imports dotank as the reference does."""
+    env = dict(signoff._env(rundir), KLAYOUT_PATH=str(kit.kit_root() / "libs.tech" / "klayout"),
+               KLAYOUT_PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("KLAYOUT_PYTHONPATH")])))
     cmd = ["klayout", "-zz", "-r", str(script)]
     for k, v in args.items():
         cmd += ["-rd", f"{k}={v}"]
     proc = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True)
-    (Path(rundir) / f"{what}.out").write_text(proc.stdout + proc.stderr)
-    return proc.returncode
+    text = proc.stdout + proc.stderr
+    (Path(rundir) / f"{what}.out").write_text(text)
+    return proc.returncode, text
 
 
-def layout(gds, cell, fault="none", script=None):
-    """Draw the cell (layout/<cell>.py, or another KLayout script: a Lab 5 submission) with one planted
-    fault, or none, into gds."""
+def script_error(text):
+    """The script's own error in one line from klayout's output ('ERROR: NameError: ...' and the place
+    on the next line), or ''."""
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        if ln.startswith("ERROR: "):
+            where = lines[i + 1].strip() if i + 1 < len(lines) and lines[i + 1].startswith(" ") else ""
+            return ln[len("ERROR: "):].strip() + (f" ({where})" if where else "")
+    return ""
+
+
+def layout(gds, cell, script=None):
+    """Draw the cell (layout/<cell>.py, or another KLayout script: a Lab 5 submission, a patched copy)
+    into gds. RuntimeError in one line with the script's own error when it raises or writes no GDS."""
     gds = Path(gds).resolve()
     gds.parent.mkdir(parents=True, exist_ok=True)
     script = Path(script).resolve() if script else ROOT / "layout" / f"{cell}.py"
     if not script.is_file():
-        raise RuntimeError(f"layout: no layout script for cell {cell} ({script.name})")
-    rc = _klayout(script, dict(out=gds, fault=fault), gds.parent, "layout")
-    if rc != 0 or not gds.is_file():
-        raise RuntimeError(f"layout: klayout failed for fault={fault}, see {gds.parent / 'layout.out'}")
+        raise RuntimeError(f"layout: no layout script {script}")
+    gds.unlink(missing_ok=True)
+    rc, text = _klayout(script, dict(out=gds), gds.parent, "layout")
+    err = script_error(text)
+    if rc != 0 or err:
+        raise RuntimeError(f"layout: the script {script.name} raised {err or 'an error (exit ' + str(rc) + ')'}")
+    if not gds.is_file():
+        last = next((ln.strip() for ln in reversed(text.splitlines()) if ln.strip()), "")
+        raise RuntimeError(f"layout: the script {script.name} wrote no GDS"
+                           + (f" (its last output: {last})" if last else " (it printed nothing)"))
     return gds
 
 
 def picture(gds, png, width=900):
     """A small PNG of the layout (klayout -zz, the kit's layer colours) for the datasheet."""
     png = Path(png).resolve()
-    rc = _klayout(ROOT / "layout" / "picture.py", dict(gds=Path(gds).resolve(), png=png, width=width),
-                  png.parent, "picture")
+    rc, _ = _klayout(ROOT / "layout" / "picture.py", dict(gds=Path(gds).resolve(), png=png, width=width),
+                     png.parent, "picture")
     if rc != 0 or not png.is_file():
         raise RuntimeError(f"layout picture: klayout failed, see {png.parent / 'picture.out'}")
     return png

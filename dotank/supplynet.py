@@ -82,6 +82,9 @@ class Metal:
         if top is None:
             raise SupplyError(f"no cell {cell} in {gds}")
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+        # region operations in this thread: with KLayout's default (one worker thread) a check took 70-80 s
+        # on one core, or two checks on two cores, against 2-3 s this way (same results)
+        l2n.threads = 0
         self.lay = {name: l2n.make_layer(ly.layer(num, 0), name) for name, num in METAL + [("Cont", CONT)]}
         texts = {name: l2n.make_text_layer(ly.layer(num, TEXT), f"{name}_text") for name, num in METAL[::2]}
         activ, psd, nwell = (l2n.make_layer(ly.layer(n, 0), k) for n, k in ((ACTIV, "activ"), (PSD, "psd"),

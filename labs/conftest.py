@@ -6,10 +6,12 @@
 Each test of a checker is one named check; the summary at the end shows the submission's figures
 beside the limits. Runs go to build/labs/lab<N>/<submission name>/ (nothing the student wrote is touched).
 """
+import contextlib
 import importlib.util
 import math
 import shutil
 import sys
+import time
 from numbers import Real
 from pathlib import Path
 
@@ -80,6 +82,29 @@ def rundir(request, sub):
     if d.is_dir():
         shutil.rmtree(d)
     return d
+
+
+@pytest.fixture(scope="module")
+def progress(request):
+    """say(what): one line '[<lab> mm:ss] what runs' on the terminal as a step starts, live while pytest
+    captures the checks' output (as `make all` prints its steps); the clock starts at the first step."""
+    plugins = request.config.pluginmanager
+    capman, tr = plugins.get_plugin("capturemanager"), plugins.get_plugin("terminalreporter")
+    lab, t0 = request.module.LAB, time.monotonic()
+
+    def say(what):
+        m, s = divmod(int(time.monotonic() - t0), 60)
+        line = f"[{lab} {m:02d}:{s:02d}] {what}"
+        with capman.global_and_fixture_disabled() if capman else contextlib.nullcontext():
+            if tr:
+                tr.ensure_newline()
+                if tr._tw.width_of_current_line:        # after the checks' dots: a line of its own
+                    tr.write("\n")
+                tr.write_line(line)
+                tr.flush()
+            else:
+                print(line, file=sys.__stderr__, flush=True)
+    return say
 
 
 def need(sub, *names):

@@ -1,19 +1,9 @@
 """KLayout layout of dco_core from the kit's SG13_dev PCells; sizes from dotank/design.py.
 
 Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-     klayout -zz -r layout/dco_core.py -rd out=build/layout/dco_core.gds [-rd fault=NAME]
-fault: none or one of FAULTS, each one small edit of the reference: open_msb_switch, short_base,
-cut_switch_spacing; wide_mirror: the IREF mirror drawn 0.5 um wider, in layout only; cut_vss_trunk: every
-Metal1 VSS run (tie lines, buses) cut between the coarse bank and the core, each side keeping its ties;
-no_ptap: the bias cell's ptap1 left out; coarse_switch_finger: the coarse switch drawn with a fifth finger
-and long_fine_rhigh: the fine rhigh 1 um longer, both in layout only; iref_on_vss: the IREF pin label on
-the VSS strap; short_pn_tm1: a TopMetal1 strap from the P bus to the N bus; cut_tm1_m5_spacing: two
-TopMetal1 boxes and two Metal5 boxes beside the cell, each pair closer than its spacing rule;
-no_antenna_diode: F_0's unit drawn without its antenna diode (the kit's antenna rules, and LVS);
-swapped_cap_plates: F_62's P-side cap drawn beside the bank with its plates swapped (bottom plate to P,
-top plate to the switch node); cut_vdd_trunk: the VDD label on a TopMetal1 stub above the decoupling cap,
-the strap from the cap's top plate to the stub cut, the cap's own VDD label left out; cut_vdd_trunk_labels:
-the same cut, a VDD label on both sides.
+     klayout -zz -r layout/dco_core.py -rd out=build/layout/dco_core.gds
+This is the reference layout and Lab 5's reference (labs/lab5_layout/reference.py links here). The
+planted layout faults are patches on copies of it (tests/cases/lab5/*.patch), never switches in it.
 
 Floorplan (x right, y up; the tank axis is y = 0, P above, N below, mirror images of each other):
   [coarse bank: bit 4 .. bit 0] [core: cfp | pair over bias | cfn] [fine bank: F_0 .. F_62]
@@ -39,9 +29,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dotank import design  # noqa: E402
 from dotank.cdl import NPN_EMITTER  # noqa: E402
 
-FAULTS = ("none", "open_msb_switch", "short_base", "cut_switch_spacing", "wide_mirror", "cut_vss_trunk",
-          "no_ptap", "coarse_switch_finger", "long_fine_rhigh", "iref_on_vss", "short_pn_tm1",
-          "cut_tm1_m5_spacing", "no_antenna_diode", "swapped_cap_plates", "cut_vdd_trunk", "cut_vdd_trunk_labels")
 GRID = 0.005
 L = {  # layer name -> (layer, datatype)
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "M1": (8, 0),
@@ -141,13 +128,10 @@ def tie(d, cell, x0, y0, x1, y1):
 
 
 # ---------------------------------------------------------------- one bank unit (tile)
-def tile_cell(d, name, s, pitch, yr0, fault=None, diode=None):
+def tile_cell(d, name, s, pitch, yr0, diode=None):
     """One unit cell: cp (P bus side) and cn, the switch on the axis, rp and rn. Origin: tile's left edge
-    on the axis. fault: None | 'open' (drain not stacked to cp) | 'spacing' (gate bar grown into the
-    strips) | 'swapped' (cp drawn right of the tile, clear of the P bus, with its bottom plate to the bus
-    and its top plate to the drain and rp: the tile must be the last one under the bus);
-    diode: the size of the gate line's antenna diode (dantenna under the gate stack), or None.
-    Returns the cell and the gate line's x span."""
+    on the axis. diode: the size of the gate line's antenna diode (dantenna under the gate stack), or
+    None. Returns the cell, the gate line's x span and the rhigh's length."""
     cell = d.ly.create_cell(name)
     cw, cl = s["cap"]["w"] * 1e6, s["cap"]["l"] * 1e6
     ng = int(s["sw"]["ng"])
@@ -156,8 +140,7 @@ def tile_cell(d, name, s, pitch, yr0, fault=None, diode=None):
     # caps: cp above the axis, cn below (bottom plates are the switch nodes xp, xn)
     cap = d.pcell("cmim", w=um(s["cap"]["w"]), l=um(s["cap"]["l"]))
     xc = snap((pitch - cw) / 2)
-    if fault != "swapped":
-        d.place(cell, cap, xc, YC)
+    d.place(cell, cap, xc, YC)
     d.place(cell, cap, xc, -YC - cl)
     # switch, Activ centred on the axis
     sw = d.pcell("nmos", w=um(s["sw"]["w"]), l=um(s["sw"]["l"]), ng=str(ng))
@@ -172,9 +155,8 @@ def tile_cell(d, name, s, pitch, yr0, fault=None, diode=None):
     for x0, x1 in dx:
         d.box(cell, "M1", x0, h - 0.1, x1, h + 1.15)
     db = (XS, h + 0.35, xw, h + 1.15)
-    d.stack(cell, db, "M1", "M5", skip=("Via2",) if fault == "open" else ())
-    if fault != "swapped":
-        d.box(cell, "M5", db[0], db[1], db[2], YC - 0.5)
+    d.stack(cell, db, "M1", "M5")
+    d.box(cell, "M5", db[0], db[1], db[2], YC - 0.5)
     # source (even strips): Via1 columns to a Metal2 bar over the device, down its left end past the
     # gate bar to a Metal2..Metal5 stack, Metal5 down into cn's plate
     sx = [(XS + b.left, XS + b.right) for b in strips[0::2]]
@@ -196,8 +178,6 @@ def tile_cell(d, name, s, pitch, yr0, fault=None, diode=None):
     d.box(cell, "GatPoly", gx0, -h - 0.54, gx1, -h - 0.18)
     d.array(cell, "Cont", gx0 + 0.07, -h - 0.44, gx1 - 0.07, -h - 0.28, CONT, CONT_SP)
     d.box(cell, "M1", gx0, -h - 0.49, xg + 0.35, -h - 0.23)
-    if fault == "spacing":      # the gate bar grown up to 0.10 um from the S/D strips (M1.b)
-        d.box(cell, "M1", gx0, -h - 0.23, gx1, -h - 0.10)
     gy1 = -h - 0.23
     d.stack(cell, (xg - 0.05, gy1 - 0.5, xg + 0.35, gy1), "M1", "M3")
     if diode:                   # dantenna below the gate stack, its cathode's Metal1 up into the stack
@@ -218,36 +198,13 @@ def tile_cell(d, name, s, pitch, yr0, fault=None, diode=None):
         hb = (head[0], sgn * head[1], head[2], sgn * head[3])
         d.stack(cell, hb, "M1", "M5")
         plate = YC + cl if sgn > 0 else -YC - cl
-        if sgn > 0 and fault == "swapped":     # rp down to the drain bar (no cp plate above it)
-            plate = db[1]
         d.box(cell, "M5", head[0], plate, head[2], hb[1] if sgn > 0 else hb[3])
         d.box(cell, "M1", XR + 0.02, sgn * (yr0 + rl + 0.15), XR + 0.48, sgn * (yr0 + rl + 1.0))
-    if fault == "swapped":
-        swapped_cap(d, cell, cap, pitch, cw, cl, db)
     return cell, (xg, xg + 0.3), rl
 
 
-def swapped_cap(d, cell, cap, pitch, cw, cl, db):
-    """The tile's cp beside it, TopMetal1.b clear of the P bus's end (the tile's right edge): its bottom
-    plate (Metal5) runs back under the bus end and up through a TopVia1 array into the bus; its top plate
-    (TopMetal1) runs down to a TopVia1 pad on a Metal5 strip from the drain bar. So P meets the bottom
-    plate and the switch node the top plate: the plates swapped."""
-    x0 = snap(pitch + 1.8)
-    d.place(cell, cap, x0, YC)
-    y0, y1 = YC + 0.3, YC + cl - 0.3                        # the bus band
-    d.box(cell, "M5", 2.0, y0, x0, y1)
-    size, space, _, e_hi = VIA_RULE["TopVia1"]
-    d.array(cell, "TopVia1", 2.1, y0 + e_hi, pitch - e_hi, y1 - e_hi, size, space)
-    t0, t1 = x0 + 0.065, x0 + cw - 0.065                     # the PCell's top plate
-    pad = (t0 + 0.1, min(db[1], 0.2), t1 - 0.1, db[3])
-    d.box(cell, "M5", db[2], db[1], pad[2], db[3])
-    d.box(cell, "M5", *pad)
-    d.array(cell, "TopVia1", pad[0] + e_hi, pad[1] + 0.1, pad[2] - e_hi, pad[3] - 0.1, size, space)
-    d.box(cell, "TM1", t0, pad[1] - 0.32, t1, YC + 0.2)
-
-
 # ---------------------------------------------------------------- core: pair and bias
-def pair_cell(d, sz, fault):
+def pair_cell(d, sz):
     """q1 (c=P up, b=N down) and q2 = q1 turned 180 degrees (c=N down, b=P up); emitters linked on
     Metal2 on the axis. Each terminal goes straight to its bus with a Metal1..TopMetal1 stack.
     Returns the cell and the emitter link box."""
@@ -272,11 +229,6 @@ def pair_cell(d, sz, fault):
             d.stack(cell, (a, min(s * y0, s * y1), b, max(s * y0, s * y1)), "M1", "TM1")
     e = (x1 + eb.right - 0.2, max(eb.bottom, -eb.top), x2 - eb.right + 0.2, min(eb.top, -eb.bottom))
     d.box(cell, "M2", *e)
-    if fault == "short_base":    # Metal4 path from q1's base stack (N) to q2's base stack (P)
-        xm = (e[0] + e[2]) / 2
-        d.box(cell, "M4", x1 + bs.left, -y1, xm + 0.5, -y0)
-        d.box(cell, "M4", xm - 0.5, -y1, xm + 0.5, y1)
-        d.box(cell, "M4", xm - 0.5, y0, x2 - bs.left, y1)
     return cell, e
 
 
@@ -310,7 +262,7 @@ def mos(d, cell, p, x0, ytop, s_bus_h, s_gap):
                 dstrips=dx)
 
 
-def bias_cell(d, sz, ptap=True):
+def bias_cell(d, sz):
     """Mirror (left) and tail (right): shared gate bar (IREF) on top, sources to one M1 bus (VSS) below,
     a ptap1 on the bus. Drawn gate-up; the core places it mirrored (bus up against the tie line)."""
     cell = d.ly.create_cell("dco_bias")
@@ -326,10 +278,9 @@ def bias_cell(d, sz, ptap=True):
     xd = m["dstrips"][0]
     d.box(cell, "M1", xd - 0.08, m["dbar"][1], xd + 0.08, m["gbar"][3])           # diode
     bus = d.box(cell, "M1", m["bus"][0] - 0.5, m["bus"][1], t["bus"][2] + 0.5, m["bus"][3])
-    if ptap:
-        tap = d.pcell("ptap1", w=um(sz["ptap"]["w"]), l=um(sz["ptap"]["l"]))
-        tb = tap.dbbox()
-        d.place(cell, tap, (t["x0"] + t["x1"]) / 2 - tb.center().x, (bus[1] + bus[3]) / 2 - tb.center().y)
+    tap = d.pcell("ptap1", w=um(sz["ptap"]["w"]), l=um(sz["ptap"]["l"]))
+    tb = tap.dbbox()
+    d.place(cell, tap, (t["x0"] + t["x1"]) / 2 - tb.center().x, (bus[1] + bus[3]) / 2 - tb.center().y)
     for xt in ((m["x0"] + m["x1"]) / 2, t["x1"] - 2.0):   # plain ties at both ends (latch-up LU.b)
         tie(d, cell, xt - 1.5, bus[1] + 0.2, xt + 1.5, bus[3] - 0.2)
     out["bus"] = bus
@@ -356,17 +307,8 @@ def fixed_cap(d, top, sz, x0, sgn, bus_far):
 
 
 # ---------------------------------------------------------------- the block
-def build(fault="none", sz=None):
-    if fault not in FAULTS:
-        raise SystemExit(f"error: unknown fault '{fault}' (one of {', '.join(FAULTS)})")
+def build(sz=None):
     sz = sz or design.CORE
-    if fault == "wide_mirror":                            # size changes the schematic does not have
-        sz = dict(sz, mirror=dict(sz["mirror"], w=sz["mirror"]["w"] + 0.5e-6))
-    if fault == "coarse_switch_finger":
-        sw = sz["coarse"]["sw"]
-        sz = dict(sz, coarse=dict(sz["coarse"], sw=dict(sw, w=sw["w"] * (sw["ng"] + 1) / sw["ng"], ng=sw["ng"] + 1)))
-    if fault == "long_fine_rhigh":
-        sz = dict(sz, fine=dict(sz["fine"], rb=dict(sz["fine"]["rb"], l=sz["fine"]["rb"]["l"] + 1e-6)))
     ly = pya.Layout()
     ly.dbu = 0.001
     d = Drawer(ly)
@@ -378,14 +320,7 @@ def build(fault="none", sz=None):
     yr0 = snap(ytie[1] + 1.5)                             # near head of every rhigh
 
     ftile, fg, frl = tile_cell(d, "bank_fine_unit", sz["fine"], PITCH["fine"], yr0, diode=sz.get("antenna"))
-    ftile0 = tile_cell(d, "bank_fine_unit_nodiode", sz["fine"], PITCH["fine"], yr0)[0] \
-        if fault == "no_antenna_diode" else ftile
-    ftile_last = tile_cell(d, "bank_fine_unit_swapped", sz["fine"], PITCH["fine"], yr0, "swapped",
-                           diode=sz.get("antenna"))[0] if fault == "swapped_cap_plates" else ftile
     ctile, cg, crl = tile_cell(d, "bank_coarse_unit", sz["coarse"], PITCH["coarse"], yr0)
-    cfault = {"open_msb_switch": "open", "cut_switch_spacing": "spacing"}.get(fault)
-    ctile_f = tile_cell(d, f"bank_coarse_unit_{cfault}", sz["coarse"], PITCH["coarse"], yr0, cfault)[0] \
-        if cfault else None
     ybus = snap(yr0 + max(frl, crl) + 0.15)               # VSS buses: inner edge
     ypin = (snap(-ybus - 6.0), snap(-ybus - 4.6))          # gate pins, below the bottom VSS bus
     xstrap = (-4.0, -1.0)
@@ -396,8 +331,7 @@ def build(fault="none", sz=None):
     for b in reversed(range(nb)):
         spans = []
         for k in range(2 ** b):
-            use = ctile_f if (ctile_f and b == nb - 1 and (cfault == "open" or k == 0)) else ctile
-            d.place(top, use, x, 0)
+            d.place(top, ctile, x, 0)
             spans.append((x + cg[0], x + cg[1]))
             x += PITCH["coarse"]
         gates.append((f"C_{b}" if nb > 1 else "C", spans))
@@ -410,8 +344,8 @@ def build(fault="none", sz=None):
         d.stack(top, (xstrap[0], yy[0], xstrap[1], yy[1]), "M1", "M2")
 
     # core
-    pair, e = pair_cell(d, sz, fault)
-    bias, bo = bias_cell(d, sz, ptap=fault != "no_ptap")
+    pair, e = pair_cell(d, sz)
+    bias, bo = bias_cell(d, sz)
     pbb, bbb = pair.dbbox(), bias.dbbox()
     xcfp = xc_end + 1.0
     _, xcfp1, cfl = fixed_cap(d, top, sz, xcfp, 1, bus_far)
@@ -440,7 +374,7 @@ def build(fault="none", sz=None):
     # fine bank
     x = xcore_end + 1.0
     for k in range(nf):
-        d.place(top, ftile0 if k == 0 else ftile_last if k == nf - 1 else ftile, x, 0)
+        d.place(top, ftile, x, 0)
         gates.append((f"F_{k}" if nf > 1 else "F", [(x + fg[0], x + fg[1])]))
         x += PITCH["fine"]
     xend = x + 1.0
@@ -494,44 +428,22 @@ def build(fault="none", sz=None):
             for a, b in spans:
                 d.array(top, "Via2", a, ypin[0] + 0.05, b, ypin[1] - 0.05, 0.19, 0.29)
             d.label(top, "M2", pin, bar)
-    d.label(top, "M3", "IREF", iref_pin) if fault != "iref_on_vss" else \
-        d.label(top, "M2", "IREF", (xstrap[0], ybus, xstrap[1], ybus + 3.0))
+    d.label(top, "M3", "IREF", iref_pin)
     y0, y1 = band["coarse"]
     d.label(top, "TM1", "P", (xmid - 2, y0, xmid + 2, y1))
     d.label(top, "TM1", "N", (xmid - 2, -y1, xmid + 2, -y0))
-    if fault != "cut_vdd_trunk":
-        d.label(top, "TM1", "VDD", (xmid - 2, ycd + cdl / 2 - 2, xmid + 2, ycd + cdl / 2 + 2))
-    if fault in ("cut_vdd_trunk", "cut_vdd_trunk_labels"):   # a TopMetal1 strap up from cdec's top plate
-        yt = ycd + cdl - 0.55                                # (the PCell's plate: 0.55 um inside the MIM) to a
-        d.box(top, "TM1", xmid - 2, yt - 1, xmid + 2, yt + 4)   # stub, cut 2 um short of it (TM1.b: 1.64 um)
-        d.label(top, "TM1", "VDD", d.box(top, "TM1", xmid - 3, yt + 6, xmid + 3, yt + 12))
+    d.label(top, "TM1", "VDD", (xmid - 2, ycd + cdl / 2 - 2, xmid + 2, ycd + cdl / 2 + 2))
     d.label(top, "M2", "VSS", (xstrap[0], -ybus - 3.0, xstrap[1], -ybus))
-    if fault == "short_pn_tm1":               # P to N across the axis, over the last fine tile
-        y1 = band["fine"][1]
-        d.box(top, "TM1", xend - 1.0 - PITCH["fine"] / 2 - 1.0, -y1, xend - 1.0 - PITCH["fine"] / 2 + 1.0, y1)
-    if fault == "cut_tm1_m5_spacing":         # beside the cell: TopMetal1 0.5 um apart, Metal5 0.1 um apart
-        x0 = xstrap_r[1] + 5.0
-        d.box(top, "TM1", x0, -2.0, x0 + 3.0, 2.0)
-        d.box(top, "TM1", x0 + 3.5, -2.0, x0 + 6.5, 2.0)
-        d.box(top, "M5", x0, 4.0, x0 + 2.0, 6.0)
-        d.box(top, "M5", x0 + 2.1, 4.0, x0 + 4.1, 6.0)
-    if fault == "cut_vss_trunk":              # a 1 um gap through the top cell's Metal1 beside the fixed cap
-        m1 = top.shapes(d.idx["M1"])
-        cut = pya.Region(pya.DBox(xc_end + 0.2, -ybus - 10, xc_end + 1.2 - 0.2, ybus + 10).to_itype(ly.dbu))
-        kept = pya.Region(m1) - cut
-        m1.clear()
-        m1.insert(kept)
     return ly
 
 
 def main():
     g = globals()
     out = g.get("out") or "build/layout/dco_core.gds"
-    fault = g.get("fault") or "none"
-    ly = build(fault)
+    ly = build()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     ly.write(out)
-    print(f"wrote {out} (fault={fault})")
+    print(f"wrote {out}")
 
 
 if __name__ == "__main__":      # klayout -zz -r runs it as __main__; Lab 5's student start imports it

@@ -292,6 +292,12 @@ def test_hand_figures_take_the_worse_code():
     assert amp[0] != amp[1] and lg[0] != lg[1]
     assert f["amplitude"] == pytest.approx(min(amp)) and f["loop_gain"] == pytest.approx(min(lg))
     assert f["coverage"][0] < f["coverage"][1]
+    t90 = []                                   # the linear envelope from kT/C to 90 % at each code
+    for (code, x), a in zip(fr.items(), amp):
+        c = lab2.tank_c(design.CORE, code, lab2.TYPICAL)
+        rate = (lab1.loop_gain(bias, x, 27, design.COIL) - 2) / (4 * lab2.rp_at(x, design.COIL) * c)
+        t90.append(f["bias_settle"] + 1e9 * math.log(0.9 * a * 1e-3 / math.sqrt(hand.KB * 300.15 / c)) / rate)
+    assert t90[0] != t90[1] and f["startup"] == pytest.approx(max(t90))
 
 
 # ---- 4. one item misses alone ----------------------------------------------------------------

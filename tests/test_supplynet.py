@@ -11,6 +11,13 @@ from dotank import design, flow, gen, layoutflow, signoff, supplynet
 
 CELL = design.CORE["name"]
 FAULTS = ("none", "cut_vdd_trunk", "cut_vdd_trunk_labels", "cut_vss_trunk")
+PATCHES = flow.ROOT / "tests" / "cases" / "lab5"
+
+
+def draw(d, name):
+    """The reference layout, or a copy of its script with the planted fault's patch (tests/cases/lab5)."""
+    script = None if name == "none" else flow.patched_copy(PATCHES / f"{name}.patch", d / "src" / f"{name}.py")
+    return layoutflow.layout(d / name / f"{CELL}.gds", CELL, script)
 
 
 def relabelled(gds, out, text, new=None):
@@ -40,7 +47,7 @@ def runs(kit_root, tmp_path_factory):
     d = tmp_path_factory.mktemp("supplynet")
     cdl = gen.write(d / "netlist").with_suffix(".cdl")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        gds = dict(zip(FAULTS, pool.map(lambda f: layoutflow.layout(d / f / f"{CELL}.gds", CELL, f), FAULTS)))
+        gds = dict(zip(FAULTS, pool.map(lambda f: draw(d, f), FAULTS)))
         gds["no_vdd_label"] = d / "no_vdd_label" / f"{CELL}.gds"
         gds["vss_on_vdd"] = d / "vss_on_vdd" / f"{CELL}.gds"
         assert relabelled(gds["none"], gds["no_vdd_label"], "VDD") == 1

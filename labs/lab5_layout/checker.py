@@ -7,7 +7,8 @@ The submission is a KLayout Python script (like layout/dco_core.py, the referenc
 density), the kit's LVS against dco_core's schematic, the supply-net check (each supply one net in metal
 alone), and, once those pass, R and C extraction and the post-layout benches: each binding row at every
 corner. A layout identical to the reference's (build/ref, from `make all` or the tests) takes the
-reference's results instead of running them again.
+reference's results instead of running them again. Each step prints '[lab5 mm:ss] what runs' as it
+starts. Extraction runs in the second venv, .venv-pex (`make venv`; `make check-lab LAB=5` makes it).
 """
 import json
 import math
@@ -63,25 +64,54 @@ def post_miss(row, cells):
     return f"post {row['id']} misses at {', '.join(bad)} (row: {row['brief']})" if bad else None
 
 
-@pytest.fixture(scope="module")
-def gds(sub, rundir):
-    return settle(layoutflow.layout, rundir / "layout" / f"{CELL}.gds", CELL, "none", sub)
+# what each sign-off step runs, as its progress line names it
+STEPS = {"drc": "DRC: the kit's run_drc.py (every table, the antenna rules, no density)",
+         "lvs": f"LVS: the kit's run_lvs.py (deep) against {CELL}'s schematic",
+         "supply": "supply nets: each supply one net in metal alone"}
+
+
+def drawn(sub, gds):
+    """The submission drawn into gds; a script that raises or writes no GDS fails in one line: layoutflow's,
+    with the script's own error."""
+    try:
+        return layoutflow.layout(gds, CELL, script=sub)
+    except RuntimeError as err:
+        pytest.fail(str(err).strip().splitlines()[0] if str(err).strip() else "layout: klayout failed", pytrace=False)
+
+
+def pex_venv():
+    """The extraction's venv; when it is missing the post rows fail in one line naming it and its command."""
+    venv = layoutflow.PEX_PY.parents[1]
+    if not layoutflow.PEX_PY.is_file():
+        pytest.fail(f"extraction: no venv {venv} (klayout-pex, Python 3.12): make it with `make venv`",
+                    pytrace=False)
 
 
 @pytest.fixture(scope="module")
-def reference(gds):
+def gds(sub, rundir, progress):
+    progress(f"layout: klayout -zz -r {sub.name}")
+    return settle(drawn, sub, rundir / "layout" / f"{CELL}.gds")
+
+
+@pytest.fixture(scope="module")
+def reference(gds, progress):
     """The reference's report where the submission draws the reference's geometry, else None."""
     if isinstance(gds, str) or not (REF / "report.json").is_file():
         return None
-    return json.loads((REF / "report.json").read_text()) if identical(gds, REF / "layout" / f"{CELL}.gds") else None
+    if not identical(gds, REF / "layout" / f"{CELL}.gds"):
+        return None
+    progress(f"the layout is the reference's geometry: its results come from {REF}")
+    return json.loads((REF / "report.json").read_text())
 
 
-def checked(kind, gds, reference, rundir, *after):
+def checked(kind, gds, reference, rundir, progress, *after):
     """One sign-off check of the layout (the reference's result for the reference's geometry); after: the
     checks whose runs it reads (their problem is its own)."""
     def run(gds, *_):
         if reference:
+            progress(f"{STEPS[kind].split(':')[0]}: the reference's result")
             return reference[kind]
+        progress(STEPS[kind])
         if kind == "drc":
             return layoutflow.drc(gds, rundir / "drc", CELL)
         if kind == "lvs":
@@ -91,18 +121,18 @@ def checked(kind, gds, reference, rundir, *after):
 
 
 @pytest.fixture(scope="module")
-def drc(gds, reference, rundir):
-    return checked("drc", gds, reference, rundir)
+def drc(gds, reference, rundir, progress):
+    return checked("drc", gds, reference, rundir, progress)
 
 
 @pytest.fixture(scope="module")
-def lvs(gds, reference, rundir):
-    return checked("lvs", gds, reference, rundir)
+def lvs(gds, reference, rundir, progress):
+    return checked("lvs", gds, reference, rundir, progress)
 
 
 @pytest.fixture(scope="module")
-def supply(gds, reference, rundir, lvs):
-    return checked("supply", gds, reference, rundir, lvs)
+def supply(gds, reference, rundir, progress, lvs):
+    return checked("supply", gds, reference, rundir, progress, lvs)
 
 
 @pytest.fixture(scope="module")
@@ -111,14 +141,18 @@ def signoff(drc, lvs, supply):
 
 
 @pytest.fixture(scope="module")
-def post(signoff, reference, gds, rundir):
+def post(signoff, reference, gds, rundir, progress):
     def run(s, gds):
         if s["drc"]["count"] or not s["lvs"]["match"] or not flow.supply_ok(s["supply"]):
             pytest.fail("post-layout rows not run: the layout fails DRC, LVS or the supply-net check", pytrace=False)
         if reference:
+            progress("post-layout rows: the reference's figures")
             return reference["views"]["post"]
+        pex_venv()
+        progress("extraction: klayout-pex 2.5D RC (dotank/pex.py in .venv-pex)")
         rc = layoutflow.pex(gds, rundir / "pex", CELL)
-        sims = core.run(rc, design.CORE, SP["corners"], rundir / "sim_post", step=False, log=note)
+        progress(f"post-layout benches at {', '.join(SP['corners'])} on the extracted netlist")
+        sims = core.run(rc, design.CORE, SP["corners"], rundir / "sim_post", step=False, log=progress)
         lim = spec.limit(next(r for r in SP["rows"] if r["id"] == "amplitude"))
         return {c: checker.figures(s_, design.CORE, lim) for c, s_ in sims.items()}
     return settle(run, signoff, gds)

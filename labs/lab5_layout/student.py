@@ -27,7 +27,7 @@ def unwired():
     """The reference cell with its TopMetal1 and Metal3 drawn at the top level taken out: the buses, the
     fixed caps' plates to them, the gate lines, the IREF line and the Metal3 of the decoupling cap's stack
     down to the VSS tie line (the pin labels stay)."""
-    ly = ref.build("none")
+    ly = ref.build()
     top = ly.top_cell()
     for name in ("TM1", "M3"):
         top.shapes(ly.layer(*ref.L[name])).clear()

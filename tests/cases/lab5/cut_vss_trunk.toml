@@ -5,7 +5,7 @@
 # before any bench).
 block = "dco_core"
 description = "VSS trunk cut between the coarse bank and the core"
-fault = "cut_vss_trunk"
+patch = "cut_vss_trunk.patch"
 steps = ["layout", "lvs", "post"]
 corners = ["tt"]
 must_fail = ["supply", "coverage", "fine_step", "core_current", "amplitude", "startup", "loop_gain"]

@@ -3,7 +3,7 @@
 # connectivity: the benches run on the layout's devices as LVS extracts them (step devices).
 block = "dco_core"
 description = "opened MSB bank switch in layout"
-fault = "open_msb_switch"
+patch = "open_msb_switch.patch"
 steps = ["layout", "lvs", "devices"]
 corners = ["fast"]
 must_fail = ["lvs", "coverage"]

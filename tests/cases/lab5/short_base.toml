@@ -3,7 +3,7 @@
 # LVS extracts them (step devices).
 block = "dco_core"
 description = "shorted base net of the pair in layout"
-fault = "short_base"
+patch = "short_base.patch"
 steps = ["layout", "lvs", "devices"]
 corners = ["tt"]
 must_fail = ["lvs", "startup"]

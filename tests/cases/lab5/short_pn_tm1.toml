@@ -2,7 +2,7 @@
 # block on the layout's devices and connections (tt) must not start up nor reach its amplitude.
 block = "dco_core"
 description = "P shorted to N on TopMetal1"
-fault = "short_pn_tm1"
+patch = "short_pn_tm1.patch"
 steps = ["layout", "lvs", "devices"]
 corners = ["tt"]
 must_fail = ["lvs", "startup", "amplitude"]

@@ -1,0 +1,25 @@
+# Deliberate test bug (known-bad Lab 5 submission): the script runs without error but writes no GDS
+# (its main guard compares __name__ with "main", not "__main__", so main() never runs). Every check that
+# needs the layout fails with that one line; no DRC or LVS runs.
+import importlib.util
+import sys
+from pathlib import Path
+
+MUST_FAIL = ["drc", "lvs", "supply"]
+
+ROOT = Path(__file__).resolve().parents[3]
+_spec = importlib.util.spec_from_file_location("dco_core_layout", ROOT / "layout" / "dco_core.py")
+ref = importlib.util.module_from_spec(_spec)
+sys.modules["dco_core_layout"] = ref
+_spec.loader.exec_module(ref)
+
+
+def main():
+    out = Path(globals().get("out") or "build/layout/dco_core.gds")
+    ly = ref.build()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+
+
+if __name__ == "main":
+    main()

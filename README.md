@@ -27,9 +27,12 @@ reports the error. It writes `build/ref/datasheet.md` and the layout picture and
 from the run's beyond the run-to-run tolerance (0.2 %). Run one of the two at a time in a checkout: each
 case has one build folder (`build/<case>`). The layout steps run in a thread beside the pre-layout
 benches. The ngspice runs of all cases share one pool of workers sized from the cores the process may use
-(`os.sched_getaffinity`), one thread per ngspice run. `make all` took 15:20 on 8 cores (72 CPU-minutes)
-and exits 0: every binding row met in both views. `make test` took 34:41 on 2 cores (`taskset -c 0,1`,
-clean clone, empty HOME, venvs included; 66 CPU-minutes): 121 tests.
+(`os.sched_getaffinity`), one thread per ngspice run. `make all` on 8 cores took 13:58 (72 CPU-minutes)
+and exited 0, every binding row met in both views (run on the tree of the commit after c037104, issue 15,
+which published `datasheet/` and `specs/MILESTONE.md`). `make test` on 2 cores (`HOME=$(mktemp -d) taskset
+-c 0,1 bash .ci/run` in a clean clone, venvs included): c037104, 650 tests passed in 52:31 wall while
+development runs loaded the machine's other six cores; c98038b, 220 tests in 39:20 with them lighter
+loaded. The run time of the final head is in its closing note (`issues stops`).
 
 ## The block: dco_core
 
@@ -183,6 +186,20 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
    exit code that disagrees with the report, no single verdict) raises `signoff.SignoffError` (one line:
    the problem and the run folder), never reads as clean or a match; `tests/test_signoff.py` holds a
    synthetic run folder for each.
+   `tests/test_lvs_damage.py` holds LVS alone to small damage, on copies of a reference layout and CDL it
+   draws itself (one DRC, six LVS runs side by side, the supply-net check on each LVS run's lvsdb, which
+   passes every one; about a minute on 2 cores: 58-62 s seen, each LVS 4-5 s in the deck's log, the DRC
+   37 s). The IREF mirror Mmref (sg13_lv_nmos W=4u L=1u) one grid step off the schematic: its Activ 5 nm
+   wider in the layout, on the edge where its gate runs into the gate bar (DRC as in step 2: 0
+   violations; LVS: mismatch, one unmatched device pair, MREF drawn W 4.005 um against 4 um), and
+   its L 1.005 um in the CDL (LVS: mismatch, L 1.005 against 1 um drawn); the kit compares MOS W and L
+   exactly. C_4 and C_0 swapped in the CDL's body, the .SUBCKT line kept (16 coarse switches against one;
+   not P and N, which the core's symmetry maps onto each other): the comparer pairs the nets by what they
+   connect, layout C_4 with schematic C_0 and back, and only the strict port check fails the run
+   (mismatch; the same damage run by hand with `--ignore_top_ports_mismatch` said "Netlists match").
+   Inside a tolerance the deck states (EnDiode in `custom_devices.lvs`: A and P within 1 % relative):
+   Dbf_0.da's A and P +0.5 % match, +1.5 % mismatch (one unmatched pair, BF_0.DA). The undamaged copies
+   match.
 4. **Devices** (fault cases only): the benches on the devices and connections the LVS run extracted
    (`cdl.lvs_to_spice`), no parasitics. A connectivity fault (an open switch, a short) shows there as it
    would after extraction, without the extraction's cost.
@@ -226,29 +243,42 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
    case asks, with the reason; a DRC or LVS run that cannot finish or be read fails its check. The flow
    never stops on them.
 
-## Planted faults (tests/cases/*.toml, tests/cases/lab5/*.toml)
+## Planted faults (tests/cases/*.patch, tests/cases/lab5/*.patch)
 
-Each is a known-bad submission that must fail the checks it names while the reference passes them; each
-runs only the steps its checks need: tail at half width (amplitude; schematic at tt), opened MSB switch
-in layout (LVS, and coverage at the fast corner, which needs the MSB: devices view), shorted pair base
-nets in layout (LVS and start-up: devices view), cut switch spacing (DRC), the IREF mirror 0.5 um wider
-in layout only (LVS: one device-size miss, the netlist unchanged; a test holds the two layout netlists to
-that one difference), a VSS trunk cut between the coarse bank and the core (the supply-net check: VSS
-falls into two metal nets, 204 of its 356 tie contacts off the pin's net; LVS matches through the
-substrate; the extraction at tt stops on the same split, 280 device terminals off VSS's resistor network,
-and every post-layout row misses with that reason), F_62's P-side bank cap with its plates swapped (its
-bottom plate on the P bus, its top plate on the switch node: LVS, one cap_cmim turned), the bias cell's ptap1 left out, the coarse switch with a fifth finger and the fine rhigh 1 um
-longer in layout only, the IREF label on the VSS strap (each LVS), P shorted to N by a TopMetal1 strap
-(LVS, and start-up and amplitude in the devices view at tt), a TopMetal1 pair 0.5 um apart and a Metal5
-pair 0.1 um apart beside the cell (DRC: TM1.b 1, M5.b 1), F_0's fine unit without its antenna diode (DRC:
-Ant.b at Metal3 to TopMetal2, 1 each), the VDD trunk above the decoupling cap cut with its label only on the
-far stub (the supply-net check: no cap_cmim terminal on VDD in the LVS layout netlist against the schematic's
-one; LVS: no VDD port on the cap's net) and the same cut with a VDD label on both sides (the supply-net
-check: VDD in two metal nets; LVS matches). A case fails a row only on a measured miss (a run that failed,
-such as an extraction that wrote no netlist, is a miss of every row it was to measure), and prints only
-those: for corners or views a case left out it prints nothing "not measured", and its verdict table says
-"not run" there. A malformed case, an unknown block or fault, sizes with layout steps (the layout draws
-the reference sizes) or a step without the step it needs is refused in one line.
+Every planted fault is a patch (a unified diff) on a copy of a source, never a switch in the product:
+`layout/dco_core.py`, `dotank/` and `labs/` hold none (a test greps for one). Each patch's first lines say
+it is a deliberate test bug, what it breaks and which checks it must fail; a patch that no longer applies
+stops its case and fails CI. The same fixed list runs on every run:
+
+- **Layout faults** (`tests/cases/lab5/*.patch`, on `layout/dco_core.py`): `tests/test_labs.py` applies each
+  to a copy of the reference script and grades the copy through the Lab 5 checker, as a student's script
+  is graded, on the checks its `MUST_FAIL:` line names (the reference passes them): opened MSB switch
+  (LVS), shorted pair base nets (LVS), cut switch spacing (DRC M1.b), the IREF mirror 0.5 um wider in
+  layout only (LVS: one device-size miss; a test holds the two layout netlists to that one difference), a
+  VSS trunk cut between the coarse bank and the core (the supply-net check: VSS in two metal nets, 204 of
+  its 356 tie contacts off the pin's net; LVS matches through the substrate), F_62's P-side bank cap with
+  its plates swapped (LVS, one cap_cmim turned), the bias cell's ptap1 left out, the coarse switch with a
+  fifth finger and the fine rhigh 1 um longer in layout only, the IREF label on the VSS strap (each LVS), P
+  shorted to N by a TopMetal1 strap (LVS), a TopMetal1 pair 0.5 um apart and a Metal5 pair 0.1 um apart
+  beside the cell (DRC: TM1.b 1, M5.b 1), F_0's fine unit without its antenna diode (DRC: Ant.b at Metal3 to
+  TopMetal2, 1 each), the VDD trunk above the decoupling cap cut with its label only on the far stub (the
+  supply-net check: no cap_cmim terminal on VDD in the LVS layout netlist against the schematic's one; LVS:
+  no VDD port on the cap's net) and the same cut with a VDD label on both sides (the supply-net check: VDD
+  in two metal nets; LVS matches). Two more known-bad scripts draw nothing (one raises, one writes no GDS).
+- **The same patches through the flow's views** (`tests/cases/lab5/*.toml`, `patch = ...`), where the brief
+  asks a row of them: opened MSB switch (coverage at the fast corner, which needs the MSB: devices view),
+  shorted base nets (start-up: devices view, tt), P shorted to N (start-up and amplitude: devices view, tt),
+  the VSS trunk cut (every post-layout row at tt: the extraction stops on the same split, 280 device
+  terminals off VSS's resistor network, and each row misses with that reason).
+- **Schematic faults** (`tests/cases/*.patch`, on the case's copy of the generated netlist
+  `build/<case>/netlist/dco_core.spice`): the tail at half width (amplitude, tt) and the slow start (the
+  tail gate charged through 60 kOhm: start-up, tt).
+
+A case runs only the steps its checks need and fails a row only on a measured miss (a run that failed,
+such as an extraction that wrote no netlist, is a miss of every row it was to measure); it prints only
+those: for corners or views it left out it prints nothing "not measured", and its verdict table says "not
+run" there. A malformed case, an unknown block, key or patch target, a netlist patch with layout steps, a
+layout patch without the layout step, or a step without the step it needs is refused in one line.
 
 ## Labs (labs/)
 
@@ -266,8 +296,13 @@ make check-lab LAB=1 SUBMISSION=labs/lab1_bias/student.py
 A missing or broken submission or an unknown lab stops it with one line. `tests/test_labs.py` proves in
 CI that each reference passes every check, each student start fails, and each known-bad submission in
 `tests/cases/lab<N>/` (its `MUST_FAIL`) fails the check it names. To keep CI in its budget a known-bad
-submission is graded on the checks it names only (`pytest -k`), and Lab 5's start on `lvs` (its DRC, a
+submission is graded on the checks it names only (`pytest -k`), and Lab 5's start on `lvs` and `supply` (its DRC, a
 full deck run, is the student's to run); each checker run starts in an emptied folder of its own.
+`make check-lab` sets up the venvs its lab needs: `.venv`, and for Lab 5 `.venv-pex` too (its
+extraction runs there; the checker fails the post rows in one line naming the missing venv and `make
+venv`). Lab 5's checker prints a line per step as it starts (`[lab5 mm:ss] what runs`), and a layout
+script that raises or writes no GDS fails every check that needs the layout in one line with the
+script's own error.
 A check fails in one line: what was measured, against what, by how much, naming the corner, code or point
 that misses; an answer of the wrong type (a string, None, a list of the wrong length) names the function
 and what it returned, and a NaN or missing figure is a miss, never a pass. The checkers' judgements are
@@ -314,8 +349,9 @@ alone just past and just inside its limit, on each side, and each worst-of in bo
   check, and once those pass R and C extraction and the post-layout rows at every corner; a layout
   identical to the reference's takes the reference's results (`build/ref`). Checks: `drc`, `lvs`,
   `supply`, `post_row[...]`. The start is the reference cell with the banks unwired (the TopMetal1
-  buses and Metal3 gate lines taken out): DRC 190 violations, LVS mismatch. The planted layout faults
-  (`tests/cases/lab5/*.toml`, below) are its known-bad cases.
+  buses and Metal3 gate lines taken out): DRC 190 violations, LVS mismatch, and the supply check fails
+  (the decoupling cap's bottom plate off VSS). The planted layout faults (`tests/cases/lab5/*.patch`,
+  above) are its known-bad cases, each a patch on a copy of the reference graded by this checker.
 
 ## The first milestone (specs/MILESTONE.md)
 

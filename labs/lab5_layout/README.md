@@ -24,7 +24,7 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
   klayout -zz -r labs/lab5_layout/student.py -rd out=build/mine/dco_core.gds
 ```
 
-- `-rd out=GDS` reaches the script as the global `out` (the checker also passes `fault=none`; ignore it).
+- `-rd out=GDS` reaches the script as the global `out`.
 - Without KLAYOUT_PATH at the kit's klayout folder SG13_dev is not loaded, and `Drawer` stops with one line.
 - The pins are the schematic's: `VDD VSS P N IREF C_4 .. C_0 F_62 .. F_0`.
 - Cells of your own (tiles) are fine. The reference has them. But a subcircuit call left in LVS's
@@ -32,7 +32,7 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 
 ## Wiring the banks (student.py)
 
-**What the start gives.** `unwired()` builds the reference (`ref.build("none")`), then clears TopMetal1
+**What the start gives.** `unwired()` builds the reference (`ref.build()`), then clears TopMetal1
 and Metal3 from the top cell. Everything in the sub-cells stays: each tile (caps, switch with its drain
 and source stacks up to the Metal5 plates, gate stack up to the tile's own Metal3 stub, rhigh, dantenna),
 the pair (`dco_pair`, with its stacks up to TopMetal1) and the bias. In the top cell, the tie lines, the VSS
@@ -132,6 +132,22 @@ make check-lab LAB=5 SUBMISSION=labs/lab5_layout/student.py
 .venv/bin/python -m pytest -q -p no:cacheprovider labs/lab5_layout/checker.py --submission path/to/mine.py -k lvs
 ```
 
+- `make check-lab LAB=5` first sets up both venvs (`make venv`): `.venv` (Python 3.11, the checker) and
+  `.venv-pex` (Python 3.12, klayout-pex: the extraction runs there). On a fresh clone `.venv-pex` took
+  about half a minute to make. Run pytest by hand only once `make venv` has made both: without
+  `.venv-pex` every post row fails with one line, ``extraction: no venv <clone>/.venv-pex (klayout-pex,
+  Python 3.12): make it with `make venv` ``.
+- Each step prints one line as it starts, live, while pytest holds the checks' own output:
+  `[lab5 mm:ss] what runs` (layout, DRC, LVS, supply nets, extraction, then each bench step on the
+  extracted netlist). Then the checks' verdicts, each failure in one line, and the submission's figures
+  (DRC counts per rule, the LVS verdict, the supply nets, each post row at each corner).
+- On 6 cores (`taskset -c 2-7`), the reference graded in full on a fresh clone (no `build/ref`) took
+  11:19 in the checker: layout 2 s, DRC 30 s, LVS 6 s, supply nets 4 s, extraction 4:36, the benches
+  at tt, slow and fast 6:00.
+- A script that raises, or runs but writes no GDS, fails every check that needs the layout with one
+  line holding the script's own error, for example `layout: the script mine.py raised NameError: name
+  'wire_bank' is not defined (/path/to/mine.py:57)` or `layout: the script mine.py wrote no GDS (its
+  last output: ...)`. klayout's whole output is in `layout/layout.out`. Nothing else runs.
 - Runs go to `build/labs/lab5/<submission name>/`: `layout/` (the GDS and klayout's log), `drc/`, `lvs/`,
   `netlist/` (the schematic CDL), `pex/` and `sim_post/`. Your file is not touched. A file that does not
   compile stops the checker with one line.
@@ -189,10 +205,22 @@ Each post row is held at tt, slow and fast on the extracted layout (`specs/dco.t
 
 ## Known-bad layouts (tests/cases/lab5/)
 
-Each is one planted fault of the reference script (`-rd fault=NAME`, `FAULTS` in `layout/dco_core.py`)
-and must fail the checks named here while the reference passes them. *devices*: found by the project flow
-(`make test`), which runs the benches on the devices and connections LVS extracts, without parasitics; in
-this checker those layouts fail LVS, so their post rows are not run.
+Each is one planted fault: a patch (`tests/cases/lab5/<fault>.patch`, a unified diff whose first lines
+say it is a deliberate test bug and which checks it must fail) on a copy of the reference script. The
+reference itself holds no fault switch. `make test` applies each patch to a copy and grades the copy with
+this checker, as a student's script is graded, on the checks its MUST_FAIL line names; the reference passes
+them. Try one yourself:
+
+```sh
+cp layout/dco_core.py /tmp/mine.py && patch /tmp/mine.py tests/cases/lab5/wide_mirror.patch
+make check-lab LAB=5 SUBMISSION=/tmp/mine.py
+```
+
+*devices*: also found by the project flow (`make test`, the case files `tests/cases/lab5/*.toml` with the
+same patch), which runs the benches on the devices and connections LVS extracts, without parasitics; in
+this checker those layouts fail LVS, so their post rows are not run. Two more known-bad scripts draw no
+layout at all (`typo_name.py` raises, `no_gds.py` writes no GDS): every check fails with the script's own
+error in one line.
 
 | fault | the layout | caught by |
 |---|---|---|
@@ -217,6 +245,10 @@ project flow runs that case through extraction at tt: kpex stops with "The extra
 inconsistent with the LVS netlist" (280 device terminals not on the resistor network of VSS), and every
 post row misses with that reason instead of the flow stopping. In this checker its post rows are not run
 (the supply check fails first).
+
+Two known-bad scripts (`tests/cases/lab5/*.py`) draw nothing: `typo_name.py` raises a NameError after
+importing the reference's helpers, and `no_gds.py` runs but never calls its `main()` (its guard reads
+`"main"`). Each fails `drc`, `lvs` and `supply` with the script's own line, in about 5 s: no DRC runs.
 
 ## Reference figures
 
