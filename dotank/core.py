@@ -48,11 +48,11 @@ def growth(run):
 
 def shift(sim, sz, cc):
     """Large-signal shift of a corner: transient over AC frequency, mean of the two codes in use at the
-    coarse code cc (1 where the core does not oscillate or has not settled)."""
+    coarse code cc; None where the core does not oscillate or has not settled (no shift to measure)."""
     runs = [sim["tran"][tag(c)] for c in codes_in_use(sz, cc)]
     r = [t.get("freq", math.nan) / sim["tune"][tag(c)][0] if abs(growth(t)) <= GROW_MAX else math.nan
          for c, t in zip(codes_in_use(sz, cc), runs)]
-    return sum(r) / len(r) if all(map(math.isfinite, r)) else 1.0
+    return sum(r) / len(r) if all(map(math.isfinite, r)) else None
 
 
 def pick_coarse(tune, sz, ratio=1.0, band=BAND):
@@ -107,13 +107,15 @@ def run(dut, sz, corners, rundir, mc=None, step=True, log=print, push=False):
     log(f"at each corner's coarse code {picks}: fine tuning sweep (AC), transients, loop gain"
         + (", supply pushing" if push else ""))
     at_code(dut, sz, corners, picks, rundir, out, step, push)
-    moved = {}
+    moved, said = {}, []
     for cn in corners:
-        out[cn]["shift"] = shift(out[cn], sz, picks[cn])
-        out[cn]["coarse"] = pick_coarse(out[cn]["tune"], sz, out[cn]["shift"])
+        s = shift(out[cn], sz, picks[cn])
+        out[cn]["shift"] = 1.0 if s is None else s          # none measured: the first pick stands
+        out[cn]["coarse"] = picks[cn] if s is None else pick_coarse(out[cn]["tune"], sz, s)
         if out[cn]["coarse"] != picks[cn]:
             moved[cn] = out[cn]["coarse"]
-    shifts = ", ".join(f"{cn} {out[cn]['shift'] - 1:+.2%}" for cn in corners)
+        said.append(f"{cn} " + ("not measured" if s is None else f"{s - 1:+.2%}"))
+    shifts = ", ".join(said)
     if moved:
         log(f"large-signal shift {shifts} moves the coarse code {moved}: the same benches there")
         at_code(dut, sz, corners, moved, rundir, out, step, push)

@@ -3,6 +3,7 @@ known-bad submission (tests/cases/labN/*.py, MUST_FAIL) fails the check it names
 faults (tests/cases/lab5/*.patch, MUST_FAIL line) are applied to copies of the reference layout script
 and graded the same way, through the Lab 5 checker. Bad input is refused in one line."""
 import ast
+import os
 import subprocess
 import sys
 import xml.etree.ElementTree as ET
@@ -160,8 +161,9 @@ def test_broken_layout_named(name):
 def test_check_lab_makefile_makes_the_venvs(lab, pex):
     """make check-lab sets up what the lab needs: .venv for every lab, .venv-pex (the extraction's) for
     Lab 5 too. make -n -B prints the rule's commands, runs none."""
-    proc = subprocess.run(["make", "-n", "-B", "check-lab", f"LAB={lab}", f"SUBMISSION={LABS[lab] / 'reference.py'}"],
-                          cwd=ROOT, capture_output=True, text=True)
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}  # not a sub-make of make test
+    proc = subprocess.run(["make", "--no-print-directory", "-n", "-B", "check-lab", f"LAB={lab}",
+                           f"SUBMISSION={LABS[lab] / 'reference.py'}"], cwd=ROOT, capture_output=True, text=True, env=env)
     lines = proc.stdout.splitlines()
     assert proc.returncode == 0, proc.stdout + proc.stderr
     assert any(ln.endswith("-m venv .venv") for ln in lines), proc.stdout

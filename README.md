@@ -114,7 +114,8 @@ cmim and rhigh with its end caps, and the switch's off capacitance measured from
 - **Coarse code per corner**: the coarse sweep times the large-signal shift (transient over AC
   frequency, about +0.4 %) picks the coarse code whose fine range leaves the most band to spare at its
   worse edge. The shift is first guessed (+0.4 %), then measured at the codes in use; where the
-  measured shift picks another code, the benches at the code run again there.
+  measured shift picks another code, the benches at the code run again there; where none can be measured
+  (a core that does not oscillate or has not settled), the first pick stands.
 - `tran.cir`: start-up transient (supply and IREF step, 80 ns, largest step 4 ps; frequency over 40
   periods from 50 ns): frequency, amplitude, time to 90 %, core current (VDD pin plus IREF), peak Vce
   at each pair device's own nodes. **Supply pushing** (stretch row, schematic, every corner): the same
