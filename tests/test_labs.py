@@ -3,6 +3,7 @@ known-bad submission (tests/cases/labN/*.py, MUST_FAIL) fails the check it names
 faults (tests/cases/lab5/*.patch, MUST_FAIL line) are applied to copies of the reference layout script
 and graded the same way, through the Lab 5 checker. Bad input is refused in one line."""
 import ast
+import collections
 import os
 import subprocess
 import sys
@@ -185,12 +186,21 @@ def extracted(folder):
 
 def test_layout_only_size_miss_is_one_property(graded):
     """wide_mirror fails LVS on one device size alone: its layout netlist holds the reference layout's
-    devices and nets, one W differs (the schematic is unchanged)."""
-    ref, bad = sorted(extracted(ROOT / "build" / "ref" / "lvs")), sorted(extracted(lab5_run("wide_mirror") / "lvs"))
-    diff = sorted(set(bad) ^ set(ref))
-    assert len(ref) == len(bad) and len(diff) == 2, diff
-    assert [d.split()[:5] for d in diff][0] == [d.split()[:5] for d in diff][1]
-    assert {w for d in diff for w in d.split() if w.startswith("W=")} == {"W=4u", "W=4.5u"}
+    devices on the same named nets, one W differs (the schematic is unchanged). Devices are compared
+    without their instance names and anonymous net names, which the extraction numbers in no fixed order."""
+    def devices(folder):
+        out = collections.Counter()
+        for ln in extracted(folder):
+            tok = ln.split()[1:]
+            out[" ".join("*" if t.startswith(("$", "\\$")) else t for t in tok)] += 1
+        return out
+    ref, bad = devices(ROOT / "build" / "ref" / "lvs"), devices(lab5_run("wide_mirror") / "lvs")
+    gone, new = list((ref - bad).elements()), list((bad - ref).elements())
+    assert sum(ref.values()) == sum(bad.values()) and len(gone) == len(new) == 1, (gone, new)
+    a, b = gone[0].split(), new[0].split()
+    size = ("W=", "AS=", "AD=", "PS=", "PD=")          # the width and the diffusion areas that follow it
+    assert [t for t in a if not t.startswith(size)] == [t for t in b if not t.startswith(size)], (a, b)
+    assert {t for t in a + b if t.startswith("W=")} == {"W=4u", "W=4.5u"}
 
 
 def test_swapped_plates_is_one_cap_turned(graded):
