@@ -318,8 +318,6 @@ def datasheet(spec, verdicts, open_lines, extra="", cell="dco_core"):
         row = v["row"]
         lim = specmod.limit(row)
         limtxt = "printed only" if lim is None else (f"{lim[0]}-{lim[1]}" if isinstance(lim, list) else f"{lim}")
-        if row["revision"]:
-            limtxt += f" (brief: {row['limit']})"
         for c in v["cells"]:
             met = "" if c["met"] is None else ("yes" if c["met"] else "NO")
             margin = "" if c["margin"] is None else fmt(c["margin"])

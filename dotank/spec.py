@@ -3,7 +3,7 @@ import tomllib
 from pathlib import Path
 
 SPEC = Path(__file__).resolve().parent.parent / "specs" / "dco.toml"
-FIELDS = ("id", "kind", "text", "brief", "unit", "direction", "corners", "revision")
+FIELDS = ("id", "kind", "text", "brief", "unit", "direction", "corners")
 DIRECTIONS = ("min", "max", "cover")
 CORNER_KEYS = ("mos", "hbt", "cap", "res", "dio", "temp", "rc")
 
@@ -68,12 +68,8 @@ def _check_row(row, i, corners, seen):
     unknown = [c for c in row["corners"] if c not in corners]
     if unknown or not row["corners"]:
         raise SpecError(f"{where} names unknown corners {unknown or '(none)'}")
-    rev = row["revision"]
-    if rev:
-        if set(rev) != {"limit", "reason"} or not str(rev["reason"]).strip():
-            raise SpecError(f"{where} revision needs exactly 'limit' and a written 'reason'")
-        _check_limit(rev["limit"], row["direction"], where)
-        _check_factor(row["limit"], rev["limit"], where)
+    if "revision" in row:
+        raise SpecError(f"{where} has a revision: a limit never changes")
     return row
 
 
@@ -87,13 +83,6 @@ def _check_limit(limit, direction, where):
         raise SpecError(f"{where} has a malformed limit {limit!r}")
 
 
-def _check_factor(brief, revised, where):
-    pairs = zip(brief, revised) if isinstance(brief, list) else [(brief, revised)]
-    for b, r in pairs:
-        if b == 0 or r == 0 or (b > 0) != (r > 0) or not 0.5 <= r / b <= 2.0:
-            raise SpecError(f"{where} revision moves the limit by more than a factor of 2")
-
-
 def limit(row):
-    """The limit in force: the revised one if the first milestone revised it."""
-    return row["revision"]["limit"] if row["revision"] else row.get("limit")
+    """The row's limit (None for a stretch row printed only)."""
+    return row.get("limit")

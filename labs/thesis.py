@@ -1,7 +1,7 @@
-"""Read figures from the thesis copied into ../shared/reference (never retyped into the project).
-
-The thesis text is the one that ../shared/reference/INDEX.md lists; a figure is found by its table
-caption or by a sentence pattern in a section, and quoted with that section.
+"""Read figures from Moreira 2021, "Low Power Digitally Controlled Oscillator for IoT Applications", as
+copied into the shared reference documents (never retyped into the project); its path is THESIS, the one
+place that names the file. A figure is found by its table caption or by a sentence pattern in a section,
+and quoted with that section.
 """
 import re
 from pathlib import Path

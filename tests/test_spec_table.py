@@ -9,7 +9,7 @@ BAD = Path(__file__).parent / "cases" / "bad_spec"
 BINDING = {"coverage", "fine_step", "core_current", "amplitude", "startup", "loop_gain"}
 STRETCH = {"phase_noise", "area", "vce_peak", "pushing"}
 EXPECT = {"bad_direction": "direction 'sideways'", "missing_limit": "binding but has no limit",
-          "open_unknown_row": "unknown row 'coverage'", "revision_factor": "more than a factor of 2",
+          "open_unknown_row": "unknown row 'coverage'", "revision_slot": "has a revision: a limit never changes",
           "unknown_corner": "unknown corners ['hot']"}
 
 
@@ -19,7 +19,6 @@ def test_table_has_every_brief_row():
     assert {k for k, v in kinds.items() if v == "binding"} == BINDING
     assert {k for k, v in kinds.items() if v == "stretch"} == STRETCH
     for r in sp["rows"]:
-        assert r["revision"] == {} or r["revision"]["reason"]
         assert len(r["corners"]) >= (3 if r["kind"] == "binding" else 1)
 
 
@@ -124,10 +123,10 @@ def test_every_corner_pinned():
 
 
 def test_every_row_pinned():
-    """Every row: kind, limit, unit, direction and corner list, no revision."""
+    """Every row: kind, limit, unit, direction and corner list (no revision: a limit never changes)."""
     got = {r["id"]: (r["kind"], r.get("limit"), r["unit"], r["direction"], r["corners"]) for r in spec.load()["rows"]}
     assert got == ROWS
-    assert all(r["revision"] == {} for r in spec.load()["rows"])
+    assert not any("revision" in r for r in spec.load()["rows"])
 
 
 def test_benches_take_the_corner_sections():

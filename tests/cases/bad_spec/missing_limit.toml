@@ -18,4 +18,3 @@ brief = "300 mV"
 unit = "mV"
 direction = "min"
 corners = ["tt"]
-revision = {}

@@ -19,7 +19,6 @@ limit = 300.0
 unit = "mV"
 direction = "min"
 corners = ["tt"]
-revision = {}
 
 [[open]]
 row = "coverage"

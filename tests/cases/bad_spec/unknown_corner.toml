@@ -19,4 +19,3 @@ limit = 300.0
 unit = "mV"
 direction = "min"
 corners = ["tt", "hot"]
-revision = {}

@@ -1,3 +1,4 @@
+# Malformed: a row that carries a revision slot: a limit never changes, so the loader refuses it.
 [extraction]
 rc = "typical"
 

@@ -1,8 +1,9 @@
 # dotank
 
 A reference digitally controlled LC oscillator (DCO) on IHP SG13G2 that anyone can re-prove, and the
-graded Python design labs that teach it (Labs 1 to 5: `labs/`). The user's brief is
-`../shared/reference/brief.md`; the thesis it builds on is indexed in `../shared/reference/INDEX.md`.
+graded Python design labs that teach it (Labs 1 to 5: `labs/`). The user's request is the dotank brief;
+the thesis it builds on is Moreira 2021, "Low Power Digitally Controlled Oscillator for IoT Applications" (M.Sc. thesis, UFRGS). Both stand, with a
+one-page index, in the shared reference documents beside the checkout (`../shared/reference`).
 
 ## The two commands
 
@@ -358,7 +359,8 @@ alone just past and just inside its limit, on each side, and each worst-of in bo
 
 `make all` writes it (`dotank/milestone.py`): for every binding row the hand figure (`dotank/hand.py`,
 from the labs' references) beside the benches' at the worst corner of each view, the ratio and the
-decision. Every row is confirmed: no limit was revised (the spec's revision slots stay empty).
+decision. Every row is confirmed. A limit never changes: the table has no revision slot, and the spec
+loader refuses a row that carries one.
 `tests/test_hand.py` holds every datasheet figure to its hand figure in both views and at every corner
 (amplitude within 25 %, frequency edges within 2 %, loop gain within 30 %, core current within 5 %, fine
 step within 15 %, start-up within a factor 1.5; the bench's amplitude and loop gain must lie below the

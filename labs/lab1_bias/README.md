@@ -13,7 +13,7 @@ the loop gain. In this lab you:
 mirror and the tail from `reference.BIAS`. So the sizes you produce here are the sizes that go on the
 chip. Rp comes from Lab 2 (`labs.lab2_tank.reference.rp_at`).
 
-Thesis sections (`../shared/reference/moreira2021_dco_thesis.txt`, lines in `INDEX.md`):
+Sections of Moreira 2021, "Low Power Digitally Controlled Oscillator for IoT Applications" (M.Sc. thesis, UFRGS):
 2.5 (eq. 2.4 to 2.8, start-up, steady state, amplitude), 4.3 (eq. 4.16 and 4.17, extracting the
 parameters), 4.4 (eq. 4.20 and 4.22, sizing from the inversion level).
 

@@ -16,7 +16,7 @@ a given L, Q at f0 and shunt C. In this lab you:
 - the benches' coil (`benches/coil.inc`) takes its element values from `coil_pi()`;
 - the benches place their AC points with `tank_c`.
 
-Thesis sections (`../shared/reference/moreira2021_dco_thesis.txt`, lines in `INDEX.md`):
+Sections of Moreira 2021, "Low Power Digitally Controlled Oscillator for IoT Applications" (M.Sc. thesis, UFRGS):
 
 - 2.4 (eq. 2.2, 2.3): coil loss and Q;
 - 4.2 (eq. 4.1 to 4.9): extracting a coil pi-model from two-port data;

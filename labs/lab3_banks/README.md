@@ -13,7 +13,7 @@ In this lab you:
 on the committed kit data `kit.json`, so your sizes here are the ones on the chip. The tank functions
 are Lab 2's (`labs.lab2_tank.reference`: `cmim`, `rhigh`, `node_cap`, `bit_c`, `tank_c`, `c_at`, `f_of`).
 
-Thesis sections (`../shared/reference/moreira2021_dco_thesis.txt`, lines in `INDEX.md`): 2.3
+Sections of Moreira 2021, "Low Power Digitally Controlled Oscillator for IoT Applications" (M.Sc. thesis, UFRGS): 2.3
 (Figure 2.7, the binary switchable cell, used in two states only), 2.4 (eq. 2.2, 2.3, the coil's
 parallel loss, which the banks add to), 4.6 (the capacitor bank: wiring parasitics, number of bits).
 The thesis' cells are MOS varactors; ours are cap_cmim with an sg13_lv_nmos switch, as the brief asks.

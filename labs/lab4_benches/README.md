@@ -9,7 +9,7 @@ same block and holds each figure against the reference's.
 `reference.py` is the solution, and its decks are the project's own benches: it reads
 `benches/tran.cir`, `tune_ac.cir` and `ac_loop.cir`, so the flow and the lab measure with the same text.
 
-Thesis sections (`../shared/reference/moreira2021_dco_thesis.txt`, lines in `INDEX.md`): 2.3 (eq. 2.1,
+Sections of Moreira 2021, "Low Power Digitally Controlled Oscillator for IoT Applications" (M.Sc. thesis, UFRGS): 2.3 (eq. 2.1,
 a frequency gain df/dV), 2.4 (eq. 2.2, 2.3: Rp and Q), 2.5 (eq. 2.4, 2.7, 2.8: start-up, amplitude,
 steady state).
 

@@ -11,7 +11,7 @@ PCells, which must close sign-off and still meet its rows once its wiring is ext
 `reference.py` is a symlink to `layout/dco_core.py`: the layout the block is built from. It draws the
 sizes in `dotank/design.py` (Labs 1 and 3), so the layout and the schematic hold the same devices.
 
-Thesis sections (`../shared/reference/moreira2021_dco_thesis.txt`, lines in `INDEX.md`): 2.4 (tank losses),
+Sections of Moreira 2021, "Low Power Digitally Controlled Oscillator for IoT Applications" (M.Sc. thesis, UFRGS): 2.4 (tank losses),
 4.6 (the bank's layout: routing resistance against parasitic capacitance, and the number of bits). The
 thesis's banks are MOS varactors; ours are cap_cmim with a switch (Lab 3).
 
