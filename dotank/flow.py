@@ -27,6 +27,9 @@ DATASHEETS = ROOT / "datasheet"
 STEPS = ("pre", "layout", "drc", "lvs", "devices", "post")
 LAYOUT_STEPS = ("layout", "drc", "lvs", "devices", "post")
 CHECKS = ("drc", "lvs", "supply")
+# a sign-off check whose run could not finish or be read: failed, plus the reason under 'error'
+DRC_FAILED = dict(count=None, by_rule={})
+LVS_FAILED = dict(match=False, verdict="no result", notes=[])
 BLOCKS = {"dco_core": design.CORE}
 
 
@@ -197,8 +200,8 @@ def layout_views(case, report, net, sz, corners, d, log, amp_lim):
         why = f"no layout: {one_line(err)}"
         log(f"{cell}: {why}")
         report["supply"] = dict(error=why) if "lvs" in case["steps"] else None
-        report["drc"] = dict(count=None, by_rule={}, error=why) if "drc" in case["steps"] else None
-        report["lvs"] = dict(match=False, verdict="no result", notes=[], error=why) if "lvs" in case["steps"] else None
+        report["drc"] = dict(DRC_FAILED, error=why) if "drc" in case["steps"] else None
+        report["lvs"] = dict(LVS_FAILED, error=why) if "lvs" in case["steps"] else None
         for name in ("devices", "post"):
             if name in case["steps"]:
                 report["views"][name] = {c: {"failed": why} for c in corners}
@@ -208,11 +211,10 @@ def layout_views(case, report, net, sz, corners, d, log, amp_lim):
         layoutflow.picture(gds, d / f"{cell}_layout.png")
     if "drc" in case["steps"]:
         log(f"{cell}: DRC (kit deck)")
-        report["drc"] = signoff_step(lambda: layoutflow.drc(gds, d / "drc", cell), dict(count=None, by_rule={}))
+        report["drc"] = signoff_step(lambda: layoutflow.drc(gds, d / "drc", cell), DRC_FAILED)
     if "lvs" in case["steps"]:
         log(f"{cell}: LVS (kit deck)")
-        report["lvs"] = signoff_step(lambda: layoutflow.lvs(gds, net.with_suffix(".cdl"), d / "lvs", cell),
-                                     dict(match=False, verdict="no result", notes=[]))
+        report["lvs"] = signoff_step(lambda: layoutflow.lvs(gds, net.with_suffix(".cdl"), d / "lvs", cell), LVS_FAILED)
         from dotank import supplynet        # where LVS runs: metal alone, and the LVS run's device terminals
         report["supply"] = signoff_step(lambda: supplynet.check(gds, cell, d / "lvs" / f"{gds.stem}.lvsdb"), {})
     if "devices" in case["steps"]:

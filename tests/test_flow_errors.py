@@ -28,8 +28,7 @@ def test_view_that_cannot_run_misses_every_row(tmp_path):
     assert any("failed: RuntimeError: tuning sweep" in x for x in lines)
 
 
-@pytest.mark.parametrize("kind,failed", [("drc", dict(count=None, by_rule={})),
-                                         ("lvs", dict(match=False, verdict="no result", notes=[]))])
+@pytest.mark.parametrize("kind,failed", [("drc", flow.DRC_FAILED), ("lvs", flow.LVS_FAILED)])
 def test_signoff_run_that_cannot_finish_fails_its_check(kind, failed):
     def broken():
         raise RuntimeError("DRC produced no *_full.lyrdb (exit 1); see build/x/drc/run_drc.out")

@@ -101,9 +101,10 @@ def test_monte_carlo_steps_short_or_nan_is_a_miss():
     s["mc_ac"] = [list(sample) for _ in range(40)]
     s["mc_plan"] = dict(ac=40)
     assert verdict("fine_step", figs(s)["fine_step"])
-    short = copy.deepcopy(s)
-    short["mc_ac"] = short["mc_ac"][:35]
-    assert not verdict("fine_step", figs(short)["fine_step"]) and "35 of 40" in figs(short)["fine_step"]
+    for n in (39, 41):                           # one sample short, one sample over the plan
+        off = copy.deepcopy(s)
+        off["mc_ac"] = (off["mc_ac"] + [list(sample)])[:n]
+        assert not verdict("fine_step", figs(off)["fine_step"]) and f"{n} of 40" in figs(off)["fine_step"]
     nan = copy.deepcopy(s)
     nan["mc_ac"][39][20] = math.nan
     assert not verdict("fine_step", figs(nan)["fine_step"])
@@ -126,7 +127,7 @@ def mct(n=10, seeds=("11", "12", "13", "14"), amp=0.36, cur=1.25e-3, on=True):
 PLAN = dict(seeds=[11, 12, 13, 14], per_seed=10, codes=["off", "on"])
 
 
-@pytest.mark.parametrize("garble", ["key", "seed", "nan", "failed", "code"])
+@pytest.mark.parametrize("garble", ["key", "seed", "nan", "failed", "code", "extra"])
 def test_monte_carlo_gap_is_a_miss(garble):
     """One missing sample key (in the middle: it cut 40 samples to 5 before), a missing seed, a NaN, a
     failed run or a missing code fails amplitude and core current; the whole set passes."""
@@ -142,6 +143,8 @@ def test_monte_carlo_gap_is_a_miss(garble):
         bad["13"]["mcampon_9"] = math.nan
     elif garble == "failed":
         bad["11"] = {"failed": "ngspice exit 1"}
+    elif garble == "extra":                      # one sample past the 10 planned a seed
+        bad["12"]["mcampoff_10"] = 0.36
     else:
         for r in bad.values():
             for k in [k for k in r if k.startswith("mcampon")]:
