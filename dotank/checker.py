@@ -234,14 +234,19 @@ def judge(row, value):
     return margin >= 0, margin
 
 
-def evaluate(spec, results, rows=None):
-    """results: {view: {corner: figures}} -> list of row verdicts (of the rows named, default all)."""
+def evaluate(spec, results, rows=None, full=False):
+    """results: {view: {corner: figures}} -> list of row verdicts (of the rows named, default all), in the
+    views each row is measured in. full (the reference): a row's Monte Carlo (its mc) must have run its
+    samples at its corners; a cell short of them is not met (cell['short'] says by how much)."""
     out = []
     for row in spec["rows"]:
         if rows is not None and row["id"] not in rows:
             continue
         cells = []
         for view, corners in results.items():
+            if view not in specmod.views(row):
+                continue
+            need = mc_corners(row, corners) if full and "mc" in row else set()
             for c in row["corners"]:
                 fig = corners.get(c)
                 if fig is not None and "failed" in fig:      # the view's run failed: a miss, with its reason
@@ -249,39 +254,92 @@ def evaluate(spec, results, rows=None):
                     continue
                 value = None if fig is None else fig.get(row["id"])
                 met, margin = judge(row, value) if value is not None else (None, None)
-                cells.append(dict(view=view, corner=c, value=value, met=met, margin=margin))
+                cell = dict(view=view, corner=c, value=value, met=met, margin=margin)
+                if c in need and value is not None:
+                    short = mc_short(row, fig)
+                    if short:
+                        cell.update(met=False, short=short, value_met=met)
+                cells.append(cell)
         measured = [x for x in cells if x["value"] is not None]
         met_all = bool(measured) and all(x["met"] for x in measured) and len(measured) == len(cells)
         out.append(dict(row=row, cells=cells, met=met_all if row.get("limit") is not None else None))
     return out
 
 
+def largest_step_corner(corners):
+    """The corner (of {corner: figures}) whose AC fine steps hold the largest step; a corner with a step
+    not found (NaN) or no steps counts as largest; on a tie the first."""
+    def big(c):
+        steps = corners[c].get("steps_ac") or [math.nan]
+        return math.inf if any(missing(x) for x in steps) else max(steps)
+    return max(corners, key=big) if corners else None
+
+
+def mc_corners(row, corners):
+    """The corners of one view ({corner: figures}) where the row asks for its Monte Carlo."""
+    ok = {c: f for c, f in corners.items() if "failed" not in f}
+    return {largest_step_corner(ok) if c == specmod.LARGEST_STEP else c for c in row["mc"]["corners"]}
+
+
+def mc_short(row, fig):
+    """None when the corner's figures hold the row's Monte Carlo samples (fine_step: samples of the fine
+    steps; amplitude and core current: samples with the fine bank off and on); else one line."""
+    n = row["mc"]["samples"]
+    if row["id"] == "fine_step":
+        got = {"": len(fig.get("mc_steps") or [])}
+    else:
+        st = fig.get("mc") or {}
+        got = {f" (fine bank {c})": st[c]["n"] if isinstance(st.get(c), dict) else 0 for c in ("off", "on")}
+    bad = [f"{k} samples{w}" for w, k in got.items() if k < n]
+    return f"Monte Carlo of {', '.join(bad)}; the row asks {n}" if bad else None
+
+
 def gate(verdicts, open_entries, measured_only=False):
     """Return (open_list_lines, failures). A binding row's cells that miss (or were not measured) fail
-    unless the open-figures list names that row (for that view, or for every view); a listed row whose
-    listed cells are all met fails too: it must come off the list. measured_only (a case that runs some
-    steps or corners): only the cells it measured and missed fail."""
+    unless the open-figures list names that row (for that view, or for every view); a stretch row's cells
+    that were not measured fail the same way (a stretch row is measured and printed). A listed row whose
+    listed cells are all met (a stretch row: all measured) fails too: it must come off the list.
+    An entry with only = "mc" holds only cells whose figure meets the limit but whose Monte Carlo is
+    short. measured_only (a case, a known-bad copy that runs some steps or corners): every binding cell
+    it measured and missed fails, listed or not, and nothing listed is asked to come off."""
     open_lines, failures = [], []
     for v in verdicts:
         rid, row = v["row"]["id"], v["row"]
-        if row["kind"] != "binding":
+        binding = row["kind"] == "binding"
+        if not binding and measured_only:
             continue
+
+        def fine(cell):            # met (binding) or measured (stretch)
+            return cell["met"] if binding else (cell["value"] is not None and not missing(cell["value"]))
         entries = [e for e in open_entries if e["row"] == rid]
-        def listed(cell):
+
+        def entry(cell):
             return next((e for e in entries if e.get("view") in (None, cell["view"])), None)
+
+        def listed(cell):          # the entry that holds this cell, if one does
+            e = entry(cell)
+            if measured_only or (e and e.get("only") == "mc" and not (cell.get("short") and cell.get("value_met"))):
+                return None
+            return e
         for e in entries:
-            cells = [c for c in v["cells"] if listed(c) is e]
-            if cells and all(c["met"] for c in cells):
-                failures.append(f"{rid}{'/' + e['view'] if e.get('view') else ''}: met now, take it off the open-figures list")
+            cells = [c for c in v["cells"] if entry(c) is e]
+            if cells and all(fine(c) for c in cells) and not measured_only:
+                failures.append(f"{rid}{'/' + e['view'] if e.get('view') else ''}: "
+                                f"{'met' if binding else 'measured'} now, take it off the open-figures list")
             else:
-                open_lines.append(f"{rid}{' (' + e['view'] + ')' if e.get('view') else ''}: {row['brief']} -- {e['reason']}")
-        bad = [c for c in v["cells"] if (c["met"] is False if measured_only else not c["met"]) and listed(c) is None]
+                open_lines.append(f"{rid}{' (' + e['view'] + ')' if e.get('view') else ''}: {row['spec']} -- {e['reason']}")
+        bad = [c for c in v["cells"] if (c["met"] is False if measured_only else not fine(c)) and listed(c) is None]
         if bad:
-            failures.append(f"{rid}: misses {row['brief']} at "
-                            + ", ".join(f"{c['view']}/{c['corner']}="
-                                        + (f"not measured ({c['why']})" if c.get("why") else fmt(c["value"]))
-                                        for c in bad))
+            failures.append(f"{rid}: {'misses' if binding else 'not measured:'} {row['spec']} at "
+                            + ", ".join(f"{c['view']}/{c['corner']}=" + cell_text(c) for c in bad))
     return open_lines, failures
+
+
+def cell_text(c):
+    """A cell's figure as the gate prints it."""
+    if c.get("why"):
+        return f"not measured ({c['why']})"
+    return fmt(c["value"]) + (f" ({c['short']})" if c.get("short") else "")
 
 
 def fmt(value):
@@ -307,24 +365,29 @@ def margin_pct(row, margin):
     return f"{100 * margin / ref:.0f} %"
 
 
-def datasheet(spec, verdicts, open_lines, extra="", cell="dco_core"):
-    """Markdown datasheet: figure, limit and margin per row, view and corner."""
+def datasheet(spec, verdicts, open_lines, extra="", cell="dco_core", run=""):
+    """Markdown datasheet: figure, limit and margin per row, view and corner; run names the run."""
     lines = [f"# {cell} datasheet", "",
              "Generated by `make all` (dotank/checker.py) from the benches in benches/ against "
-             "specs/dco.toml. Views: pre = schematic netlist, post = R and C extracted layout.", "",
-             "| row | kind | brief | limit | unit | view | corner | figure | margin | margin % | met |",
+             "specs/dco.toml. Views: pre = schematic netlist, post = R and C extracted layout. "
+             "MC short: the figure meets the limit but the row's Monte Carlo was not run in full there.", "",
+             *([f"Run: {run}", ""] if run else []),
+             "| row | kind | specification | limit | unit | view | corner | figure | margin | margin % | met |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for v in verdicts:
         row = v["row"]
         lim = specmod.limit(row)
         limtxt = "printed only" if lim is None else (f"{lim[0]}-{lim[1]}" if isinstance(lim, list) else f"{lim}")
         for c in v["cells"]:
-            met = "" if c["met"] is None else ("yes" if c["met"] else "NO")
+            met = "" if c["met"] is None else ("yes" if c["met"] else ("MC short" if c.get("value_met") else "NO"))
             margin = "" if c["margin"] is None else fmt(c["margin"])
-            lines.append(f"| {row['id']} | {row['kind']} | {row['brief']} | {limtxt} | {row['unit']} | "
-                         f"{c['view']} | {c['corner']} | {fmt(c['value']) if not c.get('why') else 'not measured'} | {margin} | "
+            figure = "not measured" if c.get("why") else fmt(c["value"]) + (f" ({c['short']})" if c.get("short") else "")
+            lines.append(f"| {row['id']} | {row['kind']} | {row['spec']} | {limtxt} | {row['unit']} | "
+                         f"{c['view']} | {c['corner']} | {figure} | {margin} | "
                          f"{margin_pct(row, c['margin'])} | {met} |")
-    lines += ["", "## Open-figures list", ""]
+    lines += ["", "## Open-figures list", "",
+              f"This block's entries (specs/dco.toml [[open]]); what the project has not built at all stands in "
+              f"specs/unbuilt.toml. CI prints both; no release while either holds an entry.", ""]
     lines += [f"- {x}" for x in open_lines] or ["- (empty)"]
     if extra:
         lines += ["", extra]

@@ -5,7 +5,9 @@ datasheet in it.
   python -m dotank.flow ref [--publish]     # the reference dco_core through every step; --publish copies
                                             # its datasheet and layout picture to datasheet/
   python -m dotank.flow case tests/cases/X.toml
-Exit code: 0 when the reference meets its spec (no miss, empty open-figures list), 1 when not, 2 on bad input.
+Exit code: 0 when the reference meets its spec (every binding row met, no miss), 1 when not, 2 on bad
+input. The release verdict is printed apart: no release while the open-figures list (the spec's [[open]]
+entries and specs/unbuilt.toml) holds an entry.
 """
 import json
 import math
@@ -159,7 +161,7 @@ def run_case(case, build=BUILD, out=print):
         if lay:
             lay.result()
     log(f"{cell}: checks against specs/dco.toml")
-    verdicts = checker.evaluate(sp, report["views"])
+    verdicts = checker.evaluate(sp, report["views"], full=case["name"] == "ref")
     report["failed"] = failed_checks(report, verdicts)
     report["open"], report["failures"] = checker.gate(verdicts, sp["open"], measured_only=case["name"] != "ref")
     report["failures"] += [f"{c}: the layout misses its sign-off check" for c in CHECKS if c in report["failed"]]
@@ -169,11 +171,26 @@ def run_case(case, build=BUILD, out=print):
     if wants_phase_noise(case):
         from dotank import milestone
         log(f"{cell}: hand analysis beside the benches (the first milestone), plots")
-        milestone.write(sp, report, sz, corners, d)
+        milestone.write(sp, report, sz, corners, d, run_id())
         plots(report, sz, sp, d)
     (d / "report.json").write_text(json.dumps(report, indent=1, default=_json))
-    (d / "datasheet.md").write_text(checker.datasheet(sp, verdicts, report["open"], signoff_text(report), cell))
+    run = run_id() if case["name"] == "ref" else ""
+    (d / "datasheet.md").write_text(checker.datasheet(sp, verdicts, report["open"], signoff_text(report), cell, run))
     return report
+
+
+def run_id():
+    """The run that makes the published figures: command and commit (and whether the tree had changes
+    that are not committed)."""
+    def git(*args):
+        try:
+            return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, timeout=60).stdout.strip()
+        except (OSError, subprocess.SubprocessError):
+            return ""
+    head = git("rev-parse", "--short", "HEAD") or "no git commit"
+    dirty = git("status", "--porcelain", "--untracked-files=no")
+    return (f"`make all` (`python -m dotank.flow ref --publish`) on commit {head}"
+            + (" with changes not committed" if dirty else ""))
 
 
 def record(report, view, sims, sz, amp_lim, d):
@@ -420,7 +437,8 @@ def verdict_table(reports):
         case = r.get("case", "ref") != "ref"
         for v in r["verdicts"]:
             if v["kind"] != "binding":
-                lines.append(f"{r['cell']:<16}{v['row']:<14}printed (stretch)")
+                lines.append(f"{r['cell']:<16}{v['row']:<14}printed (stretch)"
+                             + ("; open" if v["row"] in open_rows and not case else ""))
                 continue
             if case:
                 state = ("MISS" if v["row"] in r["failed"] else "met where run") if v.get("measured") else "not run"
@@ -455,11 +473,30 @@ def main(argv):
         return 2
     print(verdict_table(reports))
     for r in reports:
-        for line in r["open"]:
-            print(f"open: {r['cell']}: {line}")
         for line in r["failures"]:
             print(f"FAIL: {r['cell']}: {line}")
-    return 0 if all(not r["open"] and not r["failures"] for r in reports) else 1
+    met, lines, text = release(reports)
+    print("open-figures list:")
+    print("\n".join(f"  {x}" for x in lines) or "  (empty)")
+    print(text)
+    return 0 if met else 1
+
+
+def release(reports):
+    """(met, open-figures list, verdict line): met when no reference has a failure or a binding row not
+    met (a row on the list is not met); a release only when met and the list is empty."""
+    met = all(not r["failures"] and all(v["met"] for v in r["verdicts"] if v["kind"] == "binding") for r in reports)
+    lines = open_list(reports)
+    return met, lines, (f"verdict: {'every binding row met' if met else 'NOT MET'}; "
+                        + (f"no release: the open-figures list holds {len(lines)} entries" if lines else
+                           ("release: the open-figures list is empty" if met else "no release")))
+
+
+def open_list(reports):
+    """The open-figures list: each reference's open rows (its spec's [[open]] entries still open), then
+    what the brief asks for that is not built (specs/unbuilt.toml)."""
+    out = [f"{r['cell']}: {line}" for r in reports for line in r["open"]]
+    return out + [f"{u['kind']}: {u['what']} -- {u['reason']}" for u in specmod.load_unbuilt()]
 
 
 if __name__ == "__main__":

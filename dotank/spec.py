@@ -1,9 +1,14 @@
-"""Load and validate the specification table (specs/dco.toml)."""
+"""Load and validate the specification table (specs/dco.toml) and the list of what is not built yet
+(specs/unbuilt.toml): together with the table's [[open]] entries, the open-figures list."""
 import tomllib
 from pathlib import Path
 
 SPEC = Path(__file__).resolve().parent.parent / "specs" / "dco.toml"
-FIELDS = ("id", "kind", "text", "brief", "unit", "direction", "corners")
+UNBUILT = SPEC.parent / "unbuilt.toml"
+FIELDS = ("id", "kind", "text", "spec", "unit", "direction", "corners")
+VIEWS = ("pre", "post")
+LARGEST_STEP = "largest_step"       # in a row's mc corners: the view's corner with the largest fine step
+UNBUILT_KINDS = ("lab", "block", "check", "row", "fault")
 DIRECTIONS = ("min", "max", "cover")
 CORNER_KEYS = ("mos", "hbt", "cap", "res", "dio", "temp", "rc")
 
@@ -40,6 +45,8 @@ def load(path=SPEC):
             raise SpecError(f"spec: open-figures entry '{rid}' has no reason")
         if entry.get("view") not in (None, "pre", "post"):
             raise SpecError(f"spec: open-figures entry '{rid}' names unknown view '{entry.get('view')}'")
+        if entry.get("only") not in (None, "mc"):
+            raise SpecError(f"spec: open-figures entry '{rid}' has only = '{entry.get('only')}' (mc or none)")
         open_rows.append(entry)
     ext = data.get("extraction") or {}
     for name, c in corners.items():
@@ -70,6 +77,15 @@ def _check_row(row, i, corners, seen):
         raise SpecError(f"{where} names unknown corners {unknown or '(none)'}")
     if "revision" in row:
         raise SpecError(f"{where} has a revision: a limit never changes")
+    views = row.get("views", list(VIEWS))
+    if not views or any(v not in VIEWS for v in views):
+        raise SpecError(f"{where} names views {views} (pre, post)")
+    if "mc" in row:
+        mc = row["mc"]
+        n, at = (mc.get("samples"), mc.get("corners")) if isinstance(mc, dict) else (None, None)
+        if not isinstance(n, int) or isinstance(n, bool) or n < 2 or not at \
+                or any(c not in corners and c != LARGEST_STEP for c in at):
+            raise SpecError(f"{where} has a malformed mc {mc!r} (samples >= 2, corners of the table or {LARGEST_STEP})")
     return row
 
 
@@ -81,6 +97,32 @@ def _check_limit(limit, direction, where):
         ok = isinstance(limit, (int, float)) and not isinstance(limit, bool)
     if not ok:
         raise SpecError(f"{where} has a malformed limit {limit!r}")
+
+
+def views(row):
+    """The views a row is measured in (default both)."""
+    return row.get("views", list(VIEWS))
+
+
+def load_unbuilt(path=UNBUILT):
+    """What the dotank brief asks for that is not built yet: [dict(kind, what, reason)]."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"unbuilt: no list at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise SpecError(f"unbuilt: {path.name} is not valid TOML: {err}") from None
+    out = []
+    for i, item in enumerate(data.get("item", []), 1):
+        if set(item) != {"kind", "what", "reason"}:
+            raise SpecError(f"unbuilt: item {i} has fields {sorted(item)} (kind, what, reason)")
+        if item["kind"] not in UNBUILT_KINDS:
+            raise SpecError(f"unbuilt: item {i} has kind '{item['kind']}' ({', '.join(UNBUILT_KINDS)})")
+        if not all(isinstance(item[k], str) and item[k].strip() for k in ("what", "reason")):
+            raise SpecError(f"unbuilt: item {i} has an empty what or reason")
+        out.append(item)
+    return out
 
 
 def limit(row):

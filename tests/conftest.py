@@ -8,6 +8,7 @@ import pytest
 
 from dotank import flow, kit, spec
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 # the flow's cases: the schematic ones here, the planted layout faults as Lab 5's known-bad cases
 CASE_FILES = sorted(CASES.glob("*.toml")) + sorted((CASES / "lab5").glob("*.toml"))
@@ -38,13 +39,24 @@ def reports(kit_root, request):
 
 
 def pytest_terminal_summary(terminalreporter):
-    """CI prints the open-figures list on every run."""
+    """CI prints the open-figures list on every run: the spec's [[open]] entries (rows not yet met or not
+    measured), then what the brief asks for that is not built (specs/unbuilt.toml); and the labs' listed
+    misses (known-bad submissions that a check does not catch yet)."""
     tr = terminalreporter
-    tr.write_sep("=", "open-figures list (binding rows not yet met; no release while it holds a row)")
-    ref = flow.BUILD / "ref" / "report.json"
+    tr.write_sep("=", "open-figures list (no release while it holds an entry)")
     entries = spec.load()["open"]
+    unbuilt = spec.load_unbuilt()
+    ref = flow.BUILD / "ref" / "report.json"
     measured = json.loads(ref.read_text())["open"] if ref.is_file() else None
     for e in entries:
         tr.write_line(f"OPEN {e['row']}{' (' + e['view'] + ')' if e.get('view') else ''}: {e['reason']}")
-    tr.write_line(f"{len(entries)} open figure(s)" + ("" if measured is None else
-                  f"; the reference run of this session finds {len(measured)} open"))
+    for u in unbuilt:
+        tr.write_line(f"OPEN {u['kind']}: {u['what']} -- {u['reason']}")
+    tr.write_line(f"{len(entries) + len(unbuilt)} open entries ({len(entries)} of the spec table, {len(unbuilt)} not built)"
+                  + ("" if measured is None else f"; the reference run of this session finds {len(measured)} of the "
+                     "spec table's still open") + ": no release")
+    misses = ROOT / "build" / "labs" / "listed_misses.txt"
+    if misses.is_file() and misses.read_text().strip():
+        tr.write_sep("=", "listed misses (known-bad submissions a check does not catch yet)")
+        for line in misses.read_text().splitlines():
+            tr.write_line(line)

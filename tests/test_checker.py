@@ -9,13 +9,13 @@ from dotank import checker, flow, spec
 
 ROWS = {r["id"]: r for r in spec.load()["rows"]}
 BINDING = sorted(r for r, x in ROWS.items() if x["kind"] == "binding")
-# an open-figures list holding every binding row's post-layout figure (what it held before dco_core's layout)
-OPEN = [dict(row=r, view="post", reason="no layout yet") for r in BINDING]
+# an open-figures list holding every row's post-layout figure (what it held before dco_core's layout)
+OPEN = [dict(row=r, view="post", reason="no layout yet") for r in sorted(ROWS)]
 
 
 def _fig(amp=350.0, cur=1.3, t90=20.0, lg=6.0, cov=(1.79, 1.87), steps=(1.2, 1.6)):
     return dict(amplitude=amp, core_current=cur, startup=t90, loop_gain=lg, vce_peak=0.9,
-                coverage={"15": cov}, fine_step=steps)
+                coverage={"15": cov}, fine_step=steps, pushing=-0.6, phase_noise=-116.0, area=0.22)
 
 
 def _views(**kw):
@@ -30,18 +30,15 @@ def _gate(views, entries=()):
 def test_good_figures_leave_only_the_listed_rows_open():
     open_lines, failures = _gate(_views(), OPEN)
     assert failures == []
-    assert sorted(x.split(" ")[0] for x in open_lines) == BINDING
-
-
-def test_the_spec_lists_no_open_figure():
-    """dco_core meets every binding row in both views: the open-figures list of the spec is empty."""
-    assert spec.load()["open"] == []
+    assert sorted(x.split(" ")[0] for x in open_lines) == sorted(ROWS)
 
 
 def test_unlisted_view_fails():
-    """Without the list, the missing post view is a failure of every binding row."""
+    """Without the list, the missing post view is a failure of every row: a binding row misses, a stretch
+    row is not measured."""
     _, failures = _gate(_views())
-    assert {x.split(":")[0] for x in failures} == set(BINDING)
+    assert {x.split(":")[0] for x in failures} == set(ROWS)
+    assert all(("misses" in x) == (ROWS[x.split(":")[0]]["kind"] == "binding") for x in failures)
 
 
 def test_both_views_met_pass():
@@ -54,7 +51,8 @@ def test_listed_row_that_is_met_fails():
     views = _views()
     views["post"] = copy.deepcopy(views["pre"])
     _, failures = _gate(views, OPEN)
-    assert len([x for x in failures if "met now" in x]) == len(OPEN)
+    assert len([x for x in failures if "met now" in x]) == len(BINDING)
+    assert len([x for x in failures if "measured now" in x]) == len(OPEN) - len(BINDING)
 
 
 E = 1e-3     # just past / just inside: the limit times 1 +- E

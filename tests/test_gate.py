@@ -308,7 +308,8 @@ def test_hand_figures_take_the_worse_code():
 def views(**kw):
     def fig():
         return dict(amplitude=350.0, core_current=1.3, startup=20.0, loop_gain=6.0, vce_peak=0.9,
-                    coverage={"15": (1.79, 1.87)}, fine_step=(1.2, 1.6))
+                    coverage={"15": (1.79, 1.87)}, fine_step=(1.2, 1.6), pushing=-0.6, phase_noise=-116.0,
+                    area=0.22)
     return {v: {c: fig() for c in ("tt", "slow", "fast")} for v in ("pre", "post")}
 
 
@@ -352,7 +353,7 @@ def test_one_cell_not_measured_fails_alone(view, corner):
     bad = views()
     bad[view][corner]["amplitude"] = checker.Missing("tran 15_63: no amp")
     _, failures = checker.gate(checker.evaluate(SP, bad), [])
-    assert failures == [f"amplitude: misses {ROWS['amplitude']['brief']} at {view}/{corner}=not measured: tran 15_63: no amp"]
+    assert failures == [f"amplitude: misses {ROWS['amplitude']['spec']} at {view}/{corner}=not measured: tran 15_63: no amp"]
 
 
 def test_low_edge_at_one_corner_high_edge_at_another():

@@ -27,7 +27,8 @@ def test_committed_milestone_matches_the_run(reports):
 
 
 def test_every_row_decided():
-    """Each binding row of the spec stands in both views, confirmed."""
+    """Each binding row of the spec stands in both views, confirmed; a row whose post-layout Monte Carlo
+    the spec lists as short (only = "mc") stands open for that reason alone."""
     text = (ROOT / "specs" / "MILESTONE.md").read_text()
     got = rows(text)
     binding = [r for r in spec.load()["rows"] if r["kind"] == "binding"]
@@ -35,4 +36,20 @@ def test_every_row_decided():
     for r in binding:
         for view in ("pre", "post"):
             decision = got[(r["id"], view)][8]
-            assert decision == "confirmed", (r["id"], view, decision)
+            short = any(e["row"] == r["id"] and e.get("view") in (None, view) and e.get("only") == "mc"
+                        for e in spec.load()["open"])
+            want = "open: the Monte Carlo is short of the row's samples in" if short else "confirmed"
+            assert decision.startswith(want) if short else decision == want, (r["id"], view, decision)
+    assert any(d[8].startswith("open: the Monte Carlo") for d in got.values())
+
+
+def test_decision_names_what_misses():
+    short = dict(view="post", corner="tt", met=False, short="x", value_met=True)
+    past = dict(view="post", corner="slow", met=False)
+    good = dict(view="pre", corner="tt", met=True)
+    assert milestone.decide(dict(met=True, cells=[good]), True) == "confirmed"
+    assert milestone.decide(dict(met=True, cells=[good]), False) == "open: the hand figure misses it"
+    assert milestone.decide(dict(met=False, cells=[good, short]), True) == \
+        "open: the Monte Carlo is short of the row's samples in post/tt"
+    for cells in ([good, short, past], [past, short], [dict(short, value_met=False)]):
+        assert milestone.decide(dict(met=False, cells=cells), True) == "open: the benches miss it"

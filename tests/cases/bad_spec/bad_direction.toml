@@ -14,7 +14,7 @@ temp = 27
 id = "amplitude"
 kind = "binding"
 text = "t"
-brief = "300 mV"
+spec = "300 mV"
 limit = 300.0
 unit = "mV"
 direction = "sideways"

@@ -14,7 +14,7 @@ temp = 27
 id = "amplitude"
 kind = "binding"
 text = "t"
-brief = "300 mV"
+spec = "300 mV"
 unit = "mV"
 direction = "min"
 corners = ["tt"]
