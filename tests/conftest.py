@@ -1,6 +1,7 @@
 """Shared fixtures: the kit (or 'nokit'), the references and the planted-fault cases, run once."""
 import json
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -38,7 +39,11 @@ def reports(kit_root, request):
         return {name: f.result() for name, f in futures.items()}
 
 
-def pytest_terminal_summary(terminalreporter):
+def pytest_sessionstart(session):
+    session.config.started = time.time()
+
+
+def pytest_terminal_summary(terminalreporter, config):
     """CI prints the open-figures list on every run: the spec's [[open]] entries (rows not yet met or not
     measured), then what the brief asks for that is not built (specs/unbuilt.toml); and the labs' listed
     misses (known-bad submissions that a check does not catch yet)."""
@@ -56,7 +61,7 @@ def pytest_terminal_summary(terminalreporter):
                   + ("" if measured is None else f"; the reference run of this session finds {len(measured)} of the "
                      "spec table's still open") + ": no release")
     misses = ROOT / "build" / "labs" / "listed_misses.txt"
-    if misses.is_file() and misses.read_text().strip():
+    if misses.is_file() and misses.stat().st_mtime >= config.started and misses.read_text().strip():
         tr.write_sep("=", "listed misses (known-bad submissions a check does not catch yet)")
         for line in misses.read_text().splitlines():
             tr.write_line(line)

@@ -306,6 +306,59 @@ def test_lab1_loop_gain_each_term_and_side():
     assert one_line(lab1.loop_gain_misses(6.0, NAN, row))
 
 
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_lab1_slope_factor_each_end_of_the_range(corner):
+    """n just under 1 or just over 2 fails naming the end (the kit's n set beside it, so only the range
+    term judges); just inside passes."""
+    lo, hi = lab1.N_RANGE
+    for n, ok, word in ((lo * (1 - E), False, "low end"), (lo * (1 + E), True, ""), (hi * (1 + E), False, "top"),
+                        (hi * (1 - E), True, "")):
+        bad = one_line(lab1.slope_misses(corner, n, n))
+        assert (not bad) == ok, n
+        if bad:
+            assert len(bad) == 1 and bad[0].startswith(f"{corner}: slope factor n ") and word in bad[0]
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_lab1_slope_factor_against_the_kit_each_side(corner):
+    kit = lab1.ref.uicm_at(corner)["n"]
+    for n, ok in sides(kit, lab1.N_TOL):
+        bad = one_line(lab1.slope_misses(corner, n, kit))
+        assert (not bad) == ok, n
+        if bad:
+            assert len(bad) == 1 and bad[0].startswith(f"{corner}: slope factor n against the kit's extraction")
+            assert "%" in bad[0] and f"{kit:.6g}" in bad[0]
+    assert len(one_line(lab1.slope_misses(corner, NAN, kit))) == 3
+
+
+def test_lab1_slope_factor_phi_t_at_300_k_misses():
+    """phi_t at 300 K at the fast and slow corners: n scaled by phi_t(corner) / phi_t(300 K) misses the kit's
+    extraction; the committed extraction itself is inside the range and passes."""
+    p300 = lab1.ref.phi_t(300 - 273.15)
+    for corner in ("tt", "slow", "fast"):
+        p = lab1.ref.uicm_at(corner)
+        assert one_line(lab1.slope_misses(corner, p["n"], p["n"])) == []
+        wrong = p["n"] * p["phit"] / p300
+        assert bool(one_line(lab1.slope_misses(corner, wrong, p["n"]))) == (corner != "tt"), (corner, wrong)
+
+
+def test_lab1_loop_gain_against_its_own_gm_rp_each_side():
+    """loop_gain against gm Rp from the submission's own pair_gm and tail_current: just past the tolerance
+    either side fails, naming the frequency; Rp at f0 instead of at f (4.6 % at 1.789 GHz) fails."""
+    f = 1.789e9
+    for x, ok in sides(12.0, lab1.OWN_TOL):
+        msg = lab1.own_loop_miss(x, 12.0, f)
+        assert (msg is None) == ok, x
+        if msg:
+            assert msg.startswith("loop_gain against your pair_gm(tail_current / 2) times tank.rp_at(1.7890 GHz)")
+            assert "\n" not in msg
+    bias_ = lab1.ref.size_tail(lab1.ref.uicm_at("tt"))
+    gm = lab1.ref.pair_gm(lab1.ref.tail_current(bias_) / 2, 27)
+    assert lab1.own_loop_miss(gm * lab1.tank.rp(), gm * lab1.tank.rp_at(f), f)
+    assert lab1.own_loop_miss(lab1.ref.loop_gain(bias_, f, 27), gm * lab1.tank.rp_at(f), f) is None
+    assert lab1.own_loop_miss(NAN, 12.0, f) and lab1.own_loop_miss(12.0, NAN, f)
+
+
 # ---- Lab 2 -------------------------------------------------------------------------------------------
 
 COIL = lab2.COIL
@@ -501,6 +554,86 @@ def test_lab3_coarse_nan_or_missing_counts(c):
     assert lab3.coarse_rises(f, range(8), (0, 63))
 
 
+BAND_W = (BAND[1] - BAND[0]) * 1e9          # the coverage row's width, Hz
+
+
+def overlap_f(n=8, nf=63, span=80e6, step=10e6):
+    """{(coarse, fine): f} at fine 0 and nf: each code step lower, each fine range span wide."""
+    return {(c, k): 2.0e9 - step * c - (0 if k == 0 else span) for c in range(n) for k in (0, nf)}
+
+
+@pytest.mark.parametrize("c", [0, 3, 6])
+def test_lab3_coarse_overlap_one_step_past_is_named(c):
+    """A step from code c to c + 1 just over code c's fine range less the band fails naming that pair
+    alone; just under passes (the room of the other pairs: 10 MHz)."""
+    limit = 80e6 - BAND_W           # the fine range less the band
+    for step, ok in ((limit * (1 + E), False), (limit * (1 - E), True)):
+        f = overlap_f()
+        for k in (0, 63):           # code c + 1 and after, both fine ends, moved down by the step
+            for d in range(c + 1, 8):
+                f[(d, k)] -= step - 10e6
+        rooms = lab3.overlap_rooms(f, range(8), 63, BAND_W)
+        msg = lab3.overlap_miss("slow", f, rooms, 63, BAND_W)
+        assert (msg is None) == ok, (c, step)
+        if msg:
+            assert "\n" not in msg and msg.startswith("slow: 1 of 7 coarse steps") and f"coarse {c} to {c + 1}: " in msg
+            assert f"step {step / 1e6:.2f} MHz" in msg and f"code {c}'s fine range" in msg
+
+
+@pytest.mark.parametrize("span,ok", [((BAND_W + 10e6) * (1 + E), True), ((BAND_W + 10e6) * (1 - E), False)])
+def test_lab3_coarse_overlap_fine_range_each_side(span, ok):
+    """Steps of 10 MHz against fine ranges just wider and just narrower than the band plus the step."""
+    f = overlap_f(span=span)
+    msg = lab3.overlap_miss("tt", f, lab3.overlap_rooms(f, range(8), 63, BAND_W), 63, BAND_W)
+    assert (msg is None) == ok, span
+    if msg:
+        assert msg.startswith("tt: 7 of 7 coarse steps")
+
+
+@pytest.mark.parametrize("first", [2, 5])
+def test_lab3_coarse_overlap_names_the_least_room_in_either_order(first):
+    """Two pairs without room, one short by 5 MHz, one by 20 MHz: the 20 MHz one is named, whichever comes
+    first; the count says two."""
+    f = overlap_f()
+    other = 7 - first
+    for c, short in ((first, 5e6), (other, 20e6)):
+        for d in range(c + 1, 8):
+            for k in (0, 63):
+                f[(d, k)] -= short + 10e6
+    rooms = lab3.overlap_rooms(f, range(8), 63, BAND_W)
+    assert rooms[first] == pytest.approx(-5e6) and rooms[other] == pytest.approx(-20e6)
+    msg = lab3.overlap_miss("fast", f, rooms, 63, BAND_W)
+    assert msg.startswith("fast: 2 of 7") and f"coarse {other} to {other + 1}: " in msg and "by 20.00 MHz" in msg
+    assert lab3.least(rooms.values()) == pytest.approx(-20e6)
+
+
+@pytest.mark.parametrize("c", [0, 7])
+def test_lab3_coarse_overlap_nan_or_missing_f_misses(c):
+    """A NaN or missing f at a code's fine end is a pair without room (the least of all), named."""
+    for v in (NAN, None):
+        f = overlap_f()
+        f[(c, 63 if c == 0 else 0)] = v
+        rooms = lab3.overlap_rooms(f, range(8), 63, BAND_W)
+        pair = 0 if c == 0 else 6
+        assert math.isnan(rooms[pair]) and all(r == pytest.approx(10e6) for p, r in rooms.items() if p != pair)
+        msg = lab3.overlap_miss("tt", f, rooms, 63, BAND_W)
+        assert msg.startswith("tt: 1 of 7") and f"coarse {pair} to {pair + 1}: f not measured" in msg
+        assert " GHz" in msg and "0000" not in msg            # the measured end in GHz, never raw Hz
+    f = overlap_f()
+    f[(0, 0)] = NAN                 # code 0's top: in no room, so no miss alone
+    assert lab3.overlap_miss("tt", f, lab3.overlap_rooms(f, range(8), 63, BAND_W), 63, BAND_W) is None
+    for d in range(1, 8):            # and with the step from 0 to 1 past: named without it
+        for k in (0, 63):
+            f[(d, k)] -= 15e6
+    msg = lab3.overlap_miss("tt", f, lab3.overlap_rooms(f, range(8), 63, BAND_W), 63, BAND_W)
+    assert msg.startswith("tt: 1 of 7") and "coarse 0 to 1: code 1 (fine bank off) reaches 55.00 MHz over code 0" in msg
+    assert "by 5.00 MHz" in msg and "fine bank off: nan" in msg
+    f = overlap_f()
+    del f[(3, 63)]
+    assert "coarse 3 to 4: f not measured" in lab3.overlap_miss("tt", f, lab3.overlap_rooms(f, range(8), 63, BAND_W),
+                                                                63, BAND_W)
+
+
 def test_lab3_bank_loss_each_term():
     row_loop, row_amp = 2.5, 300.0
     assert one_line(lab3.bank_loss_misses(row_loop * (1 + E), row_amp * (1 + E), row_loop, row_amp)) == []
@@ -675,6 +808,60 @@ def test_lab5_coverage_takes_the_best_code_in_either_order(cov):
     """Coverage is met by the one coarse code that spans the band, whichever comes first."""
     row = next(r for r in BINDING if r["id"] == "coverage")
     assert lab5.post_miss(row, lab5.post_cells(row, post_views("slow", "coverage", cov))) is None
+
+
+# ---- Lab 5 (sign-off lines) ---------------------------------------------------------------------------
+
+def test_lab5_drc_clean_passes_and_one_violation_fails():
+    assert lab5.drc_miss(dict(count=0, by_rule={}, rundir="/x")) is None
+    msg = lab5.drc_miss(dict(count=1, by_rule={"M1.b": 1}, rundir="/x/drc"))
+    assert msg == "DRC: 1 violations: M1.b 1 (report in /x/drc)"
+    for count in (None, NAN, "3"):
+        assert lab5.drc_miss(dict(count=count, by_rule={})).startswith("DRC: no violation count")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lab5_drc_names_the_most_violated_rules_first_in_either_order(order):
+    """Six rules of unequal counts: the four with the most, most first, and how many more, whichever order
+    the report lists them in; one line."""
+    rules = [("Ant.b_M3", 63), ("M1.b", 1), ("TM1.b", 2), ("M5.b", 5), ("V1.a", 3), ("Cnt.a", 40)]
+    d = dict(count=sum(v for _, v in rules), by_rule=dict(rules[::order]), rundir="/x/drc")
+    msg = one_line(lab5.drc_miss(d))[0]
+    assert msg == "DRC: 114 violations: Ant.b_M3 63, Cnt.a 40, M5.b 5, V1.a 3 and 2 more (report in /x/drc)"
+
+
+def test_lab5_lvs_line():
+    assert lab5.lvs_miss(dict(match=True, verdict="match", notes=[])) is None
+    msg = lab5.lvs_miss(dict(match=False, verdict="netlists don't match", rundir="/x/lvs",
+                             notes=["subcircuit calls in layout netlist: x1\n x2"]))
+    assert msg == ("LVS: netlists don't match; subcircuit calls in layout netlist: x1 x2 (the kit's report: /x/lvs, "
+                   "open its .lvsdb in KLayout)")
+    assert one_line(lab5.lvs_miss(dict(match=False, verdict="match", notes=["a", "b"])))[0] == "LVS: match; a; b"
+
+
+SUP = dict(nets=1, ties=120, ties_off=0, terms=48, terms_off=0, lvs_terms=48, sch_terms=48, differs="")
+
+
+@pytest.mark.parametrize("supply", ["VDD", "VSS"])
+@pytest.mark.parametrize("key,value", [("nets", 2), ("nets", 0), ("ties_off", 1), ("terms_off", 1),
+                                       ("differs", "xmtail.d"), ("why", "shorted to VDD")])
+def test_lab5_supply_names_the_failing_supply_and_its_figures(supply, key, value):
+    """One supply off by one figure: the line names it with its figures (flow.supply_text), not the other."""
+    assert lab5.supply_miss(dict(VDD=dict(SUP), VSS=dict(SUP))) is None
+    sup = dict(VDD=dict(SUP), VSS=dict(SUP))
+    sup[supply][key] = value
+    msg = one_line(lab5.supply_miss(sup))[0]
+    other = "VSS" if supply == "VDD" else "VDD"
+    assert msg.startswith(f"supply nets: {supply}: ") and f"{other}:" not in msg.split(" (each supply")[0]
+    assert lab5.flow.supply_text(supply, sup[supply]) in msg
+
+
+def test_lab5_supply_not_measured():
+    """A supply missing, or the whole check failed (its error in place of the supplies), is named."""
+    assert one_line(lab5.supply_miss(dict(VDD=dict(SUP))))[0].startswith("supply nets: VSS: not measured")
+    msg = one_line(lab5.supply_miss({"error": "no lvsdb"}))[0]
+    assert "VDD: not measured" in msg and "VSS: not measured" in msg and "no lvsdb" in msg
+    assert one_line(lab5.supply_miss({}))
 
 
 # ---- the checkers end to end on a wrong return type (no simulation: the sizes are judged first) --------

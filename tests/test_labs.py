@@ -1,7 +1,12 @@
 """The labs' checkers grade: each lab's reference passes every check, its student start fails, and each
 known-bad submission (tests/cases/labN/*.py, MUST_FAIL) fails the check it names; Lab 5's planted layout
 faults (tests/cases/lab5/*.patch, MUST_FAIL line) are applied to copies of the reference layout script
-and graded the same way, through the Lab 5 checker. Bad input is refused in one line."""
+and graded the same way, through the Lab 5 checker. Bad input is refused in one line.
+
+A known-bad case its check misses stays in, listed: it carries MISSED = "one-line reason" (a patch: a
+'MISSED: reason' line) beside MUST_FAIL. Its check passing fails nothing, and is written to
+build/labs/listed_misses.txt (one line a case, emptied as the first known-bad case is judged); its check
+catching it fails the test: 'caught now: drop MISSED'."""
 import ast
 import collections
 import os
@@ -24,6 +29,7 @@ LABS = {1: ROOT / "labs" / "lab1_bias", 2: ROOT / "labs" / "lab2_tank", 3: ROOT 
 # `make check-lab LAB=5` runs them all)
 START_FAILS = {5: ["lvs", "supply"]}
 OUT = ROOT / "build" / "labs" / "junit"
+MISSES = ROOT / "build" / "labs" / "listed_misses.txt"
 
 
 def submissions():
@@ -65,33 +71,96 @@ def grade(lab, path):
     return proc.returncode, checks, proc.stdout + proc.stderr
 
 
+def labs_read(items, module):
+    """The labs whose grades the selected tests of module read: a test's lab parameter; every lab for a
+    test that reads the grades without one (so `-k lab1` grades Lab 1 alone)."""
+    labs = set()
+    for item in items:
+        if getattr(item, "module", None) is module and "graded" in getattr(item, "fixturenames", ()):
+            lab = item.callspec.params.get("lab") if hasattr(item, "callspec") else None
+            labs |= {lab} if lab else set(LABS)
+    return labs
+
+
 @pytest.fixture(scope="module")
-def graded():
-    subs = submissions()
+def graded(request):
+    """{(lab, submission): grade(lab, submission)} of every submission of the labs the selected tests
+    read, graded in parallel."""
+    labs = labs_read(request.session.items, request.module)
+    subs = [s for s in submissions() if s[0] in labs]
     with ThreadPoolExecutor(max_workers=benches.cores()) as pool:
         return dict(zip(subs, pool.map(lambda s: grade(*s), subs)))
 
 
-def must_fail(path):
-    """The MUST_FAIL list of a known-bad submission, read without importing it (a patch: its
-    'MUST_FAIL: check ...' line)."""
+def case_value(path, name):
+    """A known-bad case's constant name, read without importing it (a patch: its 'NAME: ...' line, the
+    text after the colon); None when it has none."""
     if path.suffix == ".patch":
-        line = next((ln for ln in path.read_text().splitlines() if ln.startswith("MUST_FAIL:")), None)
-        assert line and line.split()[1:], f"{path.name}: no MUST_FAIL line"
-        return line.split()[1:]
+        line = next((ln for ln in path.read_text().splitlines() if ln.startswith(f"{name}:")), None)
+        return None if line is None else line.split(":", 1)[1].strip()
     for node in ast.parse(path.read_text()).body:
-        if isinstance(node, ast.Assign) and any(getattr(t, "id", "") == "MUST_FAIL" for t in node.targets):
+        if isinstance(node, ast.Assign) and any(getattr(t, "id", "") == name for t in node.targets):
             return ast.literal_eval(node.value)
-    raise AssertionError(f"{path.name}: no MUST_FAIL")
+    return None
 
 
-@pytest.mark.parametrize("lab", LABS)
+def must_fail(path):
+    """The MUST_FAIL list of a known-bad submission (a patch: its 'MUST_FAIL: check ...' line)."""
+    value = case_value(path, "MUST_FAIL")
+    if path.suffix == ".patch":
+        assert value, f"{path.name}: no MUST_FAIL line"
+        return value.split()
+    assert value, f"{path.name}: no MUST_FAIL"
+    return value
+
+
+def missed(path):
+    """The one-line reason a listed miss carries (MISSED), or None for a case its checks must catch."""
+    reason = case_value(path, "MISSED")
+    assert reason is None or (isinstance(reason, str) and reason.strip() and "\n" not in reason), \
+        f"{path.name}: MISSED must be a one-line reason, not {reason!r}"
+    return reason
+
+
+def judge_case(name, must, checks, ref, reason=None):
+    """A known-bad case graded: (failure line or None, listed-miss line or None). must: the checks it
+    names; checks, ref: {check: 'passed'|'failed'} of the case and of the reference; reason: its MISSED.
+    The reference must pass each named check. Without a reason every named check must fail; with one, a
+    named check that ran and passed is the listed miss (one that did not run is no miss: the grading
+    broke), every one failing is 'caught now: drop MISSED'."""
+    bad_ref = [c for c in must if ref.get(c) != "passed"]
+    if bad_ref:
+        return f"the reference fails {', '.join(bad_ref)} too", None
+    passed = [c for c in must if checks.get(c) != "failed"]
+    if reason is None:
+        return (f"{name}: {', '.join(passed)} not caught ({checks})" if passed else None), None
+    if not passed:
+        return f"{name}: caught now: drop MISSED", None
+    unrun = [c for c in passed if c not in checks]
+    if unrun:
+        return f"{name}: {', '.join(unrun)} not graded ({checks})", None
+    return None, f"{name}: {', '.join(passed)} {'passes' if len(passed) == 1 else 'pass'} it (listed miss: {reason})"
+
+
+@pytest.fixture(scope="module")
+def listed_misses():
+    """build/labs/listed_misses.txt, emptied for this run; write(line) adds one."""
+    MISSES.parent.mkdir(parents=True, exist_ok=True)
+    MISSES.write_text("")
+
+    def write(line):
+        with MISSES.open("a") as fh:
+            fh.write(line + "\n")
+    return write
+
+
+@pytest.mark.parametrize("lab", LABS, ids=lambda lab: f"lab{lab}")
 def test_reference_passes(graded, lab):
     code, checks, out = graded[(lab, LABS[lab] / "reference.py")]
     assert code == 0 and checks and all(v == "passed" for v in checks.values()), out[-3000:]
 
 
-@pytest.mark.parametrize("lab", LABS)
+@pytest.mark.parametrize("lab", LABS, ids=lambda lab: f"lab{lab}")
 def test_student_start_fails(graded, lab):
     code, checks, out = graded[(lab, LABS[lab] / "student.py")]
     must = START_FAILS.get(lab, list(checks))
@@ -100,16 +169,18 @@ def test_student_start_fails(graded, lab):
 
 @pytest.mark.parametrize("lab,path", [s for s in submissions() if s[1].parent.parent == CASES],
                          ids=lambda x: x.stem if isinstance(x, Path) else f"lab{x}")
-def test_known_bad_fails_its_check(graded, lab, path):
+def test_known_bad_fails_its_check(graded, listed_misses, lab, path):
     code, checks, out = graded[(lab, path)]
     ref = graded[(lab, LABS[lab] / "reference.py")][1]
-    assert code != 0, out[-3000:]
-    for check in must_fail(path):
-        assert ref.get(check) == "passed", f"the reference fails {check} too"
-        assert checks.get(check) == "failed", f"{path.name}: {check} not caught ({checks})"
+    reason = missed(path)
+    assert reason or code != 0, out[-3000:]
+    bad, miss = judge_case(path.name, must_fail(path), checks, ref, reason)
+    assert bad is None, bad
+    if miss:
+        listed_misses(f"lab{lab} {miss}")
 
 
-@pytest.mark.parametrize("lab", LABS)
+@pytest.mark.parametrize("lab", LABS, ids=lambda lab: f"lab{lab}")
 def test_missing_submission_named(tmp_path, lab):
     proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(LABS[lab] / "checker.py"),
                            "--submission", str(tmp_path / "nothere.py")], cwd=ROOT, capture_output=True, text=True)
@@ -240,3 +311,93 @@ def test_no_fault_switch_in_the_product():
     proc = subprocess.run(["git", "grep", "-n", "-I", "-E", r"\bfault\s*==?|\bFAULTS\b|-rd fault", "--",
                            "layout", "dotank", "labs"], cwd=ROOT, capture_output=True, text=True)
     assert proc.returncode == 1 and proc.stdout == "", proc.stdout
+
+
+# ---- the listed misses (no simulation: judge_case on made-up grades, MISSED read from case files) ---------
+
+REF = {"loop_gain": "passed", "uicm_fit": "passed"}
+
+
+@pytest.mark.parametrize("reason", [None, "gm Rp at f0 is 4.6 % off, inside 40 %"], ids=["checked", "listed"])
+def test_listed_miss_caught_or_not(reason):
+    """A case whose check fails passes, or (MISSED) fails 'caught now: drop MISSED'; a case whose check
+    passes fails naming it, or (MISSED) passes with the listed-miss line naming the check and reason."""
+    caught = {"loop_gain": "failed"}
+    bad, miss = judge_case("rp_at_f0.py", ["loop_gain"], caught, REF, reason)
+    assert miss is None and bad == (None if reason is None else "rp_at_f0.py: caught now: drop MISSED")
+    passed = {"loop_gain": "passed"}
+    bad, miss = judge_case("rp_at_f0.py", ["loop_gain"], passed, REF, reason)
+    if reason is None:
+        assert miss is None and bad.startswith("rp_at_f0.py: loop_gain not caught")
+    else:
+        assert bad is None and miss == f"rp_at_f0.py: loop_gain passes it (listed miss: {reason})"
+
+
+@pytest.mark.parametrize("order", [["loop_gain", "uicm_fit"], ["uicm_fit", "loop_gain"]])
+def test_listed_miss_two_checks_in_either_order(order):
+    """Caught only when every named check fails, whichever is named first; a check not graded at all
+    (missing from the grades) is not caught, and for a listed miss no miss either: the grading broke."""
+    for checks in ({"loop_gain": "failed", "uicm_fit": "passed"}, {"uicm_fit": "failed", "loop_gain": "passed"}):
+        left = [c for c in order if checks.get(c) != "failed"]
+        bad, miss = judge_case("x.py", order, checks, REF, "why")
+        assert bad is None and miss == f"x.py: {left[0]} passes it (listed miss: why)"
+        bad, miss = judge_case("x.py", order, checks, REF)
+        assert miss is None and bad.startswith(f"x.py: {left[0]} not caught")
+    both = {"loop_gain": "passed", "uicm_fit": "passed"}
+    assert judge_case("x.py", order, both, REF, "why") == (None, f"x.py: {', '.join(order)} pass it (listed miss: why)")
+    for reason, line in ((None, "x.py: loop_gain not caught"), ("why", "x.py: loop_gain not graded")):
+        bad, miss = judge_case("x.py", order, {"uicm_fit": "failed"}, REF, reason)
+        assert miss is None and bad.startswith(line)
+    bad, _ = judge_case("x.py", order, {"loop_gain": "failed", "uicm_fit": "failed"}, REF, "why")
+    assert bad == "x.py: caught now: drop MISSED"
+
+
+@pytest.mark.parametrize("reason", [None, "why"], ids=["checked", "listed"])
+def test_listed_miss_reference_must_pass(reason):
+    bad, miss = judge_case("x.py", ["loop_gain"], {"loop_gain": "passed"}, {"loop_gain": "failed"}, reason)
+    assert bad == "the reference fails loop_gain too" and miss is None
+
+
+def test_missed_read_from_a_case_file(tmp_path):
+    """MISSED beside MUST_FAIL (a .py case: a constant; a patch: a line), None without it; a reason on two
+    lines or empty is refused."""
+    case = tmp_path / "case.py"
+    case.write_text('"""Known-bad."""\nMUST_FAIL = ["loop_gain"]\nMISSED = "Rp at f0: 4.6 % off, inside 40 %"\n')
+    assert must_fail(case) == ["loop_gain"] and missed(case) == "Rp at f0: 4.6 % off, inside 40 %"
+    case.write_text('MUST_FAIL = ["loop_gain"]\n')
+    assert missed(case) is None
+    patch = tmp_path / "case.patch"
+    patch.write_text("DELIBERATE TEST BUG: x\nMUST_FAIL: drc lvs\nMISSED: the deck does not see it\n--- a\n")
+    assert must_fail(patch) == ["drc", "lvs"] and missed(patch) == "the deck does not see it"
+    patch.write_text("DELIBERATE TEST BUG: x\nMUST_FAIL: drc\n--- a\n")
+    assert missed(patch) is None
+    for bad in ('MISSED = "a\\nb"\n', 'MISSED = ""\n', 'MISSED = ["a"]\n'):
+        case.write_text('MUST_FAIL = ["loop_gain"]\n' + bad)
+        with pytest.raises(AssertionError, match="one-line reason"):
+            missed(case)
+
+
+def test_every_case_names_its_checks_and_misses_in_one_line():
+    """Every known-bad case in tests/cases/lab1..lab5 has a MUST_FAIL, and a MISSED, where it has one, on one
+    line."""
+    for lab, path in submissions():
+        if path.parent.parent == CASES:
+            assert must_fail(path), path.name
+            missed(path)
+
+
+class Item:
+    """A selected test as labs_read sees it."""
+    def __init__(self, module, lab=None, fixtures=("graded",)):
+        self.module, self.fixturenames = module, list(fixtures)
+        if lab:
+            self.callspec = type("Spec", (), {"params": {"lab": lab}})()
+
+
+def test_grades_only_the_labs_selected():
+    """Lab 1 and Lab 3's tests alone grade Lab 1 and 3; a test reading the grades without a lab grades all;
+    tests that read none, or of another module, grade nothing."""
+    here = sys.modules[__name__]
+    assert labs_read([Item(here, 1), Item(here, 3), Item(here, 3)], here) == {1, 3}
+    assert labs_read([Item(here, 1), Item(here)], here) == set(LABS)
+    assert labs_read([Item(here, 5, ("tmp_path",)), Item(sys, 2)], here) == set()

@@ -21,11 +21,14 @@ CORNERS = ("tt", "slow", "fast")
 ROWS = {r["id"]: r for r in spec.load()["rows"]}
 FIT = 0.10                  # the UICM against the kit: Id and gm/Id, weak to moderate inversion
 IF_RANGE = (0.1, 10.0)      # inversion levels of that range
+N_RANGE = (1.0, 2.0)        # the slope factor of a bulk MOSFET: 1 + C_dep / C_ox, so 1 or more
+N_TOL = 0.10                # n against the kit's extraction (uicm.json: 1.224 to 1.227 over the corners)
 SIGMA_TOL = 0.35            # the submission's mirror sigma against the checker's (40 samples each)
 TAIL_TOL = 0.05             # the kit's tail current against the submission's claim
 MARGIN_TOL = 0.01           # current_margin against the room the submission's own tail current leaves
 GM_TOL = 0.25               # Ic / phi_t against the kit's npn13G2 (reads 14 to 18 % high: emitter resistance)
 LOOP_TOL = 0.40             # predicted gm Rp against the bench's (the bench is net of the core's losses)
+OWN_TOL = 0.01              # loop_gain against gm Rp from the submission's own pair_gm, tail_current, tank.rp_at(f)
 RANGES = dict(iref=(1e-6, 1e-3), w=(0.15e-6, 1e-3), l=(0.13e-6, 10e-6), ng=(1, 400))
 
 
@@ -84,6 +87,15 @@ def uicm_misses(corner, errs, tol=FIT):
     return out
 
 
+def slope_misses(corner, n, kit_n, tol=N_TOL, span=N_RANGE):
+    """The terms on the slope factor itself (the fit sees n only in the product n phi_t, so a wrong phi_t
+    hides in n): n within the physical range span, and within tol of the kit's extraction kit_n (either
+    side). A line for each term missed."""
+    return [past_limit(f"{corner}: slope factor n", n, span[0], "min", limit="the physical range's low end"),
+            past_limit(f"{corner}: slope factor n", n, span[1], "max", limit="the physical range's top"),
+            off(f"{corner}: slope factor n against the kit's extraction (uicm.json)", n, kit_n, rel(n, kit_n), tol)]
+
+
 def tail_current_miss(claim, kit, tol=TAIL_TOL):
     """None when the kit's tail current is within tol of the claim (relative to the claim); else one line."""
     err = rel(kit, claim)
@@ -122,6 +134,13 @@ def loop_gain_misses(pred, bench, row, tol=LOOP_TOL):
     it (either side)."""
     return [past_limit("loop gain of the bench (ac_loop)", bench, row, "min", limit="the loop-gain row"),
             off("loop_gain against the bench's", pred, bench, rel(pred, bench), tol)]
+
+
+def own_loop_miss(pred, own, f, tol=OWN_TOL):
+    """The like-for-like term of loop_gain: within tol (either side) of gm Rp worked out from the
+    submission's own pair_gm at half its own tail_current and the coil's Rp at f (tank.rp_at(f))."""
+    return off(f"loop_gain against your pair_gm(tail_current / 2) times tank.rp_at({f / 1e9:.4f} GHz)", pred, own,
+               rel(pred, own), tol)
 
 
 @pytest.fixture(scope="module")
@@ -167,19 +186,22 @@ def build_block(bias, rundir):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_uicm_fit(sub, rundir, corner):
     """The submission's UICM (its extracted n, V_T0, I_SQ in its own Id and gm/Id) within 10 % of the kit
-    from weak to moderate inversion (i_f 0.1 to 10, by the kit's own gm/Id against its plateau)."""
+    from weak to moderate inversion (i_f 0.1 to 10, by the kit's own gm/Id against its plateau); its n
+    from 1 to 2 and within 10 % of the kit's extraction at the corner (uicm.json)."""
     extract, model_id, model_gm = need(sub, "extract_uicm", "uicm_id", "gm_id")
     p = fields("extract_uicm", call(extract, corner, rundir / "extract" / corner), ("n", "vt0", "i_sq", "phit"),
                "dict(n=, vt0=, i_sq=, phit=)")
     pts = fit_points(ref.gm_id_curve(ref.kit_sweep(corner, rundir / "kit" / corner)))
     if len(pts) < 20:
-        pytest.fail(f"{corner}: only {len(pts)} kit points in the range", pytrace=False)
+        pytest.fail(f"{corner}: only {len(pts)} kit points in the range i_f {IF_RANGE[0]} to {IF_RANGE[1]}, the fit "
+                    f"needs 20", pytrace=False)
     errs = uicm_errors(pts, model_id, model_gm, p, ref.SWEEP["w"], ref.SWEEP["l"])
     err_id, err_gm = (worst({vg: e[t] for vg, e in errs.items()})[1] for t in (0, 1))
-    note(f"uicm {corner}: n {p['n']:.3f}, V_T0 {p['vt0'] * 1e3:.1f} mV, I_SQ {p['i_sq'] * 1e9:.1f} nA; against the "
-         f"kit (i_f {IF_RANGE[0]} to {IF_RANGE[1]}): Id within {100 * abs(err_id):.1f} %, gm/Id within "
-         f"{100 * abs(err_gm):.1f} %")
-    verdict(uicm_misses(corner, errs))
+    kit_n = ref.uicm_at(corner)["n"]
+    note(f"uicm {corner}: n {p['n']:.3f} (kit's extraction {kit_n:.3f}), V_T0 {p['vt0'] * 1e3:.1f} mV, I_SQ "
+         f"{p['i_sq'] * 1e9:.1f} nA; against the kit (i_f {IF_RANGE[0]} to {IF_RANGE[1]}): Id within "
+         f"{100 * abs(err_id):.1f} %, gm/Id within {100 * abs(err_gm):.1f} %")
+    verdict(uicm_misses(corner, errs) + slope_misses(corner, p["n"], kit_n))
 
 
 def test_tail_sizes(bias):
@@ -259,11 +281,15 @@ def test_pair_gm(sub, bias, rundir, corner):
 
 def test_loop_gain(sub, bias, block):
     """loop_gain (gm Rp at the block's resonance, tt) within 40 % of the bench's (ac_loop), which meets
-    the loop-gain row."""
+    the loop-gain row; and within 1 % of gm Rp from the submission's own pair_gm at half its own
+    tail_current with Rp = tank.rp_at(f) at that resonance (like for like: the README's definition)."""
     bias, block = ok(bias), ok(block)
-    loop_gain, = need(sub, "loop_gain")
-    pred = number("loop_gain", call(loop_gain, bias, block["f0"], spec.load()["corners"]["tt"]["temp"]))
+    loop_gain, pair_gm, tail_current = need(sub, "loop_gain", "pair_gm", "tail_current")
+    temp, f = spec.load()["corners"]["tt"]["temp"], block["f0"]
+    pred = number("loop_gain", call(loop_gain, bias, f, temp))
+    ic = number("tail_current", call(tail_current, bias)) / 2
+    own = number("pair_gm", call(pair_gm, ic, temp)) * tank.rp_at(f)
     bench = block["loop"].get("loopgain", math.nan)
-    note(f"loop gain at {block['f0'] / 1e9:.4f} GHz: predicted {pred:.2f}, bench {bench:.2f} "
+    note(f"loop gain at {f / 1e9:.4f} GHz: predicted {pred:.2f}, own gm Rp {own:.2f}, bench {bench:.2f} "
          f"(row: {spec.limit(ROWS['loop_gain'])} or more)")
-    verdict(loop_gain_misses(pred, bench, spec.limit(ROWS["loop_gain"])))
+    verdict(loop_gain_misses(pred, bench, spec.limit(ROWS["loop_gain"])) + [own_loop_miss(pred, own, f)])

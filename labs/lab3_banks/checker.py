@@ -14,7 +14,7 @@ import pytest
 
 from dotank import benches, core, design, gen, spec
 from labs.conftest import (answer, call, finite, greatest, least, listed, need, not_fields, note, off, ok, past_limit,
-                           rel, settle, shown, verdict)
+                           rel, settle, shown, val, verdict)
 from labs.lab3_banks import reference as ref          # the kit data and the band only
 
 LAB = "lab3"
@@ -86,6 +86,42 @@ def coarse_miss(corner, f, bad):
     return (f"{corner}: f does not fall from one coarse code to the next at " + listed(
         f"coarse {c} to {c + 1}, fine {k}: {ghz(f.get((c, k)))} to {ghz(f.get((c + 1, k)))} GHz" for c, k in bad)
             if bad else None)
+
+
+def overlap_rooms(f, codes, nf, band):
+    """{c: room (Hz)} for each coarse code c but the last (f: {(coarse, fine): Hz} at fine counts 0 and nf):
+    code c's fine range f(c, 0) - f(c, nf), less the band, less the step to code c + 1 with the fine bank
+    off, f(c, 0) - f(c + 1, 0). That is f(c + 1, 0) - f(c, nf) - band: the same room as the step with the
+    fine bank on against code c + 1's range. Below 0, the band falls in a gap between the two codes at
+    some shift of f. A NaN or missing f gives NaN."""
+    out = {}
+    for c in codes[:-1]:
+        top, low = f.get((c + 1, 0)), f.get((c, nf))
+        out[c] = top - low - band if finite(top) and finite(low) else math.nan
+    return out
+
+
+def overlap_miss(corner, f, rooms, nf, band):
+    """One line naming the coarse step with the least room (a NaN the least) and how many have none: the
+    step (fine bank off) against that code's fine range less the band, by how much; None when every room
+    is 0 or more."""
+    bad = [c for c, r in rooms.items() if not (finite(r) and r >= 0)]
+    if not bad:
+        return None
+    c = min(bad, key=lambda c: rooms[c] if finite(rooms[c]) else -math.inf)
+    where = (f"{corner}: {len(bad)} of {len(rooms)} coarse steps leave the band no room; the worst, coarse {c} to "
+             f"{c + 1}")
+    if not finite(rooms[c]):
+        return (f"{where}: f not measured (code {c}, fine bank on: {val(f.get((c, nf)), 1e9, 'GHz')}; code {c + 1}, "
+                f"fine bank off: {val(f.get((c + 1, 0)), 1e9, 'GHz')})")
+    top = f.get((c, 0))
+    if not finite(top):             # the room needs not code c's top; the step does
+        return (f"{where}: code {c + 1} (fine bank off) reaches {(rooms[c] + band) / 1e6:.2f} MHz over code {c} "
+                f"(fine bank on), under the band {band / 1e6:g} MHz by {-rooms[c] / 1e6:.2f} MHz (code {c}, fine "
+                f"bank off: {val(top, 1e9, 'GHz')})")
+    step, span = top - f[(c + 1, 0)], top - f[(c, nf)]
+    return (f"{where}: step {step / 1e6:.2f} MHz (fine bank off) over code {c}'s fine range less the band, "
+            f"{span / 1e6:.2f} - {band / 1e6:g} = {(span - band) / 1e6:.2f} MHz, by {-rooms[c] / 1e6:.2f} MHz")
 
 
 def bank_loss_misses(loop, amp, row_loop, row_amp):
@@ -191,7 +227,7 @@ def test_bank_sizes(banks):
     """size_banks gives sizes a designer can draw (the kit's ranges)."""
     b = ok(banks)
     note("banks: " + "; ".join(f"{k}: {v}" for k, v in b.items()))
-    assert valid(b) is None
+    verdict([valid(b)])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -227,6 +263,28 @@ def test_coarse_monotonic(block, corner):
     bad = coarse_rises(f, codes, (0, nf))
     note(f"coarse {corner}: {2 ** sz['coarse']['bits']} codes, {len(bad)} steps up")
     verdict([coarse_miss(corner, f, bad)])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_coarse_overlap(block, corner):
+    """Every coarse step leaves the band room: the step from code c to c + 1 (fine bank off) is at most
+    code c's fine range less the band (the coverage row's width), so the fine ranges of adjacent codes
+    overlap by the band and no shift of f puts the band in a gap between them. f is the AC sweep's times
+    the first guess of the large-signal shift, as coverage takes it."""
+    b = ok(block)
+    sz, tune = b["sz"], b[corner]["tune"]
+    nf = sz["fine"]["units"]
+    codes = range(2 ** sz["coarse"]["bits"])
+    f = {(c, k): tune.get(core.tag((c, k)), (math.nan,))[0] * core.SHIFT_GUESS for c in codes for k in (0, nf)}
+    lo, hi = spec.limit(ROWS["coverage"])
+    band = (hi - lo) * 1e9
+    rooms = overlap_rooms(f, codes, nf, band)
+    steps = [f[(c, k)] - f[(c + 1, k)] for c in codes[:-1] for k in (0, nf)]
+    spans = [f[(c, 0)] - f[(c, nf)] for c in codes]
+    note(f"coarse overlap {corner}: steps up to {greatest(steps) / 1e6:.2f} MHz, fine ranges {least(spans) / 1e6:.2f} "
+         f"to {greatest(spans) / 1e6:.2f} MHz, band {band / 1e6:g} MHz; least room "
+         f"{least(rooms.values()) / 1e6:.2f} MHz")
+    verdict([overlap_miss(corner, f, rooms, nf, band)])
 
 
 def test_bank_loss(slow):

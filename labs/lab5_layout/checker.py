@@ -16,7 +16,7 @@ import math
 import pytest
 
 from dotank import checker, core, design, flow, gen, layoutflow, spec, supplynet
-from labs.conftest import note, ok, settle, verdict
+from labs.conftest import finite, listed, note, ok, settle, shown, verdict
 
 LAB = "lab5"
 CELL = design.CORE["name"]
@@ -61,7 +61,49 @@ def post_miss(row, cells):
     """One line naming the corners a binding row misses at, with the figure there and the row; None when
     it is met at every corner."""
     bad = [f"{c} {shown_post(v)}" for c, v, m in cells if not m]
-    return f"post {row['id']} misses at {', '.join(bad)} (row: {row['brief']})" if bad else None
+    return f"post {row['id']} misses at {', '.join(bad)} (row: {row['spec']})" if bad else None
+
+
+def flat(text):
+    """A text on one line (its whitespace runs one space)."""
+    return " ".join(str(text).split())
+
+
+def drc_miss(d, n=4):
+    """One line: the DRC's count and its first n rules, most violations first, and where its report is;
+    None when the count is 0."""
+    if d.get("count") == 0:
+        return None
+    if not finite(d.get("count")):
+        return f"DRC: no violation count ({shown(d.get('count'))})"
+    rules = sorted((d.get("by_rule") or {}).items(), key=lambda kv: -kv[1])
+    return (f"DRC: {d.get('count')} violations" + (": " + listed((f"{k} {v}" for k, v in rules), n) if rules else "")
+            + (f" (report in {d['rundir']})" if d.get("rundir") else ""))
+
+
+def lvs_miss(v):
+    """One line: LVS's verdict and its notes, and where the kit's report is; None on a match."""
+    if v.get("match"):
+        return None
+    notes = "; ".join(flat(x) for x in v.get("notes") or [])
+    return (f"LVS: {flat(v.get('verdict'))}" + (f"; {notes}" if notes else "")
+            + (f" (the kit's report: {v['rundir']}, open its .lvsdb in KLayout)" if v.get("rundir") else ""))
+
+
+def supply_one_ok(v):
+    """One supply's figures pass flow's rule (flow.supply_ok holds both supplies to the same rule)."""
+    return flow.supply_ok(dict.fromkeys(("VSS", "VDD"), v))
+
+
+def supply_miss(sup):
+    """One line naming each supply that fails the check with its figures (flow.supply_text), and each
+    not measured; None when both pass."""
+    if flow.supply_ok(sup):
+        return None
+    bad = [f"{k}: not measured" for k in ("VDD", "VSS") if k not in sup]
+    bad += [flat(flow.supply_text(k, v)) for k, v in sup.items() if not supply_one_ok(v)]
+    return ("supply nets: " + "; ".join(bad) + " (each supply: 1 metal net, no tie contact or device terminal "
+            "off it, LVS's layout and schematic terminals alike)")
 
 
 # what each sign-off step runs, as its progress line names it
@@ -143,8 +185,10 @@ def signoff(drc, lvs, supply):
 @pytest.fixture(scope="module")
 def post(signoff, reference, gds, rundir, progress):
     def run(s, gds):
-        if s["drc"]["count"] or not s["lvs"]["match"] or not flow.supply_ok(s["supply"]):
-            pytest.fail("post-layout rows not run: the layout fails DRC, LVS or the supply-net check", pytrace=False)
+        failing = [name for name, miss in (("DRC", drc_miss(s["drc"])), ("LVS", lvs_miss(s["lvs"])),
+                                           ("the supply-net check", supply_miss(s["supply"] or {}))) if miss]
+        if failing:
+            pytest.fail(f"post-layout rows not run: the layout fails {' and '.join(failing)}", pytrace=False)
         if reference:
             progress("post-layout rows: the reference's figures")
             return reference["views"]["post"]
@@ -163,7 +207,7 @@ def test_drc(drc):
     d = ok(drc)
     note(f"DRC: {d['count']} violations" + (": " + ", ".join(f"{k} {v}" for k, v in d["by_rule"].items())
                                             if d["count"] else "") + (f" (report in {d['rundir']})" if d.get("rundir") else ""))
-    assert d["count"] == 0
+    verdict([drc_miss(d)])
 
 
 def test_lvs(lvs):
@@ -171,7 +215,7 @@ def test_lvs(lvs):
     v = ok(lvs)
     note(f"LVS: {v['verdict']}" + (f"; {'; '.join(v['notes'])}" if v.get("notes") else "")
          + ("" if v["match"] else f" (the kit's report: {v.get('rundir', '')}, open its .lvsdb in KLayout)"))
-    assert v["match"]
+    verdict([lvs_miss(v)])
 
 
 def test_supply(supply):
@@ -179,7 +223,7 @@ def test_supply(supply):
     them (and, VSS, every substrate tie), with the schematic's device terminals on it."""
     s = ok(supply)
     note("supply nets: " + "; ".join(flow.supply_text(k, v) for k, v in (s or {}).items()))
-    assert flow.supply_ok(s or {})
+    verdict([supply_miss(s or {})])
 
 
 @pytest.mark.parametrize("rid", BINDING)
@@ -189,5 +233,5 @@ def test_post_row(post, rid):
     row = next(r for r in SP["rows"] if r["id"] == rid)
     cells = post_cells(row, views)
     note(f"post {rid}: " + ", ".join(f"{c} {shown_post(v)}{'' if m else ' MISS'}" for c, v, m in cells)
-         + f" (row: {row['brief']})")
+         + f" (row: {row['spec']})")
     verdict([post_miss(row, cells)])
