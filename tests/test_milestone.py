@@ -27,8 +27,8 @@ def test_committed_milestone_matches_the_run(reports):
 
 
 def test_every_row_decided():
-    """Each binding row of the spec stands in both views, confirmed; a row whose post-layout Monte Carlo
-    the spec lists as short (only = "mc") stands open for that reason alone."""
+    """Each binding row of the spec stands in both views, confirmed; a row whose Monte Carlo the spec
+    lists as short in a view (only = "mc") stands open in both (one decision a row) for that reason alone."""
     text = (ROOT / "specs" / "MILESTONE.md").read_text()
     got = rows(text)
     binding = [r for r in spec.load()["rows"] if r["kind"] == "binding"]
@@ -36,8 +36,7 @@ def test_every_row_decided():
     for r in binding:
         for view in ("pre", "post"):
             decision = got[(r["id"], view)][8]
-            short = any(e["row"] == r["id"] and e.get("view") in (None, view) and e.get("only") == "mc"
-                        for e in spec.load()["open"])
+            short = any(e["row"] == r["id"] and e.get("only") == "mc" for e in spec.load()["open"])
             want = "open: the Monte Carlo is short of the row's samples in" if short else "confirmed"
             assert decision.startswith(want) if short else decision == want, (r["id"], view, decision)
     assert any(d[8].startswith("open: the Monte Carlo") for d in got.values())
