@@ -43,11 +43,19 @@ def pytest_sessionstart(session):
     session.config.started = time.time()
 
 
+def pytest_collection_finish(session):
+    """The project's tests ran (not a lab checker grading a submission, which loads this file too)."""
+    here = Path(__file__).parent
+    session.config.project_tests = any(here in Path(item.path).parents for item in session.items)
+
+
 def pytest_terminal_summary(terminalreporter, config):
     """CI prints the open-figures list on every run: the spec's [[open]] entries (rows not yet met or not
     measured), then what the brief asks for that is not built (specs/unbuilt.toml); and the labs' listed
     misses (known-bad submissions that a check does not catch yet)."""
     tr = terminalreporter
+    if not getattr(config, "project_tests", False):
+        return
     tr.write_sep("=", "open-figures list (no release while it holds an entry)")
     entries = spec.load()["open"]
     unbuilt = spec.load_unbuilt()

@@ -74,6 +74,9 @@ These are the constants at the top of `reference.py`.
   samples. That V_G is V_T0. Id there is 3 I_S, and I_SQ = I_S L / W.
 - phi_t is kT/q at the corner's temperature: `phi_t(sim.corner(corner)["temp"])`.
 - Extract at every corner; the three corners run at different temperatures.
+- The fit of Id and gm/Id sees n only in the product n phi_t. A phi_t at the wrong temperature still
+  fits, with a wrong n. So the checker also holds n itself: 1.0 to 2.0, and within 10 % of the committed
+  extraction (`uicm.json`).
 
 **2. The model functions.** `uicm_id` needs i_f from V_P. The relation has no closed form, so invert
 it numerically. The reference bisects on ln i_f. Then Id = I_SQ (W/L) i_f. `gm_id` is the formula
@@ -109,7 +112,8 @@ above.
   with n = 1, so gm = Ic / phi_t, with Ic = I_tail / 2 at rest.
 - The cross-coupled pair shows -2/gm across the tank. It starts when gm ≥ 2/Rp (eq. 2.4). It also
   holds the steady state when gm ≥ 4/Rp (eq. 2.8).
-- `loop_gain` is gm Rp, with Rp = `tank.rp_at(f)`. The spec asks for 2.5 or more at the worst corner.
+- `loop_gain` is gm Rp: your own `pair_gm` at half your own `tail_current`, times Rp = `tank.rp_at(f)`
+  at the frequency you are given. The specification asks for 2.5 or more at the worst corner.
 - The kit's npn13G2 gives less gm than Ic / phi_t because of its emitter and base resistance.
 - The bench's loop gain is lower again: it is net of the core's own losses (bank resistors, switches).
 
@@ -132,7 +136,9 @@ The last line runs a single check.
 
 - Runs go to `build/labs/lab1/<submission name>/`. Your file is not touched.
 - The summary at the end ("submission figures") prints your figures beside the kit's and the limits.
-- With the reference the checker takes about 40 s. The untouched `student.py` fails every check.
+- With the reference the checker took 34 s, by pytest's summary line: `make check-lab LAB=1
+  SUBMISSION=labs/lab1_bias/reference.py` on 8963f4c, pinned to cores 4 to 7 with `taskset -c 4-7`,
+  other jobs running on the machine. The untouched `student.py` fails all 13 checks, in 1 s.
 - Some checks share an input, such as `size_tail`'s sizes or the block built with them. If that input
   fails, every check that needs it fails with the same line, so fix the first one.
 - The checker sizes with the committed tt parameters (`reference.uicm_at("tt")`), not with your
@@ -142,7 +148,7 @@ The last line runs a single check.
 
 | check | holds | tolerance |
 |---|---|---|
-| `uicm_fit[tt/slow/fast]` | Your `extract_uicm`, then your `uicm_id` and `gm_id`, against the kit's sweep over i_f 0.1 to 10. The range is judged by the kit's own gm/Id against its plateau, with at least 20 points. | Id and gm/Id each within 10 % |
+| `uicm_fit[tt/slow/fast]` | Your `extract_uicm`, then your `uicm_id` and `gm_id`, against the kit's sweep over i_f 0.1 to 10. The range is judged by the kit's own gm/Id against its plateau, with at least 20 points. Your n itself against the physical range and against the committed extraction at the corner (`uicm.json`, n 1.224 to 1.227). | Id and gm/Id each within 10 % at every point; n from 1.0 to 2.0, and within 10 % of `uicm.json` |
 | `tail_sizes` | `size_tail` gives drawable sizes: IREF 1 uA to 1 mA, W 0.15 um to 1 mm, L 0.13 to 10 um, 1 to 400 integer fingers, fingers at least 0.15 um wide. | range |
 | `tail_current` | Your `tail_current` against the kit's mirror at tt, tail drain one V_BE under the supply. | 5 % |
 | `mirror_sigma` | Your `mirror_mc` sigma/mean against the checker's 40 samples. | 35 % (a sigma from 40 samples scatters by about 11 %) |
@@ -150,47 +156,50 @@ The last line runs a single check.
 | `amplitude` | dco_core built with your bias, transient at tt. It runs at the coarse code whose fine range centres the band (Lab 2's tank), with the fine bank all on. | amplitude row, 300 mV or more |
 | `core_current` | The same run: VDD pin plus IREF. | 1.5 mA or less |
 | `pair_gm[tt/slow/fast]` | `pair_gm` at half the tail current against the kit's npn13G2, and against 4/Rp with Rp at f0 (eq. 2.8). | 25 %, and ≥ 4/Rp |
-| `loop_gain` | `loop_gain` at the block's resonance against the `ac_loop` bench. The bench must also meet its row. | 40 %, bench ≥ 2.5 |
+| `loop_gain` | `loop_gain` at the block's resonance (tt) against the `ac_loop` bench. The bench must also meet its row. Like for like: `loop_gain` against your own `pair_gm` at half your own `tail_current`, times `tank.rp_at(f)` at that resonance. | 40 % of the bench, bench ≥ 2.5; 1 % of your own gm Rp |
 
 ## Known-bad submissions (tests/cases/lab1/)
 
 CI grades each of these and fails unless the check named in its `MUST_FAIL` fails, while the reference
-passes that same check.
+passes that same check. A case that a check does not catch yet can stay in as a listed miss: it carries
+`MISSED = "reason"` beside `MUST_FAIL`. CI prints it under "listed misses" and does not fail on it; once
+the check catches it, CI fails until `MISSED` is dropped. No Lab 1 case is a listed miss.
 
-- `slope_one.py`: the slope factor forced to 1. The model's weak-inversion gm/Id is then too high by n,
-  and `uicm_fit` fails.
+The outcomes below are from `make check-lab LAB=1 SUBMISSION=tests/cases/lab1/<case>.py` on 8963f4c.
+
+- `slope_one.py`: the slope factor forced to 1. The model's weak-inversion gm/Id is then too high by n:
+  at worst +25 to +27 % over the corners. Id is off by up to 61 %, and n is 18 % under the committed
+  extraction. `uicm_fit` fails at every corner.
+- `phit_300k.py`: the extraction takes phi_t at 300 K at every corner. Id and gm/Id still fit the kit
+  as well as the reference's do (at worst 4.2 % and 2.0 %), because the fit sees only n phi_t. n comes
+  out 1.625 at slow (125 C), 33 % over the committed 1.224, and 0.951 at fast (-40 C), under 1.
+  `uicm_fit` fails at slow and fast; tt passes.
 - `tail_half_width.py`: the tail has half its fingers. The tail current halves, and the block fails
   `amplitude`. The sizes stay drawable and the current row gets easier; only the block's own
   transient shows the error.
-- `iref_amps.py`: IREF written as 50 (meant as uA, read as A). `tail_sizes` fails, and so does every
-  check that needs the sizes.
+- `iref_amps.py`: IREF written as 50 (meant as uA, read as A). `tail_sizes` fails ("iref 50 A outside
+  1e-06..0.001 A"), and so does every check that needs the sizes: 10 fail, the three `uicm_fit` pass.
 - `tail_current_text.py`: `tail_current` gives its answer as text ('1.2 mA'). `tail_current` fails in one
-  line naming the function and what it returned.
+  line naming the function and what it returned. `current_row` and `loop_gain` call it too, and fail
+  with the same line.
+- `rp_at_f0.py`: `loop_gain` takes the coil's Rp at f0 (`tank.rp()`), not at the frequency it is given.
+  At the block's 1.7890 GHz it predicts 12.80 against 12.24 from its own `pair_gm` and `tank.rp_at(f)`:
+  +4.64 %, past the 1 %. Against the bench's 9.30 it is well inside the 40 %, so only the like-for-like
+  term catches it.
 
 ## Reference figures
 
-These come from running the checker on `reference.py`. Run it yourself to see them again.
+Figures: `make check-lab LAB=1 SUBMISSION=labs/lab1_bias/reference.py` on 8963f4c (its summary,
+"submission figures"). Run it yourself to see them again.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | n | 1.227 | 1.224 | 1.224 |
+| n, the committed extraction (`uicm.json`) | 1.227 | 1.224 | 1.224 |
 | V_T0 (mV) | 256.7 | 226.8 | 254.3 |
 | I_SQ (nA) | 196.2 | 185.3 | 181.9 |
 | UICM against the kit, Id / gm/Id (%) | 3.4 / 1.5 | 4.2 / 2.0 | 1.0 / 1.1 |
 | pair gm, Ic/phi_t against kit (mS) | 23.20 / 19.87 | 17.49 / 14.86 | 29.86 / 26.28 |
-
-**Sizes.** Mirror 4 um / 1 um, one finger, at i_f 63.7 after rounding. Tail 24 of the same fingers
-(96 um).
-
-**V_DSsat against the tail's V_DS** (from `reference.vdsat` and `reference.tail_vds`):
-
-| corner | V_DSsat (V) | V_DS (V) |
-|---|---|---|
-| tt | 0.286 | 0.399 |
-| slow | 0.387 | 0.484 |
-| fast | 0.228 | 0.344 |
-
-**Gate charge time** (`bias_settle`): 10.5 ns at tt.
 
 **Tail current at tt.** Claimed 1.2000 mA, kit 1.1628 mA.
 
@@ -199,10 +208,40 @@ current (16.3 % under the row). `current_margin` on the claimed 1.2 mA gives 13.
 
 **The block at code (15, 63), tt:**
 
-- amplitude 371.0 mV;
-- core current 1.2442 mA;
+- amplitude 370.5 mV;
+- core current 1.2541 mA;
 - 4/Rp = 7.25 mS;
-- loop gain at 1.7890 GHz: 12.24 predicted, 9.30 from the bench.
+- loop gain at 1.7890 GHz: 12.24 predicted, 12.24 from the reference's own `pair_gm` and `rp_at`,
+  9.30 from the bench.
+
+The checker does not print the figures below. They come from the reference's own functions, run on
+8963f4c with this command (the V_DS runs a small ngspice deck per corner):
+
+```sh
+.venv/bin/python -c "
+from labs.lab1_bias import reference as r
+b = r.BIAS
+print(b['mirror'], b['tail'], round(b['i_f'], 1))
+for c in ('tt', 'slow', 'fast'):
+    p = r.uicm_at(c)
+    i_f = b['iref'] / (p['i_sq'] * b['mirror']['w'] / b['mirror']['l'])
+    print(c, round(r.vdsat(i_f, p), 3), round(r.tail_vds(b, c, 'build/mine/vds/' + c), 3))
+print(r.bias_settle(b, r.uicm_at('tt'), r.cox('tt')), [r.amplitude(b, f) for f in (1.80e9, 1.86e9)])"
+```
+
+**Sizes.** Mirror 4 um / 1 um, one finger, at i_f 63.7 after rounding. Tail 24 of the same fingers
+(96 um).
+
+**V_DSsat against the tail's V_DS** (`reference.vdsat` at each corner's own i_f, and
+`reference.tail_vds`):
+
+| corner | V_DSsat (V) | V_DS (V) |
+|---|---|---|
+| tt | 0.286 | 0.399 |
+| slow | 0.387 | 0.484 |
+| fast | 0.228 | 0.344 |
+
+**Gate charge time** (`bias_settle`): 10.5 ns at tt.
 
 **Hand amplitude** `(2/pi) I Rp` at 1.2 mA: 408 to 436 mV over 1.80 to 1.86 GHz. The transient reads
 lower for two reasons: the kit's tail current is lower, and the banks add their loss.

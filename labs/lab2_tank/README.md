@@ -44,7 +44,7 @@ To get a corner's `caps` for your own tests:
 
 The amplitude is current-limited: (2/pi) I Rp (Lab 1, step 6), with Rp = Q omega L. At a given Q,
 Rp therefore scales with L. With the 1.2 mA tail that Lab 1 sizes, `rp_at` and
-`lab1.reference.amplitude` give:
+`lab1.reference.amplitude` give (run on 8963f4c: the command under "Reference figures"):
 
 | L | Rp over 1.80 to 1.86 GHz (ohm) | amplitude (mV) |
 |---|---|---|
@@ -159,6 +159,9 @@ The second line runs a single check.
   therefore usually fails `rp` too, so fix `coil_model` first.
 - `tank_resonance` runs the tuning sweep of the reference dco_core with the stated coil at three
   corners.
+- With the reference the checker took 4 s, 5 passed, by pytest's summary line: `make check-lab LAB=2
+  SUBMISSION=labs/lab2_tank/reference.py` on 8963f4c, pinned to cores 4 to 7 with `taskset -c 4-7`,
+  other jobs running on the machine. The untouched `student.py` fails all 5, in 4 s.
 
 ## The checks (checker.py)
 
@@ -171,18 +174,41 @@ The second line runs a single check.
 ## Known-bad submissions (tests/cases/lab2/)
 
 CI grades each of these and fails unless the check named in its `MUST_FAIL` fails, while the reference
-passes that same check.
+passes that same check. A case that a check does not catch yet can stay in as a listed miss: it carries
+`MISSED = "reason"` beside `MUST_FAIL`. CI prints it under "listed misses" and does not fail on it; once
+the check catches it, CI fails until `MISSED` is dropped. No Lab 2 case is a listed miss.
 
-- `rp_with_f.py`: Rp = Q f L, with f in place of omega. It is 2 pi low, and `rp` fails.
+The outcomes below are from `make check-lab LAB=2 SUBMISSION=tests/cases/lab2/<case>.py` on 8963f4c.
+
+- `rp_with_f.py`: Rp = Q f L, with f in place of omega. It is 2 pi low (87.84 ohm against the model's
+  555.7 ohm, -84.19 %), and `rp` fails.
 - `q_at_band_edge.py`: the series loss worked out from Q at 1.80 GHz, not at f0. RS is then too small,
-  and the model's Rp at f0 is 2.3 % high, so `coil_model` fails (and `rp` with it).
-- `csub_left_out.py`: C_sub/2 left out of the tank. It is 1.1 % (top of the word) to 1.6 % (bottom)
-  of the tank at tt, so `tank_resonance` fails.
+  and the model's Rp at f0 is 564.9 ohm, 2.35 % over Q omega0 L, so `coil_model` fails. `rp` fails with
+  it (2.27 to 2.32 % off the model).
+- `csub_left_out.py`: C_sub/2 (25 fF) left out of the tank. That is 1.1 % (top of the word) to 1.6 %
+  (bottom) of the tank at tt: `tank_c` reads 1.45 to 1.87 % under the AC sweep at tt, and 1.24 to
+  2.16 % under it over the three corners. `tank_resonance` fails at every corner.
 
 ## Reference figures
 
-These come from `reference.py`, and from the checker's `measure` on the reference model. Run them
-yourself to check.
+Figures: `make check-lab LAB=2 SUBMISSION=labs/lab2_tank/reference.py` on 8963f4c (its summary,
+"submission figures": the model as measured, `rp`, and `tank_c` against the AC sweep). The rest come
+from the reference's own functions, run on 8963f4c with this command (`corner_caps` runs a small
+ngspice deck per corner):
+
+```sh
+.venv/bin/python -c "
+from labs.lab2_tank import reference as t
+from labs.lab1_bias import reference as b
+from dotank.design import CORE as sz
+c3 = dict(t.COIL, L_diff=3e-9)
+print(t.coil_pi(), t.rp(), [t.rp_at(f) for f in (1.80e9, 1.86e9)], t.c_at(1.83e9))
+print([t.rp_at(f, c3) for f in (1.80e9, 1.86e9)], [b.amplitude(b.BIAS, f, c) for c in (c3, t.COIL) for f in (1.80e9, 1.86e9)])
+print([t.cmim(sz['cfix'])] + [t.cmim(sz[k]['cap']) for k in ('coarse', 'fine')])
+caps = {c: t.corner_caps(c, sz, 'build/mine/caps/' + c) for c in ('tt', 'slow', 'fast')}
+print(caps)
+print([(t.bit_c(sz[k], 1, True), t.bit_c(sz[k], 1, False, 1.0, caps['tt']['coff'][k])) for k in ('coarse', 'fine')])"
+```
 
 **Coil model.**
 

@@ -16,7 +16,8 @@ are Lab 2's (`labs.lab2_tank.reference`: `cmim`, `rhigh`, `node_cap`, `bit_c`, `
 Sections of Moreira 2021, "Low Power Digitally Controlled Oscillator for IoT Applications" (M.Sc. thesis, UFRGS): 2.3
 (Figure 2.7, the binary switchable cell, used in two states only), 2.4 (eq. 2.2, 2.3, the coil's
 parallel loss, which the banks add to), 4.6 (the capacitor bank: wiring parasitics, number of bits).
-The thesis' cells are MOS varactors; ours are cap_cmim with an sg13_lv_nmos switch, as the brief asks.
+The thesis' cells are MOS varactors; ours are cap_cmim with an sg13_lv_nmos switch, as the specification
+asks.
 
 ## The unit cell
 
@@ -90,7 +91,9 @@ the step grows as f^3 over the word. Give it at the band's two edges, 1.80 and 1
 
 Check by hand: at tt, `tank.step` gives a coarse LSB of 7.1 to 10.8 MHz over the word, and the fine
 range over the word is 75 to 113 MHz (90 MHz at code 16). The fine range less the 60 MHz band is well over one LSB,
-so wherever the band falls, some coarse code's fine range covers it.
+so wherever the band falls, some coarse code's fine range covers it. The checker holds the same rule on the
+sweep at every corner (`coarse_overlap`): each coarse step, fine bank off, must be no wider than the code's
+fine range less the band.
 
 ## The choices
 
@@ -142,8 +145,10 @@ make check-lab LAB=3 SUBMISSION=labs/lab3_banks/student.py
 ```
 
 - Runs go to `build/labs/lab3/<submission name>/`; your file is not touched. The second line runs one
-  check. With the reference the checker took 49 s (12 passed); the untouched `student.py` fails all
-  (every check needs your sizes, so a failing `size_banks` fails them all with the same line).
+  check. With the reference the checker took 68 s, 15 passed, by pytest's summary line: `make check-lab
+  LAB=3 SUBMISSION=labs/lab3_banks/reference.py` on 8963f4c, pinned to cores 4 to 7 with
+  `taskset -c 4-7`, other jobs running on the machine. The untouched `student.py` fails all 15, in 1 s:
+  every check needs your sizes, so a failing `size_banks` fails them all with the same line.
 - It builds dco_core from your `size_banks` on the committed kit data, with the reference's pair, bias
   and fixed caps and the stated coil. The AC tuning sweep runs at tt, slow and fast: every coarse code
   with the fine bank all off and all on, the pick of the coarse code (as the block's benches pick it),
@@ -153,37 +158,55 @@ make check-lab LAB=3 SUBMISSION=labs/lab3_banks/student.py
 
 | check | holds | tolerance |
 |---|---|---|
-| `bank_sizes` | Sizes in the kit's ranges: cap 1 to 30 um, switch W 0.15 to 100 um and L 0.13 to 10 um, rhigh W 0.4 to 10 um and L 1 to 500 um, at least 1 finger, 1 to 8 coarse bits, 1 to 255 fine units. | range |
+| `bank_sizes` | Sizes in the kit's ranges: cap 1 to 30 um, switch W 0.15 to 100 um and L 0.13 to 10 um, rhigh W 0.4 to 10 um and L 1 to 500 um, at least 1 finger, 1 to 8 coarse bits, 1 to 255 fine units. It fails in one line naming the first size out of range. | range |
 | `coverage[tt/slow/fast]` | At the picked coarse code, the fine range (AC, times the first guess of the large-signal shift, 1.004) covers the band. | 1.80 to 1.86 GHz |
 | `fine_steps[tt/slow/fast]` | The word's 63 steps (`F[62:0]`) are all there, each > 0 and within the row. | 63 steps, each ≤ 2 MHz |
 | `coarse_monotonic[tt/slow/fast]` | Every coarse code lowers f below the one before, fine bank off and on. | no step up |
+| `coarse_overlap[tt/slow/fast]` | Room between adjacent coarse codes for the band: for each code c, f(c + 1, 0) - f(c, nf) - 60 MHz (nf: your fine unit count), which is code c's fine range less the band less the step to c + 1 (fine bank off). f is the AC sweep's times 1.004, as `coverage` takes it. Below 0 the band falls in a gap between two codes at some shift of f. It fails in one line naming the worst step. | room ≥ 0 at every step |
 | `bank_loss` | Slow corner, its coarse code, fine bank all on (the lowest f, the most bank loss): loop gain (`ac_loop`) and amplitude (50 ns start-up transient). | ≥ 2.5; ≥ 300 mV |
 | `step_estimate` | Your `hand_figures` fine step at 1.80 and 1.86 GHz (tt) against the tt sweep's step nearest each edge (an edge without a step misses). It also prints your unit figures (each must be a number). | 10 % |
 
 ## Known-bad submissions (tests/cases/lab3/)
 
-Each must fail the check named in its `MUST_FAIL` while the reference passes it.
+CI grades each of these and fails unless the check named in its `MUST_FAIL` fails, while the reference
+passes that same check. A case that a check does not catch yet can stay in as a listed miss: it carries
+`MISSED = "reason"` beside `MUST_FAIL`. CI prints it under "listed misses" and does not fail on it; once
+the check catches it, CI fails until `MISSED` is dropped. No Lab 3 case is a listed miss.
+
+The outcomes below are from `make check-lab LAB=3 SUBMISSION=tests/cases/lab3/<case>.py` on 8963f4c.
 
 - `msb_half.py`: the MSB at 8 unit cells, not 16 (`weights` [1, 2, 4, 8, 8]). Code 16 then has fewer
-  units on than code 15, so f rises there: `coarse_monotonic` fails. The whole word now holds 23 units,
-  not 31, so it also fails `coverage` at fast.
+  units on than code 15, so f rises there: `coarse_monotonic` fails at every corner. The whole word now
+  holds 23 units, not 31, so it also fails `coverage` at fast. `coarse_overlap` passes: a step that
+  raises f leaves the band room, and only `coarse_monotonic` sees it.
+- `msb_32_units.py`: the MSB at 32 unit cells, not 16 (`weights` [1, 2, 4, 8, 32]). f still falls with
+  every code, so `coarse_monotonic` passes. But the step from code 15 to 16 is 17 units: 125.6 MHz at tt,
+  against code 15's fine range less the band, 87.0 - 60 = 27.0 MHz. `coarse_overlap` fails at every
+  corner, by 96.1 (slow) to 101.3 MHz (fast). The 16 extra units also lower f over the top half of the
+  word, where the fine range shrinks to 61 MHz: each step from code 24 on to 31 (from 23 at slow)
+  misses too, by 0.3 to 4.5 MHz. That is 8 of the 31 steps at tt and fast, 9 at slow. At fast the band
+  falls in the gap: the picked code 16 reaches only 1.8148 GHz, and `coverage` fails there as well.
 - `fine_switch_tenth.py`: the fine switch at about a tenth of its width (0.15 um, the narrowest the
   kit draws). R_on is about nine times higher and the fine unit's Q on falls from 30 to 3 (tt, by hand;
-  every unit on then costs 58 % of the coil's conductance). `bank_loss` fails: the amplitude at slow
-  (code (8, 63)) is 248.2 mV; the loop gain, 6.12, still meets its row.
-- `fine_unit_missing.py`: 62 fine units. The word has 63 counts, so `fine_steps` fails (62 steps).
+  every unit on then costs 58 % of the coil's conductance; the checker prints these). `bank_loss` fails:
+  the amplitude at slow (code (8, 63)) is 248.2 mV; the loop gain, 6.12, still meets its row.
+- `fine_unit_missing.py`: 62 fine units. The word has 63 counts, so `fine_steps` fails at every corner
+  (62 steps).
 - `fine_unit_double.py`: the fine cap at twice the area. dC is more than doubled, because the node
-  capacitance does not grow with it: the steps reach about 4.7 MHz and `fine_steps` fails.
+  capacitance does not grow with it: every step is over the row, up to 4.69 MHz at slow, and
+  `fine_steps` fails at every corner. The bigger on cap also costs loss (the fine bank's share on,
+  28 % by hand): `bank_loss` fails too, 248.0 mV at slow (code (0, 63)).
 
 ## Reference figures
 
-These come from running the checker on `reference.py` (and `hand_figures`). Run them yourself to check.
+Figures: `make check-lab LAB=3 SUBMISSION=labs/lab3_banks/reference.py` on 8963f4c (its summary,
+"submission figures", which prints `hand_figures` too). Run it yourself to check.
 
 **Sizes.** Coarse unit: cmim 5.2 um (41.4 fF), switch 12 um / 0.13 um in 4 fingers, rhigh 0.5 um ×
 56 um. Fine unit: cmim 2.65 um (11.0 fF), switch 1.3 um / 0.13 um, rhigh 0.5 um × 170 um.
 
-**Kit data** (kit.json): off C at tt coarse 8.15 fF, fine 1.32 fF; R_on coarse / fine 53.5 / 526 ohm
-at tt, 68.1 / 672 at slow, 47.8 / 467 at fast.
+**Kit data** (kit.json, as committed on 8963f4c): off C at tt coarse 8.15 fF, fine 1.32 fF; R_on
+coarse / fine 53.5 / 526 ohm at tt, 68.1 / 672 at slow, 47.8 / 467 at fast.
 
 **Units at tt** (`hand_figures`):
 
@@ -200,5 +223,37 @@ at tt, 68.1 / 672 at slow, 47.8 / 467 at fast.
 | slow | 7 | 1.7795 to 1.8816 | 1.489 to 1.751 | 0 |
 | fast | 29 | 1.7928 to 1.8706 | 1.156 to 1.308 | 0 |
 
+**Room between coarse codes** (`coarse_overlap`; AC times 1.004, band 60 MHz):
+
+| corner | largest coarse step (MHz) | fine ranges over the word (MHz) | least room (MHz) |
+|---|---|---|---|
+| tt | 10.77 | 75.71 to 113.40 | 9.44 |
+| slow | 10.58 | 75.05 to 113.19 | 8.98 |
+| fast | 10.90 | 76.02 to 112.68 | 9.57 |
+
 - Slow, code (7, 63): loop gain 6.83, amplitude 345.0 mV.
 - Fine step, hand / sweep: 1.354 / 1.368 MHz at 1.80 GHz, 1.495 / 1.508 MHz at 1.86 GHz.
+
+The checker does not print the hand figures in "Method", "The choices" and "Bias resistors": the
+coarse LSB and the fine range over the word, the word's span, the node capacitances and rhigh values,
+the resistors' conductance, and the sizing at the next grid point. They come from the reference's
+functions on the committed kit.json, run on 8963f4c with this command:
+
+```sh
+.venv/bin/python -c "
+import copy, math
+from dotank import design
+from labs.lab2_tank import reference as t
+from labs.lab3_banks import reference as r
+kit, f = r.kit_data(), 1.01 * 1.86e9
+b = r.size_banks(kit, dict(copy.deepcopy(design.CORE), coarse=None, fine=None))
+sz, tt = dict(copy.deepcopy(design.CORE), **b), kit['tt']
+print([t.step(sz, (c, 0), 'coarse', tt) for c in (0, 31)], [t.f_of(t.tank_c(sz, (c, 0), tt)) - t.f_of(t.tank_c(sz, (c, 63), tt)) for c in (0, 16, 31)])
+print(t.f_of(t.tank_c(sz, (31, 63), tt)), t.f_of(t.tank_c(sz, (0, 0), tt)))
+print([(t.node_cap(b[k], 1, r.coff(k, b[k], tt)), r.coff(k, b[k], tt), t.rhigh(b[k]['rb'])) for k in ('coarse', 'fine')])
+print(sum(n / (2 * t.rhigh(b[k]['rb'])) for k, n in (('coarse', 31), ('fine', 63))), 1 / t.rp())
+print([f / 2 * r.dc_unit('fine', r.unit('fine', w), kit['slow']) / t.c_at(f) for w in (2.65e-6, 2.70e-6)])
+print([tt['ron'][k] * r.KIT_W[k] * n * (math.pi * 1.83e9 * t.cmim(b[k]['cap'])) ** 2 * t.rp() / r.LOSS[k] for k, n in (('fine', 63), ('coarse', 31))])
+print([t.f_of(t.tank_c(dict(sz, coarse=dict(sz['coarse'], cap=dict(w=w, l=w))), (31, 63), kit['fast'])) for w in (5.1e-6, 5.2e-6)])
+print(r.hand_figures(b, kit, sz, 'tt'))"
+```

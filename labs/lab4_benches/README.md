@@ -80,8 +80,8 @@ the curvature of f(VDD) to first order. A difference from the nominal supply spa
 so dividing it by the full 10 % halves the figure. Only the supply moves: the gate drive of the banks
 (1.2 V) and IREF stay.
 
-**3. Tuning sweep (`tune_ac.cir`).** This bench is small-signal and cheap (three codes ran in 0.35 s
-here), so the flow sweeps every code of the word with it:
+**3. Tuning sweep (`tune_ac.cir`).** This bench is small-signal and cheap (three codes ran in 0.57 s in
+the empty-cache run under "Running the checker"), so the flow sweeps every code of the word with it:
 
 - An AC current of 1 A flows into P and out of N (`iac n p dc 0 ac 1`), so the tank's differential
   admittance is Y = 1/(v(p)-v(n)). At resonance Im Y = 0.
@@ -119,10 +119,11 @@ make check-lab LAB=4 SUBMISSION=labs/lab4_benches/student.py
 - Runs go to `build/labs/lab4/<submission name>/submission/` (yours) and `.../reference/`. Your file is
   not touched.
 - The summary ("submission figures") prints each of your figures beside the reference bench's.
-- With the reference, the checker took 48 to 83 s on an empty cache (on a shared machine: three
-  transients of 22 to 26 s each when it was quiet, run one after another, and three AC runs), and
-  1.0 s once they were cached. A transient of yours
-  that differs from the reference's costs one more run.
+- With the reference, the checker took 92 s on an empty cache, by pytest's summary line: a fresh clone
+  of 8963f4c, `pytest` as in the second line above with `--submission labs/lab4_benches/reference.py`,
+  pinned to cores 4 to 7 with `taskset -c 4-7`, other jobs running on the machine. That is three
+  transients of 27, 29 and 33 s, run one after another, and three AC runs of under 0.6 s each. The same
+  command again took 1.1 s, with every run cached. A transient of yours that differs from the reference's costs one more run.
 - The untouched `student.py` fails every check, without a run.
 
 ## The checks (checker.py)
@@ -142,7 +143,13 @@ Each check runs your function on its harness and the reference's on the same blo
 ## Known-bad submissions (tests/cases/lab4/)
 
 CI grades each of these and fails unless the check named in its `MUST_FAIL` fails, while the reference
-passes that same check. Each imports the reference and changes one thing.
+passes that same check. A case that a check does not catch yet can stay in as a listed miss: it carries
+`MISSED = "reason"` beside `MUST_FAIL`. CI prints it under "listed misses" and does not fail on it; once
+the check catches it, CI fails until `MISSED` is dropped. No Lab 4 case is a listed miss. Each case
+imports the reference and changes one thing.
+
+Figures: `make check-lab LAB=4 SUBMISSION=tests/cases/lab4/<case>.py` on 8963f4c, each case's figure
+against the reference bench's, as its failure line gives them.
 
 | case | the change | figure (reference) | fails |
 |---|---|---|---|
@@ -153,12 +160,15 @@ passes that same check. Each imports the reference and changes one thing.
 | `loop_f_for_omega.py` | Rp = Q f L | 1.610 (10.41) | `loop_gain` |
 | `pushing_one_supply.py` | (f(VDD + 5 %) - f(VDD)) over the full 10 % step | -0.200 MHz/V (-0.575) | `pushing` |
 
-Read at the centre tap with the sign right (`let icore = ivdd`), the current is 1.211 mA, -3.97 %.
-The 1 % check fails that too (tried once, not a CI case).
+Read at the centre tap with the sign right (`let icore = ivdd`), the current would be 1.211 mA (the
+case's figure with its sign turned), -3.97 %. The 1 % check fails that too. It is not a CI case.
 
 ## Reference figures
 
-These come from the checker on `reference.py`: tt, code (15, 0), the harness's 50 ns transient.
+Figures: `make check-lab LAB=4 SUBMISSION=labs/lab4_benches/reference.py` on 8963f4c (its summary,
+"submission figures"): tt, code (15, 0), the harness's 50 ns transient. The loop's gm and the figures at
+the two supplies are from the same run's `measures.json` under
+`build/labs/lab4/reference/reference/` (`loop/`, `push_lo/`, `push_hi/`); Rp is Lab 2's `rp_at` at f0.
 
 | figure | value |
 |---|---|
@@ -172,7 +182,18 @@ These come from the checker on `reference.py`: tt, code (15, 0), the harness's 5
 
 Over the ±5 % supply, the amplitude moves from 425.5 to 438.1 mV and the core current from 1.2413 to
 1.2780 mA (the mirror holds the tail current to 3 %), and the frequency by 69 kHz. The pushing is small,
-so its figure depends on where the window sits:
+so its figure depends on where the window sits. The table below comes from the reference's `TRAN` on
+the harness at VDD and at VDD -+ 5 %, with the window and the step overridden, run on 8963f4c:
+
+```sh
+.venv/bin/python -c "
+from labs.lab4_benches import reference as ref
+from labs.lab4_benches.harness import Harness
+h = Harness('build/mine/windows')
+for name, o in (('checker', {}), ('flow', dict(TSTOP=80e-9, TWIN=50e-9)), ('step', dict(TMAX='1p'))):
+    m = {k: h.run(ref.TRAN, f'{name}{k}', VDD=h.vdd * (1 + k * 0.05), **o) for k in (0, -1, 1)}
+    print(name, m[0]['freq'], m[0]['amp'], m[0]['t90'], m[0]['icore'], (m[1]['freq'] - m[-1]['freq']) / (0.1 * h.vdd) / 1e6)"
+```
 
 | transient (length, window from) | frequency | amplitude | start-up | core current | pushing |
 |---|---|---|---|---|---|

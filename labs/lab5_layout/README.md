@@ -92,7 +92,8 @@ You may draw it otherwise (widths, routes); the checker then runs every step on 
   Metal5 on either side, is a P-to-switch-node cap that the cap_cmim model does not hold. The buses are
   therefore two bands: the coarse row is 5.2 um, the fine row 2.65 um. A wider bus means less R and more C
   (thesis 4.6). The wiring still adds about 120 fF to each of P and N: hence 19.75 um fixed caps, not 20 um
-  (project README, hand item 4).
+  (project README, hand item 4). The reference's Lab 5 run on 8963f4c extracted 120.08 fF on P and
+  121.00 fF on N (`pex/pex.out` in its run folder).
 - **Unit tiles.** One tile per unit, 7.0 um (coarse) or 4.4 um (fine) wide. cp sits under the P bus and cn
   under the N bus. The switch sits on the axis under the two Metal5 bottom plates: the drain is stacked
   straight up into cp's plate and the source goes down into cn's. rp and rn run straight out to a VSS bus
@@ -107,10 +108,10 @@ You may draw it otherwise (widths, routes); the checker then runs every step on 
   and the bottom VSS bus, to its pin on the bottom edge. A Metal2 bar joins the tiles of a coarse bit.
 - **Antenna diodes.** Each fine gate stack has a dantenna (0.78 um x 0.78 um) under it. A fine switch's
   gate (1.3 um x 0.13 um) is too small for its gate line's metal under Ant.b (ratio 200 without a diode).
-  The reference drew 63 violations at each of Metal3 to TopMetal2 until the diodes came. With a diode the
-  limit is Ant.e (20000). The coarse gates are 12 um wide and need none. The diode is in the schematic
-  too, so LVS matches it. The reference adds Metal1 over the diode's contacts, which the PCell's own
-  Metal1 misses (M1.c1).
+  Before the diodes, the reference drew 63 violations at each of Metal3 to TopMetal2 (measured on an
+  earlier commit; not rerun). With a diode the limit is Ant.e (20000). The coarse gates are 12 um wide
+  and need none. The diode is in the schematic too, so LVS matches it. The reference adds Metal1 over
+  the diode's contacts, which the PCell's own Metal1 misses (M1.c1).
 - **Substrate ties.** LU.b wants every n-diffusion within 20 um of a tie. A VSS tie line (Metal1 over
   substrate ties, at most 12 um apart: `TIE_EVERY`) runs beside each bus, within that distance of every
   switch. The bias has plain ties at both ends of its VSS bus, plus the ptap1 of the schematic. The other
@@ -134,16 +135,18 @@ make check-lab LAB=5 SUBMISSION=labs/lab5_layout/student.py
 
 - `make check-lab LAB=5` first sets up both venvs (`make venv`): `.venv` (Python 3.11, the checker) and
   `.venv-pex` (Python 3.12, klayout-pex: the extraction runs there). On a fresh clone `.venv-pex` took
-  about half a minute to make. Run pytest by hand only once `make venv` has made both: without
-  `.venv-pex` every post row fails with one line, ``extraction: no venv <clone>/.venv-pex (klayout-pex,
-  Python 3.12): make it with `make venv` ``.
+  about half a minute to make (measured on an earlier commit; not rerun). Run pytest by hand only once
+  `make venv` has made both: without `.venv-pex` every post row fails with one line,
+  ``extraction: no venv <clone>/.venv-pex (klayout-pex, Python 3.12): make it with `make venv` ``.
 - Each step prints one line as it starts, live, while pytest holds the checks' own output:
   `[lab5 mm:ss] what runs` (layout, DRC, LVS, supply nets, extraction, then each bench step on the
   extracted netlist). Then the checks' verdicts, each failure in one line, and the submission's figures
   (DRC counts per rule, the LVS verdict, the supply nets, each post row at each corner).
-- On 6 cores (`taskset -c 2-7`), the reference graded in full on a fresh clone (no `build/ref`) took
-  11:19 in the checker: layout 2 s, DRC 30 s, LVS 6 s, supply nets 4 s, extraction 4:36, the benches
-  at tt, slow and fast 6:00.
+- With the reference, graded in full, the checker took 8:11 by pytest's summary line: `make check-lab
+  LAB=5 SUBMISSION=labs/lab5_layout/reference.py` on 8963f4c, pinned to 4 cores with `taskset -c 4-7`,
+  other jobs running on the machine. `build/ref` held no `report.json`, so every step ran. By the
+  progress lines: layout 3 s, DRC 26 s, LVS 6 s, supply nets 1 s, extraction 3:12, the benches at tt,
+  slow and fast 4:23. The untouched `student.py` took 35 s: its post rows do not run.
 - A script that raises, or runs but writes no GDS, fails every check that needs the layout with one
   line holding the script's own error, for example `layout: the script mine.py raised NameError: name
   'wire_bank' is not defined (/path/to/mine.py:57)` or `layout: the script mine.py wrote no GDS (its
@@ -154,8 +157,9 @@ make check-lab LAB=5 SUBMISSION=labs/lab5_layout/student.py
 - If your GDS is identical to the reference's, the checker takes the reference's DRC, LVS, supply and post
   results from `build/ref` instead of running them again: identical by KLayout's `LayoutDiff` against
   `build/ref/layout/dco_core.gds`, with `build/ref/report.json` there (from `make all` or `make test`).
-- The post rows run only once DRC, LVS and the supply check pass. Until then they fail with "post-layout
-  rows not run".
+- The post rows run only once DRC, LVS and the supply check pass. Until then they fail with one line
+  naming what fails, for example "post-layout rows not run: the layout fails LVS and the supply-net
+  check".
 - Extraction is the project's route (project README, "Layout and sign-off", step 5). klayout-pex 2.5D RC
   runs on a copy with each npn13G2 cut to its terminal metals, and the HBTs are put back on those nodes.
   Each cmim top plate is tied to its terminal, each MOS's fingers are merged, and the RC network is
@@ -167,9 +171,9 @@ make check-lab LAB=5 SUBMISSION=labs/lab5_layout/student.py
 
 | check | holds | pass |
 |---|---|---|
-| `drc` | The kit's `run_drc.py --antenna --no_density --mp=1`, in one process: its main deck (`ihp-sg13g2.drc`, every table: FEOL, BEOL, forbidden layers, off-grid and angle, pins, the recommended rules), the antenna deck (`antenna.drc`) and the extra rules (`sg13g2_maximal.drc`); not the density deck (density and fill only on a finished tile). The run fails unless its antenna log is there. | 0 violations |
-| `lvs` | The kit's `run_lvs.py --run_mode=deep` against dco_core's CDL (own cells flattened): pins, nets and device sizes. | match, no subcircuit call |
-| `supply` | VDD and VSS, each in metal alone (`supplynet.check`, on the layout and the LVS run's `.lvsdb`), with the device terminals LVS puts on it. | one net each, holding its labels, its device terminals and (VSS) every tie contact; the schematic's device terminals on it, per model and terminal |
+| `drc` | The kit's `run_drc.py --antenna --no_density --mp=1`, in one process: its main deck (`ihp-sg13g2.drc`, every table: FEOL, BEOL, forbidden layers, off-grid and angle, pins, the recommended rules), the antenna deck (`antenna.drc`) and the extra rules (`sg13g2_maximal.drc`); not the density deck (density and fill only on a finished tile). The run fails unless its antenna log is there. It fails in one line: the count, the first four rules with the most violations, and where the report is. | 0 violations |
+| `lvs` | The kit's `run_lvs.py --run_mode=deep` against dco_core's CDL (own cells flattened): pins, nets and device sizes. It fails in one line: the verdict, the checker's notes, and where the kit's report is. | match, no subcircuit call |
+| `supply` | VDD and VSS, each in metal alone (`supplynet.check`, on the layout and the LVS run's `.lvsdb`), with the device terminals LVS puts on it. It fails in one line naming each supply that fails, with its figures, and each supply not measured. | one net each, holding its labels, its device terminals and (VSS) every tie contact; the schematic's device terminals on it, per model and terminal |
 | `post_row[coverage]` | At each corner's coarse code, fine bank all off and all on. | 1.80 to 1.86 GHz |
 | `post_row[fine_step]` | Every fine step at the corner's coarse code. | each > 0 and 2 MHz or less |
 | `post_row[core_current]` | VDD pin plus IREF, at the codes in use. | 1.5 mA or less |
@@ -184,7 +188,8 @@ Each post row is held at tt, slow and fast on the extracted layout (`specs/dco.t
 - The kit writes `drc/*_full.lyrdb`, and a log per rule table (`*_metal1.log`, `*_antenna.log`, ...). Open
   the report over your GDS: `klayout GDS -m drc/dco_core_dco_core_full.lyrdb`. The marker browser lists
   the categories (rule names) with their counts, and a click on an item zooms onto the marker.
-- The checker prints the same counts per rule, for example `DRC: 190 violations: M3.c1 107, ...`.
+- The checker prints the same counts per rule, the most violations first, for example
+  `DRC: 190 violations: M3.c1 107, Pin.f_M3 65, V3.c1 16, Pin.g 2` (the student start).
 - The rule names tell the layer: M1.b and M1.c1 (Metal1), M5.b (Metal5), TM1.b (TopMetal1), V3.c1 (Via3),
   Ant.b and Ant.e (antenna), LU.b (latch-up), Pin.f_M3 and Pin.g (pins). Look up what each rule holds in
   the kit's rule documentation. Do not guess a value from the marker's size.
@@ -209,7 +214,10 @@ Each is one planted fault: a patch (`tests/cases/lab5/<fault>.patch`, a unified 
 say it is a deliberate test bug and which checks it must fail) on a copy of the reference script. The
 reference itself holds no fault switch. `make test` applies each patch to a copy and grades the copy with
 this checker, as a student's script is graded, on the checks its MUST_FAIL line names; the reference passes
-them. Try one yourself:
+them. A fault that a check does not catch yet can stay in as a listed miss: its patch carries a line
+`MISSED: reason` beside `MUST_FAIL`. CI prints it under "listed misses" and does not fail on it; once the
+check catches it, CI fails until the `MISSED` line is dropped. No Lab 5 case is a listed miss. Try one
+yourself:
 
 ```sh
 cp layout/dco_core.py /tmp/mine.py && patch /tmp/mine.py tests/cases/lab5/wide_mirror.patch
@@ -240,6 +248,9 @@ error in one line.
 | `cut_vdd_trunk` | the TopMetal1 strap from the decoupling cap's top plate to a stub cut, the VDD label only on the stub | supply check (no cap_cmim terminal on VDD in the LVS layout netlist, the schematic's 1); LVS (no VDD port on the cap's net) |
 | `cut_vdd_trunk_labels` | the same cut, a VDD label on both sides | supply check (VDD in 2 metal nets); LVS matches (it drops the stub's deviceless net) |
 
+The outcomes and counts in this table and the next two paragraphs were measured on an earlier commit;
+not rerun.
+
 With the trunk cut, VSS falls into 2 metal nets, 204 of its 356 tie contacts off the pin's net. The
 project flow runs that case through extraction at tt: kpex stops with "The extracted netlist is
 inconsistent with the LVS netlist" (280 device terminals not on the resistor network of VSS), and every
@@ -252,17 +263,35 @@ importing the reference's helpers, and `no_gds.py` runs but never calls its `mai
 
 ## Reference figures
 
-From the project's runs. Run the checker yourself to see them again.
+Figures: `make check-lab LAB=5 SUBMISSION=labs/lab5_layout/reference.py` and `make check-lab LAB=5
+SUBMISSION=labs/lab5_layout/student.py` on 8963f4c (their summaries, "submission figures"). Run the
+checker yourself to see them again.
 
 | layout | DRC (with the antenna rules) | LVS | supply check | post rows |
 |---|---|---|---|---|
-| reference | 0 | match | VSS 1 metal net, every tie on it | every row met at every corner |
-| student start | 190: M3.c1 107, Pin.f_M3 65, V3.c1 16, Pin.g 2 | mismatch | fails: VSS 1 metal net with its 356 tie contacts, but the decoupling cap's bottom plate off it (cap_cmim.mim_btm 0/1) | not run |
+| reference | 0 | match | VSS 1 metal net with its 356 tie contacts and 192 device terminals, LVS layout/schematic terminals 542/542; VDD 1 metal net, 1/1 | every row met at every corner (below) |
+| student start | 190: M3.c1 107, Pin.f_M3 65, V3.c1 16, Pin.g 2 | mismatch | fails: VSS 1 metal net with its 356 tie contacts, but the decoupling cap's bottom plate off it (LVS layout/schematic terminals 541/542, cap_cmim.mim_btm 0/1) | not run ("the layout fails DRC and LVS and the supply-net check") |
 
-- Cell: 598 um x 373 um (0.223 mm2), shown in `datasheet/dco_core.md`.
+The reference's post rows (extracted layout; coverage as coarse code: fine range in GHz):
+
+| row | tt | slow | fast | row's limit |
+|---|---|---|---|---|
+| coverage | c12: 1.7898-1.8738 | c2: 1.7846-1.8805 | c25: 1.7922-1.8642 | 1.80 to 1.86 GHz |
+| fine_step (MHz) | 1.212-1.428 | 1.370-1.639 | 1.049-1.215 | 2 MHz or less |
+| core_current (mA) | 1.244 | 1.251 | 1.245 | 1.5 mA or less |
+| amplitude (mV) | 353.4 | 336.5 | 362.4 | 300 mV or more |
+| startup (ns) | 14.7 | 17.54 | 12.5 | 100 ns or less |
+| loop_gain | 9.03 | 6.721 | 11.72 | 2.5 or more |
+
+The large-signal shift on the extracted layout was +0.47 % (tt), +0.45 % (slow) and +0.44 % (fast),
+and the coarse codes stood.
+
+- Cell: 598 um x 373 um (0.223 mm2): the bounding box of the GDS the reference's run drew
+  (`build/labs/lab5/reference/layout/dco_core.gds`).
 - The start keeps its ties and straps, but its decoupling cap's stack lacks Metal3, so the cap's bottom
   plate is off VSS: it fails `supply` (the LVS layout netlist holds no cap_cmim bottom plate on VSS) and
-  the rest. Its DRC markers sit where
-  Metal3 was taken out. M3.c1 107 is one per Via2 cut left bare: 90 under the coarse pin bars (30 tiles,
-  3 each), 1 in the IREF stack and 16 in the decoupling cap's stack. V3.c1 16 is that stack's Via3 cuts.
-  Pin.f_M3 65 is the Metal3 pins, F_0 to F_62, C_0 and IREF, each without its Metal3.
+  the rest. Its DRC markers sit where Metal3 was taken out (read from the markers' places in the student
+  run's report, `drc/dco_core_dco_core_full.lyrdb`). M3.c1 107 is one per Via2 cut left bare: 90 under
+  the coarse pin bars (30 tiles, 3 each), 1 in the IREF stack and 16 in the decoupling cap's stack.
+  V3.c1 16 is that stack's Via3 cuts. Pin.f_M3 65 is the Metal3 pins, F_0 to F_62, C_0 and IREF, each
+  without its Metal3.
