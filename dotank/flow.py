@@ -325,9 +325,10 @@ def spec_band(sp):
 
 def failed_checks(report, verdicts):
     """Names of every check this case fails (spec rows, DRC, LVS). A row fails on a measured miss; a row
-    this case did not measure (steps or corners left out) is not a failure of it."""
+    this case did not measure (steps or corners left out) is not a failure of it, nor is a figure that
+    meets its limit where the row's Monte Carlo is short (that cell stands open, not missed)."""
     failed = [v["row"]["id"] for v in verdicts if v["row"]["kind"] == "binding"
-              and any(c["met"] is False for c in v["cells"])]
+              and any(c["met"] is False and not (c.get("short") and c.get("value_met")) for c in v["cells"])]
     if report["drc"] is not None and report["drc"]["count"] != 0:
         failed.append("drc")
     if report["lvs"] is not None and not report["lvs"]["match"]:

@@ -213,3 +213,14 @@ def test_release_verdict():
     r = _report()
     r["open"] = ["fine_step (post): x -- y"]
     assert flow.release([r])[1][0] == "dco_core: fine_step (post): x -- y"
+
+
+def test_a_short_monte_carlo_is_no_failed_check():
+    """The reference's failed checks (which a planted fault must fail and the reference must not) leave
+    out a cell whose figure meets the limit with its Monte Carlo short; a figure past it stays failed."""
+    res = views({("post", "tt"): dict(n_steps=8, n_off=8, n_on=0)})
+    verdicts = checker.evaluate(SP, res, full=True)
+    assert flow.failed_checks(dict(drc=None, lvs=None), verdicts) == []
+    res["post"]["tt"]["amplitude"] = 299.0
+    verdicts = checker.evaluate(SP, res, full=True)
+    assert flow.failed_checks(dict(drc=None, lvs=None), verdicts) == ["amplitude"]
