@@ -4,10 +4,15 @@ Route: klayout-pex 2.5D in --mode RC (devices black-boxed, their models stay) on
 where every npn13G2 is cut down to its terminal metals with a port label on each terminal
 (kpex's tech info cannot model the emitter window, so it refuses the HBT); the HBTs are put back
 as npn13G2 subcircuits on those port nodes. The device list is checked against the kit's KLayout LVS
-(--net_only) on the untouched layout. kpex's anonymous nets are renumbered by what they connect
-(canonical_nets), and kpex runs on one thread, so two runs give one netlist; its capacitances go to the
-nodes of the resistor networks by tiles where many nodes are near (dotank/kpex_tiled.py). The full
-netlist is kept (*_rc_full.spice); for simulation the
+(--net_only) on the untouched layout. kpex's capacitances go to the nodes of the resistor networks by
+tiles where many nodes are near (dotank/kpex_tiled.py, which also hands kpex KLayout's shapes in a fixed
+order); kpex's anonymous nets are renumbered by what they connect (canonical_nets). Two runs give one
+netlist, byte for byte, where KLayout's LVS numbers the anonymous nets alike in both (every dco_core run
+seen). Where it does not (a 40 um clip of dco_core: every run), the nets get the same names, but kpex's
+netlist differs beyond them: in the order of its lines, in the names of device-terminal nodes (numbered
+in KLayout's order) and in ties kpex breaks by name (a capacitance below its 1 aF floor goes to the first
+of two equal ones beside it).
+The full netlist is kept (*_rc_full.spice); for simulation the
 MIM top plates are tied to their terminals (dotank/plates.py), MOS fingers merged (dotank/fingers.py)
 and the RC network reduced (dotank/reduce.py).
 
@@ -193,8 +198,8 @@ def canonical_nets(kpex_text, where=None):
     """Renumber kpex's anonymous nets ($N, numbered in no fixed order from run to run) by what they
     connect: each gets the rank of its signature, the sorted device terminals on it (model, terminal,
     size, the named nets on the other terminals), then of its place in the layout (where: {N: (x, y)},
-    for the unit cells of one coarse bit, which connect alike). Two runs on one layout then give one
-    netlist."""
+    for the unit cells of one coarse bit, which connect alike). Two runs that number the nets otherwise
+    then give them the same names (not more: see the module's note on two runs)."""
     where = where or {}
     sig = {}
     for ln in spice_lines(kpex_text):
@@ -384,6 +389,14 @@ def check_cell(gds, cell):
 
 # ---- the route -----------------------------------------------------------------------------
 
+def kpex_cmd(gds, cell, outdir, threads=1, python=sys.executable):
+    """The route's kpex call: dotank/kpex_tiled.py (kpex with its corrections) in the pex venv's Python;
+    the netlist lands in outdir/<gds stem>__<cell>/<cell>_k25d_pex_netlist.spice."""
+    return [str(python), str(Path(__file__).with_name("kpex_tiled.py")), "extract", "--pdk", KPEX_PDK, "--gds",
+            str(gds), "--cell", cell, "--2.5D", "--mode", "RC", "--blackbox", "true", "--log-level", "warning",
+            "--cache-lvs", "false", "--threads", str(threads), "--out-dir", str(outdir), "--reduce", "floating"]
+
+
 def extract(gds, outdir, cell=CELL, threads=1):
     gds, outdir = Path(gds).resolve(), Path(outdir).resolve()
     if not gds.is_file():
@@ -409,10 +422,7 @@ def extract(gds, outdir, cell=CELL, threads=1):
 
     stub = rundir / f"{cell}_hbt_stub.gds"
     hbts = stub_hbts(gds, cell, stub)
-    run([sys.executable, str(Path(__file__).with_name("kpex_tiled.py")), "extract", "--pdk", KPEX_PDK, "--gds", str(stub), "--cell", cell, "--2.5D",
-         "--mode", "RC", "--blackbox", "true", "--log-level", "warning", "--cache-lvs", "false",
-         "--threads", str(threads), "--out-dir", str(rundir / "kpex"), "--reduce", "floating"],
-        rundir / "kpex.log", rundir)
+    run(kpex_cmd(stub, cell, rundir / "kpex", threads), rundir / "kpex.log", rundir)
     rc = kpex_netlist(rundir, cell)
     places = net_places(rc.with_name(f"{cell}.lvsdb.gz"), cell)
     text, stats = assemble(canonical_nets(rc.read_text(), places), hbts, cell)

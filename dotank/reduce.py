@@ -1,5 +1,6 @@
 """Reduce an extracted RC sub-circuit for simulation: caps between nodes of one net dropped (their
-ends sit at one potential), tiny coupling caps grounded, parallel elements summed, then internal
+ends sit at one potential), tiny coupling caps between two nets lumped into one between the two nets
+(never grounded: the P-N coupling stays whole), parallel elements summed, then internal
 nodes that carry only resistors and a small grounded cap eliminated (series merge, star-mesh for
 up to MAX_DEG resistors), their cap moved to the neighbours. Exact for R; the cap move is held to
 nodes whose R*C stays below TAU (omega*TAU << 1 at the DCO frequency).
@@ -11,7 +12,7 @@ from collections import defaultdict
 
 from dotank.fingers import _nets
 
-C_COUPLE = 0.05e-15     # coupling caps below this go to ground, half at each end
+C_COUPLE = 0.05e-15     # coupling caps below this are lumped, one between each pair of nets
 TAU = 2e-12           # a node is eliminated only if (its caps) x (its largest R) is below this
 MAX_DEG = 6             # star-mesh up to this many resistors (6 -> 15 at most)
 
@@ -55,18 +56,13 @@ def reduce_subckt(text, quiet=()):
         elif qa or qb:                             # a cap to a quiet net: to ground
             del cap[(a, b)]
             gnd[b if qa else a] += c
-        elif c < C_COUPLE:
+        elif "0" in (a, b):
             del cap[(a, b)]
-            for n in (a, b):
-                if n != "0":
-                    gnd[n] += c / 2 if "0" not in (a, b) else c
+            gnd[b if a == "0" else a] += c
     n_before = len({n for e in list(res) + list(cap) for n in e} | set(gnd))
+    lump(cap, net, fixed)
     eliminate(res, cap, gnd, fixed)
-    for (a, b), c in list(cap.items()):           # the elimination splits couplings: tiny ones again
-        if c < C_COUPLE:
-            del cap[(a, b)]
-            gnd[a] += c / 2
-            gnd[b] += c / 2
+    lump(cap, net, fixed)                          # the elimination splits couplings: tiny ones again
     out = lines[:head + 1] + keep
     for i, ((a, b), g) in enumerate(sorted(res.items())):
         out.append(f"Rr{i} {a} {b} {1 / g:.6g}")
@@ -78,6 +74,27 @@ def reduce_subckt(text, quiet=()):
     out += [ln for ln in lines if ln.lower().startswith(".ends")] + [""]
     n_after = len({n for e in list(res) + list(cap) for n in e} | set(gnd))
     return "\n".join(out), (n_before, n_after, len(res), len(cap) + len(gnd))
+
+
+def lump(cap, net, fixed):
+    """Couplings under C_COUPLE between two nets summed into one cap between a node of each (a pin or
+    device terminal of the net when it has one, else its first node by name), in place: every coupling
+    between two nets of the tank path stays in the netlist at its full value (the P-N coupling above
+    all), only where along each net it sits is lumped; each net's wiring resistance is small against
+    the coupling's reactance at the DCO frequency."""
+    small = [(k, c) for k, c in cap.items() if c < C_COUPLE]
+    nodes = {n for k in cap for n in k}
+    rep = {}
+    for n in sorted(nodes):
+        r = net(n)
+        if r not in rep or (n in fixed and rep[r] not in fixed):
+            rep[r] = n
+    for k, _ in small:
+        del cap[k]
+    for (a, b), c in small:
+        key = tuple(sorted((rep[net(a)], rep[net(b)])))
+        if key[0] != key[1]:
+            cap[key] = cap.get(key, 0.0) + c
 
 
 def collapse(line, pin_of):
@@ -145,3 +162,17 @@ def eliminate(res, cap, gnd, fixed):
         cadj.pop(n, None)
         gnd.pop(n, None)
         queue.extend(m for m in others if m not in fixed)
+
+
+def coupling(text, a, b):
+    """Total capacitance between the net holding node a and the one holding node b (nets joined by the
+    sub-circuit's resistors), from its C lines."""
+    lines = text.splitlines()
+    net = _nets(lines)
+    total = 0.0
+    for ln in lines:
+        tok = ln.split()
+        if len(tok) >= 4 and tok[0][0] in "Cc" and {net(tok[1]), net(tok[2])} == {net(a), net(b)} \
+                and net(a) != net(b):
+            total += float(tok[3])
+    return total

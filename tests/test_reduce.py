@@ -54,3 +54,57 @@ def test_slow_node_stays():
     slow = NET.replace("R2 a d 0.01", f"R2 a d {2 * TAU / 5e-15:.6g}")
     text, _ = reduce_subckt(slow, quiet=["G"])
     assert any("a" in (x, y) for x, y, _ in _elements(text)["R"])
+
+
+# two tank nets: P (pin, bus nodes p1..p4) and N (pin, n1..n4), a switch-node net s (device terminal);
+# every coupling between them is tiny (under C_COUPLE) and spread along the buses
+TANK = """.subckt t P N
+X1 s 0 0 0 sg13_lv_nmos w=1e-06 l=1.3e-07
+R1 P p1 0.01
+R2 p1 p2 0.01
+R3 p2 p3 0.01
+R4 p3 p4 0.01
+R5 N n1 0.01
+R6 n1 n2 0.01
+R7 n2 n3 0.01
+R8 n3 n4 0.01
+C1 p1 n1 0.02e-15
+C2 p2 n2 0.03e-15
+C3 p3 n3 0.04e-15
+C4 p4 n4 0.045e-15
+C5 P N 0.01e-15
+C6 p2 s 0.02e-15
+C7 n3 s 0.03e-15
+C8 p4 0 1e-15
+.ends t
+"""
+
+
+def test_tiny_couplings_between_nets_stay_whole():
+    """Couplings under C_COUPLE between two nets are never grounded: each net pair keeps its total
+    (P-N 0.145 fF, P-s 0.02 fF, N-s 0.03 fF), the grounded cap stays 1 fF."""
+    from dotank.reduce import C_COUPLE, coupling
+    assert all(c < C_COUPLE for c in (0.02e-15, 0.03e-15, 0.04e-15, 0.045e-15))
+    text, _ = reduce_subckt(TANK)
+    for a, b, want in (("P", "N", 0.145e-15), ("P", "s", 0.02e-15), ("N", "s", 0.03e-15)):
+        assert abs(coupling(TANK, a, b) - want) < 1e-24
+        assert abs(coupling(text, a, b) - want) <= 1e-6 * want, (a, b, coupling(text, a, b))
+    grounded = sum(v for x, y, v in _elements(text)["C"] if "0" in (x, y))
+    assert abs(grounded - 1e-15) < 1e-24
+
+
+def test_coupling_reads_nets_not_nodes():
+    from dotank.reduce import coupling
+    assert coupling(TANK, "p3", "n1") == coupling(TANK, "P", "N")
+    assert coupling(TANK, "P", "p4") == 0.0                     # one net: no coupling to itself
+
+
+def test_reference_keeps_its_p_n_coupling(reports):
+    """The reference's reduced netlist holds the P-N capacitance of its full extracted netlist within
+    0.5 % (the simulated netlist keeps the tank's coupling)."""
+    from dotank import flow
+    from dotank.reduce import coupling
+    pex = flow.BUILD / "ref" / "pex"
+    full = coupling((pex / "dco_core_rc_full.spice").read_text(), "P", "N")
+    red = coupling((pex / "dco_core_rc.spice").read_text(), "P", "N")
+    assert full > 1e-15 and abs(red - full) <= 0.005 * full, (full, red)
