@@ -244,7 +244,7 @@ def evaluate(spec, results, rows=None, full=False):
             continue
         cells = []
         for view, corners in results.items():
-            if view not in specmod.views(row):
+            if "views" in row and view not in row["views"]:       # a row measured in some views only
                 continue
             need = mc_corners(row, corners) if full and "mc" in row else set()
             for c in row["corners"]:

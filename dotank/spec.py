@@ -99,11 +99,6 @@ def _check_limit(limit, direction, where):
         raise SpecError(f"{where} has a malformed limit {limit!r}")
 
 
-def views(row):
-    """The views a row is measured in (default both)."""
-    return row.get("views", list(VIEWS))
-
-
 def load_unbuilt(path=UNBUILT):
     """What the dotank brief asks for that is not built yet: [dict(kind, what, reason)]."""
     path = Path(path)

@@ -224,3 +224,17 @@ def test_a_short_monte_carlo_is_no_failed_check():
     res["post"]["tt"]["amplitude"] = 299.0
     verdicts = checker.evaluate(SP, res, full=True)
     assert flow.failed_checks(dict(drc=None, lvs=None), verdicts) == ["amplitude"]
+
+
+def test_a_view_the_row_does_not_name_is_judged():
+    """A row without views is judged in every view a run has (the devices view of a planted fault too);
+    area, a post-layout row, only there."""
+    res = {"devices": {"fast": fig()}}
+    res["devices"]["fast"]["coverage"] = {"31": (1.81, 1.87)}
+    verdicts = checker.evaluate(SP, res)
+    cov = next(v for v in verdicts if v["row"]["id"] == "coverage")
+    assert [(c["view"], c["corner"], c["met"]) for c in cov["cells"]] == \
+        [("devices", "tt", None), ("devices", "slow", None), ("devices", "fast", False)]
+    assert flow.failed_checks(dict(drc=None, lvs=None), verdicts) == ["coverage"]
+    area = next(v for v in verdicts if v["row"]["id"] == "area")
+    assert area["cells"] == []

@@ -120,7 +120,9 @@ def test_datasheet_has_every_row_and_the_layout(reports):
     text = (flow.BUILD / "ref" / "datasheet.md").read_text()
     for row in spec.load()["rows"]:
         assert f"| {row['id']} | {row['kind']} |" in text
-    assert "Open-figures list" in text and "- (empty)" in text
+    assert "Open-figures list" in text
+    for e in spec.load()["open"]:                 # the block's open entries, each on its line
+        assert f"- {e['row']}{' (' + e['view'] + ')' if e.get('view') else ''}: " in text
     png = flow.BUILD / "ref" / "dco_core_layout.png"
     assert "(dco_core_layout.png)" in text and png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert png.stat().st_size < 300_000, "the layout picture is committed: keep it small"
