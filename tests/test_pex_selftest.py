@@ -2,7 +2,8 @@
 draws (tests/cases/pex/selftest.py): a plate per metal over the substrate (area and perimeter
 capacitance), TopMetal1 on Metal5 (overlap capacitance), two lines on Metal5 and on TopMetal1 at the
 tank buses' spacing (lateral coupling, at its full coefficient), a Via4 chain (via and sheet
-resistance). The coefficients are read from the kit's Magic technology for SG13G2, section "extract"
+resistance), and a cap_cmim of the kit's PCells (the device as drawn, its Vmim array to TopMetal1 at the
+via's resistance per cut, tests/cases/pex/selftest_cmim.py). The coefficients are read from the kit's Magic technology for SG13G2, section "extract"
 (its typical values: the first "resist", "contact", "defaultareacap", "defaultperimeter",
 "defaultoverlap" and "defaultsidewall" of each layer; capacitances in aF/um2 and aF/um, resistances in
 milliohm per square and per cut). Each figure within TOL."""
@@ -122,9 +123,45 @@ def runs(kit_root, tmp_path_factory):
         d.mkdir()
         pex.run(pex.kpex_cmd(out / f"{case}.gds", "T", d / "kpex", python=layoutflow.PEX_PY), d / "kpex.log", d)
         return case, (d / "kpex" / f"{case}__T" / "T_k25d_pex_netlist.spice").read_text()
-    names = list(expected(coefficients(kit_text()), drawing()))
+    layoutflow.layout(out / "cmim.gds", "T", CASES / "selftest_cmim.py")
+    names = list(expected(coefficients(kit_text()), drawing())) + ["cmim"]
     with ThreadPoolExecutor(max_workers=benches.cores()) as pool:
-        return dict(pool.map(one, names))
+        got = dict(pool.map(one, names))
+    got["cmim_vias"] = vmim_cuts(out / "cmim.gds")
+    return got
+
+
+def vmim_cuts(gds):
+    """The Vmim cuts (129/0) the PCell drew, counted by the pex venv's klayout."""
+    code = ("import klayout.db as db, sys; ly = db.Layout(); ly.read(sys.argv[1]); "
+            "print(db.Region(ly.top_cell().begin_shapes_rec(ly.layer(129, 0))).count())")
+    return int(subprocess.run([str(layoutflow.PEX_PY), "-c", code, str(gds)], capture_output=True, text=True,
+                              check=True).stdout)
+
+
+def cmim_figures(text):
+    """(devices [(model, w, l)], conductance of the resistors between the MIM top plate and TopMetal1)."""
+    devices, g = [], 0.0
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0].startswith("X") and "cap_cmim" in t:
+            p = dict(x.split("=") for x in t if "=" in x)
+            devices.append(("cap_cmim", pex.num(p["w"]), pex.num(p["l"])))
+        elif len(t) == 4 and t[0].startswith("R"):
+            ends = {t[1].rsplit(".", 1)[-1], t[2].rsplit(".", 1)[-1]}
+            if ends == {"MIM", "TopMetal1"}:
+                g += 1 / pex.num(t[3])
+    return devices, g
+
+
+def test_cmim_and_its_via_array(runs):
+    """One cap_cmim, 10 um x 10 um as drawn; its Vmim cuts in parallel between the top plate and
+    TopMetal1: conductance = cuts / R_cut, R_cut the kit's TopVia1 contact (kpex joins Vmim with TopVia1;
+    the kit's Magic technology, section extract, contact via5: 2.2 ohm)."""
+    devices, g = cmim_figures(runs["cmim"])
+    assert devices == [("cap_cmim", pytest.approx(10e-6), pytest.approx(10e-6))], devices
+    want = runs["cmim_vias"] / (coefficients(kit_text())[("contact", "via5")] / 1e3)
+    assert runs["cmim_vias"] == 64 and abs(g - want) <= TOL * want, (g, want)
 
 
 def kit_text():
