@@ -21,19 +21,37 @@ Both set up what they need on a fresh machine: `.venv` (Python 3.11: hdl21, ihp-
 They need the tools of the `chip` machine on PATH (ngspice 45, KLayout 0.30) and the kit under
 `PDK_ROOT` (default `/opt/pdk`, with `ihp-sg13g2`). Without the kit every kit test reports `nokit` and fails.
 
-`make all` prints one line per step (`[case i/n mm:ss] what runs`), then a verdict table; the flow
-exits 0 only when the block meets its spec (no miss and an empty open-figures list), else 1 and make
-reports the error. It writes `build/ref/datasheet.md` and the layout picture and publishes both to
-`datasheet/`. `make test` writes under `build/` only; a test fails when the committed datasheet differs
-from the run's beyond the run-to-run tolerance (0.2 %). Run one of the two at a time in a checkout: each
-case has one build folder (`build/<case>`). The layout steps run in a thread beside the pre-layout
-benches. The ngspice runs of all cases share one pool of workers sized from the cores the process may use
-(`os.sched_getaffinity`), one thread per ngspice run. `make all` on 8 cores took 13:58 (72 CPU-minutes)
-and exited 0, every binding row met in both views (run on the tree of the commit after c037104, issue 15,
-which published `datasheet/` and `specs/MILESTONE.md`). `make test` on 2 cores (`HOME=$(mktemp -d) taskset
--c 0,1 bash .ci/run` in a clean clone, venvs included): c037104, 650 tests passed in 52:31 wall while
-development runs loaded the machine's other six cores; c98038b, 220 tests in 39:20 with them lighter
-loaded. The run time of the final head is in its closing note (`issues stops`).
+`make all` prints one line per step (`[case i/n mm:ss] what runs`), then a verdict table, the
+open-figures list and the verdict line. It exits 0 when the block meets its spec (every binding row met
+in both views, no sign-off check missed), else 1 and make reports the error. The verdict line says "no
+release" while the open-figures list holds an entry: the spec table's `[[open]]` entries (rows not yet met
+or cells not yet measured, `specs/dco.toml`) and what the brief asks for that is not built at all
+(`specs/unbuilt.toml`: the flash TDC, its checks and faults, Lab 6, the second coarse band). A binding
+row on the list is not met, so `make all` exits 1 while one stands there: today the post-layout Monte
+Carlo of the fine-step, amplitude and core-current rows runs 8 samples at tt, not the rows' 40 (their
+figures meet the limits; the datasheet prints "MC short"). CI (`tests/conftest.py`) prints the list at
+the end of every run, and the labs' listed misses (known-bad submissions a check does not catch yet).
+`make all` writes `build/ref/datasheet.md` and the layout picture and publishes both to `datasheet/`;
+the datasheet and the milestone name the run that made them (command and commit). `make test` writes
+under `build/` only; a test fails when the committed datasheet differs from the run's beyond the
+run-to-run tolerance (0.2 %). Run one of the two at a time in a checkout: each case has one build folder
+(`build/<case>`). The layout steps run in a thread beside the pre-layout benches. The ngspice runs of all
+cases share one pool of workers sized from the cores the process may use (`os.sched_getaffinity`), one
+thread per ngspice run.
+
+`make all` on e822251, twice, each in a clean clone with fresh venvs on 3 cores (`taskset -c 2-4` and
+`5-7`, side by side, a CI run on two more cores): 17:04 and 17:11 wall, 2834 s and 2769 s of user CPU,
+flow exit 1 (make: Error 2), verdict "NOT MET; no release: the open-figures list holds 13 entries". Every
+figure meets its limit in both views; the fine-step, core-current and amplitude rows stand open for their
+post-layout Monte Carlo (8 samples at tt against the rows' 40). The two runs gave the same extracted
+netlists (kpex's but for its date line; the full and the reduced byte for byte) and the same datasheet
+table and milestone; the first published `datasheet/` and `specs/MILESTONE.md` (commit a0b85ed). The
+same on c4dd263 (one run, 4 cores): 16:46 wall, 3393 s of user CPU.
+
+`make test` as CI runs it (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone with
+`../shared` beside it, venvs included): on 9d7cc1a (issue 16's head: 3f7063c with the views fix) 752
+tests passed in 40:48 (41:58 wall, 4780 s of user CPU) while two `make all` runs and other work shared
+the machine's other six cores. The run of the final head is in its closing note (`issues stops`).
 
 ## The block: dco_core
 
@@ -50,8 +68,9 @@ switch between the two switch nodes and an rhigh from each switch node to VSS (t
 bias); a coarse bit is 2^b coarse unit cells with their gates tied (each with its own switch, 12 um in 4
 fingers, as drawn). Each fine unit also has a dantenna (0.78 um x 0.78 um n+ diode to the substrate) on
 its gate: the fine switch's gate (0.17 um2) is too small for its gate line's metal under the kit's antenna
-rules (Ant.b, ratio 200 without a diode: the reference drew 63 violations at each of Metal3 to TopMetal2
-until the diodes came; with one the limit is Ant.e, 20000). The cross-coupled npn13G2 pair (Nx = 4) sits on an sg13_lv_nmos tail mirrored from
+rules (Ant.b, ratio 200 without a diode; with one the limit is Ant.e, 20000). Before the diodes came
+(ce7fd42) the reference drew 63 Ant.b violations at each of Metal3 to TopMetal2 (measured on an earlier
+commit; not rerun). The cross-coupled npn13G2 pair (Nx = 4) sits on an sg13_lv_nmos tail mirrored from
 IREF; two anti-parallel cap_cmim form the fixed tank cap. The spiral is outside the LVS cell: benches
 attach a stated coil pi-model at P/N (`benches/coil.inc`: L = 4.0 nH differential with centre tap,
 series loss for Q = 12 at 1.83 GHz, 50 fF to substrate per side).
@@ -64,59 +83,90 @@ reference (`labs/lab1_bias/reference.py`: UICM, tail, mirror mismatch, pair gm) 
 cmim and rhigh with its end caps, and the switch's off capacitance measured from the kit), and
 `dotank/hand.py` puts them together into one hand figure per binding row (the first milestone).
 
+Figures in this list, on c4dd263: the hand figures from the labs' references by `.venv/bin/python -c`
+(Lab 2's `rp_at`, `c_at`, `cmim`, `rhigh`, `tank_c` and `f_of`, the 3.0 nH case with `L_diff=3e-9`; Lab 1's
+`tail_current`, `core_current`, `amplitude`, `pair_gm`, `vdsat`, `tail_vds`, `bias_settle` and `pair_op` for
+the kit's gm, at each corner of the spec; Lab 3's `hand_figures` on its `kit.json`), for example
+`.venv/bin/python -c "from labs.lab2_tank import reference as t; print(t.rp_at(1.80e9), t.rp_at(1.86e9))"`;
+the figures marked "bench" from `make all` on e822251 (`build/ref/sim_pre.json`, `sim_post.json`,
+`datasheet.md`, `pex/pex.out`). The schematic's bench figures are the same on c4dd263; the extracted
+layout's moved with e822251's extraction.
+
 1. **Coil, L = 4.0 nH (not 3.0).** The amplitude is current-limited: the pair steers the tail current
    I fully, so the differential amplitude is (2/pi) I Rp (the fundamental of thesis 2.5 eq. 2.7's
    I_tail Rp), with Rp = Q omega L (thesis 2.4 eq. 2.2-2.3). The core current row allows 1.5 mA and
    needs 5 % margin over mismatch (mean + 3 sigma <= 1.425 mA), so the tail can carry about 1.2 mA.
-   At 3.0 nH, Rp is 400 to 430 ohm over the band and (2/pi) I Rp = 306 to 327 mV: no margin over
+   At 3.0 nH, Rp is 400 to 428 ohm over the band and (2/pi) I Rp = 306 to 327 mV: no margin over
    300 mV before any bank loss. At 4.0 nH Rp is 534 to 570 ohm and the hand amplitude 408 to 436 mV.
    Q stays the stated 12; the tank then needs about 1.9 pF at 1.83 GHz.
 2. **Bias** (Lab 1): IREF = 50 uA, inversion level 64 (V_DSsat about 0.29 V under the tail's 0.40 V at
    tt), so W/L = IREF / (i_f I_SQ) gives a 4 um / 1 um mirror; the tail is 24 fingers of the same:
    I_tail = 1.20 mA, core current 1.25 mA. The ratio is 24 rather than 56 so that IREF charges the mirror
-   and tail gates in about 10 ns (start-up from the IREF step).
+   and tail gates in about 10 ns (10.5 ns at tt; start-up from the IREF step).
 3. **Loop gain:** gm = Ic / phi_t = 23 mS per device at 27 C; gm Rp = 12.4 to 13.2 (9.3 to 10.0 at
    125 C), far above thesis eq. 2.4 (gm >= 2/Rp) and eq. 2.8 (>= 4/Rp). The kit's npn13G2 gives 19.9 mS
-   at this current (its emitter and base resistance), and the bench's gm is net of the core's own losses
-   (banks, bias resistors): the bench reads about 0.77 of Ic / phi_t Rp, 0.85 to 0.88 of the kit's gm Rp.
+   at this current at tt (its emitter and base resistance; 12 to 15 % under Ic / phi_t at the three
+   corners), and the bench's gm is net of the core's own losses (banks, bias resistors): the bench reads
+   0.74 to 0.77 of Ic / phi_t Rp and 0.85 to 0.91 of the kit's gm Rp (bench: the loop-gain bench's gm at
+   both codes in use, every corner, both views, over the hand's).
 4. **Coverage:** the MIM caps move +-10 % over the corners (cap_wcs / cap_bcs), so at one code f moves
-   about +-5 %: about 90 MHz either way, plus the band (60 MHz). The coarse bank must span that with
-   room: unit cell 5.2 um x 5.2 um cmim (41 fF), switch 12 um / 0.13 um (Lab 3 sizes both). On, a unit
-   adds 20.7 fF in series, off 4.3 fF at tt (its switch node 10.9 fF to VSS: the kit's off C of the
-   switch and the rhigh's end cap), so dC = 16.4 fF and the coarse LSB is 7 to 9 MHz near the band; 31
-   LSBs span about 250 MHz at tt (Lab 3's hand figures). The layout's wiring then adds about 120 fF to each
-   of P and N (the buses, the rims of the bottom plates under them, measured by extraction): f drops
-   about 2.3 %, 5 coarse codes (with the 20 um fixed caps the schematic used codes 15 / 5 / 27 at tt /
-   slow / fast and the extracted layout 10 / 0 / 23, the slow corner at the word's end). The fixed caps
-   are 19.75 um (30 fF less across P-N, 2 codes): the word keeps room at both ends in both views.
+   about 4 to 5 % (at code 16 with half the fine bank on: 78 MHz down at slow, 89 MHz up at fast), plus
+   the band (60 MHz). The coarse bank must span that with room: unit cell 5.2 um x 5.2 um cmim (41 fF),
+   switch 12 um / 0.13 um (Lab 3 sizes both). On, a unit adds 20.7 fF in series, off 4.3 fF at tt (its
+   switch node 10.9 fF to VSS: the kit's off C of the switch and the rhigh's end cap), so dC = 16.4 fF
+   (Lab 3's hand figures) and the coarse LSB is 7 to 9 MHz near the band; 31 LSBs span about 250 MHz at
+   tt (Lab 2's `tank_c`).
+   The layout's wiring then adds about 130 fF to each of P and N (the buses, the rims of the bottom plates
+   under them; bench: the extraction gives 128.2 fF on P and 128.7 fF on N, 21.1 fF of it between P and
+   N; on c4dd263, before the extraction took lateral coupling at the kit's coefficient, 120.1 and
+   121.0 fF). The hand figures still add 120 fF a side (`dotank/hand.py`, `C_WIRE`). At the schematic's
+   codes in use the extracted layout resonates 2.0 to 3.4 % lower (bench, AC; 1.4 to 2.4 % on c4dd263),
+   6 to 7 coarse codes (bench: codes 17 / 7 / 29 at tt / slow / fast on the schematic, 10 / 0 / 23 after
+   extraction; 12 / 2 / 25 on c4dd263). With 20 um fixed caps the schematic used codes 15 / 5 / 27 and
+   the extracted layout 10 / 0 / 23, the slow corner at the word's end (measured on an earlier commit,
+   before ea82938, with the extraction before e822251; not rerun). The fixed caps are 19.75 um (30 fF
+   less across P-N, 2 codes). On the schematic the word keeps room at both ends (codes 7 to 29). After
+   extraction it does not: the slow corner takes code 0, the word's end (bench). The word's highest
+   frequency there is 1.8674 GHz (word 0_0, AC, slow, after extraction); at code 0 the transient reaches
+   1.8773 GHz with the fine bank off, 17 MHz over the band's top (bench), so coverage is still met.
+   Code 0 is the best code there, not a clipped pick: code 1 leaves 8.2 MHz over the band's top (AC
+   times the measured shift). But no code is left above it.
 5. **Fine step:** df = f/2 dC/C with C = 1/(omega^2 L) and f^3 growth over the fine range. A 2.65 um
-   cmim (11.0 fF) with a 1.3 um switch gives dC of about 2.9 fF: about 1.3 to 1.5 MHz at tt, up to
-   about 1.8 MHz at the top of the slow corner's fine range (caps +10 %), 5 % under the 2 MHz limit
-   with room for mismatch (cmim mismatch 1 %/sqrt(area) gives 0.4 % per unit).
-6. **Coarse LSB below (fine range - 60 MHz):** 63 units give 75 to 105 MHz of fine range over the
-   corners (smallest at fast, caps -10 %), so the fine range covers the band plus one coarse LSB
-   wherever the band falls; what is left is the margin at the worse band edge.
+   cmim (11.0 fF) with a 1.3 um switch gives dC of about 2.9 fF: about 1.35 to 1.5 MHz at tt, up to
+   about 1.75 MHz at the top of the slow corner's fine range (caps +10 %), 12 % under the 2 MHz limit
+   with room for mismatch (cmim mismatch 1 %/sqrt(area) gives 0.4 % per unit). Bench: 1.76 MHz at
+   most at slow on the schematic (Monte Carlo, 40 samples).
+6. **Coarse LSB below (fine range - 60 MHz):** 63 units give 73 to 104 MHz of fine range over the
+   corners (bench, transient: 79 / 91 / 104 MHz at fast / tt / slow on the schematic, 73 / 85 / 96 MHz
+   after extraction, 72 / 84 / 96 MHz on c4dd263; smallest at fast, caps -10 %), so the fine range
+   covers the band plus one coarse LSB wherever the band falls; what is left is the margin at the worse
+   band edge.
 7. **Bias resistors and settling.** Off, a unit loads the tank through its rhigh, divided down by its
    cap and the node's: every unit off costs 3.2 % (coarse) and 1.0 % (fine) of the coil's conductance
-   (Lab 3's hand figures, tt; 8.6 % if the cap were a short).
+   (Lab 3's hand figures, tt; if the caps were shorts, 5.2 % and 3.5 %, 8.6 % together).
    But the switch nodes settle after the supply step with tau = R (C_unit + C_node): with one pair of
    large resistors per bit, the MSB's nodes took over 100 ns and the amplitude and frequency crept for
-   hundreds of ns (measured). So every unit cell has its own resistors (166 kOhm coarse, 503 kOhm fine)
-   and every bit settles with the unit's tau, about 9 and 10 ns.
-8. **Start-up** is then set by the mirror and the switch nodes, about 15 ns.
+   hundreds of ns (measured on an earlier commit; not rerun). So every unit cell has its own resistors
+   (166 kOhm coarse, 503 kOhm fine) and every bit settles with the unit's tau, about 9 and 10 ns.
+8. **Start-up** is then set by the mirror and the switch nodes, about 15 ns (bench: 14.7 ns at tt,
+   18.1 ns at slow, the worst of both views).
 
 ### Benches (benches/, ngspice 45 in batch, each in its own run folder with the kit's .spiceinit)
+
+Measured figures in this list: `make all` on e822251 (`build/ref/sim_pre.json`, `sim_post.json`), unless
+marked. The schematic's figures are the same on c4dd263.
 
 - `tune_ac.cir`: the **tuning sweep**. Small-signal resonance of core plus coil: Y = 1/(V(P)-V(N))
   under a differential AC current at three points around each code's hand estimate; Im Y = 0 from a fit
   in omega^2. The coarse sweep takes every coarse code with the fine bank all off and all on (64 codes a
   corner), the fine sweep every fine count at the corner's coarse code. `.option noopiter`: at the slow
   corner the direct Newton step fails at every code and gmin stepping follows anyway.
-- **Coarse code per corner**: the coarse sweep times the large-signal shift (transient over AC
-  frequency, about +0.4 %) picks the coarse code whose fine range leaves the most band to spare at its
-  worse edge. The shift is first guessed (+0.4 %), then measured at the codes in use; where the
-  measured shift picks another code, the benches at the code run again there; where none can be measured
-  (a core that does not oscillate or has not settled), the first pick stands.
+- **Coarse code per corner**: the coarse sweep times the large-signal shift (transient over AC frequency,
+  +0.40 to +0.42 % on the schematic, +0.50 to +0.52 % after extraction; +0.44 to +0.47 % on c4dd263)
+  picks the coarse code whose fine range leaves the most band to spare at its worse edge. The shift is
+  first guessed (+0.4 %), then measured at the codes in use; where the measured shift picks another
+  code, the benches at the code run again there; where none can be measured (a core that does not
+  oscillate or has not settled), the first pick stands.
 - `tran.cir`: start-up transient (supply and IREF step, 80 ns, largest step 4 ps; frequency over 40
   periods from 50 ns): frequency, amplitude, time to 90 %, core current (VDD pin plus IREF), peak Vce
   at each pair device's own nodes. **Supply pushing** (stretch row, schematic, every corner): the same
@@ -127,14 +177,17 @@ cmim and rhigh with its end caps, and the switch's off capacitance measured from
   bank all off and all on: the coverage figure) and, on the schematic at tt, at fine count 1 (one fine
   step in transient, held within 10 % of the AC step). **Settling:** the bench also gives the amplitude in
   each half of its window (50 to 65 ns, 65 to 80 ns). A run whose envelope moves by more than 0.5 %
-  between the two (`core.GROW_MAX`; the reference moves at most 0.07 %, post-layout at slow) has not settled: its start-up,
-  amplitude, current and frequency are not measured, a miss. So a core that starts after the run's end
-  reads as a miss, never as started: the planted slow start (the tail gate charged through 60 kOhm,
-  `tests/cases/slow_start.patch`) reads t90 = 70.8 ns on this bench while its envelope still grows 20 %,
-  and reaches 90 % only at 128.9 ns when run to 200 ns. The window stays 80 ns: the test costs four
-  measures and no simulated time. Running to 110 ns instead, to place a t90 past 100 ns, would add about
-  37 % to every start-up transient (the largest share of CI's CPU time); the settle test is stricter than
-  that (a core still settling between 80 and 100 ns fails it).
+  between the two (`core.GROW_MAX`; the reference's runs at the codes in use move at most 0.06 %,
+  post-layout at slow; 0.07 % on c4dd263) has not settled: its start-up, amplitude, current and frequency
+  are not measured, a miss. So a core that starts after the run's end reads as a miss, never as started:
+  the planted slow start (the tail gate charged through 60 kOhm, `tests/cases/slow_start.patch`) reads
+  t90 = 70.8 ns on this bench while its envelope still grows 20 % (235.5 to 282.8 mV), and reaches 90 %
+  only at 128.9 ns when run to 200 ns (rerun on c4dd263: the patch on a copy of that `make all`'s
+  netlist, `tran.cir` through `dotank.benches.run_bench` at tt, coarse code 17, fine bank off, to 80 ns
+  and to 200 ns). The window stays 80 ns: the test costs four measures and no simulated time. Running to
+  110 ns instead, to place a t90 past 100 ns, would add 30 ns (37 %) of simulated time to every start-up
+  transient (the largest share of CI's CPU time); the settle test is stricter than that (a core still
+  settling between 80 and 100 ns fails it).
 - `ac_loop.cir`: loop gain gm Rp, gm = -2 Re(Y_diff) of the core at the code's own resonance, Rp the
   coil model's parallel loss at that frequency (`design.coil_rp_at`).
 - `mc_ac.cir`: fixed-seed mismatch Monte Carlo (the kit's `*_mismatch` sections, `setseed` before a
@@ -160,26 +213,31 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
    20 um) of every switch; Metal2 straps at both ends join the tie lines and the VSS buses. The pair:
    q2 is q1 turned 180 degrees, so each device reaches P above and N below (q1's collector and q2's base
    to P). Gate lines (Metal3) go straight down to pins on the bottom edge (a Metal2 bar joins the tiles
-   of a coarse bit). Cell 598 um x 373 um (0.223 mm2); the datasheet shows it. Every KLayout run (layout, DRC, LVS,
-   extraction) gets a temp folder of its own (`TMPDIR`): the kit's PCell library writes and removes
-   fixed-name files in the temp folder, and two runs at once raced there.
+   of a coarse bit). Cell 598 um x 373 um (0.223 mm2: the layout's bounding box, `make all` on c4dd263);
+   the datasheet shows it. Every KLayout run (layout, DRC, LVS, extraction) gets a temp folder of its
+   own (`TMPDIR`): the kit's PCell library writes and removes fixed-name files in the temp folder, and
+   two runs at once raced there.
 2. **DRC** with the kit's `run_drc.py` in one process (`--mp=1`), which runs three of its decks: the main
    deck (`ihp-sg13g2.drc`, every table: FEOL, BEOL, forbidden layers, off-grid and angle, pins, the
    recommended rules), the antenna deck (`antenna.drc`, `--antenna`: the kit runs it only when asked; the
    run fails unless its antenna log is there) and the extra rules (`sg13g2_maximal.drc`, its log likewise);
-   not the density deck (`--no_density`: density and fill only on a finished tile). Split into parts (`--mp=3`) the kit
-   reports the same 893 rule categories at 126 s of CPU on dco_core against 31 s in one process (each
-   part reads the layout again); cases run their DRCs side by side instead. **Supply nets** (`dotank/supplynet.py`,
-   run where LVS runs: its inputs are the layout and the LVS run's `<cell>.lvsdb`): each supply is one net
-   in metal alone, without the substrate (Metal1 to TopMetal2 and their vias; each contact on its Metal1,
-   nothing under it), holding its labels, every device terminal the kit's LVS extraction puts on it (the
-   terminal's contacts, vias or plate, reached along the deck's own connections; body terminals, in the
-   substrate or a well, left to LVS) and, VSS, every substrate tie; and the device terminals on it in the
-   LVS layout netlist, per model and terminal, are the schematic CDL's (as that LVS run read it). LVS
-   joins VSS through the substrate ties, so a VSS trunk cut between two parts that both hold ties passes
-   LVS; a VDD trunk cut whose far part holds a label but no device passes a check of labelled nets; this
-   check fails both. A missing supply label, a missing or unreadable lvsdb, or VSS and VDD labels on one
-   metal net fail it, with a one-line reason (`tests/test_supplynet.py` draws and runs each, about 50 s).
+   not the density deck (`--no_density`: density and fill only on a finished tile). Split into parts
+   (`--mp=3`) the kit reports the same 893 rule categories at 150 s of CPU on dco_core against 28 s in one
+   process (each part reads the layout again; `run_drc.py` with `--mp=3` and with `--mp=1` under
+   `/usr/bin/time`, user plus system time, on cores 4-7, on the layout of `make all` on c4dd263, whose own
+   DRC reports the 893 categories too); cases run their DRCs side by side instead. **Supply nets**
+   (`dotank/supplynet.py`, run where LVS runs: its inputs are the layout and the LVS run's
+   `<cell>.lvsdb`): each supply is one net in metal alone, without the substrate (Metal1 to TopMetal2 and
+   their vias; each contact on its Metal1, nothing under it), holding its labels, every device terminal
+   the kit's LVS extraction puts on it (the terminal's contacts, vias or plate, reached along the deck's
+   own connections; body terminals, in the substrate or a well, left to LVS) and, VSS, every substrate
+   tie; and the device terminals on it in the LVS layout netlist, per model and terminal, are the
+   schematic CDL's (as that LVS run read it). LVS joins VSS through the substrate ties, so a VSS trunk cut
+   between two parts that both hold ties passes LVS; a VDD trunk cut whose far part holds a label but no
+   device passes a check of labelled nets; this check fails both. A missing supply label, a missing or
+   unreadable lvsdb, or VSS and VDD labels on one metal net fail it, with a one-line reason
+   (`tests/test_supplynet.py` draws and runs each, about 35 s on 2 cores: 34.8 s, `taskset -c 4,5
+   .venv/bin/python -m pytest -q tests/test_supplynet.py` on c4dd263).
 3. **LVS** with the kit's `run_lvs.py --run_mode=deep` and the deck's strict port check (never
    `--ignore_top_ports_mismatch`; the deck's log must say "strict port mode"), verdict read from the deck's
    log and run_lvs.py's summary; own cells are flattened in the CDL, and a subcircuit call left in the
@@ -190,18 +248,19 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
    synthetic run folder for each.
    `tests/test_lvs_damage.py` holds LVS alone to small damage, on copies of a reference layout and CDL it
    draws itself (one DRC, six LVS runs side by side, the supply-net check on each LVS run's lvsdb, which
-   passes every one; about a minute on 2 cores: 58-62 s seen, each LVS 4-5 s in the deck's log, the DRC
-   37 s). The IREF mirror Mmref (sg13_lv_nmos W=4u L=1u) one grid step off the schematic: its Activ 5 nm
-   wider in the layout, on the edge where its gate runs into the gate bar (DRC as in step 2: 0
-   violations; LVS: mismatch, one unmatched device pair, MREF drawn W 4.005 um against 4 um), and
-   its L 1.005 um in the CDL (LVS: mismatch, L 1.005 against 1 um drawn); the kit compares MOS W and L
-   exactly. C_4 and C_0 swapped in the CDL's body, the .SUBCKT line kept (16 coarse switches against one;
-   not P and N, which the core's symmetry maps onto each other): the comparer pairs the nets by what they
-   connect, layout C_4 with schematic C_0 and back, and only the strict port check fails the run
-   (mismatch; the same damage run by hand with `--ignore_top_ports_mismatch` said "Netlists match").
-   Inside a tolerance the deck states (EnDiode in `custom_devices.lvs`: A and P within 1 % relative):
-   Dbf_0.da's A and P +0.5 % match, +1.5 % mismatch (one unmatched pair, BF_0.DA). The undamaged copies
-   match.
+   passes every one; about 45 s on 2 cores: 41.9 s, `taskset -c 4,5 .venv/bin/python -m pytest -q
+   tests/test_lvs_damage.py` on c4dd263, each LVS 2.6 to 3.1 s in the deck's log, the DRC 25 s). The IREF
+   mirror Mmref (sg13_lv_nmos W=4u L=1u) one grid step off the schematic: its Activ 5 nm wider in the
+   layout, on the edge where its gate runs into the gate bar (DRC as in step 2: 0 violations; LVS:
+   mismatch, one unmatched device pair, MREF drawn W 4.005 um against 4 um), and its L 1.005 um in the CDL
+   (LVS: mismatch, L 1.005 against 1 um drawn); the kit compares MOS W and L exactly. C_4 and C_0 swapped
+   in the CDL's body, the .SUBCKT line kept (16 coarse switches against one; not P and N, which the core's
+   symmetry maps onto each other): the comparer pairs the nets by what they connect, layout C_4 with
+   schematic C_0 and back, and only the strict port check fails the run (mismatch; the same damage run
+   through `run_lvs.py --run_mode=deep --ignore_top_ports_mismatch` on that test run's copies, c4dd263,
+   says "Netlists match"). Inside a tolerance the deck states (EnDiode in `custom_devices.lvs`: A and P
+   within 1 % relative): Dbf_0.da's A and P +0.5 % match, +1.5 % mismatch (one unmatched pair, BF_0.DA).
+   The undamaged copies match.
 4. **Devices** (fault cases only): the benches on the devices and connections the LVS run extracted
    (`cdl.lvs_to_spice`), no parasitics. A connectivity fault (an open switch, a short) shows there as it
    would after extraction, without the extraction's cost.
@@ -215,23 +274,53 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
    against the kit LVS extraction of the untouched layout.
    - kpex hands each capacitance to the nearest node of its net's resistor network by clipping it to
      the Voronoi cell of every candidate node, O(k^2) in the nodes near it; on dco_core's buses (a node
-     per MIM and TopVia1 cut) one run had not finished after 20 CPU-minutes. `dotank/kpex_tiled.py` runs
+     per MIM and TopVia1 cut) one run had not finished after 20 CPU-minutes (measured on an earlier
+     commit, before the tiling; not rerun). `dotank/kpex_tiled.py` runs
      kpex with that step tiled where more than 12 nodes are candidates: 1 um tiles (edge pieces), each
      to the node nearest its centre, which is kpex's rule to within a tile.
-   - kpex numbers its anonymous nets in no fixed order from run to run, so `dotank.pex.canonical_nets`
-     renumbers them by what they connect, and the unit cells of one coarse bit (which connect alike) by
-     their place in the layout (kpex's LVS database).
+   - **Lateral coupling at the kit's coefficient.** The kit gives the coupling of two facing edges on a
+     layer as c L / (s + o) (its Magic technology for SG13G2, section extract, `defaultsidewall`: c and o
+     per metal, a fit to field solves of such a pair). kpex 0.6.12 emits each pair from both of its edges
+     at a quarter each (its own comment: half for "non-bidirectional", half again because "the
+     coefficient is the value for both edges"), so the pair came out at half its coefficient: 5 of 5 line
+     pairs on Metal5 and TopMetal1 read exactly 0.5000 of it. The wrapper scales each part by 2
+     (`LATERAL`). On dco_core the P-N coupling of the full extracted netlist went from 14.27 fF to 21.08 fF
+     and the wiring on P from 120.08 fF to 128.16 fF (`make all` on c4dd263 against e822251, the
+     extraction's summary line).
+   - **Self-test** (`tests/test_pex_selftest.py`, about 40 s on 2 cores): small layouts the project draws
+     (`tests/cases/pex/selftest.py`, `selftest_cmim.py`) through the route's own kpex call, each figure
+     held within 0.1 % to the closed form of the kit's coefficients, read at test time from the kit's
+     Magic technology (section extract: `defaultareacap`, `defaultperimeter`, `defaultoverlap`,
+     `defaultsidewall`, `resist`, `contact`): a 20 um plate on each of Metal1 to TopMetal2 over the
+     substrate, a TopMetal1 plate on a Metal5 plate of the same footprint, 100 um line pairs on Metal5 and
+     on TopMetal1 at 6.5 and 7.0 um (the tank buses face each other at 6.5 to 7.2 um), a chain of 8 Via4
+     cuts and 7 links, and a 10 um cap_cmim of the kit's PCells (the device as drawn; its 64 Vmim cuts at
+     2.2 ohm each between the top plate and TopMetal1). Every figure met it (the lateral pairs only with
+     the correction; plain kpex misses each by -50.000 %, which a test asserts).
+   - **One netlist from two runs.** KLayout hands kpex the shapes near a shape in an order that changes
+     from run to run (it follows the LVS database's layers); where two shapes of one net overlap, the
+     first takes the shared area, and the tiles are laid per piece, so 17 areas of dco_core went to other
+     nodes from run to run (single caps up to 70 %). The wrapper sorts those lists (`fix_neighbour_order`);
+     `tests/test_pex_repeat.py` runs it twice (and once with the lists reversed) on a layout with more
+     than 12 candidate nodes and holds the netlists byte for byte (but the date in kpex's header). That
+     holds where KLayout's LVS numbers the anonymous nets alike in both runs (it did in every dco_core run
+     seen); kpex numbers its anonymous nets in no fixed order, so `dotank.pex.canonical_nets` renumbers
+     them by what they connect, and the unit cells of one coarse bit (which connect alike) by their place
+     in the layout (kpex's LVS database).
    For simulation these steps follow, each with a stated physical reason:
    - each cap_cmim top plate is tied to its terminal (`dotank/plates.py`): kpex tiles the MIM plate
      (13.4 ohm/sq) and hangs the terminal on one node of it; in silicon the current rises through the
      PCell's TopVia1 array over the whole plate. The TopVia1 resistors stay, in parallel;
    - the fingers of each MOS become one multi-finger device whose finger terminals are tied, so the
      contact straps stay in parallel (`dotank/fingers.py`);
-   - the RC network is reduced (`dotank/reduce.py`): same-net caps dropped, couplings under 0.05 fF
-     grounded; the quiet nets (every pin but P and N: supplies, IREF with the tail gate's large cap on
+   - the RC network is reduced (`dotank/reduce.py`): same-net caps dropped; couplings under 0.05 fF
+     between two nets summed into one cap between a node of each (never grounded: grounding them, half
+     at each end, had taken 8.4 of the 14.27 fF P-N coupling off the differential path, 5.89 fF left);
+     the quiet nets (every pin but P and N: supplies, IREF with the tail gate's large cap on
      it, the bank gate lines, all held by a source) collapsed onto their pin with their caps to ground;
      then nodes with at most 6 resistors and RC under 2 ps eliminated (star-mesh, their grounded and
-     coupling caps moved to the neighbours by conductance share).
+     coupling caps moved to the neighbours by conductance share). A test holds the reference's reduced
+     P-N capacitance to the full netlist's within 0.5 % (`make all` on e822251: 21.0753 fF against 21.0754 fF).
    The full netlist stays beside it (`*_rc_full.spice`).
 6. **Checker** (`dotank/checker.py`): every figure against the table per view and corner, the
    datasheet, and the open-figures list (printed by every test run). A figure is met only where it was
@@ -250,12 +339,15 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
 Every planted fault is a patch (a unified diff) on a copy of a source, never a switch in the product:
 `layout/dco_core.py`, `dotank/` and `labs/` hold none (a test greps for one). Each patch's first lines say
 it is a deliberate test bug, what it breaks and which checks it must fail; a patch that no longer applies
-stops its case and fails CI. The same fixed list runs on every run:
+stops its case and fails CI. The same fixed list runs on every run. The counts below were rerun on
+c4dd263 from the patched copies, outside the Lab 5 checker: each patched script drawn by
+`dotank.layoutflow.layout`, then `dotank.signoff.drc`, or `signoff.lvs` and `dotank.supplynet.check`, and
+for the VSS trunk cut `.venv-pex/bin/python -m dotank.pex` on its layout:
 
 - **Layout faults** (`tests/cases/lab5/*.patch`, on `layout/dco_core.py`): `tests/test_labs.py` applies each
   to a copy of the reference script and grades the copy through the Lab 5 checker, as a student's script
   is graded, on the checks its `MUST_FAIL:` line names (the reference passes them): opened MSB switch
-  (LVS), shorted pair base nets (LVS), cut switch spacing (DRC M1.b), the IREF mirror 0.5 um wider in
+  (LVS), shorted pair base nets (LVS), cut switch spacing (DRC: M1.b 7), the IREF mirror 0.5 um wider in
   layout only (LVS: one device-size miss; a test holds the two layout netlists to that one difference), a
   VSS trunk cut between the coarse bank and the core (the supply-net check: VSS in two metal nets, 204 of
   its 356 tie contacts off the pin's net; LVS matches through the substrate), F_62's P-side bank cap with
@@ -338,36 +430,43 @@ alone just past and just inside its limit, on each side, and each worst-of in bo
   fine unit twice the size.
 - **Lab 4, benches** (`labs/lab4_benches/`): the benches as ngspice control decks; the reference is the
   project's own `benches/*.cir` (read, not copied). The harness runs a deck on the reference block at tt
-  at the code that centres the band (a 50 ns transient, window from 25 ns; identical runs are cached
-  under `build/labs/lab4/cache/`, so the reference's runs happen once). Checks against the reference
-  bench: `tuning` and `frequency` 0.2 %, `amplitude` 3 %, `startup` 10 %, `core_current` 1 % (IREF is
-  4 % of it), `pushing` 10 %, `loop_gain` 5 %. Known-bad: amplitude peak to peak, frequency on both
-  crossings, start-up to 10 %, core current at the centre tap (no IREF, wrong sign), loop gain with f
-  for omega, pushing from one supply step.
+  at the code that centres the band (a 50 ns transient, window from 25 ns; identical runs are cached under
+  `build/labs/lab4/cache/`, so the reference's runs happen once). Checks against the reference bench:
+  `tuning` and `frequency` 0.2 %, `amplitude` 3 %, `startup` 10 %, `core_current` 1 % (IREF is 4 % of it:
+  50 uA of 1.25 mA), `pushing` 10 %, `loop_gain` 5 %. Known-bad: amplitude peak to peak, frequency on both
+  crossings, start-up to 10 %, core current at the centre tap (no IREF, wrong sign), loop gain with f for
+  omega, pushing from one supply step.
 
 - **Lab 5, layout and sign-off** (`labs/lab5_layout/`): the reference is `layout/dco_core.py` itself
   (`reference.py` links to it); a submission is a KLayout Python script. The checker draws it, runs the
   kit's DRC (every table and the antenna rules), LVS against dco_core's schematic and the supply-net
   check, and once those pass R and C extraction and the post-layout rows at every corner; a layout
   identical to the reference's takes the reference's results (`build/ref`). Checks: `drc`, `lvs`,
-  `supply`, `post_row[...]`. The start is the reference cell with the banks unwired (the TopMetal1
-  buses and Metal3 gate lines taken out): DRC 190 violations, LVS mismatch, and the supply check fails
-  (the decoupling cap's bottom plate off VSS). The planted layout faults (`tests/cases/lab5/*.patch`,
-  above) are its known-bad cases, each a patch on a copy of the reference graded by this checker.
+  `supply`, `post_row[...]`. The start is the reference cell with the banks unwired (the TopMetal1 buses
+  and Metal3 gate lines taken out): DRC 190 violations (M3.c1 107, Pin.f_M3 65, V3.c1 16, Pin.g 2), LVS
+  mismatch, and the supply check fails (the decoupling cap's bottom plate off VSS: cap_cmim.mim_btm 0/1).
+  Rerun on c4dd263 outside the checker: `student.py` drawn by `dotank.layoutflow.layout`, then
+  `dotank.signoff.drc`, `signoff.lvs` and `dotank.supplynet.check`. The planted layout faults
+  (`tests/cases/lab5/*.patch`, above) are its known-bad cases, each a patch on a copy of the reference
+  graded by this checker.
 
 ## The first milestone (specs/MILESTONE.md)
 
 `make all` writes it (`dotank/milestone.py`): for every binding row the hand figure (`dotank/hand.py`,
 from the labs' references) beside the benches' at the worst corner of each view, the ratio and the
-decision. Every row is confirmed. A limit never changes: the table has no revision slot, and the spec
-loader refuses a row that carries one.
+decision. In `make all` on e822251 (as on c4dd263) the coverage, start-up and loop-gain rows are
+confirmed; the fine-step, core-current and amplitude rows stay open: their figures meet the limits in
+both views, but the post-layout Monte Carlo is short of the rows' 40 samples. A limit never changes:
+the table has no revision slot, and the spec loader refuses a row that carries one.
 `tests/test_hand.py` holds every datasheet figure to its hand figure in both views and at every corner
 (amplitude within 25 %, frequency edges within 2 %, loop gain within 30 %, core current within 5 %, fine
 step within 15 %, start-up within a factor 1.5; the bench's amplitude and loop gain must lie below the
 hand's, which has no bank losses). The hand start-up is the time IREF takes to charge the mirror and
 tail gates (2/3 Cox W L to V_GS) plus the linear envelope's growth from kT/C at (gm Rp - 2) / (4 Rp C);
-the hand loop gain is Ic / phi_t times Rp (the kit's gm, 14 to 18 % lower, is printed beside); the
-post-layout hand figures add 120 fF of wiring a side (hand item 4).
+the hand loop gain is Ic / phi_t times Rp (the kit's gm, printed beside, is 12 to 15 % lower: Ic / phi_t
+reads 14 to 18 % high; Lab 1's `pair_op` against `pair_gm` at the three corners, on c4dd263); the
+post-layout hand figures add 120 fF of wiring a side (hand item 4; `make all` on e822251 extracts
+128.2 fF on P and 128.7 fF on N).
 
 ## Layout of the repository
 

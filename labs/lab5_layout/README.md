@@ -91,9 +91,12 @@ You may draw it otherwise (widths, routes); the checker then runs every step on 
   beyond the MIM, and the bottom plate is the switch node. A bus over that rim, or over the switch node's
   Metal5 on either side, is a P-to-switch-node cap that the cap_cmim model does not hold. The buses are
   therefore two bands: the coarse row is 5.2 um, the fine row 2.65 um. A wider bus means less R and more C
-  (thesis 4.6). The wiring still adds about 120 fF to each of P and N: hence 19.75 um fixed caps, not 20 um
-  (project README, hand item 4). The reference's Lab 5 run on 8963f4c extracted 120.08 fF on P and
-  121.00 fF on N (`pex/pex.out` in its run folder).
+  (thesis 4.6). The wiring still adds about 130 fF to each of P and N. The fixed caps are 19.75 um, not
+  20 um, for the 120 fF the extraction gave before e822251 (project README, hand item 4). `make check-lab
+  LAB=5 SUBMISSION=labs/lab5_layout/reference.py` on e822251 takes the reference's extraction from
+  `build/ref` (`make all` on e822251): 128.16 fF on P and 128.74 fF on N, 21.08 fF of it between P and N
+  (`build/ref/pex/pex.out`). The Lab 5 run on 8963f4c, before e822251, extracted 120.08 fF on P and
+  121.00 fF on N.
 - **Unit tiles.** One tile per unit, 7.0 um (coarse) or 4.4 um (fine) wide. cp sits under the P bus and cn
   under the N bus. The switch sits on the axis under the two Metal5 bottom plates: the drain is stacked
   straight up into cp's plate and the source goes down into cn's. rp and rn run straight out to a VSS bus
@@ -147,6 +150,10 @@ make check-lab LAB=5 SUBMISSION=labs/lab5_layout/student.py
   other jobs running on the machine. `build/ref` held no `report.json`, so every step ran. By the
   progress lines: layout 3 s, DRC 26 s, LVS 6 s, supply nets 1 s, extraction 3:12, the benches at tt,
   slow and fast 4:23. The untouched `student.py` took 35 s: its post rows do not run.
+- With `build/ref` from `make all` beside it, the reference is not graded in full: it took 4.79 s by
+  pytest's summary line (`make check-lab LAB=5 SUBMISSION=labs/lab5_layout/reference.py` on e822251,
+  `taskset -c 2-7`). By the progress lines: layout 3 s, then DRC, LVS, supply nets and the post rows
+  from `build/ref`.
 - A script that raises, or runs but writes no GDS, fails every check that needs the layout with one
   line holding the script's own error, for example `layout: the script mine.py raised NameError: name
   'wire_bank' is not defined (/path/to/mine.py:57)` or `layout: the script mine.py wrote no GDS (its
@@ -263,9 +270,10 @@ importing the reference's helpers, and `no_gds.py` runs but never calls its `mai
 
 ## Reference figures
 
-Figures: `make check-lab LAB=5 SUBMISSION=labs/lab5_layout/reference.py` and `make check-lab LAB=5
-SUBMISSION=labs/lab5_layout/student.py` on 8963f4c (their summaries, "submission figures"). Run the
-checker yourself to see them again.
+Figures: `make check-lab LAB=5 SUBMISSION=labs/lab5_layout/reference.py` on e822251 and `make check-lab
+LAB=5 SUBMISSION=labs/lab5_layout/student.py` on 8963f4c (their summaries, "submission figures"). Run
+the checker yourself to see them again. On e822251 the reference's run took its DRC, LVS, supply and
+post results from `build/ref`, which `make all` on e822251 wrote.
 
 | layout | DRC (with the antenna rules) | LVS | supply check | post rows |
 |---|---|---|---|---|
@@ -276,15 +284,23 @@ The reference's post rows (extracted layout; coverage as coarse code: fine range
 
 | row | tt | slow | fast | row's limit |
 |---|---|---|---|---|
-| coverage | c12: 1.7898-1.8738 | c2: 1.7846-1.8805 | c25: 1.7922-1.8642 | 1.80 to 1.86 GHz |
-| fine_step (MHz) | 1.212-1.428 | 1.370-1.639 | 1.049-1.215 | 2 MHz or less |
-| core_current (mA) | 1.244 | 1.251 | 1.245 | 1.5 mA or less |
-| amplitude (mV) | 353.4 | 336.5 | 362.4 | 300 mV or more |
-| startup (ns) | 14.7 | 17.54 | 12.5 | 100 ns or less |
-| loop_gain | 9.03 | 6.721 | 11.72 | 2.5 or more |
+| coverage | c10: 1.7882-1.8731 | c0: 1.7810-1.8773 | c23: 1.7936-1.8666 | 1.80 to 1.86 GHz |
+| fine_step (MHz) | 1.189-1.439 | 1.348-1.626 | 1.044-1.221 | 2 MHz or less |
+| core_current (mA) | 1.331 | 1.258 | 1.246 | 1.5 mA or less |
+| amplitude (mV) | 353.3 | 336.1 | 363.3 | 300 mV or more |
+| startup (ns) | 14.72 | 17.58 | 12.49 | 100 ns or less |
+| loop_gain | 9.014 | 6.7 | 11.74 | 2.5 or more |
 
-The large-signal shift on the extracted layout was +0.47 % (tt), +0.45 % (slow) and +0.44 % (fast),
-and the coarse codes stood.
+These are `make all`'s figures. At tt its fine step and core current include its short Monte Carlo
+after extraction (8 samples): the core current is the samples' mean + 3 sigma (1.331 mA), and the fine
+step spans the samples' steps as well as the nominal ones. The checker's own runs have no Monte Carlo.
+Without it the tt figures are 1.199-1.424 MHz and 1.245 mA (`make all` on e822251: its AC fine steps,
+and its transients at the codes in use). On 8963f4c the checker ran every step and read 1.212-1.428 MHz
+and 1.244 mA at tt.
+
+The large-signal shift on the extracted layout was +0.52 % (tt), +0.50 % (slow) and +0.50 % (fast),
+and the coarse codes stood (`make all` on e822251). The slow corner's code is 0, the end of the word:
+no code is left above it. Its fine range still covers the band, with 17 MHz to spare at the top.
 
 - Cell: 598 um x 373 um (0.223 mm2): the bounding box of the GDS the reference's run drew
   (`build/labs/lab5/reference/layout/dco_core.gds`).
