@@ -49,8 +49,8 @@ table and milestone; the first published `datasheet/` and `specs/MILESTONE.md` (
 same on c4dd263 (one run, 4 cores): 16:46 wall, 3393 s of user CPU.
 
 `make test` as CI runs it (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone with
-`../shared` beside it, venvs included): on 9d7cc1a (issue 16's head: 3f7063c with the views fix) 752
-tests passed in 40:48 (41:58 wall, 4780 s of user CPU) while two `make all` runs and other work shared
+`../shared` beside it, venvs included): on issue 16's work alone (3f7063c with the views fix be59cfd
+picked onto it, 9d7cc1a in the scratch clone; not on main) 752 tests passed in 40:48 (41:58 wall, 4780 s of user CPU) while two `make all` runs and other work shared
 the machine's other six cores. The run of the final head is in its closing note (`issues stops`).
 
 ## The block: dco_core
