@@ -25,7 +25,7 @@ CORE = dict(
     pair=dict(lab1.PAIR),
     mirror=dict(lab1.BIAS["mirror"]),
     tail=dict(lab1.BIAS["tail"]),
-    cfix=dict(w=19.75e-6, l=19.75e-6),                    # 20 um less the layout's wiring (README, hand 4)
+    cfix=dict(w=19.64e-6, l=19.64e-6),                    # 20 um less the layout's wiring (README, hand 4)
     coarse=None, fine=None,                               # the banks: Lab 3, below
     cdec=dict(w=20e-6, l=20e-6),
     ptap=dict(w=0.78e-6, l=0.78e-6),

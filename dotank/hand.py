@@ -14,10 +14,13 @@ from dotank import design
 from labs.lab1_bias import reference as lab1
 from labs.lab2_tank import reference as lab2
 
-# Wiring of the layout on P and on N, each to ground, for the post-layout view: the TopMetal1 buses and
-# the rims of the bank caps' bottom plates under them, about 120 fF a side (README, hand 4; measured once
-# by extraction, stated here as the hand estimate of the layout).
-C_WIRE = 120e-15
+# Wiring of the layout for the post-layout view: the TopMetal1 buses and the rims of the bank caps'
+# bottom plates under them, about 107 fF from each of P and N to ground and 21 fF between P and N, the
+# buses' lateral coupling above all (README, hand 4; measured by the extraction of make all on e822251:
+# 128.16 / 128.74 fF on P / N, 21.08 fF of it P-N; stated here as the hand estimate of the layout).
+C_WIRE_GND = 107e-15
+C_WIRE_PN = 21e-15
+C_WIRE_DIFF = C_WIRE_PN + C_WIRE_GND / 2        # across P-N: the coupling whole, the two sides in series
 KB = 1.380649e-23
 
 
@@ -42,7 +45,7 @@ def figures(sz, coarse, data, view="pre", coil=design.COIL):
     """Hand figure of every binding row at a corner and coarse code, in the spec's units. The codes in use
     are the coarse code with the fine bank all off (hi) and all on (lo)."""
     caps, bias, nf = data["caps"], bias_of(sz), sz["fine"]["units"]
-    wire = C_WIRE / 2 if view == "post" else 0.0          # two sides to ground: half of one, differential
+    wire = C_WIRE_DIFF if view == "post" else 0.0
 
     def cap(code):
         return lab2.tank_c(sz, code, caps, coil) + wire

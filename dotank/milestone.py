@@ -102,7 +102,9 @@ def text(sp, report, hand_figs, data, transformer, run=""):
               f"{1e3 * hand.lab1.pair_gm(hand.lab1.tail_current(hand.bias_of(hand.design.CORE)) / 2, t['temp']):.2f} mS "
               f"(its emitter and base resistance), and the bench's gm is net of the core's own losses (banks, "
               f"bias resistors): the bench reads about three quarters of the hand figure.",
-              f"- Post-layout hand figures add {1e15 * hand.C_WIRE:.0f} fF of wiring on P and on N (README, hand 4).",
+              f"- Post-layout hand figures add the layout's wiring: {1e15 * hand.C_WIRE_GND:.0f} fF from each of P and N "
+              f"to ground and {1e15 * hand.C_WIRE_PN:.0f} fF between them, {1e15 * hand.C_WIRE_DIFF:.1f} fF across "
+              f"the tank (README, hand 4).",
               f"- Lab 2: the thesis' transformer resonator (5.3, Table 5.5, eq. 3.1) would give Rp = "
               f"{transformer['rp']:.0f} ohm at {transformer['f'] / 1e9:.1f} GHz against {transformer['single']:.0f} "
               f"ohm for its primary alone (gain {transformer['gain']:.2f}; the thesis' own model: "
