@@ -35,8 +35,8 @@ def untag(t):
 
 
 GROW_MAX = 0.005     # envelope growth between the two halves of a start-up run's window above which the
-                     # run has not settled (dotank.checker): the reference moves at most 0.07 % (post-layout,
-                     # slow); a core that starts after 100 ns grows by 7 to 20 %
+                     # run has not settled (dotank.checker): the reference moves at most 0.06 % (post-layout,
+                     # slow; make all on 2107a03); a core that starts after 100 ns grows by 7 to 20 %
 
 
 def growth(run):

@@ -39,14 +39,15 @@ run-to-run tolerance (0.2 %). Run one of the two at a time in a checkout: each c
 cases share one pool of workers sized from the cores the process may use (`os.sched_getaffinity`), one
 thread per ngspice run.
 
-`make all` on e822251, twice, each in a clean clone with fresh venvs on 3 cores (`taskset -c 2-4` and
-`5-7`, side by side, a CI run on two more cores): 17:04 and 17:11 wall, 2834 s and 2769 s of user CPU,
-flow exit 1 (make: Error 2), verdict "NOT MET; no release: the open-figures list holds 13 entries". Every
-figure meets its limit in both views; the fine-step, core-current and amplitude rows stand open for their
-post-layout Monte Carlo (8 samples at tt against the rows' 40). The two runs gave the same extracted
+`make all` on 2107a03 in a clean clone with fresh venvs, on all 8 cores with the machine otherwise idle:
+6:40 wall, 2294 s of user CPU, flow exit 1 (make: Error 2), verdict "NOT MET; no release: the
+open-figures list holds 13 entries". Every figure meets its limit in both views; the fine-step,
+core-current and amplitude rows stand open for their post-layout Monte Carlo (8 samples at tt against the
+rows' 40). It published `datasheet/` and `specs/MILESTONE.md` (commit 413233f). Before it, `make all` on
+e822251 ran twice, each in a clean clone on 3 cores (`taskset -c 2-4` and `5-7`, side by side, a CI run on
+two more cores): 17:04 and 17:11 wall, 2834 s and 2769 s of user CPU; the two gave the same extracted
 netlists (kpex's but for its date line; the full and the reduced byte for byte) and the same datasheet
-table and milestone; the first published `datasheet/` and `specs/MILESTONE.md` (commit a0b85ed). The
-same on c4dd263 (one run, 4 cores): 16:46 wall, 3393 s of user CPU.
+table and milestone. On c4dd263 (one run, 4 cores): 16:46 wall, 3393 s of user CPU.
 
 `make test` as CI runs it (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone with
 `../shared` beside it, venvs included): on issue 16's work alone (3f7063c with the views fix be59cfd
@@ -83,14 +84,14 @@ reference (`labs/lab1_bias/reference.py`: UICM, tail, mirror mismatch, pair gm) 
 cmim and rhigh with its end caps, and the switch's off capacitance measured from the kit), and
 `dotank/hand.py` puts them together into one hand figure per binding row (the first milestone).
 
-Figures in this list, on c4dd263: the hand figures from the labs' references by `.venv/bin/python -c`
+Figures in this list, on 2107a03: the hand figures from the labs' references by `.venv/bin/python -c`
 (Lab 2's `rp_at`, `c_at`, `cmim`, `rhigh`, `tank_c` and `f_of`, the 3.0 nH case with `L_diff=3e-9`; Lab 1's
 `tail_current`, `core_current`, `amplitude`, `pair_gm`, `vdsat`, `tail_vds`, `bias_settle` and `pair_op` for
-the kit's gm, at each corner of the spec; Lab 3's `hand_figures` on its `kit.json`), for example
+the kit's gm, at each corner of the spec; Lab 3's `hand_figures` on its `kit.json`, whose cap scale and
+switch off C also serve `tank_c` at the corners), for example
 `.venv/bin/python -c "from labs.lab2_tank import reference as t; print(t.rp_at(1.80e9), t.rp_at(1.86e9))"`;
-the figures marked "bench" from `make all` on e822251 (`build/ref/sim_pre.json`, `sim_post.json`,
-`datasheet.md`, `pex/pex.out`). The schematic's bench figures are the same on c4dd263; the extracted
-layout's moved with e822251's extraction.
+the figures marked "bench" from `make all` on 2107a03 (`build/ref/sim_pre.json`, `sim_post.json`,
+`report.json`, `datasheet.md`, `pex/pex.out`). A figure of an earlier run names it (e822251, c4dd263).
 
 1. **Coil, L = 4.0 nH (not 3.0).** The amplitude is current-limited: the pair steers the tail current
    I fully, so the differential amplitude is (2/pi) I Rp (the fundamental of thesis 2.5 eq. 2.7's
@@ -110,37 +111,54 @@ layout's moved with e822251's extraction.
    0.74 to 0.77 of Ic / phi_t Rp and 0.85 to 0.91 of the kit's gm Rp (bench: the loop-gain bench's gm at
    both codes in use, every corner, both views, over the hand's).
 4. **Coverage:** the MIM caps move +-10 % over the corners (cap_wcs / cap_bcs), so at one code f moves
-   about 4 to 5 % (at code 16 with half the fine bank on: 78 MHz down at slow, 89 MHz up at fast), plus
-   the band (60 MHz). The coarse bank must span that with room: unit cell 5.2 um x 5.2 um cmim (41 fF),
-   switch 12 um / 0.13 um (Lab 3 sizes both). On, a unit adds 20.7 fF in series, off 4.3 fF at tt (its
-   switch node 10.9 fF to VSS: the kit's off C of the switch and the rhigh's end cap), so dC = 16.4 fF
-   (Lab 3's hand figures) and the coarse LSB is 7 to 9 MHz near the band; 31 LSBs span about 250 MHz at
-   tt (Lab 2's `tank_c`).
+   about 4 to 5 % (at code 16 with half the fine bank on: 78.2 MHz down at slow, 89.5 MHz up at
+   fast), plus the band (60 MHz). The coarse bank must span that with room: unit cell 5.2 um x 5.2 um
+   cmim (41 fF), switch 12 um / 0.13 um (Lab 3 sizes both). On, a unit adds 20.7 fF in series, off
+   4.3 fF at tt (its switch node 10.9 fF to VSS: the kit's off C of the switch and the rhigh's end cap),
+   so dC = 16.4 fF (Lab 3's hand figures) and the coarse LSB is 7 to 9 MHz near the band; 31 LSBs span
+   about 254 MHz at tt with half the fine bank on (Lab 2's `tank_c`).
    The layout's wiring then adds about 130 fF to each of P and N (the buses, the rims of the bottom plates
-   under them; bench: the extraction gives 128.2 fF on P and 128.7 fF on N, 21.1 fF of it between P and
-   N; on c4dd263, before the extraction took lateral coupling at the kit's coefficient, 120.1 and
-   121.0 fF). The hand figures still add 120 fF a side (`dotank/hand.py`, `C_WIRE`). At the schematic's
-   codes in use the extracted layout resonates 2.0 to 3.4 % lower (bench, AC; 1.4 to 2.4 % on c4dd263),
-   6 to 7 coarse codes (bench: codes 17 / 7 / 29 at tt / slow / fast on the schematic, 10 / 0 / 23 after
-   extraction; 12 / 2 / 25 on c4dd263). With 20 um fixed caps the schematic used codes 15 / 5 / 27 and
-   the extracted layout 10 / 0 / 23, the slow corner at the word's end (measured on an earlier commit,
-   before ea82938, with the extraction before e822251; not rerun). The fixed caps are 19.75 um (30 fF
-   less across P-N, 2 codes). On the schematic the word keeps room at both ends (codes 7 to 29). After
-   extraction it does not: the slow corner takes code 0, the word's end (bench). The word's highest
-   frequency there is 1.8674 GHz (word 0_0, AC, slow, after extraction); at code 0 the transient reaches
-   1.8773 GHz with the fine bank off, 17 MHz over the band's top (bench), so coverage is still met.
-   Code 0 is the best code there, not a clipped pick: code 1 leaves 8.2 MHz over the band's top (AC
-   times the measured shift). But no code is left above it.
+   under them; bench, `make all` on 2107a03: the extraction gives 128.05 fF on P and 128.62 fF on N,
+   21.04 fF of it between P and N; on c4dd263, before the extraction took lateral coupling at the kit's
+   coefficient, 120.1 and 121.0 fF). Since 2107a03 the hand figures take the extraction's split
+   (`dotank/hand.py`, `C_WIRE_GND`, `C_WIRE_PN`): 107 fF from each of P and N to ground and 21 fF between
+   P and N, 74.5 fF across the tank (the coupling whole, the two sides to ground in series). Before, they
+   took 120 fF a side to ground, 60 fF across. With that, at slow after extraction, the bench's top edge
+   was 2.06 % under the hand's (`make all` on e822251; the test allows 2 %). On 2107a03 the hand's edges
+   and the bench's agree within 1.6 % at every corner in both views (the top edge at slow after
+   extraction: 1.59 %).
+   At the schematic's codes in use the extracted layout resonates 1.9 to 3.4 % lower (bench, AC; 2.0 to
+   3.4 % on e822251, 1.4 to 2.4 % on c4dd263). That is 6 to 7 coarse codes (bench: codes 18 / 8 / 30 at
+   tt / slow / fast on the schematic, 11 / 1 / 24 after extraction).
+   With 20 um fixed caps the schematic used codes 15 / 5 / 27 and the extracted layout 10 / 0 / 23, the
+   slow corner at the word's end (measured on an earlier commit, before ea82938, with the extraction
+   before e822251; not rerun). From ea82938 the fixed caps were 19.75 um (30 fF less across P-N, 2
+   codes). On e822251 the schematic used codes 17 / 7 / 29 and the extracted layout 10 / 0 / 23 (12 / 2 /
+   25 on c4dd263): after extraction the slow corner was at the word's end again (`make all` on e822251).
+   Code 0 was the best code there, not a clipped pick: its transient reached 1.8773 GHz with the fine
+   bank off, 17 MHz over the band's top, and code 1 would have left 8.2 MHz (AC times the measured
+   shift). But no code was left above it.
+   The fixed caps are now 19.64 um (2107a03): 13 fF less across P-N than at 19.75 um, 43 fF less than at
+   20 um (Lab 2's `cmim`, tt). The 13 fF are 0.80 of the coarse unit's dC at tt. The benches moved by
+   0.80 to 0.83 of a coarse LSB on the schematic and by 0.88 to 0.94 after extraction (AC, every code,
+   `make all` on 2107a03 against e822251): one code at each corner, in both views. The word now keeps
+   room at both ends in both views (`make all` on 2107a03): codes 8 to 30 on the schematic, 1 to 24
+   after extraction. The slow corner's code after extraction (1) and the fast corner's on the schematic
+   (30) are each one code from an end. At slow after extraction the word's highest frequency is
+   1.8750 GHz (word 0_0, AC); at code 1 the transient reaches 1.8762 GHz with the fine bank off, 16 MHz
+   over the band's top, and code 0 is left above it. At fast on the schematic the transient at code 30
+   reaches 1.7911 GHz with the fine bank on, 8.9 MHz under the band's bottom, and code 31 is left below
+   it.
 5. **Fine step:** df = f/2 dC/C with C = 1/(omega^2 L) and f^3 growth over the fine range. A 2.65 um
    cmim (11.0 fF) with a 1.3 um switch gives dC of about 2.9 fF: about 1.35 to 1.5 MHz at tt, up to
    about 1.75 MHz at the top of the slow corner's fine range (caps +10 %), 12 % under the 2 MHz limit
    with room for mismatch (cmim mismatch 1 %/sqrt(area) gives 0.4 % per unit). Bench: 1.76 MHz at
    most at slow on the schematic (Monte Carlo, 40 samples).
-6. **Coarse LSB below (fine range - 60 MHz):** 63 units give 73 to 104 MHz of fine range over the
-   corners (bench, transient: 79 / 91 / 104 MHz at fast / tt / slow on the schematic, 73 / 85 / 96 MHz
-   after extraction, 72 / 84 / 96 MHz on c4dd263; smallest at fast, caps -10 %), so the fine range
-   covers the band plus one coarse LSB wherever the band falls; what is left is the margin at the worse
-   band edge.
+6. **Coarse LSB below (fine range - 60 MHz):** 63 units give 73 to 103 MHz of fine range over the
+   corners (bench, transient: 79 / 91 / 103 MHz at fast / tt / slow on the schematic, 73 / 85 / 96 MHz
+   after extraction; 79 / 91 / 104 MHz on the schematic on e822251, 72 / 84 / 96 MHz after extraction on
+   c4dd263; smallest at fast, caps -10 %), so the fine range covers the band plus one coarse LSB
+   wherever the band falls; what is left is the margin at the worse band edge.
 7. **Bias resistors and settling.** Off, a unit loads the tank through its rhigh, divided down by its
    cap and the node's: every unit off costs 3.2 % (coarse) and 1.0 % (fine) of the coil's conductance
    (Lab 3's hand figures, tt; if the caps were shorts, 5.2 % and 3.5 %, 8.6 % together).
@@ -153,8 +171,8 @@ layout's moved with e822251's extraction.
 
 ### Benches (benches/, ngspice 45 in batch, each in its own run folder with the kit's .spiceinit)
 
-Measured figures in this list: `make all` on e822251 (`build/ref/sim_pre.json`, `sim_post.json`), unless
-marked. The schematic's figures are the same on c4dd263.
+Measured figures in this list: `make all` on 2107a03 (`build/ref/sim_pre.json`, `sim_post.json`), unless
+marked.
 
 - `tune_ac.cir`: the **tuning sweep**. Small-signal resonance of core plus coil: Y = 1/(V(P)-V(N))
   under a differential AC current at three points around each code's hand estimate; Im Y = 0 from a fit
@@ -162,11 +180,11 @@ marked. The schematic's figures are the same on c4dd263.
   corner), the fine sweep every fine count at the corner's coarse code. `.option noopiter`: at the slow
   corner the direct Newton step fails at every code and gmin stepping follows anyway.
 - **Coarse code per corner**: the coarse sweep times the large-signal shift (transient over AC frequency,
-  +0.40 to +0.42 % on the schematic, +0.50 to +0.52 % after extraction; +0.44 to +0.47 % on c4dd263)
-  picks the coarse code whose fine range leaves the most band to spare at its worse edge. The shift is
-  first guessed (+0.4 %), then measured at the codes in use; where the measured shift picks another
-  code, the benches at the code run again there; where none can be measured (a core that does not
-  oscillate or has not settled), the first pick stands.
+  +0.40 to +0.42 % on the schematic, +0.50 to +0.52 % after extraction, as on e822251; +0.44 to
+  +0.47 % after extraction on c4dd263) picks the coarse code whose fine range leaves the most band to
+  spare at its worse edge. The shift is first guessed (+0.4 %), then measured at the codes in use;
+  where the measured shift picks another code, the benches at the code run again there; where none can
+  be measured (a core that does not oscillate or has not settled), the first pick stands.
 - `tran.cir`: start-up transient (supply and IREF step, 80 ns, largest step 4 ps; frequency over 40
   periods from 50 ns): frequency, amplitude, time to 90 %, core current (VDD pin plus IREF), peak Vce
   at each pair device's own nodes. **Supply pushing** (stretch row, schematic, every corner): the same
@@ -178,16 +196,17 @@ marked. The schematic's figures are the same on c4dd263.
   step in transient, held within 10 % of the AC step). **Settling:** the bench also gives the amplitude in
   each half of its window (50 to 65 ns, 65 to 80 ns). A run whose envelope moves by more than 0.5 %
   between the two (`core.GROW_MAX`; the reference's runs at the codes in use move at most 0.06 %,
-  post-layout at slow; 0.07 % on c4dd263) has not settled: its start-up, amplitude, current and frequency
-  are not measured, a miss. So a core that starts after the run's end reads as a miss, never as started:
-  the planted slow start (the tail gate charged through 60 kOhm, `tests/cases/slow_start.patch`) reads
-  t90 = 70.8 ns on this bench while its envelope still grows 20 % (235.5 to 282.8 mV), and reaches 90 %
-  only at 128.9 ns when run to 200 ns (rerun on c4dd263: the patch on a copy of that `make all`'s
-  netlist, `tran.cir` through `dotank.benches.run_bench` at tt, coarse code 17, fine bank off, to 80 ns
-  and to 200 ns). The window stays 80 ns: the test costs four measures and no simulated time. Running to
-  110 ns instead, to place a t90 past 100 ns, would add 30 ns (37 %) of simulated time to every start-up
-  transient (the largest share of CI's CPU time); the settle test is stricter than that (a core still
-  settling between 80 and 100 ns fails it).
+  post-layout at slow with the fine bank on; 0.07 % on c4dd263) has not settled: its start-up,
+  amplitude, current and frequency are not measured, a miss. So a core that starts after the run's
+  end reads as a miss, never as started: the planted slow start (the tail gate charged through
+  60 kOhm, `tests/cases/slow_start.patch`) reads t90 = 70.8 ns on this bench while its envelope still
+  grows 20 % (235.5 to 282.8 mV), and reaches 90 % only at 128.9 ns when run to 200 ns (rerun on
+  c4dd263: the patch on a copy of that `make all`'s netlist, `tran.cir` through
+  `dotank.benches.run_bench` at tt, coarse code 17, fine bank off, to 80 ns and to 200 ns). The window
+  stays 80 ns: the test costs four measures and no simulated time. Running to 110 ns instead, to place
+  a t90 past 100 ns, would add 30 ns (37 %) of simulated time to every start-up transient (the largest
+  share of CI's CPU time); the settle test is stricter than that (a core still settling between 80 and
+  100 ns fails it).
 - `ac_loop.cir`: loop gain gm Rp, gm = -2 Re(Y_diff) of the core at the code's own resonance, Rp the
   coil model's parallel loss at that frequency (`design.coil_rp_at`).
 - `mc_ac.cir`: fixed-seed mismatch Monte Carlo (the kit's `*_mismatch` sections, `setseed` before a
@@ -213,7 +232,7 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
    20 um) of every switch; Metal2 straps at both ends join the tie lines and the VSS buses. The pair:
    q2 is q1 turned 180 degrees, so each device reaches P above and N below (q1's collector and q2's base
    to P). Gate lines (Metal3) go straight down to pins on the bottom edge (a Metal2 bar joins the tiles
-   of a coarse bit). Cell 598 um x 373 um (0.223 mm2: the layout's bounding box, `make all` on c4dd263);
+   of a coarse bit). Cell 598 um x 373 um (0.223 mm2: the layout's bounding box, `make all` on 2107a03);
    the datasheet shows it. Every KLayout run (layout, DRC, LVS, extraction) gets a temp folder of its
    own (`TMPDIR`): the kit's PCell library writes and removes fixed-name files in the temp folder, and
    two runs at once raced there.
@@ -286,7 +305,8 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
      pairs on Metal5 and TopMetal1 read exactly 0.5000 of it. The wrapper scales each part by 2
      (`LATERAL`). On dco_core the P-N coupling of the full extracted netlist went from 14.27 fF to 21.08 fF
      and the wiring on P from 120.08 fF to 128.16 fF (`make all` on c4dd263 against e822251, the
-     extraction's summary line).
+     extraction's summary line). With the fixed caps 19.64 um they are 21.04 fF and 128.05 fF (`make all`
+     on 2107a03).
    - **Self-test** (`tests/test_pex_selftest.py`, about 40 s on 2 cores): small layouts the project draws
      (`tests/cases/pex/selftest.py`, `selftest_cmim.py`) through the route's own kpex call, each figure
      held within 0.1 % to the closed form of the kit's coefficients, read at test time from the kit's
@@ -315,12 +335,13 @@ res_wcs, 125 C), fast (mos_ff, hbt_bcs, cap_bcs, res_bcs, -40 C).
      contact straps stay in parallel (`dotank/fingers.py`);
    - the RC network is reduced (`dotank/reduce.py`): same-net caps dropped; couplings under 0.05 fF
      between two nets summed into one cap between a node of each (never grounded: grounding them, half
-     at each end, had taken 8.4 of the 14.27 fF P-N coupling off the differential path, 5.89 fF left);
+     at each end, had taken 8.4 of the 14.27 fF P-N coupling off the differential path, 5.89 fF left,
+     `make all` on c4dd263);
      the quiet nets (every pin but P and N: supplies, IREF with the tail gate's large cap on
      it, the bank gate lines, all held by a source) collapsed onto their pin with their caps to ground;
      then nodes with at most 6 resistors and RC under 2 ps eliminated (star-mesh, their grounded and
      coupling caps moved to the neighbours by conductance share). A test holds the reference's reduced
-     P-N capacitance to the full netlist's within 0.5 % (`make all` on e822251: 21.0753 fF against 21.0754 fF).
+     P-N capacitance to the full netlist's within 0.5 % (`make all` on 2107a03: 21.0372 fF in both).
    The full netlist stays beside it (`*_rc_full.spice`).
 6. **Checker** (`dotank/checker.py`): every figure against the table per view and corner, the
    datasheet, and the open-figures list (printed by every test run). A figure is met only where it was
@@ -454,19 +475,23 @@ alone just past and just inside its limit, on each side, and each worst-of in bo
 
 `make all` writes it (`dotank/milestone.py`): for every binding row the hand figure (`dotank/hand.py`,
 from the labs' references) beside the benches' at the worst corner of each view, the ratio and the
-decision. In `make all` on e822251 (as on c4dd263) the coverage, start-up and loop-gain rows are
-confirmed; the fine-step, core-current and amplitude rows stay open: their figures meet the limits in
-both views, but the post-layout Monte Carlo is short of the rows' 40 samples. A limit never changes:
-the table has no revision slot, and the spec loader refuses a row that carries one.
+decision. In `make all` on 2107a03 (as on e822251 and c4dd263) the coverage, start-up and loop-gain
+rows are confirmed; the fine-step, core-current and amplitude rows stay open: their figures meet the
+limits in both views, but the post-layout Monte Carlo is short of the rows' 40 samples. A limit never
+changes: the table has no revision slot, and the spec loader refuses a row that carries one.
 `tests/test_hand.py` holds every datasheet figure to its hand figure in both views and at every corner
 (amplitude within 25 %, frequency edges within 2 %, loop gain within 30 %, core current within 5 %, fine
 step within 15 %, start-up within a factor 1.5; the bench's amplitude and loop gain must lie below the
 hand's, which has no bank losses). The hand start-up is the time IREF takes to charge the mirror and
 tail gates (2/3 Cox W L to V_GS) plus the linear envelope's growth from kT/C at (gm Rp - 2) / (4 Rp C);
 the hand loop gain is Ic / phi_t times Rp (the kit's gm, printed beside, is 12 to 15 % lower: Ic / phi_t
-reads 14 to 18 % high; Lab 1's `pair_op` against `pair_gm` at the three corners, on c4dd263); the
-post-layout hand figures add 120 fF of wiring a side (hand item 4; `make all` on e822251 extracts
-128.2 fF on P and 128.7 fF on N).
+reads 14 to 18 % high; Lab 1's `pair_op` against `pair_gm` at the three corners, on 2107a03). The
+post-layout hand figures add the extraction's wiring: 107 fF from each of P and N to ground and 21 fF
+between them, 74.5 fF across the tank (hand item 4, since 2107a03; `make all` on 2107a03 extracts
+128.05 fF on P and 128.62 fF on N, 21.04 fF of it P-N). Before 2107a03 they added 120 fF a side to
+ground. In `make all` on 2107a03, bench over hand at every corner in both views: frequency edges within
+1.6 % (post-layout slow, top edge), amplitude 0.82 to 0.95, loop gain 0.72 to 0.77, core current 1.00
+to 1.03, largest fine step 0.89 to 1.01, start-up 0.99 to 1.09.
 
 ## Layout of the repository
 

@@ -136,9 +136,10 @@ The last line runs a single check.
 
 - Runs go to `build/labs/lab1/<submission name>/`. Your file is not touched.
 - The summary at the end ("submission figures") prints your figures beside the kit's and the limits.
-- With the reference the checker took 34 s, by pytest's summary line: `make check-lab LAB=1
-  SUBMISSION=labs/lab1_bias/reference.py` on 8963f4c, pinned to cores 4 to 7 with `taskset -c 4-7`,
-  other jobs running on the machine. The untouched `student.py` fails all 13 checks, in 1 s.
+- With the reference the checker took 24.4 s, by pytest's summary line: `make check-lab LAB=1
+  SUBMISSION=labs/lab1_bias/reference.py` on 2107a03, pinned to cores 5 to 7 with `taskset -c 5-7`,
+  other jobs running on the machine. The untouched `student.py` fails all 13 checks, in 0.76 s (the
+  same command with `SUBMISSION=labs/lab1_bias/student.py`).
 - Some checks share an input, such as `size_tail`'s sizes or the block built with them. If that input
   fails, every check that needs it fails with the same line, so fix the first one.
 - The checker sizes with the committed tt parameters (`reference.uicm_at("tt")`), not with your
@@ -165,7 +166,7 @@ passes that same check. A case that a check does not catch yet can stay in as a 
 `MISSED = "reason"` beside `MUST_FAIL`. CI prints it under "listed misses" and does not fail on it; once
 the check catches it, CI fails until `MISSED` is dropped. No Lab 1 case is a listed miss.
 
-The outcomes below are from `make check-lab LAB=1 SUBMISSION=tests/cases/lab1/<case>.py` on 8963f4c.
+The outcomes below are from `make check-lab LAB=1 SUBMISSION=tests/cases/lab1/<case>.py` on 2107a03.
 
 - `slope_one.py`: the slope factor forced to 1. The model's weak-inversion gm/Id is then too high by n:
   at worst +25 to +27 % over the corners. Id is off by up to 61 %, and n is 18 % under the committed
@@ -175,21 +176,21 @@ The outcomes below are from `make check-lab LAB=1 SUBMISSION=tests/cases/lab1/<c
   out 1.625 at slow (125 C), 33 % over the committed 1.224, and 0.951 at fast (-40 C), under 1.
   `uicm_fit` fails at slow and fast; tt passes.
 - `tail_half_width.py`: the tail has half its fingers. The tail current halves, and the block fails
-  `amplitude`. The sizes stay drawable and the current row gets easier; only the block's own
-  transient shows the error.
+  `amplitude` (173.7 mV at code (16, 63)). The sizes stay drawable and the current row gets easier;
+  only the block's own transient shows the error.
 - `iref_amps.py`: IREF written as 50 (meant as uA, read as A). `tail_sizes` fails ("iref 50 A outside
   1e-06..0.001 A"), and so does every check that needs the sizes: 10 fail, the three `uicm_fit` pass.
 - `tail_current_text.py`: `tail_current` gives its answer as text ('1.2 mA'). `tail_current` fails in one
   line naming the function and what it returned. `current_row` and `loop_gain` call it too, and fail
   with the same line.
 - `rp_at_f0.py`: `loop_gain` takes the coil's Rp at f0 (`tank.rp()`), not at the frequency it is given.
-  At the block's 1.7890 GHz it predicts 12.80 against 12.24 from its own `pair_gm` and `tank.rp_at(f)`:
-  +4.64 %, past the 1 %. Against the bench's 9.30 it is well inside the 40 %, so only the like-for-like
+  At the block's 1.7878 GHz it predicts 12.80 against 12.22 from its own `pair_gm` and `tank.rp_at(f)`:
+  +4.77 %, past the 1 %. Against the bench's 9.28 it is well inside the 40 %, so only the like-for-like
   term catches it.
 
 ## Reference figures
 
-Figures: `make check-lab LAB=1 SUBMISSION=labs/lab1_bias/reference.py` on 8963f4c (its summary,
+Figures: `make check-lab LAB=1 SUBMISSION=labs/lab1_bias/reference.py` on 2107a03 (its summary,
 "submission figures"). Run it yourself to see them again.
 
 | figure | tt | slow | fast |
@@ -206,16 +207,16 @@ Figures: `make check-lab LAB=1 SUBMISSION=labs/lab1_bias/reference.py` on 8963f4
 **Mirror mismatch.** Sigma 1.24 %. The core current at +3 sigma is 1.2561 mA with the kit's tail
 current (16.3 % under the row). `current_margin` on the claimed 1.2 mA gives 13.7 %.
 
-**The block at code (15, 63), tt:**
+**The block at code (16, 63), tt:**
 
-- amplitude 370.5 mV;
-- core current 1.2541 mA;
+- amplitude 369.8 mV;
+- core current 1.2543 mA;
 - 4/Rp = 7.25 mS;
-- loop gain at 1.7890 GHz: 12.24 predicted, 12.24 from the reference's own `pair_gm` and `rp_at`,
-  9.30 from the bench.
+- loop gain at 1.7878 GHz: 12.22 predicted, 12.22 from the reference's own `pair_gm` and `rp_at`,
+  9.28 from the bench.
 
 The checker does not print the figures below. They come from the reference's own functions, run on
-8963f4c with this command (the V_DS runs a small ngspice deck per corner):
+2107a03 with this command (the V_DS runs a small ngspice deck per corner):
 
 ```sh
 .venv/bin/python -c "

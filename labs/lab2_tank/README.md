@@ -44,7 +44,7 @@ To get a corner's `caps` for your own tests:
 
 The amplitude is current-limited: (2/pi) I Rp (Lab 1, step 6), with Rp = Q omega L. At a given Q,
 Rp therefore scales with L. With the 1.2 mA tail that Lab 1 sizes, `rp_at` and
-`lab1.reference.amplitude` give (run on 8963f4c: the command under "Reference figures"):
+`lab1.reference.amplitude` give (run on 2107a03: the command under "Reference figures"):
 
 | L | Rp over 1.80 to 1.86 GHz (ohm) | amplitude (mV) |
 |---|---|---|
@@ -159,9 +159,10 @@ The second line runs a single check.
   therefore usually fails `rp` too, so fix `coil_model` first.
 - `tank_resonance` runs the tuning sweep of the reference dco_core with the stated coil at three
   corners.
-- With the reference the checker took 4 s, 5 passed, by pytest's summary line: `make check-lab LAB=2
-  SUBMISSION=labs/lab2_tank/reference.py` on 8963f4c, pinned to cores 4 to 7 with `taskset -c 4-7`,
-  other jobs running on the machine. The untouched `student.py` fails all 5, in 4 s.
+- With the reference the checker took 2.7 s, 5 passed, by pytest's summary line: `make check-lab LAB=2
+  SUBMISSION=labs/lab2_tank/reference.py` on 2107a03, pinned to cores 5 to 7 with `taskset -c 5-7`,
+  other jobs running on the machine. The untouched `student.py` fails all 5, in 2.5 s (the same
+  command with `SUBMISSION=labs/lab2_tank/student.py`).
 
 ## The checks (checker.py)
 
@@ -178,7 +179,7 @@ passes that same check. A case that a check does not catch yet can stay in as a 
 `MISSED = "reason"` beside `MUST_FAIL`. CI prints it under "listed misses" and does not fail on it; once
 the check catches it, CI fails until `MISSED` is dropped. No Lab 2 case is a listed miss.
 
-The outcomes below are from `make check-lab LAB=2 SUBMISSION=tests/cases/lab2/<case>.py` on 8963f4c.
+The outcomes below are from `make check-lab LAB=2 SUBMISSION=tests/cases/lab2/<case>.py` on 2107a03.
 
 - `rp_with_f.py`: Rp = Q f L, with f in place of omega. It is 2 pi low (87.84 ohm against the model's
   555.7 ohm, -84.19 %), and `rp` fails.
@@ -186,14 +187,14 @@ The outcomes below are from `make check-lab LAB=2 SUBMISSION=tests/cases/lab2/<c
   and the model's Rp at f0 is 564.9 ohm, 2.35 % over Q omega0 L, so `coil_model` fails. `rp` fails with
   it (2.27 to 2.32 % off the model).
 - `csub_left_out.py`: C_sub/2 (25 fF) left out of the tank. That is 1.1 % (top of the word) to 1.6 %
-  (bottom) of the tank at tt: `tank_c` reads 1.45 to 1.87 % under the AC sweep at tt, and 1.24 to
-  2.16 % under it over the three corners. `tank_resonance` fails at every corner.
+  (bottom) of the tank at tt: `tank_c` reads 1.45 to 1.88 % under the AC sweep at tt, and 1.23 to
+  2.17 % under it over the three corners. `tank_resonance` fails at every corner.
 
 ## Reference figures
 
-Figures: `make check-lab LAB=2 SUBMISSION=labs/lab2_tank/reference.py` on 8963f4c (its summary,
+Figures: `make check-lab LAB=2 SUBMISSION=labs/lab2_tank/reference.py` on 2107a03 (its summary,
 "submission figures": the model as measured, `rp`, and `tank_c` against the AC sweep). The rest come
-from the reference's own functions, run on 8963f4c with this command (`corner_caps` runs a small
+from the reference's own functions, run on 2107a03 with this command (`corner_caps` runs a small
 ngspice deck per corner):
 
 ```sh
@@ -217,7 +218,8 @@ print([(t.bit_c(sz[k], 1, True), t.bit_c(sz[k], 1, False, 1.0, caps['tt']['coff'
 - Measured on the model: L 3.9998 nH, 1/Re(Y) at f0 555.7 ohm (the 1/Q^2 above), self-resonance
   15.91 GHz, shunt C 50.0 fF per side.
 
-**Capacitors.** Fixed cap 588 fF each (two across P and N). Coarse unit 41.4 fF, fine unit 10.96 fF.
+**Capacitors.** Fixed cap 582 fF each (two across P and N; 19.64 um square). Coarse unit 41.4 fF,
+fine unit 10.96 fF.
 
 **Switch off capacitance at tt** (`switch_off_c`): coarse 8.15 fF, fine 1.32 fF. cap_carea scale:
 slow 1.1, fast 0.9.
@@ -229,5 +231,5 @@ slow 1.1, fast 0.9.
 | coarse | 20.7 | 4.30 | 16.4 |
 | fine | 5.48 | 2.54 | 2.94 |
 
-**`tank_c` against the AC sweep** over the three codes and corners: within -0.67 % (slow) to
-+0.17 % (fast).
+**`tank_c` against the AC sweep** over the three codes and corners: within -0.66 % (slow) to
++0.18 % (fast).

@@ -89,11 +89,11 @@ the step grows as f^3 over the word. Give it at the band's two edges, 1.80 and 1
    1.80 GHz × (1 - LOW_ROOM). Round up.
 4. Coarse switch: as step 2, with the coarse unit.
 
-Check by hand: at tt, `tank.step` gives a coarse LSB of 7.1 to 10.8 MHz over the word, and the fine
-range over the word is 75 to 113 MHz (90 MHz at code 16). The fine range less the 60 MHz band is well over one LSB,
-so wherever the band falls, some coarse code's fine range covers it. The checker holds the same rule on the
-sweep at every corner (`coarse_overlap`): each coarse step, fine bank off, must be no wider than the code's
-fine range less the band.
+Check by hand: at tt, `tank.step` gives a coarse LSB of 7.1 to 11.0 MHz over the word, and the fine
+range over the word is 75.5 to 113.9 MHz (90.8 MHz at code 16). The fine range less the 60 MHz band is
+well over one LSB, so wherever the band falls, some coarse code's fine range covers it. The checker
+holds the same rule on the sweep at every corner (`coarse_overlap`): each coarse step, fine bank off,
+must be no wider than the code's fine range less the band.
 
 ## The choices
 
@@ -101,11 +101,11 @@ The constants at the top of `reference.py`.
 
 | choice | value | why |
 |---|---|---|
-| `COARSE_BITS` | 5 | 31 LSBs span the corner spread of f (caps ±10 %) plus the band; at tt the word runs 1.686 to 2.031 GHz by hand. |
+| `COARSE_BITS` | 5 | 31 LSBs span the corner spread of f (caps ±10 %) plus the band; at tt the word runs 1.691 to 2.040 GHz by hand. |
 | `FINE_UNITS` | 63 | Unary, the thermometer decode of a 6-bit word: each count adds one more unit, so the fine word is monotonic by construction. |
 | `STEP_ROOM` | 0.9 | The largest nominal step stays 10 % under the row: room for mismatch (the 40-sample Monte Carlo of the fine-step row) and for layout. |
-| `F_TOP` | 1.01 | The row must hold where the picked code's fine range ends, past 1.86 GHz by its spare and part of a coarse LSB. The sweep's fine ranges end at most at 1.874 GHz (AC, slow). |
-| `LOW_ROOM` | 0.012 | All units on, the fast corner must still reach under 1.80 GHz. The margin covers the large-signal shift (+0.4 %, it raises f) and the hand tank's error against the sweep (Lab 2: -0.67 to +0.17 %). |
+| `F_TOP` | 1.01 | The row must hold where the picked code's fine range ends, past 1.86 GHz by its spare and part of a coarse LSB. The sweep's fine ranges end at most at 1.872 GHz (AC, slow). |
+| `LOW_ROOM` | 0.012 | All units on, the fast corner must still reach under 1.80 GHz. The margin covers the large-signal shift (+0.4 %, it raises f) and the hand tank's error against the sweep (Lab 2: -0.66 to +0.18 %). |
 | `LOSS` | coarse 0.06, fine 0.075 | A budget: with every unit of both banks on, 13.5 % of the coil's conductance. A wider switch costs off C (a lower Con/Coff, most of all in the coarse unit) and area. |
 | `GRID` | fine cap 0.05 um, coarse cap 0.1 um, fine switch 0.1 um, coarse switch 2 um | Drawable sizes. The fine cap's grid is fine because the step is steep in it. The coarse switch's 2 um is 0.5 um per finger. |
 | `SW` | L 0.13 um; coarse 4 fingers, fine 1 | The kit's shortest L: the least R_on for a given off C. The coarse switch is drawn as 4 fingers under the caps' bottom plates (`layout/dco_core.py`). |
@@ -114,8 +114,9 @@ The constants at the top of `reference.py`.
 
 Where the sizing lands on the reference: fine cap 2.65 um, whose step at slow at 1.01 × 1.86 GHz is
 1.754 MHz against 1.8 MHz allowed (2.70 um would give 1.849); fine switch W ≥ 1.258 um, so 1.3 um;
-coarse switch W ≥ 10.37 um, so 12 um (4 fingers of 3 um); coarse cap 5.2 um, which reaches 1.7727 GHz
-at fast with every unit on against the 1.7784 GHz target (5.1 um: 1.7824).
+coarse switch W ≥ 10.37 um, so 12 um (4 fingers of 3 um); coarse cap 5.2 um, which reaches 1.7779 GHz
+at fast with every unit on against the 1.7784 GHz target (5.1 um: 1.7876). With the fixed caps at
+19.64 um that is 0.5 MHz under the target: the coarse cap stays 5.2 um, but with little to spare.
 
 `fine_cap` and `coarse_cap` take each switch at `KIT_W` and size the switches after: consistent only
 because the widths come out at `KIT_W`. If you change `LOSS` or the kit, size again with the new widths.
@@ -145,10 +146,11 @@ make check-lab LAB=3 SUBMISSION=labs/lab3_banks/student.py
 ```
 
 - Runs go to `build/labs/lab3/<submission name>/`; your file is not touched. The second line runs one
-  check. With the reference the checker took 68 s, 15 passed, by pytest's summary line: `make check-lab
-  LAB=3 SUBMISSION=labs/lab3_banks/reference.py` on 8963f4c, pinned to cores 4 to 7 with
-  `taskset -c 4-7`, other jobs running on the machine. The untouched `student.py` fails all 15, in 1 s:
-  every check needs your sizes, so a failing `size_banks` fails them all with the same line.
+  check. With the reference the checker took 46.1 s, 15 passed, by pytest's summary line: `make check-lab
+  LAB=3 SUBMISSION=labs/lab3_banks/reference.py` on 2107a03, pinned to cores 5 to 7 with
+  `taskset -c 5-7`, other jobs running on the machine. The untouched `student.py` fails all 15, in
+  0.78 s (the same command with `SUBMISSION=labs/lab3_banks/student.py`): every check needs your sizes,
+  so a failing `size_banks` fails them all with the same line.
 - It builds dco_core from your `size_banks` on the committed kit data, with the reference's pair, bias
   and fixed caps and the stated coil. The AC tuning sweep runs at tt, slow and fast: every coarse code
   with the fine bank all off and all on, the pick of the coarse code (as the block's benches pick it),
@@ -173,40 +175,42 @@ passes that same check. A case that a check does not catch yet can stay in as a 
 `MISSED = "reason"` beside `MUST_FAIL`. CI prints it under "listed misses" and does not fail on it; once
 the check catches it, CI fails until `MISSED` is dropped. No Lab 3 case is a listed miss.
 
-The outcomes below are from `make check-lab LAB=3 SUBMISSION=tests/cases/lab3/<case>.py` on 8963f4c.
+The outcomes below are from `make check-lab LAB=3 SUBMISSION=tests/cases/lab3/<case>.py` on 2107a03.
 
 - `msb_half.py`: the MSB at 8 unit cells, not 16 (`weights` [1, 2, 4, 8, 8]). Code 16 then has fewer
   units on than code 15, so f rises there: `coarse_monotonic` fails at every corner. The whole word now
   holds 23 units, not 31, so it also fails `coverage` at fast. `coarse_overlap` passes: a step that
   raises f leaves the band room, and only `coarse_monotonic` sees it.
 - `msb_32_units.py`: the MSB at 32 unit cells, not 16 (`weights` [1, 2, 4, 8, 32]). f still falls with
-  every code, so `coarse_monotonic` passes. But the step from code 15 to 16 is 17 units: 125.6 MHz at tt,
-  against code 15's fine range less the band, 87.0 - 60 = 27.0 MHz. `coarse_overlap` fails at every
-  corner, by 96.1 (slow) to 101.3 MHz (fast). The 16 extra units also lower f over the top half of the
-  word, where the fine range shrinks to 61 MHz: each step from code 24 on to 31 (from 23 at slow)
-  misses too, by 0.3 to 4.5 MHz. That is 8 of the 31 steps at tt and fast, 9 at slow. At fast the band
-  falls in the gap: the picked code 16 reaches only 1.8148 GHz, and `coverage` fails there as well.
+  every code, so `coarse_monotonic` passes. But the step from code 15 to 16 is 17 units: 126.87 MHz at
+  tt, against code 15's fine range less the band, 87.85 - 60 = 27.85 MHz. `coarse_overlap` fails at every
+  corner, by 96.42 (slow) to 101.69 MHz (fast). The 16 extra units also lower f over the top half of the
+  word, where the fine range shrinks to 61 MHz: each step from code 24 on to 31 misses too, by 0.1 to
+  4.0 MHz. That is 8 of the 31 steps at every corner. At fast the band falls in the gap: the picked code
+  16 reaches only 1.8204 GHz, and `coverage` fails there as well. (The per-step rooms are read from the
+  run's AC sweep, `build/labs/lab3/msb_32_units/tune/<corner>/coarse/tune.txt`, with `overlap_rooms`'
+  rule; the checker prints the count and the worst step.)
 - `fine_switch_tenth.py`: the fine switch at about a tenth of its width (0.15 um, the narrowest the
   kit draws). R_on is about nine times higher and the fine unit's Q on falls from 30 to 3 (tt, by hand;
   every unit on then costs 58 % of the coil's conductance; the checker prints these). `bank_loss` fails:
-  the amplitude at slow (code (8, 63)) is 248.2 mV; the loop gain, 6.12, still meets its row.
+  the amplitude at slow (code (9, 63)) is 247.7 mV; the loop gain, 6.10, still meets its row.
 - `fine_unit_missing.py`: 62 fine units. The word has 63 counts, so `fine_steps` fails at every corner
   (62 steps).
 - `fine_unit_double.py`: the fine cap at twice the area. dC is more than doubled, because the node
-  capacitance does not grow with it: every step is over the row, up to 4.69 MHz at slow, and
+  capacitance does not grow with it: every step is over the row, up to 4.74 MHz at slow, and
   `fine_steps` fails at every corner. The bigger on cap also costs loss (the fine bank's share on,
-  28 % by hand): `bank_loss` fails too, 248.0 mV at slow (code (0, 63)).
+  28 % by hand): `bank_loss` fails too, 248.8 mV at slow (code (0, 63)).
 
 ## Reference figures
 
-Figures: `make check-lab LAB=3 SUBMISSION=labs/lab3_banks/reference.py` on 8963f4c (its summary,
+Figures: `make check-lab LAB=3 SUBMISSION=labs/lab3_banks/reference.py` on 2107a03 (its summary,
 "submission figures", which prints `hand_figures` too). Run it yourself to check.
 
 **Sizes.** Coarse unit: cmim 5.2 um (41.4 fF), switch 12 um / 0.13 um in 4 fingers, rhigh 0.5 um ×
 56 um. Fine unit: cmim 2.65 um (11.0 fF), switch 1.3 um / 0.13 um, rhigh 0.5 um × 170 um.
 
-**Kit data** (kit.json, as committed on 8963f4c): off C at tt coarse 8.15 fF, fine 1.32 fF; R_on
-coarse / fine 53.5 / 526 ohm at tt, 68.1 / 672 at slow, 47.8 / 467 at fast.
+**Kit data** (kit.json, as committed on 2107a03; unchanged since 8963f4c): off C at tt coarse
+8.15 fF, fine 1.32 fF; R_on coarse / fine 53.5 / 526 ohm at tt, 68.1 / 672 at slow, 47.8 / 467 at fast.
 
 **Units at tt** (`hand_figures`):
 
@@ -219,25 +223,25 @@ coarse / fine 53.5 / 526 ohm at tt, 68.1 / 672 at slow, 47.8 / 467 at fast.
 
 | corner | coarse code | coverage (GHz) | fine steps (MHz) | coarse steps up |
 |---|---|---|---|---|
-| tt | 17 | 1.7843 to 1.8740 | 1.320 to 1.523 | 0 |
-| slow | 7 | 1.7795 to 1.8816 | 1.489 to 1.751 | 0 |
-| fast | 29 | 1.7928 to 1.8706 | 1.156 to 1.308 | 0 |
+| tt | 18 | 1.7829 to 1.8723 | 1.317 to 1.519 | 0 |
+| slow | 8 | 1.7779 to 1.8797 | 1.485 to 1.745 | 0 |
+| fast | 30 | 1.7916 to 1.8692 | 1.153 to 1.305 | 0 |
 
 **Room between coarse codes** (`coarse_overlap`; AC times 1.004, band 60 MHz):
 
 | corner | largest coarse step (MHz) | fine ranges over the word (MHz) | least room (MHz) |
 |---|---|---|---|
-| tt | 10.77 | 75.71 to 113.40 | 9.44 |
-| slow | 10.58 | 75.05 to 113.19 | 8.98 |
-| fast | 10.90 | 76.02 to 112.68 | 9.57 |
+| tt | 10.91 | 76.41 to 114.78 | 10.09 |
+| slow | 10.71 | 75.75 to 114.58 | 9.62 |
+| fast | 11.04 | 76.72 to 114.04 | 10.21 |
 
-- Slow, code (7, 63): loop gain 6.83, amplitude 345.0 mV.
-- Fine step, hand / sweep: 1.354 / 1.368 MHz at 1.80 GHz, 1.495 / 1.508 MHz at 1.86 GHz.
+- Slow, code (8, 63): loop gain 6.81, amplitude 344.0 mV.
+- Fine step, hand / sweep: 1.354 / 1.371 MHz at 1.80 GHz, 1.495 / 1.508 MHz at 1.86 GHz.
 
 The checker does not print the hand figures in "Method", "The choices" and "Bias resistors": the
 coarse LSB and the fine range over the word, the word's span, the node capacitances and rhigh values,
 the resistors' conductance, and the sizing at the next grid point. They come from the reference's
-functions on the committed kit.json, run on 8963f4c with this command:
+functions on the committed kit.json, run on 2107a03 with this command:
 
 ```sh
 .venv/bin/python -c "

@@ -91,12 +91,13 @@ You may draw it otherwise (widths, routes); the checker then runs every step on 
   beyond the MIM, and the bottom plate is the switch node. A bus over that rim, or over the switch node's
   Metal5 on either side, is a P-to-switch-node cap that the cap_cmim model does not hold. The buses are
   therefore two bands: the coarse row is 5.2 um, the fine row 2.65 um. A wider bus means less R and more C
-  (thesis 4.6). The wiring still adds about 130 fF to each of P and N. The fixed caps are 19.75 um, not
-  20 um, for the 120 fF the extraction gave before e822251 (project README, hand item 4). `make check-lab
-  LAB=5 SUBMISSION=labs/lab5_layout/reference.py` on e822251 takes the reference's extraction from
-  `build/ref` (`make all` on e822251): 128.16 fF on P and 128.74 fF on N, 21.08 fF of it between P and N
-  (`build/ref/pex/pex.out`). The Lab 5 run on 8963f4c, before e822251, extracted 120.08 fF on P and
-  121.00 fF on N.
+  (thesis 4.6). The wiring still adds about 130 fF to each of P and N. The fixed caps are 19.64 um, not
+  20 um, for that wiring: with them the word keeps room at both ends after extraction (project README,
+  hand item 4). `make check-lab LAB=5 SUBMISSION=labs/lab5_layout/reference.py` on 2107a03 takes the
+  reference's extraction from `build/ref` (`make all` on 2107a03): 128.05 fF on P and 128.62 fF on N,
+  21.04 fF of it between P and N (`build/ref/pex/pex.out`). On e822251, with the fixed caps at 19.75 um,
+  the extraction gave 128.16 fF on P and 128.74 fF on N, 21.08 fF between them; the Lab 5 run on 8963f4c,
+  before e822251, extracted 120.08 fF on P and 121.00 fF on N.
 - **Unit tiles.** One tile per unit, 7.0 um (coarse) or 4.4 um (fine) wide. cp sits under the P bus and cn
   under the N bus. The switch sits on the axis under the two Metal5 bottom plates: the drain is stacked
   straight up into cp's plate and the source goes down into cn's. rp and rn run straight out to a VSS bus
@@ -149,11 +150,14 @@ make check-lab LAB=5 SUBMISSION=labs/lab5_layout/student.py
   LAB=5 SUBMISSION=labs/lab5_layout/reference.py` on 8963f4c, pinned to 4 cores with `taskset -c 4-7`,
   other jobs running on the machine. `build/ref` held no `report.json`, so every step ran. By the
   progress lines: layout 3 s, DRC 26 s, LVS 6 s, supply nets 1 s, extraction 3:12, the benches at tt,
-  slow and fast 4:23. The untouched `student.py` took 35 s: its post rows do not run.
-- With `build/ref` from `make all` beside it, the reference is not graded in full: it took 4.79 s by
-  pytest's summary line (`make check-lab LAB=5 SUBMISSION=labs/lab5_layout/reference.py` on e822251,
-  `taskset -c 2-7`). By the progress lines: layout 3 s, then DRC, LVS, supply nets and the post rows
-  from `build/ref`.
+  slow and fast 4:23. The untouched `student.py` took 22.0 s by pytest's summary line (`make check-lab
+  LAB=5 SUBMISSION=labs/lab5_layout/student.py` on 2107a03, pinned to cores 5 to 7 with `taskset -c 5-7`,
+  other jobs running on the machine; by the progress lines: layout 2 s, DRC 14 s, LVS 4 s, then the
+  supply nets): its post rows do not run.
+- With `build/ref` from `make all` beside it, the reference is not graded in full: it took 3.17 s by
+  pytest's summary line (`make check-lab LAB=5 SUBMISSION=labs/lab5_layout/reference.py` on 2107a03,
+  pinned to cores 5 to 7 with `taskset -c 5-7`, other jobs running on the machine). By the progress
+  lines: layout 2 s, then DRC, LVS, supply nets and the post rows from `build/ref`.
 - A script that raises, or runs but writes no GDS, fails every check that needs the layout with one
   line holding the script's own error, for example `layout: the script mine.py raised NameError: name
   'wire_bank' is not defined (/path/to/mine.py:57)` or `layout: the script mine.py wrote no GDS (its
@@ -270,10 +274,10 @@ importing the reference's helpers, and `no_gds.py` runs but never calls its `mai
 
 ## Reference figures
 
-Figures: `make check-lab LAB=5 SUBMISSION=labs/lab5_layout/reference.py` on e822251 and `make check-lab
-LAB=5 SUBMISSION=labs/lab5_layout/student.py` on 8963f4c (their summaries, "submission figures"). Run
-the checker yourself to see them again. On e822251 the reference's run took its DRC, LVS, supply and
-post results from `build/ref`, which `make all` on e822251 wrote.
+Figures: `make check-lab LAB=5 SUBMISSION=labs/lab5_layout/reference.py` and `make check-lab LAB=5
+SUBMISSION=labs/lab5_layout/student.py`, both on 2107a03 (their summaries, "submission figures"). Run
+the checker yourself to see them again. The reference's run took its DRC, LVS, supply and post results
+from `build/ref`, which `make all` on 2107a03 wrote.
 
 | layout | DRC (with the antenna rules) | LVS | supply check | post rows |
 |---|---|---|---|---|
@@ -284,23 +288,25 @@ The reference's post rows (extracted layout; coverage as coarse code: fine range
 
 | row | tt | slow | fast | row's limit |
 |---|---|---|---|---|
-| coverage | c10: 1.7882-1.8731 | c0: 1.7810-1.8773 | c23: 1.7936-1.8666 | 1.80 to 1.86 GHz |
-| fine_step (MHz) | 1.189-1.439 | 1.348-1.626 | 1.044-1.221 | 2 MHz or less |
-| core_current (mA) | 1.331 | 1.258 | 1.246 | 1.5 mA or less |
-| amplitude (mV) | 353.3 | 336.1 | 363.3 | 300 mV or more |
-| startup (ns) | 14.72 | 17.58 | 12.49 | 100 ns or less |
-| loop_gain | 9.014 | 6.7 | 11.74 | 2.5 or more |
+| coverage | c11: 1.7876-1.8723 | c1: 1.7801-1.8762 | c24: 1.7932-1.8661 | 1.80 to 1.86 GHz |
+| fine_step (MHz) | 1.187-1.437 | 1.346-1.623 | 1.043-1.220 | 2 MHz or less |
+| core_current (mA) | 1.332 | 1.256 | 1.246 | 1.5 mA or less |
+| amplitude (mV) | 352.7 | 335.3 | 362.4 | 300 mV or more |
+| startup (ns) | 14.72 | 17.59 | 12.49 | 100 ns or less |
+| loop_gain | 9.006 | 6.689 | 11.73 | 2.5 or more |
 
 These are `make all`'s figures. At tt its fine step and core current include its short Monte Carlo
-after extraction (8 samples): the core current is the samples' mean + 3 sigma (1.331 mA), and the fine
+after extraction (8 samples): the core current is the samples' mean + 3 sigma (1.332 mA), and the fine
 step spans the samples' steps as well as the nominal ones. The checker's own runs have no Monte Carlo.
-Without it the tt figures are 1.199-1.424 MHz and 1.245 mA (`make all` on e822251: its AC fine steps,
+Without it the tt figures are 1.198-1.422 MHz and 1.245 mA (`make all` on 2107a03: its AC fine steps,
 and its transients at the codes in use). On 8963f4c the checker ran every step and read 1.212-1.428 MHz
 and 1.244 mA at tt.
 
 The large-signal shift on the extracted layout was +0.52 % (tt), +0.50 % (slow) and +0.50 % (fast),
-and the coarse codes stood (`make all` on e822251). The slow corner's code is 0, the end of the word:
-no code is left above it. Its fine range still covers the band, with 17 MHz to spare at the top.
+and the coarse codes stood (`make all` on 2107a03). The slow corner's code is 1, one code from the end
+of the word: code 0 is left above it. Its fine range covers the band with 16 MHz to spare at the top
+(1.8762 GHz in transient with the fine bank off). On e822251, with the fixed caps at 19.75 um, the codes
+were 10 / 0 / 23: the slow corner sat at the end of the word, with no code left above it.
 
 - Cell: 598 um x 373 um (0.223 mm2): the bounding box of the GDS the reference's run drew
   (`build/labs/lab5/reference/layout/dco_core.gds`).
