@@ -52,7 +52,11 @@ table and milestone. On c4dd263 (one run, 4 cores): 16:46 wall, 3393 s of user C
 `make test` as CI runs it (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone with
 `../shared` beside it, venvs included): on issue 16's work alone (3f7063c with the views fix be59cfd
 picked onto it, 9d7cc1a in the scratch clone; not on main) 752 tests passed in 40:48 (41:58 wall, 4780 s of user CPU) while two `make all` runs and other work shared
-the machine's other six cores. The run of the final head is in its closing note (`issues stops`).
+the machine's other six cores. On 1531966 (issue 17's head before the fixed caps went to 19.64 um) 768
+passed and 2 failed in 34:43: the slow corner's post-layout code was 0, the end of the word, and the
+hand's high edge there 2.06 % off the bench (the reason for 2107a03). On 413233f 770 passed in 30:07
+(30:53 wall, 3460 s of user CPU; a lab-figures run shared three other cores part of the time). The run
+of the final head is in its closing note (`issues stops`).
 
 ## The block: dco_core
 
