@@ -6,6 +6,7 @@ from pathlib import Path
 SPEC = Path(__file__).resolve().parent.parent / "specs" / "dco.toml"
 UNBUILT = SPEC.parent / "unbuilt.toml"
 FIELDS = ("id", "kind", "text", "spec", "unit", "direction", "corners")
+OPTIONAL = ("limit", "views", "mc")      # a row holds these fields and no other
 VIEWS = ("pre", "post")
 LARGEST_STEP = "largest_step"       # in a row's mc corners: the view's corner with the largest fine step
 UNBUILT_KINDS = ("lab", "block", "check", "row", "fault")
@@ -17,14 +18,20 @@ class SpecError(ValueError):
     """A malformed specification table; the message is one line naming the row."""
 
 
-def load(path=SPEC):
+def _read(path, what, none):
+    """The TOML file at path as a dict; SpecError in one line ('<what>: <none> at <path>', or not valid
+    TOML) otherwise."""
     path = Path(path)
     if not path.is_file():
-        raise SpecError(f"spec: no specification table at {path}")
+        raise SpecError(f"{what}: {none} at {path}")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as err:
-        raise SpecError(f"spec: {path.name} is not valid TOML: {err}") from None
+        raise SpecError(f"{what}: {path.name} is not valid TOML: {err}") from None
+
+
+def load(path=SPEC):
+    data = _read(path, "spec", "no specification table")
     corners = data.get("corners") or {}
     for name, c in corners.items():
         missing = [k for k in CORNER_KEYS if k not in c]
@@ -75,8 +82,9 @@ def _check_row(row, i, corners, seen):
     unknown = [c for c in row["corners"] if c not in corners]
     if unknown or not row["corners"]:
         raise SpecError(f"{where} names unknown corners {unknown or '(none)'}")
-    if "revision" in row:
-        raise SpecError(f"{where} has a revision: a limit never changes")
+    unknown = sorted(set(row) - set(FIELDS) - set(OPTIONAL))
+    if unknown:
+        raise SpecError(f"{where} has unknown fields {unknown}")
     views = row.get("views", list(VIEWS))
     if not views or any(v not in VIEWS for v in views):
         raise SpecError(f"{where} names views {views} (pre, post)")
@@ -101,13 +109,7 @@ def _check_limit(limit, direction, where):
 
 def load_unbuilt(path=UNBUILT):
     """What the dotank brief asks for that is not built yet: [dict(kind, what, reason)]."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"unbuilt: no list at {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise SpecError(f"unbuilt: {path.name} is not valid TOML: {err}") from None
+    data = _read(path, "unbuilt", "no list")
     out = []
     for i, item in enumerate(data.get("item", []), 1):
         if set(item) != {"kind", "what", "reason"}:

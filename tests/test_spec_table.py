@@ -9,7 +9,7 @@ BAD = Path(__file__).parent / "cases" / "bad_spec"
 BINDING = {"coverage", "fine_step", "core_current", "amplitude", "startup", "loop_gain"}
 STRETCH = {"phase_noise", "area", "vce_peak", "pushing"}
 EXPECT = {"bad_direction": "direction 'sideways'", "missing_limit": "binding but has no limit",
-          "open_unknown_row": "unknown row 'coverage'", "revision_slot": "has a revision: a limit never changes",
+          "open_unknown_row": "unknown row 'coverage'", "unknown_field": "has unknown fields ['note']",
           "unknown_corner": "unknown corners ['hot']"}
 
 
@@ -123,10 +123,9 @@ def test_every_corner_pinned():
 
 
 def test_every_row_pinned():
-    """Every row: kind, limit, unit, direction and corner list (no revision: a limit never changes)."""
+    """Every row: kind, limit, unit, direction and corner list, as the specification states them."""
     got = {r["id"]: (r["kind"], r.get("limit"), r["unit"], r["direction"], r["corners"]) for r in spec.load()["rows"]}
     assert got == ROWS
-    assert not any("revision" in r for r in spec.load()["rows"])
 
 
 def test_benches_take_the_corner_sections():

@@ -1,4 +1,4 @@
-# Malformed: a row that carries a revision slot: a limit never changes, so the loader refuses it.
+# Malformed: a row with a field the table does not define (note); the loader refuses it.
 [extraction]
 rc = "typical"
 
@@ -20,4 +20,4 @@ limit = 300.0
 unit = "mV"
 direction = "min"
 corners = ["tt"]
-revision = { limit = 100.0, reason = "hand analysis" }
+note = "a field no row has"

@@ -482,7 +482,8 @@ from the labs' references) beside the benches' at the worst corner of each view,
 decision. In `make all` on 2107a03 (as on e822251 and c4dd263) the coverage, start-up and loop-gain
 rows are confirmed; the fine-step, core-current and amplitude rows stay open: their figures meet the
 limits in both views, but the post-layout Monte Carlo is short of the rows' 40 samples. A limit never
-changes: the table has no revision slot, and the spec loader refuses a row that carries one.
+changes: the spec loader refuses a row with any field but its own (id, kind, text, spec, unit,
+direction, corners; limit, views, mc).
 `tests/test_hand.py` holds every datasheet figure to its hand figure in both views and at every corner
 (amplitude within 25 %, frequency edges within 2 %, loop gain within 30 %, core current within 5 %, fine
 step within 15 %, start-up within a factor 1.5; the bench's amplitude and loop gain must lie below the
