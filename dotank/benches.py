@@ -57,8 +57,9 @@ def gates(sz, code):
     return out
 
 
-def gate_sources(sz, code):
-    return "\n".join(f"v{node(p)} {node(p)} 0 {design.VDD * on}" for p, on in gates(sz, code).items())
+def gate_sources(sz, code, vdd):
+    """A source per gate pin: the corner's supply vdd on, 0 off."""
+    return "\n".join(f"v{node(p)} {node(p)} 0 {vdd * on}" for p, on in gates(sz, code).items())
 
 
 def dut_line(sz):
@@ -82,11 +83,13 @@ def hbt_nodes(dut):
 
 
 def values(corner, code, dut, sz, coil=design.COIL, tmax=TMAX):
+    """The placeholders of the benches at a corner (its sections, temperature and supply: the supply pin,
+    IREF's source and the gate lines at its vdd; the coil's series loss at its temperature) and code."""
     (c1, e1), (c2, e2) = hbt_nodes(dut)
     return dict(VCE1=f"v({c1})-v({e1})", VCE2=f"v({c2})-v({e2})", MOS=corner["mos"], HBT=corner["hbt"],
                 CAP=corner["cap"], RES=corner["res"], DIO=corner["dio"], TEMP=corner["temp"], DUT=str(Path(dut).resolve()),
-                XDUT=dut_line(sz), GATES=gate_sources(sz, code), VDD=design.VDD, IREF=sz["iref"],
-                **tank.coil_pi(coil),
+                XDUT=dut_line(sz), GATES=gate_sources(sz, code, corner["vdd"]), VDD=corner["vdd"],
+                IREF=sz["iref"], **tank.coil_pi(coil, corner["temp"]),
                 TSTOP=TSTOP, TWIN=TWIN, TMC=TMC, TMCW=TMCW, TMAX=tmax, TMCMAX=TMCMAX, WAVE="* no waveform")
 
 
@@ -113,15 +116,15 @@ def estimate_f(sz, code, coil=design.COIL):
     return tank.f_of(tank.tank_c(sz, code, tank.TYPICAL, coil), coil)
 
 
-def tune_control(sz, codes, coil=design.COIL):
-    """Control lines: for each code set the gates (only those that change), AC at three points around
-    the code's estimate, append Re/Im of the tank admittance to tune.txt."""
+def tune_control(sz, codes, vdd, coil=design.COIL):
+    """Control lines: for each code set the gates (only those that change; on is the corner's supply
+    vdd), AC at three points around the code's estimate, append Re/Im of the tank admittance to tune.txt."""
     lines, prev = [], None
     for code in codes:
         g = gates(sz, code)
         for p, on in g.items():
             if prev is None or prev[p] != on:
-                lines.append(f"alter v{node(p)} dc = {design.VDD * on}")
+                lines.append(f"alter v{node(p)} dc = {vdd * on}")
         prev = g
         f = estimate_f(sz, code, coil)
         lines.append(f"ac lin 3 {f * TUNE_F[0]:.6e} {f * TUNE_F[2]:.6e}")
@@ -197,7 +200,7 @@ def tune_jobs(dut, sz, corner, rundir, codes, parts, tag=""):
     work = []
     for i in range(parts):
         chunk = codes[i::parts]
-        vals = dict(values(corner, chunk[0], dut, sz), SWEEP=tune_control(sz, chunk))
+        vals = dict(values(corner, chunk[0], dut, sz), SWEEP=tune_control(sz, chunk, corner["vdd"]))
         work.append(("tune_ac", Path(rundir) / f"tune{tag}_{i}", vals, chunk))
     return work
 

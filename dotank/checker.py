@@ -133,7 +133,7 @@ def figures(sim, sz, amp_limit_mv):
     if "push" in sim:
         f_lo, f_hi = (run_value(sim["push"], s, f"push {s}", "freq") for s in ("lo", "hi"))
         gone = [v for v in (f_lo, f_hi) if missing(v)]
-        fig["pushing"] = Missing("; ".join(gone)) if gone else (f_hi - f_lo) / (2 * PUSH * design.VDD) / 1e6   # MHz/V
+        fig["pushing"] = Missing("; ".join(gone)) if gone else (f_hi - f_lo) / (2 * PUSH * sim["vdd"]) / 1e6   # MHz/V
     if sim.get("mc_tran") is not None or plan.get("tran"):
         st = mc_stats(sim.get("mc_tran") or {}, plan.get("tran"))
         if isinstance(st, Missing):
@@ -234,11 +234,12 @@ def judge(row, value):
     return margin >= 0, margin
 
 
-def evaluate(spec, results, rows=None, full=False):
+def evaluate(spec, results, rows=None, full=False, corners=None):
     """results: {view: {corner: figures}} -> list of row verdicts (of the rows named, default all), in the
-    views each row is measured in. full (the reference): a row's Monte Carlo (its mc) must have run its
-    samples at its corners; a cell short of them is not met (cell['short'] says by how much)."""
-    out = []
+    views each row is measured in, at the row's corners (of corners, the run's, where given: a run of
+    some corners is judged at those). full (the reference's long form): a row's Monte Carlo (its mc) must
+    have run its samples at its corners; a cell short of them is not met (cell['short'] says by how much)."""
+    out, ran = [], corners
     for row in spec["rows"]:
         if rows is not None and row["id"] not in rows:
             continue
@@ -246,8 +247,11 @@ def evaluate(spec, results, rows=None, full=False):
         for view, corners in results.items():
             if "views" in row and view not in row["views"]:       # a row measured in some views only
                 continue
-            need = mc_corners(row, corners) if full and "mc" in row else set()
+            judged = {c: f for c, f in corners.items() if ran is None or c in ran}
+            need = mc_corners(row, judged) if full and "mc" in row else set()
             for c in row["corners"]:
+                if ran is not None and c not in ran:
+                    continue
                 fig = corners.get(c)
                 if fig is not None and "failed" in fig:      # the view's run failed: a miss, with its reason
                     cells.append(dict(view=view, corner=c, value=None, met=False, margin=None, why=fig["failed"]))

@@ -21,8 +21,10 @@ MC_SHORT = ((11,), 8)                             # the short post-layout Monte 
                                                   # steps, amplitude and current with the fine bank off
 BAND = (1.80e9, 1.86e9)                           # only to pick the coarse code; the gate reads the spec
 WAVE = "startup.txt"                              # the start-up waveform (tt, coarse code, fine off), build only
-SHIFT_GUESS = 1.004                               # first guess of the large-signal shift (measured +0.41 to
-                                                  # +0.43 % on dco_core); the measured one decides
+SHIFT_GUESS = 1.007                               # first guess of the large-signal shift (measured +0.57 to
+                                                  # +0.88 % on dco_core); the measured one decides
+SHIFT_GUESS_POST = 1.0085                         # after extraction (measured +0.73 to +0.88 %; schematic
+                                                  # +0.57 to +0.67 %, make all on the 6-bit design)
 
 
 def tag(code):
@@ -90,20 +92,21 @@ def fine_steps(freqs):
     return [a - b for a, b in zip(freqs, freqs[1:])]
 
 
-def run(dut, sz, corners, rundir, mc=None, step=True, log=print, push=False):
+def run(dut, sz, corners, rundir, mc=None, step=True, log=print, push=False, guess=SHIFT_GUESS):
     """All benches of one size on one DUT netlist; mc: (seeds, samples per seed) of the mismatch Monte
     Carlo, or None (the full one, 40 samples, runs the fine steps at tt and at the corner with the
-    largest step; a shorter one at tt only); step: one fine step in transient too, at tt. Returns
+    largest step; a shorter one at tt only); step: one fine step in transient too, at tt; guess: the first
+    guess of the large-signal shift that picks the coarse code the benches run at first. Returns
     {corner: sim dict}."""
     rundir = Path(rundir)
-    out = {c: dict(tune={}, tran={}, loop={}, **({"push": {}} if push else {})) for c in corners}
+    out = {c: dict(tune={}, tran={}, loop={}, vdd=corners[c]["vdd"], **({"push": {}} if push else {})) for c in corners}
     work = [w for cn, corner in corners.items()
             for w in benches.tune_jobs(dut, sz, corner, rundir / cn, coarse_codes(sz), 1)]
     log(f"coarse tuning sweep: {len(coarse_codes(sz))} codes x {len(corners)} corners (AC)")
     res = benches.run_tune(work)
     for i, cn in enumerate(corners):
         out[cn]["tune"].update({tag(k): v for k, v in res[i].items()})
-    picks = {cn: pick_coarse(out[cn]["tune"], sz, SHIFT_GUESS) for cn in corners}
+    picks = {cn: pick_coarse(out[cn]["tune"], sz, guess) for cn in corners}
     log(f"at each corner's coarse code {picks}: fine tuning sweep (AC), transients, loop gain"
         + (", supply pushing" if push else ""))
     at_code(dut, sz, corners, picks, rundir, out, step, push)
@@ -135,12 +138,12 @@ def run(dut, sz, corners, rundir, mc=None, step=True, log=print, push=False):
             codes = [(cc, k) for k in range(nf + 1)]
             for seed in seeds:
                 vals = benches.mc_values(corners[cn], dict(benches.values(corners[cn], codes[0], dut, sz),
-                                         SEED=seed, NMC=per_seed, SWEEP=benches.tune_control(sz, codes)))
+                                         SEED=seed, NMC=per_seed, SWEEP=benches.tune_control(sz, codes, corners[cn]["vdd"])))
                 jobs.append(("mc_ac", rundir / cn / f"mc_ac_{seed}", vals, (cn, "mc_ac", str(seed))))
         cc = out["tt"]["coarse"]
         for seed in seeds:
             vals = benches.mc_values(corners["tt"], dict(benches.values(corners["tt"], (cc, 0), dut, sz),
-                                     SEED=seed, NMC=per_seed, FINE_ON=fine_on(sz, cc),
+                                     SEED=seed, NMC=per_seed, FINE_ON=fine_on(sz, cc, corners["tt"]["vdd"]),
                                      BOTH=int(mc == MC_FULL)))
             jobs.append(("mc_tran", rundir / "tt" / f"mc_tran_{seed}", vals, ("tt", "mc_tran", str(seed))))
     if not jobs:
@@ -187,7 +190,7 @@ def at_code(dut, sz, corners, picks, rundir, out, step, push=False):
                 vals["WAVE"] = f"wrdata {WAVE} vd"
             jobs.append(("tran", rundir / cn / f"tran_{tag(code)}", vals, (cn, "tran", tag(code))))
         for side, k in (("lo", -1), ("hi", 1)) if push else ():
-            vals = dict(benches.values(corner, (cc, 0), dut, sz), VDD=design.VDD * (1 + k * benches.PUSH),
+            vals = dict(benches.values(corner, (cc, 0), dut, sz), VDD=corner["vdd"] * (1 + k * benches.PUSH),
                         TSTOP=benches.TSHORT, TWIN=benches.TSHORTW)
             jobs.append(("tran", rundir / cn / f"push_{side}", vals, (cn, "push", side)))
         for code in codes_in_use(sz, cc):
@@ -211,13 +214,13 @@ def split_samples(path, codes):
             for s in range(0, len(rows), n)]
 
 
-def fine_on(sz, cc):
-    """Control lines that turn the whole fine bank on (the second code in use)."""
+def fine_on(sz, cc, vdd):
+    """Control lines that turn the whole fine bank on (the second code in use), gate lines at vdd."""
     g = benches.gates(sz, (cc, sz["fine"]["units"]))
-    return "\n".join(f"alter v{benches.node(p)} dc = {design.VDD * on}" for p, on in g.items() if p.startswith("F"))
+    return "\n".join(f"alter v{benches.node(p)} dc = {vdd * on}" for p, on in g.items() if p.startswith("F"))
 
 
 def loop_values(corner, code, dut, sz, f0, coil=design.COIL):
     """The loop-gain bench at the code's resonance f0 (at the coil's f0 where the AC sweep found none)."""
     f0 = f0 if math.isfinite(f0) else coil["f0"]
-    return dict(benches.values(corner, code, dut, sz), F0=f"{f0:.9e}", RP=f"{tank.rp_at(f0, coil):.9e}")
+    return dict(benches.values(corner, code, dut, sz), F0=f"{f0:.9e}", RP=f"{tank.rp_at(f0, coil, corner['temp']):.9e}")

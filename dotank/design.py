@@ -25,15 +25,17 @@ CORE = dict(
     pair=dict(lab1.PAIR),
     mirror=dict(lab1.BIAS["mirror"]),
     tail=dict(lab1.BIAS["tail"]),
-    cfix=dict(w=19.64e-6, l=19.64e-6),                    # 20 um less the layout's wiring (README, hand 4)
-    coarse=None, fine=None,                               # the banks: Lab 3, below
+    cfix=None, coarse=None, fine=None,                    # the fixed caps and the banks: Lab 3, below
     cdec=dict(w=20e-6, l=20e-6),
     ptap=dict(w=0.78e-6, l=0.78e-6),
     antenna=dict(w=0.78e-6, l=0.78e-6),                   # dantenna on each fine gate line (Ant.b)
 )
 
 
-CORE.update(lab3.size_banks(lab3.kit_data(), CORE))      # from the tank and the corners' kit data
+# the fixed caps and the banks from the tank and the corners' kit data (Lab 3's fixed_cap: the side whose
+# worst coverage spare over every corner, schematic and layout, is the largest; its banks by size_banks)
+_W, _BANKS, _ = lab3.fixed_cap(lab3.kit_data(), CORE)
+CORE.update(cfix=dict(w=_W, l=_W), **_BANKS)
 
 
 def pins(sz=None):

@@ -39,9 +39,13 @@ class CaseError(ValueError):
     """A malformed case file; one line naming the problem."""
 
 
+# form: long (`make all`: every corner, the rows' Monte Carlo in full in both views) or short (CI: the
+# corners of SHORT_CORNERS, the post-layout Monte Carlo short, core.MC_SHORT; README, "What CI runs")
 REF = dict(name="ref", block="dco_core", description="reference DCO core", patch=None,
-           steps=["pre", "layout", "drc", "lvs", "post"], corners=None, must_fail=[], mc=True)
+           steps=["pre", "layout", "drc", "lvs", "post"], corners=None, must_fail=[], mc=True, form="long")
 REFS = {"dco_core": REF}
+SHORT_CORNERS = ["tt", "slow_lv", "fast_hv"]          # tt and the two supply extremes
+REF_SHORT = dict(REF, corners=SHORT_CORNERS, form="short")
 
 
 def load_case(path):
@@ -56,6 +60,8 @@ def load_case(path):
     if unknown:
         raise CaseError(f"case {path.name}: unknown keys {sorted(unknown)}")
     case = dict(REF, name=path.stem, mc=False, **{k: v for k, v in data.items() if k in REF and k != "name"})
+    if case["form"] not in ("long", "short"):
+        raise CaseError(f"case {path.name}: form '{case['form']}' (long or short)")
     if case["block"] not in BLOCKS:
         raise CaseError(f"case {path.name}: unknown block '{case['block']}' ({', '.join(BLOCKS)})")
     bad = [s for s in case["steps"] if s not in STEPS]
@@ -142,6 +148,9 @@ def run_case(case, build=BUILD, out=print):
     sp = specmod.load()
     sz = BLOCKS[case["block"]]
     cell = sz["name"]
+    unknown = [c for c in case["corners"] or () if c not in sp["corners"]]
+    if unknown:
+        raise CaseError(f"case {case['name']}: unknown corners {unknown} ({', '.join(sp['corners'])})")
     corners = {k: v for k, v in sp["corners"].items() if case["corners"] is None or k in case["corners"]}
     amp_lim = specmod.limit(next(r for r in sp["rows"] if r["id"] == "amplitude"))
     d = Path(build) / case["name"]
@@ -151,7 +160,8 @@ def run_case(case, build=BUILD, out=print):
     net = gen.write(d / "netlist", sz)
     if case["patch"] and patch_target(case["patch"]) == net.name:
         apply_patch(case["patch"], net)
-    report = dict(case=case["name"], block=case["block"], cell=cell, views={}, drc=None, lvs=None, supply=None,
+    report = dict(case=case["name"], block=case["block"], cell=cell, form=case["form"], corners=list(corners),
+                  views={}, drc=None, lvs=None, supply=None,
                   phasenoise=None, coarse={}, shift={}, seconds={})
     with ThreadPoolExecutor(max_workers=1) as side:   # layout, then the layout's views, beside the schematic's
         lay = side.submit(layout_views, case, report, net, sz, corners, d, log, amp_lim) \
@@ -161,7 +171,7 @@ def run_case(case, build=BUILD, out=print):
         if lay:
             lay.result()
     log(f"{cell}: checks against specs/dco.toml")
-    verdicts = checker.evaluate(sp, report["views"], full=case["name"] == "ref")
+    verdicts = checker.evaluate(sp, report["views"], full=full_mc(report), corners=report["corners"])
     report["failed"] = failed_checks(report, verdicts)
     report["open"], report["failures"] = checker.gate(verdicts, sp["open"], measured_only=case["name"] != "ref")
     report["failures"] += [f"{c}: the layout misses its sign-off check" for c in CHECKS if c in report["failed"]]
@@ -177,6 +187,11 @@ def run_case(case, build=BUILD, out=print):
     run = run_id() if case["name"] == "ref" else ""
     (d / "datasheet.md").write_text(checker.datasheet(sp, verdicts, report["open"], signoff_text(report), cell, run))
     return report
+
+
+def full_mc(report):
+    """The gate holds the rows' Monte Carlo to their samples in the reference's long form (`make all`)."""
+    return report["case"] == "ref" and report["form"] == "long"
 
 
 def run_id():
@@ -224,6 +239,7 @@ def layout_views(case, report, net, sz, corners, d, log, amp_lim):
                 report["views"][name] = {c: {"failed": why} for c in corners}
         return
     report["area_mm2"] = layoutflow.area_mm2(gds)
+    report["rhigh_mm2"] = layoutflow.device_area_mm2(gds, "rhigh")
     if case["name"] == "ref":
         layoutflow.picture(gds, d / f"{cell}_layout.png")
     if "drc" in case["steps"]:
@@ -248,8 +264,9 @@ def layout_views(case, report, net, sz, corners, d, log, amp_lim):
             except RuntimeError as err:          # no extracted netlist: every post-layout row misses
                 report["pex_error"] = str(err)
                 raise
-            mc = core.MC_SHORT if case["mc"] else None
-            return core.run(rc, sz, corners, d / "sim_post", mc=mc, step=False, log=lambda w: log(f"{cell} post: {w}"))
+            mc = (core.MC_FULL if case["form"] == "long" else core.MC_SHORT) if case["mc"] else None
+            return core.run(rc, sz, corners, d / "sim_post", mc=mc, step=False, log=lambda w: log(f"{cell} post: {w}"),
+                            guess=core.SHIFT_GUESS_POST)
         if view(report, "post", post, sz, corners, amp_lim, d, log) and "tt" in report["views"]["post"]:
             report["views"]["post"]["tt"]["area"] = report["area_mm2"]
 
@@ -381,7 +398,18 @@ def signoff_text(report):
         lines.append("- Supply nets in metal alone (no substrate, body terminals left to LVS): " + "; ".join(
             supply_text(s, v) for s, v in sup.items()) + (" (pass)" if supply_ok(sup) else " (FAIL)"))
     if "area_mm2" in report:
-        lines.append(f"- Cell bounding box: {report['area_mm2']:.4f} mm2")
+        lines.append(f"- Cell bounding box: {report['area_mm2']:.4f} mm2; the bias resistors (every rhigh, its "
+                     f"bounding box) take {report['rhigh_mm2']:.4f} mm2 of it, "
+                     f"{100 * report['rhigh_mm2'] / report['area_mm2']:.1f} %")
+    if report.get("coil"):
+        lines.append("- Coil (the stated pi-model outside the cell: Q 12 at 27 C, TopMetal2 winding, its series "
+                     "resistance rising 3800 ppm/K) at each corner's temperature: " + "; ".join(
+                         f"{c} ({k['temp']:g} C) L {k['L']:.2f} nH, Q {k['Q']:.2f}, Rp {k['Rp']:.0f} ohm"
+                         for c, k in report["coil"].items()) + " (at f0)")
+    for view, qs in (report.get("q_tolerated") or {}).items():
+        lines.append(f"- {view}: the coil Q (at f0, at the corner's temperature) at which the amplitude row would "
+                     f"be met exactly, against the coil's: " + "; ".join(
+                         f"{c} {q:.2f} (coil {report['coil'][c]['Q']:.2f})" for c, q in qs.items()))
     if report["case"] == "ref" and "area_mm2" in report:
         lines += ["", f"![layout of {report['cell']}]({report['cell']}_layout.png)", ""]
     if report["case"] == "ref" and "pre" in report["views"]:

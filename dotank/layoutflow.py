@@ -108,3 +108,18 @@ def area_mm2(gds):
     ly.read(str(gds))
     box = ly.top_cell().dbbox()
     return box.width() * box.height() * 1e-6
+
+
+def device_area_mm2(gds, prefix):
+    """Area (mm2) of every placed instance, at any depth, of the cells whose name starts with prefix (a
+    kit PCell such as rhigh: its bounding box, body and heads)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    it, area = ly.top_cell().begin_instances_rec(), 0.0
+    while not it.at_end():
+        cell = it.inst_cell()
+        if cell.name.startswith(prefix):
+            area += cell.dbbox().transformed(it.dtrans() * it.inst_dtrans()).area()
+        it.next()
+    return area * 1e-6

@@ -7,7 +7,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from dotank import core  # noqa: E402
 
 STYLE = {"pre": "-", "post": "--"}
-COLOR = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+COLOR = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green", "slow_lv": "tab:purple", "fast_hv": "tab:olive"}
 
 
 def tuning(sims, sz, band, path):

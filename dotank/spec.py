@@ -11,7 +11,7 @@ VIEWS = ("pre", "post")
 LARGEST_STEP = "largest_step"       # in a row's mc corners: the view's corner with the largest fine step
 UNBUILT_KINDS = ("lab", "block", "check", "row", "fault")
 DIRECTIONS = ("min", "max", "cover")
-CORNER_KEYS = ("mos", "hbt", "cap", "res", "dio", "temp", "rc")
+CORNER_KEYS = ("mos", "hbt", "cap", "res", "dio", "temp", "vdd", "rc")
 
 
 class SpecError(ValueError):
@@ -37,6 +37,8 @@ def load(path=SPEC):
         missing = [k for k in CORNER_KEYS if k not in c]
         if missing:
             raise SpecError(f"spec: corner '{name}' lacks {', '.join(missing)}")
+        if not all(isinstance(c[k], (int, float)) and not isinstance(c[k], bool) for k in ("temp", "vdd")) or c["vdd"] <= 0:
+            raise SpecError(f"spec: corner '{name}' has a malformed temp or vdd ({c['temp']!r}, {c['vdd']!r})")
     rows, seen = [], set()
     for i, row in enumerate(data.get("row", []), 1):
         rows.append(_check_row(row, i, corners, seen))

@@ -27,7 +27,7 @@ def kit_root():
 def reports(kit_root, request):
     """Run the reference (dco_core through every step) and every case in tests/cases at once, each in its
     own build folder; their ngspice runs share one pool sized from the cores this process may use."""
-    jobs = [("ref", dict(flow.REF))] + [(p.stem, flow.load_case(p)) for p in CASE_FILES]
+    jobs = [("ref", dict(flow.REF_SHORT))] + [(p.stem, flow.load_case(p)) for p in CASE_FILES]
     capman = request.config.pluginmanager.get_plugin("capturemanager")
     lock = threading.Lock()
 

@@ -30,10 +30,11 @@ def test_gates_of_a_code():
     """Coarse code 5 = bits 0 and 2 on; fine count 3 = F_0, F_1, F_2 on (thermometer)."""
     from dotank import design
     g = benches.gates(design.CORE, (5, 3))
-    assert [g[f"C_{b}"] for b in range(5)] == [1, 0, 1, 0, 0]
+    nb = design.CORE["coarse"]["bits"]
+    assert [g[f"C_{b}"] for b in range(nb)] == [1, 0, 1] + [0] * (nb - 3)
     assert [g[f"F_{u}"] for u in range(63)] == [1] * 3 + [0] * 60
     with pytest.raises(ValueError, match="outside the word"):
-        benches.gates(design.CORE, (32, 0))
+        benches.gates(design.CORE, (2 ** nb, 0))
     with pytest.raises(ValueError, match="outside the word"):
         benches.gates(design.CORE, (0, 64))
 

@@ -8,6 +8,7 @@ import pytest
 from dotank import checker, flow, spec
 
 ROWS = {r["id"]: r for r in spec.load()["rows"]}
+CORNERS = tuple(spec.load()["corners"])     # every corner of the table
 BINDING = sorted(r for r, x in ROWS.items() if x["kind"] == "binding")
 # an open-figures list holding every row's post-layout figure (what it held before dco_core's layout)
 OPEN = [dict(row=r, view="post", reason="no layout yet") for r in sorted(ROWS)]
@@ -18,13 +19,13 @@ def _fig(amp=350.0, cur=1.3, t90=20.0, lg=6.0, cov=(1.79, 1.87), steps=(1.2, 1.6
                 coverage={"15": cov}, fine_step=steps, pushing=-0.6, phase_noise=-116.0, area=0.22)
 
 
-def _views(**kw):
-    return {"pre": {c: _fig(**kw) for c in ("tt", "slow", "fast")}, "post": {}}
+def _views(corners=CORNERS, **kw):
+    return {"pre": {c: _fig(**kw) for c in corners}, "post": {}}
 
 
-def _gate(views, entries=()):
+def _gate(views, entries=(), corners=None):
     sp = spec.load()
-    return checker.gate(checker.evaluate(sp, views), list(entries))
+    return checker.gate(checker.evaluate(sp, views, corners=corners), list(entries))
 
 
 def test_good_figures_leave_only_the_listed_rows_open():
@@ -243,3 +244,70 @@ def test_failed_view_misses_every_row_with_its_reason():
     assert "| post | tt | not measured |" in sheet
     ok = checker.evaluate(sp, {"post": {"tt": _fig()}})
     assert flow.failed_checks(dict(drc=None, lvs=None), ok) == []
+
+
+RUN = tuple(flow.REF_SHORT["corners"])            # a run of some corners: CI's short form
+LEFT = tuple(c for c in CORNERS if c not in RUN)  # the corners it does not run
+
+
+def _run_views(corners, **kw):
+    """Both views, met at the given corners."""
+    views = _views(corners, **kw)
+    views["post"] = copy.deepcopy(views["pre"])
+    return views
+
+
+@pytest.mark.parametrize("order", [RUN, RUN[::-1]])
+def test_a_run_of_some_corners_is_judged_at_those(order):
+    """Each row has a cell at each run corner it names, in either order of the run's corners, and none
+    at a corner not run, even where the results hold one that misses; met there, the gate passes."""
+    assert RUN and LEFT
+    sp = spec.load()
+    views = _run_views(CORNERS)
+    for c in LEFT:
+        views["pre"][c]["amplitude"] = views["post"][c]["amplitude"] = 250.0
+    verdicts = checker.evaluate(sp, views, corners=list(order))
+    for v in verdicts:
+        row = v["row"]
+        want = [(w, c) for w in ("pre", "post") if w in row.get("views", ("pre", "post"))
+                for c in row["corners"] if c in RUN]
+        assert [(c["view"], c["corner"]) for c in v["cells"]] == want, row["id"]
+    assert checker.gate(verdicts, []) == ([], [])
+    assert _gate(_run_views(order), corners=list(order)) == ([], [])
+
+
+@pytest.mark.parametrize("order", [RUN, RUN[::-1]])
+@pytest.mark.parametrize("at", RUN)
+@pytest.mark.parametrize("rid", ["amplitude", "core_current"])
+def test_a_miss_at_a_run_corner_fails(order, at, rid):
+    """A figure just past the limit at one run corner fails the row there alone, in either order of the
+    run's corners."""
+    lim, d = spec.limit(ROWS[rid]), ROWS[rid]["direction"]
+    past = lim * (1 - E) if d == "min" else lim * (1 + E)
+    views = _run_views(order)
+    views["post"][at][rid] = past
+    _, failures = _gate(views, corners=list(order))
+    assert failures == [f"{rid}: misses {ROWS[rid]['spec']} at post/{at}={checker.fmt(past)}"]
+    verdicts = checker.evaluate(spec.load(), views, corners=list(order))
+    assert flow.failed_checks(dict(drc=None, lvs=None), verdicts) == [rid]
+
+
+def test_without_corners_a_corner_not_run_is_not_measured():
+    """Judged without the run's corners, a run of some corners leaves a 'not measured' cell at every
+    corner it did not run, and the gate fails each row that names one (a case's failed checks do not)."""
+    sp = spec.load()
+    views = _run_views(RUN)
+    verdicts = checker.evaluate(sp, views)
+    for v in verdicts:
+        gone = [(c["view"], c["corner"]) for c in v["cells"] if c["value"] is None]
+        assert all(c in LEFT for _, c in gone) and all(x["met"] is None for x in v["cells"] if x["value"] is None)
+        want = [(w, c) for w in ("pre", "post") if w in v["row"].get("views", ("pre", "post"))
+                for c in v["row"]["corners"] if c in LEFT]
+        assert gone == want, v["row"]["id"]
+    _, failures = checker.gate(verdicts, [])
+    assert {x.split(":")[0] for x in failures} == {r for r, x in ROWS.items() if set(x["corners"]) & set(LEFT)}
+    for x in failures:
+        assert all(f"{w}/{c}=not measured" in x for w in ("pre", "post") for c in LEFT)
+        assert not any(f"/{c}=" in x for c in RUN)
+    assert flow.failed_checks(dict(drc=None, lvs=None), verdicts) == []
+    assert checker.gate(checker.evaluate(sp, views, corners=list(RUN)), []) == ([], [])

@@ -19,20 +19,37 @@ def table(text):
     return out
 
 
-def same(a, b):
+FORM_TOL = 0.03    # the post-layout Monte Carlo's figures: make all runs 40 samples, CI's short form 8
+MC_ROWS = ("fine_step", "core_current", "amplitude")
+
+
+def form_tol(row, view, corner):
+    """The tolerance between the published long form and CI's short form of a figure: FORM_TOL for a
+    post-layout row that takes its Monte Carlo (at tt, or any corner for the fine step, whose Monte
+    Carlo runs at the largest-step corner too), TOL otherwise."""
+    return FORM_TOL if view == "post" and row in MC_ROWS and (corner == "tt" or row == "fine_step") else TOL
+
+
+def same(a, b, tol=None):
+    tol = TOL if tol is None else tol
     na, nb = NUM.findall(a), NUM.findall(b)
     if len(na) != len(nb) or NUM.sub("#", a) != NUM.sub("#", b):
         return False
-    return all(abs(float(x) - float(y)) <= TOL * max(abs(float(x)), abs(float(y)), 1e-9) for x, y in zip(na, nb))
+    return all(abs(float(x) - float(y)) <= tol * max(abs(float(x)), abs(float(y)), 1e-9) for x, y in zip(na, nb))
 
 
 def test_committed_datasheet_matches_the_run(reports):
+    """The published datasheet (make all: every corner) holds each cell of this run (CI's short form:
+    tt and the supply extremes) with the same verdict and the figure within TOL (form_tol for the
+    post-layout Monte Carlo's cells)."""
     case = "ref"
     cell = reports[case]["cell"]
     committed = table((flow.DATASHEETS / f"{cell}.md").read_text())
     run = table((flow.BUILD / case / "datasheet.md").read_text())
-    assert committed.keys() == run.keys(), "rows differ: run `make all` and commit datasheet/"
-    bad = [(k, committed[k], run[k]) for k in run if committed[k][1] != run[k][1] or not same(committed[k][0], run[k][0])]
+    want = {k for k in committed if k[2] in reports[case]["corners"]}
+    assert want == run.keys(), "rows differ: run `make all` and commit datasheet/"
+    bad = [(k, committed[k], run[k]) for k in run
+           if committed[k][1] != run[k][1] or not same(committed[k][0], run[k][0], form_tol(*k))]
     assert not bad, f"datasheet/{cell}.md differs from this run (make all publishes it): {bad[:4]}"
 
 

@@ -286,11 +286,14 @@ def test_hand_figures_take_the_worse_code():
     (the two codes give unequal figures)."""
     from labs.lab1_bias import reference as lab1
     from labs.lab2_tank import reference as lab2
-    data = dict(caps=lab2.TYPICAL, uicm=lab1.uicm_at("tt"), cox=8e-3, sigma=0.01, temp=27, gm=0.02)
+    from labs.lab3_banks import reference as lab3
+    kit = lab3.kit_data()["tt"]
+    data = dict(caps=lab2.TYPICAL, uicm=lab1.uicm_at("tt"), cox=8e-3, sigma=0.01, temp=27, vdd=1.2, kit=kit, gm=0.02)
     f = hand.figures(design.CORE, CC, data)
     bias = hand.bias_of(design.CORE)
     fr = {code: lab2.f_of(lab2.tank_c(design.CORE, code, lab2.TYPICAL), design.COIL) for code in ((CC, 0), (CC, NF))}
-    amp = [min(lab1.amplitude(bias, x, design.COIL) * 0.97, design.VDD) * 1e3 for x in fr.values()]
+    amp = [min(lab1.amplitude(bias, x, design.COIL, 27, lab3.bank_g(design.CORE, code, kit, x)) * 0.97, 1.2) * 1e3
+           for code, x in fr.items()]
     lg = [lab1.loop_gain(bias, x, 27, design.COIL) for x in fr.values()]
     assert amp[0] != amp[1] and lg[0] != lg[1]
     assert f["amplitude"] == pytest.approx(min(amp)) and f["loop_gain"] == pytest.approx(min(lg))
@@ -310,7 +313,7 @@ def views(**kw):
         return dict(amplitude=350.0, core_current=1.3, startup=20.0, loop_gain=6.0, vce_peak=0.9,
                     coverage={"15": (1.79, 1.87)}, fine_step=(1.2, 1.6), pushing=-0.6, phase_noise=-116.0,
                     area=0.22)
-    return {v: {c: fig() for c in ("tt", "slow", "fast")} for v in ("pre", "post")}
+    return {v: {c: fig() for c in spec.load()["corners"]} for v in ("pre", "post")}
 
 
 PAST = {  # row -> [(term, value just past the limit, value just inside)]
@@ -325,7 +328,7 @@ PAST = {  # row -> [(term, value just past the limit, value just inside)]
 
 
 @pytest.mark.parametrize("view", ["pre", "post"])
-@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+@pytest.mark.parametrize("corner", list(spec.load()["corners"]))
 @pytest.mark.parametrize("rid,term,past,inside", [(r, *t) for r, ts in PAST.items() for t in ts],
                          ids=lambda x: x if isinstance(x, str) else None)
 def test_one_cell_misses_alone(view, corner, rid, term, past, inside):
@@ -348,7 +351,7 @@ def test_one_cell_misses_alone(view, corner, rid, term, past, inside):
 
 
 @pytest.mark.parametrize("view", ["pre", "post"])
-@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+@pytest.mark.parametrize("corner", list(spec.load()["corners"]))
 def test_one_cell_not_measured_fails_alone(view, corner):
     bad = views()
     bad[view][corner]["amplitude"] = checker.Missing("tran 15_63: no amp")
@@ -372,15 +375,40 @@ def test_step_too_large_at_one_corner_not_positive_at_another():
     assert [(c["view"], c["corner"]) for c in v["cells"] if not c["met"]] == [("pre", "tt"), ("post", "slow")]
 
 
-@pytest.mark.parametrize("bad", [0, 16, 31])
+TOP = 2 ** design.CORE["coarse"]["bits"] - 1
+
+
+@pytest.mark.parametrize("bad", [0, (TOP + 1) // 2, TOP])
 def test_coarse_pick_never_takes_a_code_without_resonance(bad):
     """The coarse code is the one with the most band to spare; a code whose resonance was not found (NaN)
     is never picked, wherever it sits in the word."""
     tune = {}
-    for c in range(32):
-        f0 = 2.03e9 - 11e6 * c
+    for c in range(TOP + 1):
+        f0 = 2.03e9 - 5.5e6 * c
         tune[core.tag((c, 0))], tune[core.tag((c, NF))] = (f0, 0), (f0 - 85e6, 0)
     best = core.pick_coarse(tune, design.CORE)
     tune[core.tag((bad, 0))] = (math.nan, math.nan)
     got = core.pick_coarse(tune, design.CORE)
     assert got != bad and (got == best or bad == best)
+
+
+def test_tolerated_q_by_hand():
+    """q_tolerated: at an amplitude equal to the limit the coil's own Q; with no bank loss the coil's Q
+    scaled by limit / amplitude (amplitude goes as Rp); more amplitude tolerates a lower Q, in either
+    order of two amplitudes."""
+    from labs.lab2_tank import reference as lab2
+    from labs.lab3_banks import reference as lab3
+    kit = lab3.kit_data()["slow_lv"]
+    data = dict(caps=lab2.TYPICAL, temp=125, kit=kit)
+    q = lab2.q_at(125)
+    assert hand.q_tolerated(design.CORE, CC, data, 300.0, 300.0) == pytest.approx(q, rel=1e-9)
+    lossless = dict(kit, ron=dict(coarse=0.0, fine=0.0))        # ideal switches and 1 m long rhigh
+    sz = copy.deepcopy(design.CORE)
+    for b in ("coarse", "fine"):
+        sz[b]["rb"]["l"] = 1.0
+    g = lab3.bank_g(sz, (CC, NF), lossless, 1.83e9)
+    assert g < 1e-3 / lab2.rp(temp=125)
+    no_loss = dict(data, kit=lossless)
+    assert hand.q_tolerated(sz, CC, no_loss, 400.0, 300.0) == pytest.approx(q * 300 / 400, rel=2e-3)
+    a, b = (hand.q_tolerated(design.CORE, CC, data, x, 300.0) for x in (350.0, 450.0))
+    assert q > a > b > 0

@@ -10,9 +10,9 @@ from labs.lab1_bias import reference as lab1
 
 SZ = design.CORE
 VIEWS = ("pre", "post")
-CORNERS = list(spec.load()["corners"])
-TOL = dict(amplitude=0.25, core_current=0.05, loop_gain=0.30, fine_step=0.15)
-F_TOL, T_FACTOR = 0.02, 1.5
+CORNERS = flow.SHORT_CORNERS             # the corners of the reference run CI holds (the short form)
+TOL = dict(amplitude=0.15, core_current=0.03, loop_gain=0.35, fine_step=0.05)
+F_TOL, T_FACTOR = 0.01, 1.25
 
 
 def _pair(reports, view, c):
@@ -22,7 +22,8 @@ def _pair(reports, view, c):
 @pytest.mark.parametrize("view", VIEWS)
 @pytest.mark.parametrize("c", CORNERS)
 def test_coverage_edges(reports, view, c):
-    """The fine range's two edges at the corner's coarse code within 2 %, low edge to low edge."""
+    """The fine range's two edges within 1 %, low edge to low edge: the benches' at their coarse code, the
+    hand's at its own (Lab 3's pick, which may be a code or two away)."""
     sim, hnd = _pair(reports, view, c)
     (lo, hi), = sim["coverage"].values()
     hlo, hhi = hnd["coverage"]
@@ -34,20 +35,22 @@ def test_coverage_edges(reports, view, c):
 @pytest.mark.parametrize("c", CORNERS)
 @pytest.mark.parametrize("rid", sorted(TOL))
 def test_row_against_hand(reports, view, c, rid):
-    """Amplitude within 25 % (the bench lower: the banks' loss), core current within 5 %, loop gain
-    within 30 % (the bench lower: its gm is net of the core's losses), the largest fine step within 15 %."""
+    """Amplitude within 15 % (the hand takes the banks' loss, not the bias resistors' or the pair's own),
+    core current within 3 % (the tail's current at its drain's average in oscillation), loop gain within
+    35 % and under the hand's (the bench's gm is net of the core's losses, the hand's is Ic / phi_t), the
+    largest fine step within 5 %."""
     sim, hnd = _pair(reports, view, c)
     value = sim[rid][1] if rid == "fine_step" else sim[rid]
     ratio = value / hnd[rid]
     assert abs(ratio - 1) < TOL[rid], (rid, value, hnd[rid])
-    if rid in ("amplitude", "loop_gain"):
+    if rid == "loop_gain":
         assert ratio <= 1.0
 
 
 @pytest.mark.parametrize("view", VIEWS)
 @pytest.mark.parametrize("c", CORNERS)
 def test_startup_against_hand(reports, view, c):
-    """Start-up within a factor 1.5 of the gate charge time plus the envelope's growth."""
+    """Start-up within a factor 1.25 of the gate charge time plus the envelope's growth."""
     sim, hnd = _pair(reports, view, c)
     assert 1 / T_FACTOR < sim["startup"] / hnd["startup"] < T_FACTOR
     assert hnd["bias_settle"] < hnd["startup"]
@@ -79,7 +82,7 @@ def test_block_is_sized_by_lab1():
     assert design.VDD == spec.load()["supply"]
 
 
-@pytest.mark.parametrize("c", CORNERS)
+@pytest.mark.parametrize("c", list(spec.load()["corners"]))
 def test_committed_uicm_is_the_kits(kit_root, tmp_path, c):
     """labs/lab1_bias/uicm.json is what the extraction gives from the kit today (the block's sizes come
     from it): n and I_SQ within 0.5 %, V_T0 within 1 mV."""
@@ -102,10 +105,10 @@ def test_pushing_against_ac(reports, tmp_path, c):
     f = {}
     for k in (-1, 1):
         d = tmp_path / f"vdd{k}"
-        vals = dict(benches.values(corner, (cc, 0), dut, SZ), VDD=design.VDD * (1 + k * benches.PUSH),
-                    SWEEP=benches.tune_control(SZ, [(cc, 0)]))
+        vals = dict(benches.values(corner, (cc, 0), dut, SZ), VDD=corner["vdd"] * (1 + k * benches.PUSH),
+                    SWEEP=benches.tune_control(SZ, [(cc, 0)], corner["vdd"]))
         benches.run_bench("tune_ac", d, vals)
         f[k] = benches.read_tune(d / "tune.txt", [(cc, 0)])[(cc, 0)][0]
-    ac = (f[1] - f[-1]) / (2 * benches.PUSH * design.VDD) / 1e6
+    ac = (f[1] - f[-1]) / (2 * benches.PUSH * corner["vdd"]) / 1e6
     tran = reports["ref"]["views"]["pre"][c]["pushing"]
     assert ac * tran > 0 and 0.55 < tran / ac < 1.8, (tran, ac)

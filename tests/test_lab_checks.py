@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from dotank import design, spec
+from dotank import design, flow, spec
 from labs import conftest as lc
 from labs.lab1_bias import checker as lab1
 from labs.lab2_tank import checker as lab2
@@ -755,7 +755,7 @@ GOOD = dict(coverage={"12": [1.79, 1.87]}, fine_step=[1.2, 1.45], amplitude=350.
 
 
 def post_views(corner=None, rid=None, value=None):
-    views = {c: dict(GOOD) for c in ("tt", "slow", "fast")}
+    views = {c: dict(GOOD) for c in lab5.SP["corners"]}
     if corner:
         views[corner][rid] = value
     return views
@@ -896,3 +896,17 @@ def test_lab5_post_row_not_measured_or_failed_run(corner):
             named = msg.split(" (row:")[0]
             assert f" {corner} " in named and why in named, msg
             assert all(f" {c} " not in named for c in ("tt", "slow", "fast") if c != corner), msg
+
+
+def test_lab5_post_cells_at_the_run_corners():
+    """A run of some corners (the reference's short form in CI) is judged at those: a corner it did not
+    run gives no cell, and a run corner without figures is a miss, named."""
+    row = next(r for r in BINDING if r["id"] == "amplitude")
+    views = {c: dict(GOOD) for c in flow.SHORT_CORNERS}
+    cells = lab5.post_cells(row, views, flow.SHORT_CORNERS)
+    assert [c for c, _, _ in cells] == [c for c in row["corners"] if c in flow.SHORT_CORNERS]
+    assert lab5.post_miss(row, cells) is None
+    assert lab5.post_miss(row, lab5.post_cells(row, views)) is not None          # every corner: slow, fast missing
+    del views["fast_hv"]
+    msg = lab5.post_miss(row, lab5.post_cells(row, views, flow.SHORT_CORNERS))
+    assert msg and " fast_hv not measured" in msg and " tt " not in msg.split(" (row:")[0]

@@ -10,7 +10,7 @@ from dotank import checker, core, flow, spec
 
 SP = spec.load()
 ROWS = {r["id"]: r for r in SP["rows"]}
-CORNERS = ("tt", "slow", "fast")
+CORNERS = tuple(SP["corners"])     # every corner of the table
 
 
 def fig(n_steps=40, n_off=40, n_on=40, step_max=1.6):
@@ -69,17 +69,36 @@ def test_a_case_is_not_held_to_the_monte_carlo():
     assert gate(views({("pre", "tt"): dict(n_steps=0, n_off=0, n_on=0)}), full=False) == ([], [])
 
 
-@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow"), ("slow_lv", "fast_hv"), ("fast_hv", "slow_lv")])
 def test_largest_step_corner_needs_its_monte_carlo(order):
     """The corner with the largest fine step (either one, either order of the corners) must hold its 40
-    samples; the other corner needs none."""
+    samples; the other corners need none."""
     big, small = order
     res = {"pre": {"tt": fig(), big: fig(step_max=1.9, n_steps=40), small: fig(step_max=1.5, n_steps=0)}}
+    for c in CORNERS:
+        res["pre"].setdefault(c, fig(step_max=1.4, n_steps=0))
     assert checker.largest_step_corner(res["pre"]) == big
     assert gate(res) == ([], [])
     res["pre"][big] = fig(step_max=1.9, n_steps=39)
     _, failures = gate(res)
-    assert failures and f"pre/{big}=" in failures[0] and f"pre/{small}" not in failures[0]
+    assert failures and f"pre/{big}=" in failures[0]
+    assert not any(f"pre/{c}=" in failures[0] for c in CORNERS if c != big)
+
+
+@pytest.mark.parametrize("order", [("slow_lv", "fast_hv"), ("fast_hv", "slow_lv")])
+def test_a_run_of_some_corners_holds_its_largest_step_corner(order):
+    """A run of some corners with the full Monte Carlo: its corner with the largest fine step (either
+    one, either order) holds its 40 samples, the other none; a corner it did not run has no cell."""
+    big, small = order
+    run = ["tt", big, small]
+    res = {v: {"tt": fig(), big: fig(step_max=1.9), small: fig(step_max=1.5, n_steps=0)} for v in ("pre", "post")}
+    verdicts = checker.evaluate(SP, res, full=True, corners=run)
+    assert checker.gate(verdicts, []) == ([], [])
+    assert {c["corner"] for v in verdicts for c in v["cells"]} <= set(run)
+    res["post"][big] = fig(step_max=1.9, n_steps=39)
+    _, failures = checker.gate(checker.evaluate(SP, res, full=True, corners=run), [])
+    assert failures == [f"fine_step: misses {ROWS['fine_step']['spec']} at post/{big}=1.200-1.900 "
+                        "(Monte Carlo of 39 samples; the row asks 40)"]
 
 
 def test_largest_step_corner_both_orders_and_missing_step():
@@ -110,6 +129,65 @@ def test_listed_short_monte_carlo_does_not_hold_a_figure_past_the_limit(rid, key
         res["post"]["tt"][key] = past
         _, failures = gate(res, MC_ONLY)
         assert any(x.startswith(f"{rid}: misses") and "post/tt=" in x for x in failures), n
+
+
+@pytest.mark.parametrize("corner", CORNERS[1:])
+@pytest.mark.parametrize("rid,past", [("amplitude", 299.7), ("core_current", 1.5015), ("fine_step", (1.2, 2.002))])
+def test_listed_short_monte_carlo_does_not_hold_a_miss_at_another_corner(corner, rid, past):
+    """With the short Monte Carlo at tt listed, a figure just past the limit at one other corner fails
+    there alone; the tt cell stays open."""
+    res = views({("post", "tt"): dict(n_steps=8, n_off=8, n_on=0)})
+    res["post"][corner][rid] = past
+    open_lines, failures = gate(res, MC_ONLY)
+    assert len(failures) == 1 and failures[0].startswith(f"{rid}: misses")
+    assert f"post/{corner}=" in failures[0] and "post/tt=" not in failures[0]
+    assert sorted(x.split(" ")[0] for x in open_lines) == ["amplitude", "core_current", "fine_step"]
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow"), ("slow_lv", "fast_hv"), ("fast_hv", "slow_lv")])
+def test_listed_short_monte_carlo_at_the_largest_step_corner(order):
+    """The largest-step corner's post-layout fine-step Monte Carlo short (either corner, either order):
+    a miss unlisted, open with an only = "mc" entry; a figure just past the limit there still fails."""
+    big, small = order
+    res = views()
+    res["post"] = {"tt": fig(), big: fig(step_max=1.9, n_steps=8), small: fig(step_max=1.5, n_steps=0)}
+    for c in CORNERS:
+        res["post"].setdefault(c, fig(step_max=1.4, n_steps=0))
+    entries = [e for e in MC_ONLY if e["row"] == "fine_step"]
+    _, failures = gate(res, [])
+    assert [x.split(":")[0] for x in failures] == ["fine_step"] and f"post/{big}=" in failures[0]
+    assert gate(res, entries) == ([f"fine_step (post): {ROWS['fine_step']['spec']} -- short"], [])
+    res["post"][big]["fine_step"] = (1.2, 2.002)
+    _, failures = gate(res, entries)
+    assert len(failures) == 1 and failures[0].startswith("fine_step: misses") and f"post/{big}=1.200-2.002" in failures[0]
+
+
+def _spec_with_mc_entries(tmp_path):
+    """A copy of the spec with MC_ONLY appended as [[open]] entries, loaded."""
+    text = spec.SPEC.read_text() + "".join(
+        f'\n[[open]]\nrow = "{e["row"]}"\nview = "{e["view"]}"\nonly = "{e["only"]}"\nreason = "{e["reason"]}"\n'
+        for e in MC_ONLY)
+    p = tmp_path / "dco.toml"
+    p.write_text(text)
+    return spec.load(p)
+
+
+def test_loaded_only_mc_entries_hold_the_short_monte_carlo(tmp_path):
+    """The loader keeps only = "mc"; with the spec's own entries beside them, a post view that runs the
+    short Monte Carlo and neither pushing nor phase noise stands open, not failed."""
+    sp = _spec_with_mc_entries(tmp_path)
+    assert [e for e in sp["open"] if e.get("only")] == MC_ONLY
+    res = views({("post", "tt"): dict(n_steps=8, n_off=8, n_on=0)})
+    for c in CORNERS:
+        for rid in ("pushing", "phase_noise"):
+            res["post"][c].pop(rid)
+    open_lines, failures = checker.gate(checker.evaluate(sp, res, full=True), sp["open"])
+    assert failures == []
+    assert sorted(x.split(" ")[0] for x in open_lines) == \
+        ["amplitude", "core_current", "fine_step", "phase_noise", "pushing"]
+    res["post"]["tt"]["amplitude"] = 299.7
+    _, failures = checker.gate(checker.evaluate(sp, res, full=True), sp["open"])
+    assert [x.split(":")[0] for x in failures] == ["amplitude"] and "post/tt=299.7" in failures[0]
 
 
 def test_listed_monte_carlo_that_is_run_in_full_comes_off():
@@ -157,11 +235,10 @@ def test_the_list_holds_what_the_brief_asks_and_is_not_built():
 
 
 def test_the_spec_lists_the_cells_not_measured_today():
-    """Post-layout pushing and phase noise (run on the schematic only) and the rows' post-layout Monte
-    Carlo (8 samples at tt today) stand on the list."""
-    got = {(e["row"], e.get("view"), e.get("only")) for e in SP["open"]}
-    assert got == {("pushing", "post", None), ("phase_noise", "post", None), ("fine_step", "post", "mc"),
-                   ("core_current", "post", "mc"), ("amplitude", "post", "mc")}
+    """Post-layout pushing and phase noise (run on the schematic only) stand on the list, and nothing
+    else."""
+    got = [(e["row"], e.get("view"), e.get("only")) for e in SP["open"]]
+    assert sorted(got) == [("phase_noise", "post", None), ("pushing", "post", None)]
 
 
 @pytest.mark.parametrize("text,msg", [
@@ -186,7 +263,7 @@ def test_malformed_unbuilt_list_is_refused_in_one_line(tmp_path, text, msg):
     (("mc = { samples = 40, corners = [\"tt\", \"largest_step\"] }", "mc = { samples = 1, corners = [\"tt\"] }"),
      "malformed mc"),
     (('views = ["post"]', 'views = ["drawn"]'), "views"),
-    (('\nonly = "mc"', '\nonly = "most"'), "only = 'most'"),
+    (('row = "pushing"\nview = "post"', 'row = "pushing"\nview = "post"\nonly = "most"'), "only = 'most'"),
 ])
 def test_malformed_row_fields_are_refused(tmp_path, edit, msg):
     text = spec.SPEC.read_text()
@@ -234,7 +311,8 @@ def test_a_view_the_row_does_not_name_is_judged():
     verdicts = checker.evaluate(SP, res)
     cov = next(v for v in verdicts if v["row"]["id"] == "coverage")
     assert [(c["view"], c["corner"], c["met"]) for c in cov["cells"]] == \
-        [("devices", "tt", None), ("devices", "slow", None), ("devices", "fast", False)]
+        [("devices", "tt", None), ("devices", "slow", None), ("devices", "fast", False),
+         ("devices", "slow_lv", None), ("devices", "fast_hv", None)]
     assert flow.failed_checks(dict(drc=None, lvs=None), verdicts) == ["coverage"]
     area = next(v for v in verdicts if v["row"]["id"] == "area")
     assert area["cells"] == []

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from dotank import pex
+from dotank import design, pex
 
 KPEX = r"""
 .SUBCKT dco_core P hbt0_c hbt1_b N hbt0_b hbt1_c VDD VSS IREF C_4 F_0
@@ -32,7 +32,7 @@ HBTS = [{"nx": 4, "c": "hbt0_c", "b": "hbt0_b", "e": "hbt0_e"},
 
 def test_assemble_pins_hbts_and_tank_capacitance():
     text, st = pex.assemble(KPEX, HBTS, "dco_core")
-    assert ".subckt dco_core VDD VSS P N IREF C_4 C_3 C_2 C_1 C_0 F_62 " in text
+    assert ".subckt dco_core " + " ".join(design.pins()[:12]) + " " in text      # VDD VSS P N IREF C_5 .. C_0 F_62
     assert "C_3" in st["missing"] and "C_4" not in st["missing"] and "F_0" not in st["missing"]
     assert re.search(r"^XQ0 hbt0_c hbt0_b hbt0_e_? VSS npn13G2 Nx=4$", text, re.M)
     assert (st["r"], st["c"], st["hbt"]) == (8, 2, 2)

@@ -1,7 +1,8 @@
-"""The reference dco_core: clean in DRC and LVS on the kit's decks, and every binding row met with 5 %
-margin at every corner before and after R and C extraction, over the 40-sample Monte Carlo (schematic)
-and the short one (extracted); the spec's open-figures entries are exactly the cells not yet built
-(the post-layout Monte Carlo short of 40 samples, post-layout pushing and phase noise)."""
+"""The reference dco_core in CI's short form (tt and the two supply extremes, slow_lv and fast_hv): clean
+in DRC and LVS on the kit's decks, and every binding row met with 5 % margin at each of those corners
+before and after R and C extraction, over the 40-sample Monte Carlo (schematic) and the short one
+(extracted); the spec's open-figures entries are exactly the cells not yet built (post-layout pushing
+and phase noise). `make all` runs the long form: every corner, the 40-sample Monte Carlo in both views."""
 import json
 
 import pytest
@@ -24,10 +25,13 @@ def test_lvs_match(reports):
     assert lvs["match"], f"LVS does not match: {lvs}"
 
 
-def test_views_at_every_corner(reports):
-    corners = set(spec.load()["corners"])
+def test_views_at_every_corner_of_the_form(reports):
+    """The short form runs tt and the supply extremes, both views; each is a corner of the spec."""
+    assert flow.SHORT_CORNERS == ["tt", "slow_lv", "fast_hv"]
+    assert set(flow.SHORT_CORNERS) <= set(spec.load()["corners"])
+    assert reports["ref"]["form"] == "short" and reports["ref"]["corners"] == flow.SHORT_CORNERS
     for view in VIEWS:
-        assert set(reports["ref"]["views"][view]) == corners
+        assert set(reports["ref"]["views"][view]) == set(flow.SHORT_CORNERS)
 
 
 def test_spec_rows_gate(reports):
@@ -36,7 +40,7 @@ def test_spec_rows_gate(reports):
     assert reports["ref"]["failures"] == []
     entries = spec.load()["open"]
     assert len(reports["ref"]["open"]) == len(entries)
-    assert all(e.get("only") == "mc" for e in entries if ROWS[e["row"]]["kind"] == "binding")
+    assert all(ROWS[e["row"]]["kind"] == "stretch" for e in entries)
 
 
 def _margin(rid, value):
@@ -110,10 +114,10 @@ def test_ac_sweep_against_transient(reports, view):
 
 @pytest.mark.parametrize("view", VIEWS)
 def test_coarse_code_per_corner(reports, view):
-    """Slow corner (caps +10 %) needs fewer coarse bits on than tt, fast more; each is inside the word,
-    with room at both ends."""
+    """The slow corner (caps +10 %) needs fewer coarse bits on than tt, the fast one more; each is inside
+    the word, with room at both ends."""
     cc = reports["ref"]["coarse"][view]
-    assert 0 < cc["slow"] < cc["tt"] < cc["fast"] < 2 ** design.CORE["coarse"]["bits"] - 1
+    assert 0 < cc["slow_lv"] < cc["tt"] < cc["fast_hv"] < 2 ** design.CORE["coarse"]["bits"] - 1
 
 
 def test_datasheet_has_every_row_and_the_layout(reports):
@@ -149,3 +153,32 @@ def test_supply_nets_in_metal(reports):
     and the plain ties) sits on the VSS net."""
     sup = reports["ref"]["supply"]
     assert flow.supply_ok(sup) and sup["VSS"]["ties"] > 300
+
+
+def test_bias_resistor_area(reports):
+    """The area the bias resistors take (every rhigh's bounding box, the datasheet's line beside the cell's
+    area) against the sizes: two rhigh per unit cell of both banks, each (w + 0.4 um) x (l + 1.22 um) (the
+    kit PCell draws 0.2 um beside the body and a 0.61 um head at each end)."""
+    sz, r = design.CORE, reports["ref"]
+    units = {"coarse": 2 ** sz["coarse"]["bits"] - 1, "fine": sz["fine"]["units"]}
+    hand = sum(2 * n * (sz[b]["rb"]["w"] * 1e6 + 0.4) * (sz[b]["rb"]["l"] * 1e6 + 1.22) for b, n in units.items()) * 1e-6
+    assert r["rhigh_mm2"] == pytest.approx(hand, rel=0.02)
+    assert 0 < r["rhigh_mm2"] < r["area_mm2"]
+    text = (flow.BUILD / "ref" / "datasheet.md").read_text()
+    assert f"take {r['rhigh_mm2']:.4f} mm2 of it, {100 * r['rhigh_mm2'] / r['area_mm2']:.1f} %" in text
+
+
+def test_coil_and_tolerated_q_printed(reports):
+    """The datasheet prints the coil's L, Q and Rp at each corner of the run (Q 12 at 27 C, lower when
+    hotter), and per view and corner the Q the amplitude margin would tolerate: under the coil's Q
+    wherever the amplitude row is met."""
+    r = reports["ref"]
+    assert set(r["coil"]) == set(r["corners"])
+    for c, k in r["coil"].items():
+        t = spec.load()["corners"][c]["temp"]
+        assert (k["Q"] < 12.0) == (t > 27) and (k["Q"] > 12.0) == (t < 27) and k["L"] == pytest.approx(5.5)
+    text = (flow.BUILD / "ref" / "datasheet.md").read_text()
+    for view in VIEWS:
+        for c, q in r["q_tolerated"][view].items():
+            assert 0 < q < r["coil"][c]["Q"], (view, c, q)
+            assert f"{c} {q:.2f} (coil {r['coil'][c]['Q']:.2f})" in text

@@ -10,7 +10,8 @@ BINDING = {"coverage", "fine_step", "core_current", "amplitude", "startup", "loo
 STRETCH = {"phase_noise", "area", "vce_peak", "pushing"}
 EXPECT = {"bad_direction": "direction 'sideways'", "missing_limit": "binding but has no limit",
           "open_unknown_row": "unknown row 'coverage'", "unknown_field": "has unknown fields ['note']",
-          "unknown_corner": "unknown corners ['hot']"}
+          "unknown_corner": "unknown corners ['hot']", "missing_vdd": "corner 'tt' lacks vdd",
+          "vdd_text": "corner 'tt' has a malformed temp or vdd (27, '1.2')"}
 
 
 def test_table_has_every_brief_row():
@@ -61,7 +62,8 @@ def test_corners_are_kit_sections(kit_root):
         for key in libs:
             assert c[key] in sections[key], (name, key, c[key])
             assert key == "dio" or c[key] + "_mismatch" in sections[key], (name, key)
-    assert {n: c["temp"] for n, c in corners.items()} == {"tt": 27, "slow": 125, "fast": -40}
+    assert {n: c["temp"] for n, c in corners.items()} == {"tt": 27, "slow": 125, "fast": -40, "slow_lv": 125, "fast_hv": -40}
+    assert {n: c["vdd"] for n, c in corners.items()} == {"tt": 1.2, "slow": 1.2, "fast": 1.2, "slow_lv": 1.08, "fast_hv": 1.32}
     assert (corners["slow"]["mos"], corners["fast"]["mos"]) == ("mos_ss", "mos_ff")
     assert (corners["slow"]["cap"], corners["fast"]["cap"]) == ("cap_wcs", "cap_bcs")
     assert (corners["slow"]["dio"], corners["fast"]["dio"]) == ("dio_ss", "dio_ff")
@@ -92,12 +94,16 @@ def test_corner_with_another_rc_refused(tmp_path):
 
 # The specification's values, written out once more: a change to a limit, unit, direction, corner list,
 # a corner's kit section, temperature, supply or RC pairing fails here (the table is the contract).
+SLOW = dict(mos="mos_ss", hbt="hbt_wcs", cap="cap_wcs", res="res_wcs", dio="dio_ss", temp=125, rc="typical")
+FAST = dict(mos="mos_ff", hbt="hbt_bcs", cap="cap_bcs", res="res_bcs", dio="dio_ff", temp=-40, rc="typical")
 CORNERS = {
-    "tt": dict(mos="mos_tt", hbt="hbt_typ", cap="cap_typ", res="res_typ", dio="dio_tt", temp=27, rc="typical"),
-    "slow": dict(mos="mos_ss", hbt="hbt_wcs", cap="cap_wcs", res="res_wcs", dio="dio_ss", temp=125, rc="typical"),
-    "fast": dict(mos="mos_ff", hbt="hbt_bcs", cap="cap_bcs", res="res_bcs", dio="dio_ff", temp=-40, rc="typical"),
+    "tt": dict(mos="mos_tt", hbt="hbt_typ", cap="cap_typ", res="res_typ", dio="dio_tt", temp=27, vdd=1.2, rc="typical"),
+    "slow": dict(SLOW, vdd=1.2),
+    "fast": dict(FAST, vdd=1.2),
+    "slow_lv": dict(SLOW, vdd=1.08),          # VDD 1.2 V - 10 %
+    "fast_hv": dict(FAST, vdd=1.32),          # VDD 1.2 V + 10 %
 }
-ALL = ["tt", "slow", "fast"]
+ALL = ["tt", "slow", "fast", "slow_lv", "fast_hv"]
 ROWS = {  # id: (kind, limit, unit, direction, corners)
     "coverage": ("binding", [1.80, 1.86], "GHz", "cover", ALL),
     "fine_step": ("binding", 2.0, "MHz", "max", ALL),
@@ -113,8 +119,8 @@ ROWS = {  # id: (kind, limit, unit, direction, corners)
 
 
 def test_every_corner_pinned():
-    """Every corner: its five kit sections, temperature and RC pairing; the supply of 1.2 V (the
-    benches drive design.VDD, which must be the spec's)."""
+    """Every corner: its five kit sections, temperature, supply and RC pairing (slow and fast also at
+    VDD 1.2 V -10 % and +10 %); the nominal supply of 1.2 V (design.VDD, which must be the spec's)."""
     from dotank import design
     sp = spec.load()
     assert sp["corners"] == CORNERS

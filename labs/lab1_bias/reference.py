@@ -18,7 +18,7 @@ UICM_FILE = HERE / "uicm.json"
 # Choices (labs/lab1_bias/README.md, "The choices"): the tail current the amplitude needs with room under the current
 # row, IREF (the mirror gates must charge in a few ns), L of the mirror and tail (matching, output
 # resistance), the inversion level (the tail's V_DSsat under its V_DS), the width grid of a finger.
-I_TAIL = 1.2e-3
+I_TAIL = 1.25e-3
 IREF = 50e-6
 L_MIRROR = 1e-6
 I_F = 64.0
@@ -121,7 +121,7 @@ def size_tail(p, i_tail=I_TAIL, iref=IREF, i_f=I_F, l=L_MIRROR):
     IREF at the chosen inversion level; the tail is the mirror ratio of such fingers (same W, L, i_f)."""
     w = round(iref / (i_f * p["i_sq"]) * l / W_GRID) * W_GRID
     ratio = round(i_tail / iref)
-    return dict(iref=iref, mirror=dict(w=w, l=l, ng=1), tail=dict(w=ratio * w, l=l, ng=ratio), ratio=ratio,
+    return dict(iref=iref, mirror=dict(w=w, l=l, ng=1), tail=dict(w=round(ratio * w, 12), l=l, ng=ratio), ratio=ratio,
                 i_f=iref / (p["i_sq"] * w / l))
 
 
@@ -178,6 +178,12 @@ def mirror_mc(bias, corner, rundir, vds, n=40, seed=11):
     return dict(itail=it, mean=statistics.mean(it), sigma=statistics.stdev(it))
 
 
+def mirror_op(bias, corner, rundir, vds):
+    """The tail's current (A) from the kit at a corner, no mismatch, its drain held at vds: the mirror's
+    copy of IREF with the tail's output resistance at that drain voltage."""
+    return sim.run(mirror_deck(bias, corner, vds), "mirror_op", rundir)["itail_0"]
+
+
 def current_margin(bias, sigma_rel, limit):
     """Room under the core current row at +3 sigma of the tail's mismatch: (limit - I) / limit."""
     hi = bias["iref"] + tail_current(bias) * (1 + 3 * sigma_rel)
@@ -192,8 +198,7 @@ PAIR = dict(Nx=4, le=0.9e-6, we=0.07e-6)                # npn13G2, four emitter 
 def pair_op(ic, corner, rundir, pair=PAIR):
     """V_BE and gm of one npn13G2 of the pair at collector current ic from the kit at a corner (collector
     at the supply, emitter at 0, V_BE swept): dict(vbe, gm)."""
-    from dotank import spec
-    vdd = spec.load()["supply"]
+    vdd = sim.corner(corner)["vdd"]
     body = "\n".join([sim.header(corner, ("hbt",)), f"vc c 0 {vdd}", "vb b 0 0.8",
                       f"xq c b 0 0 npn13G2 Nx={pair['Nx']} Ny=1", ".control", "dc vb 0.55 1.05 0.5m",
                       "let ic = -i(vc)", "wrdata ic.txt ic", "let ic0 = ic[0]", "print ic0", ".endc"])
@@ -207,9 +212,8 @@ def pair_op(ic, corner, rundir, pair=PAIR):
 
 def tail_vds(bias, corner, rundir):
     """The tail's drain voltage at rest: the pair's emitters, one V_BE (at half the tail current) under
-    the bases, which sit at the supply through the coil's centre tap."""
-    from dotank import spec
-    return spec.load()["supply"] - pair_op(tail_current(bias) / 2, corner, rundir)["vbe"]
+    the bases, which sit at the corner's supply through the coil's centre tap."""
+    return sim.corner(corner)["vdd"] - pair_op(tail_current(bias) / 2, corner, rundir)["vbe"]
 
 
 def pair_gm(ic, temp_c):
@@ -219,15 +223,17 @@ def pair_gm(ic, temp_c):
 
 
 def loop_gain(bias, f, temp_c, coil=tank.COIL):
-    """gm Rp: one pair device at half the tail current against the coil's Rp at f. Start-up needs 2
-    (thesis 2.5 eq. 2.4), start-up and the steady state 4 (eq. 2.8)."""
-    return pair_gm(tail_current(bias) / 2, temp_c) * tank.rp_at(f, coil)
+    """gm Rp: one pair device at half the tail current against the coil's Rp at f and temp_c. Start-up
+    needs 2 (thesis 2.5 eq. 2.4), start-up and the steady state 4 (eq. 2.8)."""
+    return pair_gm(tail_current(bias) / 2, temp_c) * tank.rp_at(f, coil, temp_c)
 
 
-def amplitude(bias, f, coil=tank.COIL):
+def amplitude(bias, f, coil=tank.COIL, temp=None, g_loss=0.0):
     """Current-limited differential amplitude: the pair steers the tail current fully; its fundamental
-    (4/pi)(I/2) into the tank's Rp: (2/pi) I Rp (thesis 2.5 eq. 2.7 for the square wave's fundamental)."""
-    return 2 / math.pi * tail_current(bias) * tank.rp_at(f, coil)
+    (4/pi)(I/2) into the tank's parallel resistance: (2/pi) I Rp (thesis 2.5 eq. 2.7 for the square
+    wave's fundamental). Rp: the coil's at f and temp (T_Q if None) in parallel with g_loss (S), the
+    banks' conductance (Lab 3's bank_g) where it is given."""
+    return 2 / math.pi * tail_current(bias) / (1 / tank.rp_at(f, coil, temp) + g_loss)
 
 
 BIAS = size_tail(uicm_tt()) if UICM_FILE.is_file() else None     # None until main() has run once

@@ -110,7 +110,7 @@ def sweep(rundir):
     for cn in CORNERS:
         corner = spec.load()["corners"][cn]
         d = rundir / "tune" / cn
-        vals = dict(benches.values(corner, CODES[0], dut, sz), SWEEP=benches.tune_control(sz, CODES))
+        vals = dict(benches.values(corner, CODES[0], dut, sz), SWEEP=benches.tune_control(sz, CODES, corner["vdd"]))
         (d / "tune.txt").unlink(missing_ok=True)
         benches.run_bench("tune_ac", d, vals)
         res = benches.read_tune(d / "tune.txt", CODES)

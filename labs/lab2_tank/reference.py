@@ -16,9 +16,12 @@ import math
 
 from labs import sim, thesis
 
-# The stated coil (the spiral is outside the LVS cell): differential L with a centre tap, Q at f0,
-# shunt C to substrate per side. L = 4 nH, not 3 nH: labs/lab2_tank/README.md, "Why 4 nH".
-COIL = dict(L_diff=4.0e-9, Q=12.0, f0=1.83e9, C_sub=50e-15)
+# The stated coil (the spiral is outside the LVS cell): differential L with a centre tap, Q at f0 at
+# T_Q, the metal of its winding, shunt C to substrate per side. L: labs/lab2_tank/README.md, "Why L".
+COIL = dict(L_diff=5.5e-9, Q=12.0, t_q=27.0, metal="TopMetal2", f0=1.83e9, C_sub=70e-15)
+# Sheet-resistance temperature coefficients of the thick top metals, 1/K (SG13G2 process specification,
+# section 2.13): the winding's series resistance follows its metal's, R(T) = R(T_Q) (1 + TC (T - T_Q)).
+METAL_TC = dict(TopMetal1=3.7e-3, TopMetal2=3.8e-3)
 
 CJSW = 0.04e-15 / 1e-6                                   # F/m, cmim_core
 RHIGH_SQ, RHIGH_CAX, RHIGH_CPX, RHIGH_HEAD = 1360.0, 0.09e-15 / 1e-12, 0.025e-15 / 1e-6, 0.86e-6
@@ -29,23 +32,57 @@ TYPICAL = dict(scale=1.0, coff=None)                     # cap_typ, switch off C
 
 # ---- coil ----------------------------------------------------------------------------------------
 
-def coil_pi(coil=COIL):
-    """Element values of the coil pi-model per half winding: LH (H), RS (ohm) giving Q at f0
-    (thesis 2.4 eq. 2.3: Q = omega L / Rs), CSUB (F) from each port to the substrate."""
+def rs_factor(temp, coil=COIL):
+    """The winding's series resistance at temp (C) over that at T_Q: 1 + TC (T - T_Q), TC its metal's."""
+    return 1 + METAL_TC[coil["metal"]] * (temp - coil["t_q"])
+
+
+def q_at(temp, coil=COIL):
+    """The coil's Q at f0 at temp (C): the stated Q over the series resistance's rise."""
+    return coil["Q"] / rs_factor(temp, coil)
+
+
+def coil_pi(coil=COIL, temp=None):
+    """Element values of the coil pi-model per half winding at temp (C; T_Q if None): LH (H), RS (ohm)
+    giving Q at f0 (thesis 2.4 eq. 2.3: Q = omega L / Rs) times the metal's rise, CSUB (F) from each port
+    to the substrate."""
     w0 = 2 * math.pi * coil["f0"]
-    return dict(LH=coil["L_diff"] / 2, RS=w0 * coil["L_diff"] / coil["Q"] / 2, CSUB=coil["C_sub"])
+    t = coil["t_q"] if temp is None else temp
+    return dict(LH=coil["L_diff"] / 2, RS=w0 * coil["L_diff"] / coil["Q"] / 2 * rs_factor(t, coil), CSUB=coil["C_sub"])
 
 
-def rp(coil=COIL):
-    """Parallel loss resistance of the coil at f0, differential: Rp = Q omega0 L (thesis 2.4 eq. 2.2-2.3)."""
-    return coil["Q"] * 2 * math.pi * coil["f0"] * coil["L_diff"]
+def rp(coil=COIL, temp=None):
+    """Parallel loss resistance of the coil at f0, differential: Rp = Q omega0 L (thesis 2.4 eq. 2.2-2.3),
+    Q at temp (T_Q if None)."""
+    t = coil["t_q"] if temp is None else temp
+    return q_at(t, coil) * 2 * math.pi * coil["f0"] * coil["L_diff"]
 
 
-def rp_at(f, coil=COIL):
-    """Rp of the coil model at f: its series loss is fixed (2 RS, both halves), so Q(f) = omega L / (2 RS)
-    and Rp = (omega L)^2 / (2 RS) (thesis 2.4 eq. 2.2); equals rp() at f0."""
+def rp_at(f, coil=COIL, temp=None):
+    """Rp of the coil model at f and temp (T_Q if None): its series loss is fixed in f (2 RS, both
+    halves), so Q(f) = omega L / (2 RS) and Rp = (omega L)^2 / (2 RS) (thesis 2.4 eq. 2.2); equals rp() at
+    f0."""
     wl = 2 * math.pi * f * coil["L_diff"]
-    return wl ** 2 / (2 * coil_pi(coil)["RS"])
+    return wl ** 2 / (2 * coil_pi(coil, temp)["RS"])
+
+
+L_GRID = 0.5e-9             # the coil's L is chosen on this grid
+AMP_ROOM = 1.15             # the sizing amplitude over the row's limit: its 5 % margin and 10 % for what the
+                            # current-limited figure leaves out (the tail's current at the lowest supply,
+                            # the layout's loss, the bias resistors, mismatch)
+
+
+def size_coil(i_tail, amp_min, temp, f, loss, coil=COIL):
+    """The smallest L on L_GRID (at the stated Q, T_Q and metal) whose current-limited amplitude
+    (2/pi) i_tail Rp(f, temp) (1 - loss) reaches AMP_ROOM amp_min (V): the hottest corner (the lowest Q)
+    at the band's low edge f (the lowest Rp), loss the banks' share of the coil's conductance (Lab 3's
+    budget, every unit on)."""
+    k = 1
+    while True:
+        c = dict(coil, L_diff=round(k * L_GRID, 15))
+        if 2 / math.pi * i_tail * rp_at(f, c, temp) * (1 - loss) >= AMP_ROOM * amp_min:
+            return c["L_diff"]
+        k += 1
 
 
 def c_at(f, coil=COIL):

@@ -5,7 +5,8 @@
 The submission's size_banks (from the committed kit data of the corners) is built into the core (the
 reference's pair, bias and fixed caps, the stated coil) and the AC tuning sweep runs at every corner:
 every coarse code with the fine bank off and on, the pick of the coarse code, every fine count there.
-At the slow corner the loop gain and the start-up transient hold the banks' loss to their rows.
+At the sizing corner (slow_lv: the slow corner's sections at 125 C and 1.08 V, the coil's lowest Q and the
+switches' highest R_on) the loop gain and the start-up transient hold the banks' loss to their rows.
 """
 import copy
 import math
@@ -125,9 +126,10 @@ def overlap_miss(corner, f, rooms, nf, band):
 
 
 def bank_loss_misses(loop, amp, row_loop, row_amp):
-    """The two terms of bank_loss at the slow corner: the loop gain and the amplitude (mV) meet their rows."""
-    return [past_limit("slow, fine bank on: loop gain", loop, row_loop, "min", limit="the loop-gain row"),
-            past_limit("slow, fine bank on: amplitude", amp, row_amp, "min", unit="mV", limit="the amplitude row")]
+    """The two terms of bank_loss at the sizing corner: the loop gain and the amplitude (mV) meet their rows."""
+    at = ref.sizing_corner()
+    return [past_limit(f"{at}, fine bank on: loop gain", loop, row_loop, "min", limit="the loop-gain row"),
+            past_limit(f"{at}, fine bank on: amplitude", amp, row_amp, "min", unit="mV", limit="the amplitude row")]
 
 
 def nearest_step(f, edge):
@@ -199,7 +201,7 @@ def build(banks, rundir):
             d = rundir / "tune" / cn / part
             (d / "tune.txt").unlink(missing_ok=True)
             benches.run_bench("tune_ac", d, dict(benches.values(corner, codes[0], dut, sz),
-                                                 SWEEP=benches.tune_control(sz, codes)))
+                                                 SWEEP=benches.tune_control(sz, codes, corner["vdd"])))
             tune.update({core.tag(c): v for c, v in benches.read_tune(d / "tune.txt", codes).items()})
         out[cn] = dict(tune=tune, cc=cc, f=[tune[core.tag((cc, k))][0] for k in range(nf + 1)])
     return out
@@ -211,11 +213,12 @@ def slow(block, rundir):
 
 
 def slow_benches(block, rundir):
-    """At the slow corner's code, fine bank all on (the lowest f, the most bank loss): the loop gain and
-    the start-up transient (a short one: amplitude only)."""
+    """At the sizing corner (slow_lv), at the slow corner's code (the same cap section), fine bank all on
+    (the lowest f, the most bank loss): the loop gain and the start-up transient (a short one: amplitude
+    only)."""
     sz, dut, s = block["sz"], block["dut"], block["slow"]
     code = (s["cc"], sz["fine"]["units"])
-    corner = spec.load()["corners"]["slow"]
+    corner = spec.load()["corners"][ref.sizing_corner()]
     f0 = s["tune"][core.tag(code)][0]
     loop = benches.run_bench("ac_loop", rundir / "slow_loop", core.loop_values(corner, code, dut, sz, f0))
     tran = benches.run_bench("tran", rundir / "slow_tran", dict(benches.values(corner, code, dut, sz),
@@ -288,10 +291,10 @@ def test_coarse_overlap(block, corner):
 
 
 def test_bank_loss(slow):
-    """At the slow corner, fine bank all on: the loop gain and the amplitude rows hold with the banks'
-    loss (a short start-up transient)."""
+    """At the sizing corner (slow_lv), fine bank all on: the loop gain and the amplitude rows hold with
+    the banks' loss (a short start-up transient)."""
     s = ok(slow)
-    note(f"slow {s['code']}: loop gain {s['loop']:.2f}, amplitude {s['amp']:.1f} mV")
+    note(f"{ref.sizing_corner()} {s['code']}: loop gain {s['loop']:.2f}, amplitude {s['amp']:.1f} mV")
     verdict(bank_loss_misses(s["loop"], s["amp"], spec.limit(ROWS["loop_gain"]), spec.limit(ROWS["amplitude"])))
 
 

@@ -15,25 +15,43 @@ BAND = tuple(x * 1e9 for x in spec.limit(_ROWS["coverage"]))       # the coverag
 STEP_LIMIT = spec.limit(_ROWS["fine_step"]) * 1e6                    # the fine-step row, Hz
 
 # Choices (README, "The choices")
-COARSE_BITS = 5              # binary: 31 LSBs
+COARSE_BITS = 6              # binary: 63 LSBs
 FINE_UNITS = 63              # unary (thermometer), the decode of a 6-bit word
-STEP_ROOM = 0.9              # the largest nominal fine step stays under 90 % of the row (mismatch, layout)
+STEP_ROOM = 0.93             # the largest nominal fine step stays under 93 % of the row (mismatch, layout)
 F_TOP = 1.01                 # the fine range's top sits about a coarse LSB over the band: 1 % over its edge
-LOW_ROOM = 0.012             # all units on, the fast corner reaches 1.2 % under the band's low edge
+LOW_ROOM = 0.03              # all units on, the fast corner reaches 3 % under the band's low edge
 LOSS = dict(coarse=0.06, fine=0.075)   # each bank, every unit on: its share of the coil's conductance at most
 GRID = dict(fine_cap=0.05e-6, coarse_cap=0.1e-6, fine_sw=0.1e-6, coarse_sw=2e-6)
 SW = dict(coarse=dict(l=0.13e-6, ng=4), fine=dict(l=0.13e-6, ng=1))
 # drain/source bias: one rhigh from each switch node to VSS; length by the settling and off loss of each
 # bank (README, "Bias resistors"): tau = R (C_unit + C_node) about 9 and 10 ns
 RB = dict(coarse=dict(w=0.5e-6, l=56e-6), fine=dict(w=0.5e-6, l=170e-6))
-KIT_W = dict(coarse=12e-6, fine=1.3e-6)      # the switch widths the kit's off C and on R are measured at
+KIT_W = dict(coarse=14e-6, fine=1.3e-6)      # the switch widths the kit's off C and on R are measured at
+# The layout's wiring, for the post-layout view (Lab 5's layout with 6 coarse bits, from its extraction:
+# README, hand 4): across the tank about 143 fF from each of P and N to ground and 24 fF between them (the
+# extraction's summary; across P-N the coupling whole and the two sides in series), and at each unit's
+# switch node (one side) the wiring of its plate, switch and rhigh beside the switch's off C (fitted to
+# the extracted netlist's AC tuning sweep at tt, every coarse code, fine bank off and on: 2.4 fF rms)
+C_WIRE_GND, C_WIRE_PN = 143e-15, 24e-15
+C_WIRE_DIFF = C_WIRE_PN + C_WIRE_GND / 2
+C_NODE_WIRE = dict(coarse=5.15e-15, fine=1.15e-15)
+SHIFT = 1.007                # the large-signal shift over the AC resonance (measured +0.57 to +0.88 %)
+CFIX_GRID = (12e-6, 18e-6, 0.05e-6)          # the fixed caps' side: from, to, step
+SPARE_MIN = 5e6              # the hand's coverage spare at the worse band edge: the row's 3 MHz and 2 MHz for the hand
+
+
+def sizing_corner():
+    """The corner the banks' loss is budgeted at: the hottest (the coil's lowest Q), at its lowest supply
+    (the switches' highest R_on): slow_lv."""
+    corners = spec.load()["corners"]
+    return max(corners, key=lambda c: (corners[c]["temp"], -corners[c]["vdd"]))
 
 
 def switch_on_r(corner, rundir):
-    """On resistance (ohm) of each bank's switch at the kit width, at a corner (gate at the supply, the
-    tank's drive: Lab 2's switch_ac): {'coarse': R, 'fine': R}."""
+    """On resistance (ohm) of each bank's switch at the kit width, at a corner (gate at the corner's
+    supply, the tank's drive: Lab 2's switch_ac): {'coarse': R, 'fine': R}."""
     sw = {b: dict(SW[b], w=KIT_W[b]) for b in ("coarse", "fine")}
-    return tank.switch_ac(corner, sw, spec.load()["supply"], "real(1/(-i(vd{b})))", "switch_on_r", rundir)
+    return tank.switch_ac(corner, sw, sim.corner(corner)["vdd"], "real(1/(-i(vd{b})))", "switch_on_r", rundir)
 
 
 def unit(bank, w_cap, w_sw=None):
@@ -69,13 +87,13 @@ def fine_cap(caps_slow):
         w = nxt
 
 
-def switch_w(bank, u, ron_w, f0=tank.COIL["f0"]):
+def switch_w(bank, u, ron_w, temp, f0=tank.COIL["f0"]):
     """The smallest switch width on the grid whose bank, every unit on, costs at most LOSS[bank] of the
-    coil's conductance: a unit on is its two caps in series (C = cu/2) with R_on, conductance about
-    (omega C)^2 R_on; ron_w: R_on times W from the kit."""
+    coil's conductance at temp: a unit on is its two caps in series (C = cu/2) with R_on, conductance
+    about (omega C)^2 R_on; ron_w: R_on times W from the kit (at the sizing corner)."""
     n = 2 ** COARSE_BITS - 1 if bank == "coarse" else FINE_UNITS
     wc = 2 * math.pi * f0 * tank.cmim(u["cap"]) / 2
-    r_max = LOSS[bank] / tank.rp() / (n * wc ** 2)
+    r_max = LOSS[bank] / tank.rp(temp=temp) / (n * wc ** 2)
     return round(grid(ron_w / r_max, GRID[f"{bank}_sw"], up=True), 12)
 
 
@@ -95,14 +113,65 @@ def coarse_cap(sz, caps_fast):
 def size_banks(kit, sz):
     """The banks from the kit data of the corners (corner_data) and the rest of the core (sz: cfix, pair):
     {'coarse': dict(bits, cap, sw, rb), 'fine': dict(units, cap, sw, rb)}."""
+    at = sizing_corner()
+    temp = spec.load()["corners"][at]["temp"]
     wf = fine_cap(kit["slow"])
     fine = unit("fine", wf)
-    fine["sw"]["w"] = switch_w("fine", fine, kit["tt"]["ron"]["fine"] * KIT_W["fine"])
+    fine["sw"]["w"] = switch_w("fine", fine, kit[at]["ron"]["fine"] * KIT_W["fine"], temp)
     core = dict(sz, fine=dict(units=FINE_UNITS, **fine), coarse=dict(bits=COARSE_BITS, **unit("coarse", 5e-6)))
     wc = coarse_cap(core, kit["fast"])
     coarse = unit("coarse", wc)
-    coarse["sw"]["w"] = switch_w("coarse", coarse, kit["tt"]["ron"]["coarse"] * KIT_W["coarse"])
+    coarse["sw"]["w"] = switch_w("coarse", coarse, kit[at]["ron"]["coarse"] * KIT_W["coarse"], temp)
     return dict(coarse=dict(bits=COARSE_BITS, **coarse), fine=dict(units=FINE_UNITS, **fine))
+
+
+def corner_caps(sz, kit_c, view="pre"):
+    """Lab 2's caps of a corner (cap scale, each bank's switch off C at its width) from its kit data; in
+    the post-layout view each switch node carries its wiring (C_NODE_WIRE) too."""
+    node = C_NODE_WIRE if view == "post" else dict(coarse=0.0, fine=0.0)
+    return dict(scale=kit_c["scale"], coff={b: coff(b, sz[b], kit_c) + node[b] for b in ("coarse", "fine")})
+
+
+def view_c(view):
+    """The layout's capacitance across P-N in a view (F): none on the schematic."""
+    return C_WIRE_DIFF if view == "post" else 0.0
+
+
+def coverage_spare(sz, kit, view="pre", band=BAND):
+    """{corner: (coarse code, spare in Hz)}: at each corner of the kit data, the coarse code whose fine
+    range (hand, times SHIFT; in the post-layout view with the layout's wiring) leaves the most of the
+    band to spare at its worse edge, and that spare."""
+    out = {}
+    nf = sz["fine"]["units"]
+    for c, kc in kit.items():
+        caps = corner_caps(sz, kc, view)
+        def f(code):
+            return SHIFT * tank.f_of(tank.tank_c(sz, code, caps) + view_c(view))
+        spare = {cc: min(f((cc, 0)) - band[1], band[0] - f((cc, nf))) for cc in range(2 ** sz["coarse"]["bits"])}
+        best = max(spare, key=spare.get)
+        out[c] = (best, spare[best])
+    return out
+
+
+def fixed_cap(kit, sz):
+    """The fixed caps' side (on CFIX_GRID) and the banks that follow from it (size_banks): of the sides
+    whose worst coverage spare (hand, every corner, on the schematic and with the layout's wiring) is at
+    least SPARE_MIN, the one whose coarse codes keep the most room from both ends of the word (the hand's
+    codes are +-2); on a tie the larger spare. Returns (side, banks, worst spare in Hz)."""
+    lo, hi, step = CFIX_GRID
+    best = None
+    for k in range(round((hi - lo) / step) + 1):
+        w = round(lo + k * step, 12)
+        s = dict(sz, cfix=dict(w=w, l=w))
+        s.update(size_banks(kit, s))
+        picks = [v for view in ("pre", "post") for v in coverage_spare(s, kit, view).values()]
+        top = 2 ** s["coarse"]["bits"] - 1
+        room = min(min(c for c, _ in picks), top - max(c for c, _ in picks))
+        worst = min(x for _, x in picks)
+        key = (worst >= SPARE_MIN, room, worst)
+        if best is None or key > best[0]:
+            best = (key, w, {b: s[b] for b in ("coarse", "fine")}, worst)
+    return best[1:]
 
 
 def corner_data(corner, rundir):
@@ -122,6 +191,22 @@ def unit_z(u, bank, on, caps, ron, f):
     cx = tank.node_cap(u, 1, coff(bank, u, caps))
     ynode = 1j * w * cx + 1 / tank.rhigh(u["rb"])
     return 2 * zc + 2 / ynode
+
+
+def bank_g(sz, code, caps, f):
+    """Conductance (S, across P-N) of both banks at a code (coarse word, fine count) at f: every unit
+    cell on or off (unit_z), at a corner's kit data (caps: scale, coff, ron at the kit widths)."""
+    coarse, fine = code
+    g = 0.0
+    for b in ("coarse", "fine"):
+        bank = sz[b]
+        ron = caps["ron"][b] * KIT_W[b] / bank["sw"]["w"]
+        if b == "coarse":
+            units = [(2 ** k, (coarse >> k) & 1) for k in range(bank["bits"])]
+        else:
+            units = [(fine, True), (bank["units"] - fine, False)]
+        g += sum(n * (1 / unit_z(bank, b, bool(on), caps, ron, f)).real for n, on in units if n)
+    return g
 
 
 def hand_figures(banks, kit, sz, corner="tt"):

@@ -54,7 +54,7 @@ class Harness:
         self.rundir = Path(rundir)
         self.sz, self.corner = sz, corner
         self.code = code or centre_code(sz)
-        self.vdd = design.VDD
+        self.vdd = sim.corner(corner)["vdd"]            # the corner's supply
         self.dut = shared_netlist(sz, self.rundir / "netlist")
 
     def values(self, **overrides):

@@ -7,6 +7,7 @@ the figure in SI units (pushing in MHz/V). The README teaches each bench.
 """
 from dotank import benches
 from dotank.benches import PUSH
+from labs import sim
 from labs.lab2_tank import reference as tank
 
 
@@ -54,7 +55,7 @@ def pushing(h, deck=TRAN):
 
 def tuning(h, codes, deck=TUNE):
     """Small-signal resonance (Hz) of core plus coil at each code: {code: f0}."""
-    h.run(deck, "tune", SWEEP=benches.tune_control(h.sz, codes))
+    h.run(deck, "tune", SWEEP=benches.tune_control(h.sz, codes, h.vdd))
     return {c: f0 for c, (f0, _) in benches.read_tune(h.folder("tune") / "tune.txt", codes).items()}
 
 
@@ -62,4 +63,4 @@ def loop_gain(h, deck=LOOP):
     """gm Rp at the code's own resonance: gm = -2 Re(Y_diff) of the core, Rp = Q(f0) omega0 L of the
     coil model (Lab 2's rp_at)."""
     f0 = tuning(h, [h.code])[h.code]
-    return h.run(deck, "loop", F0=f"{f0:.9e}", RP=f"{tank.rp_at(f0):.9e}")["loopgain"]
+    return h.run(deck, "loop", F0=f"{f0:.9e}", RP=f"{tank.rp_at(f0, temp=sim.corner(h.corner)['temp']):.9e}")["loopgain"]

@@ -36,11 +36,14 @@ def identical(a, b):
     return kdb.LayoutDiff().compare(la, lb, kdb.LayoutDiff.Silent)
 
 
-def post_cells(row, views):
-    """[(corner, value, met)] of one binding row at each of its corners, from the post-layout figures
-    ({corner: figures}); a corner, run or figure not measured (None, or a string saying why) is a miss."""
+def post_cells(row, views, corners=None):
+    """[(corner, value, met)] of one binding row at each of its corners (of corners, the run's, where
+    given), from the post-layout figures ({corner: figures}); a corner, run or figure not measured (None,
+    or a string saying why) is a miss."""
     rid, cells = row["id"], []
     for c in row["corners"]:
+        if corners is not None and c not in corners:
+            continue
         fig = views.get(c) or {}
         value = f"run failed: {fig['failed']}" if "failed" in fig else fig.get(rid)
         if isinstance(value, list):
@@ -190,15 +193,16 @@ def post(signoff, reference, gds, rundir, progress):
         if failing:
             pytest.fail(f"post-layout rows not run: the layout fails {' and '.join(failing)}", pytrace=False)
         if reference:
-            progress("post-layout rows: the reference's figures")
-            return reference["views"]["post"]
+            progress(f"post-layout rows: the reference's figures (its corners: {', '.join(reference['corners'])})")
+            return dict(views=reference["views"]["post"], corners=reference["corners"])
         pex_venv()
         progress("extraction: klayout-pex 2.5D RC (dotank/pex.py in .venv-pex)")
         rc = layoutflow.pex(gds, rundir / "pex", CELL)
         progress(f"post-layout benches at {', '.join(SP['corners'])} on the extracted netlist")
-        sims = core.run(rc, design.CORE, SP["corners"], rundir / "sim_post", step=False, log=progress)
+        sims = core.run(rc, design.CORE, SP["corners"], rundir / "sim_post", step=False, log=progress,
+                        guess=core.SHIFT_GUESS_POST)
         lim = spec.limit(next(r for r in SP["rows"] if r["id"] == "amplitude"))
-        return {c: checker.figures(s_, design.CORE, lim) for c, s_ in sims.items()}
+        return dict(views={c: checker.figures(s_, design.CORE, lim) for c, s_ in sims.items()}, corners=list(SP["corners"]))
     return settle(run, signoff, gds)
 
 
@@ -228,10 +232,11 @@ def test_supply(supply):
 
 @pytest.mark.parametrize("rid", BINDING)
 def test_post_row(post, rid):
-    """Each binding row after R and C extraction, at every corner."""
-    views = ok(post)
+    """Each binding row after R and C extraction, at every corner (a layout identical to the reference's:
+    at the corners its run holds)."""
+    p = ok(post)
     row = next(r for r in SP["rows"] if r["id"] == rid)
-    cells = post_cells(row, views)
+    cells = post_cells(row, p["views"], p["corners"])
     note(f"post {rid}: " + ", ".join(f"{c} {shown_post(v)}{'' if m else ' MISS'}" for c, v, m in cells)
          + f" (row: {row['spec']})")
     verdict([post_miss(row, cells)])

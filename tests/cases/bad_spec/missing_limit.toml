@@ -9,6 +9,7 @@ cap = "cap_typ"
 res = "res_typ"
 dio = "dio_tt"
 temp = 27
+vdd = 1.2
 
 [[row]]
 id = "amplitude"

@@ -1,4 +1,4 @@
-"""Known-bad Lab 3 submission: the MSB at half size (8 unit cells, not 16): a gap in the coarse steps."""
+"""Known-bad Lab 3 submission: the MSB at half size (16 unit cells, not 32): a gap in the coarse steps."""
 from labs.lab3_banks import reference as _ref
 from labs.lab3_banks.reference import *  # noqa: F401,F403
 
@@ -7,5 +7,5 @@ MUST_FAIL = ["coarse_monotonic"]
 
 def size_banks(kit, sz):
     b = _ref.size_banks(kit, sz)
-    b["coarse"]["weights"] = [1, 2, 4, 8, 8]
+    b["coarse"]["weights"] = [1, 2, 4, 8, 16, 16]
     return b

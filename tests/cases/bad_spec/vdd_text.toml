@@ -1,0 +1,23 @@
+# Malformed: a corner whose supply is text, not a number; the loader refuses it.
+[extraction]
+rc = "typical"
+
+[corners.tt]
+rc = "typical"
+mos = "mos_tt"
+hbt = "hbt_typ"
+cap = "cap_typ"
+res = "res_typ"
+dio = "dio_tt"
+temp = 27
+vdd = "1.2"
+
+[[row]]
+id = "amplitude"
+kind = "binding"
+text = "t"
+spec = "300 mV"
+limit = 300.0
+unit = "mV"
+direction = "min"
+corners = ["tt"]

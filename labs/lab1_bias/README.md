@@ -55,7 +55,7 @@ These are the constants at the top of `reference.py`.
 
 | choice | value | why |
 |---|---|---|
-| tail current | 1.2 mA | The amplitude (2/pi) I Rp needs it (step 6). It leaves room under the 1.5 mA row after mismatch. |
+| tail current | 1.25 mA | The amplitude (2/pi) I Rp needs it at the hottest corner (step 6; Lab 2 sizes the coil's L for it). It is the most the current row leaves with its 5 % margin: IREF plus the tail is 1.30 mA, and the Monte Carlo's +3 sigma (about 5 %) and the highest supply (fast_hv, about +3 % through the tail's output resistance) take it to about 1.38 mA, under 1.425 mA. |
 | IREF | 50 uA | IREF charges every mirror and tail gate (step 3). It also adds to the core current. |
 | L of mirror and tail | 1 um | Matching and output resistance. The UICM is extracted at this same L. |
 | inversion level | i_f = 64 | V_DSsat stays under the tail's V_DS at every corner, with the device still small. |

@@ -40,19 +40,43 @@ and `f_of`.
 To get a corner's `caps` for your own tests:
 `from labs.lab2_tank.reference import corner_caps; corner_caps("slow", CORE, "build/mine/slow")`.
 
-## Why 4 nH
+## The coil over temperature, and why 5.5 nH
 
-The amplitude is current-limited: (2/pi) I Rp (Lab 1, step 6), with Rp = Q omega L. At a given Q,
-Rp therefore scales with L. With the 1.2 mA tail that Lab 1 sizes, `rp_at` and
-`lab1.reference.amplitude` give (run on 2107a03: the command under "Reference figures"):
+The coil is stated: L, Q = 12 at f0 = 1.83 GHz at 27 C (`t_q`), and the metal of its winding
+(`metal`: TopMetal2, the thick top metal). A spiral's loss is its metal's resistance, and that rises with
+temperature: the SG13G2 process specification, section 2.13 (sheet resistance temperature coefficients),
+gives 3700 ppm/K for TopMetal1 and 3800 ppm/K for TopMetal2 (`METAL_TC`; the kit's PDF of the process
+specification could not be read on this machine, so these are the figures as the issue that asked for
+them quotes that section). The series resistance at a corner's temperature T is RS (1 + TC (T - 27 C))
+(`rs_factor`), so Q falls to `q_at(125)` = 8.74 at the slow corners (125 C) and rises to
+`q_at(-40)` = 16.1 at the fast ones (-40 C). `coil_pi(coil, temp)`, `rp(coil, temp)` and
+`rp_at(f, coil, temp)` take the temperature; without one they give the stated 27 C figures. The benches
+render `benches/coil.inc` at each corner's temperature, and the datasheet prints L, Q and Rp there.
 
-| L | Rp over 1.80 to 1.86 GHz (ohm) | amplitude (mV) |
-|---|---|---|
-| 3 nH | 400 to 428 | 306 to 327 |
-| 4 nH | 534 to 570 | 408 to 436 |
+The amplitude is current-limited: (2/pi) I Rp (Lab 1, step 6), with Rp = Q omega L. At a given Q, Rp
+scales with L. The block is sized where Rp is least: the hottest corner (slow_lv, 125 C, VDD 1.08 V: the
+sizing corner of Lab 3) at the band's low edge. `size_coil(i_tail, amp_min, temp, f, loss)` takes the
+smallest L on a 0.5 nH grid whose (2/pi) I Rp (1 - loss) reaches `AMP_ROOM` = 1.15 times the amplitude
+row: its 5 % margin and 10 % for what this figure leaves out (the tail's current at the lowest supply,
+the layout's loss, the bias resistors, mismatch). With Lab 1's 1.25 mA tail and Lab 3's loss budget
+(13.5 % of the coil's conductance with every bank unit on), `rp_at` and `size_coil` give (hand figures
+from the reference functions of this lab on the stated coil, Q 12 at 27 C):
 
-At 3 nH there is no margin over the 300 mV row before any bank loss. At 4 nH there is. The price is
-that the tank needs less capacitance for the band: `c_at(1.83e9)` = 1.89 pF. Q stays the stated 12.
+| L | Rp over 1.80 to 1.86 GHz at 27 C (ohm) | at 125 C (ohm) | amplitude at 125 C, 1.80 GHz (mV) | tank C at 1.83 GHz |
+|---|---|---|---|---|
+| 4.0 nH | 534 to 570 | 389 to 415 | 267.8 | 1.891 pF |
+| 4.5 nH | 601 to 641 | 438 to 467 | 301.3 | 1.681 pF |
+| 5.0 nH | 667 to 713 | 486 to 519 | 334.8 | 1.513 pF |
+| 5.5 nH | 734 to 784 | 535 to 571 | 368.3 | 1.375 pF |
+
+345 mV (1.15 x 300 mV) needs 5.5 nH. The 4 nH coil of the earlier release met the row at 27 C but, hot,
+misses it: its schematic with this coil model gave 253.6 mV at slow and 242.3 mV at slow_lv (the
+benches of `dotank.core` at its coarse codes, run once while this redesign was made; not rerun). The
+price of 5.5 nH is a smaller tank capacitance for the band (1.375 pF), so the fixed parasitics (the
+pair, the layout's wiring) take a larger share of it, and the amplitude at -40 C grows (Q 16.1): the
+benches give about 0.77 V at fast_hv, well under the voltage-limited ceiling. C_sub is stated as 70 fF a
+side (the larger winding; 50 fF at 4 nH). Q stays the stated 12 at 27 C: a higher Q would need a stated
+source (an EM model of a drawn spiral), and there is none here.
 
 ## Method
 

@@ -1,7 +1,7 @@
 # Lab 3: the capacitor banks
 
 dco_core is tuned by two switched-capacitor banks across the tank ports P and N. The coarse bank is
-binary: 5 bits `C[4:0]`, and bit b is 2^b unit cells. The fine bank is unary: 63 units, driven by a
+binary: 6 bits `C[5:0]`, and bit b is 2^b unit cells. The fine bank is unary: 63 units, driven by a
 thermometer word `F[62:0]` (its binary-to-thermometer decoder is digital and sits outside the core).
 In this lab you:
 
@@ -82,8 +82,9 @@ the step grows as f^3 over the word. Give it at the band's two edges, 1.80 and 1
 1. Fine cap (`fine_cap`): the largest side on the grid whose step at F_TOP × 1.86 GHz, at the slow
    corner (caps +10 %: the largest dC), stays under STEP_ROOM × 2 MHz. Round down.
 2. Fine switch (`switch_w`): a unit on conducts about (omega Con)^2 R_on. The bank, every unit on,
-   may cost LOSS of the coil's conductance 1/Rp: R_on ≤ LOSS / (Rp n (omega Con)^2). R_on W comes from
-   the kit at tt; the width is that over the largest R_on, rounded up.
+   may cost LOSS of the coil's conductance 1/Rp: R_on ≤ LOSS / (Rp n (omega Con)^2). Both are taken at
+   the sizing corner (slow_lv: Rp at 125 C, R_on W from the kit with the gate at 1.08 V); the width is
+   R_on W over the largest R_on, rounded up.
 3. Coarse cap (`coarse_cap`): the smallest side on the grid for which the full tank (fixed caps, pair,
    every coarse and fine unit on) at the fast corner (caps -10 %: the highest f) resonates at or below
    1.80 GHz × (1 - LOW_ROOM). Round up.
@@ -101,16 +102,19 @@ The constants at the top of `reference.py`.
 
 | choice | value | why |
 |---|---|---|
-| `COARSE_BITS` | 5 | 31 LSBs span the corner spread of f (caps ±10 %) plus the band; at tt the word runs 1.691 to 2.040 GHz by hand. |
+| `COARSE_BITS` | 6 | 63 LSBs span the corner spread of f (caps ±10 %), the layout's wiring (the post-layout view sits about 15 codes lower) and the band, with room at both ends, while each LSB stays a few MHz: at the fast corner after extraction the fine range is about 76 MHz, so an LSB of up to about 10 MHz still leaves 3 MHz at both band edges wherever the band falls. With 5 bits the LSB had to be about 11 MHz to span the same range, and the coverage spare at the fast corner was a matter of where the band fell. |
 | `FINE_UNITS` | 63 | Unary, the thermometer decode of a 6-bit word: each count adds one more unit, so the fine word is monotonic by construction. |
-| `STEP_ROOM` | 0.9 | The largest nominal step stays 10 % under the row: room for mismatch (the 40-sample Monte Carlo of the fine-step row) and for layout. |
+| `STEP_ROOM` | 0.93 | The largest nominal step stays 7 % under the row: room for mismatch (the 40-sample Monte Carlo of the fine-step row) within the row's 5 % margin; the benches read about 4 % under this hand figure at slow. A larger step gives a larger fine range, and the coverage spare at the fast corner after extraction (the least fine range) needs it. |
 | `F_TOP` | 1.01 | The row must hold where the picked code's fine range ends, past 1.86 GHz by its spare and part of a coarse LSB. The sweep's fine ranges end at most at 1.872 GHz (AC, slow). |
-| `LOW_ROOM` | 0.012 | All units on, the fast corner must still reach under 1.80 GHz. The margin covers the large-signal shift (+0.4 %, it raises f) and the hand tank's error against the sweep (Lab 2: -0.66 to +0.18 %). |
+| `LOW_ROOM` | 0.03 | All units on, the fast corner must still reach 3 % under 1.80 GHz: room at the top of the word for the large-signal shift (+0.6 to +0.9 %, it raises f), the hand tank's error against the sweep, and codes to spare. |
 | `LOSS` | coarse 0.06, fine 0.075 | A budget: with every unit of both banks on, 13.5 % of the coil's conductance. A wider switch costs off C (a lower Con/Coff, most of all in the coarse unit) and area. |
 | `GRID` | fine cap 0.05 um, coarse cap 0.1 um, fine switch 0.1 um, coarse switch 2 um | Drawable sizes. The fine cap's grid is fine because the step is steep in it. The coarse switch's 2 um is 0.5 um per finger. |
 | `SW` | L 0.13 um; coarse 4 fingers, fine 1 | The kit's shortest L: the least R_on for a given off C. The coarse switch is drawn as 4 fingers under the caps' bottom plates (`layout/dco_core.py`). |
 | `RB` | 0.5 um wide; coarse 56 um, fine 170 um long | See "Bias resistors". 0.5 um is the narrowest rhigh (the kit's rule Rhi.a): for a given R, the least body and end cap. |
-| `KIT_W` | coarse 12 um, fine 1.3 um | The widths at which kit.json holds off C and R_on: the reference's own widths, so its figures need no scaling. |
+| `KIT_W` | coarse 14 um, fine 1.3 um | The widths at which kit.json holds off C and R_on: the reference's own widths, so its figures need no scaling. |
+| `sizing_corner()` | slow_lv | The corner the switches' loss budget is held at: the hottest (the coil's lowest Q, Lab 2) at its lowest supply (the switches' highest R_on: their gates are driven at VDD). |
+| `CFIX_GRID`, `SPARE_MIN` | 12 to 18 um by 0.05 um; 5 MHz | `fixed_cap` sizes the two fixed caps: of the sides whose worst hand coverage spare (every corner, schematic and with the layout's wiring) is at least 5 MHz (the row's 3 MHz and 2 MHz for the hand), the one whose coarse codes keep the most room from both ends of the word. The banks follow from each side (`size_banks`). |
+| `C_WIRE_GND`, `C_WIRE_PN`, `C_NODE_WIRE` | 143 fF, 24 fF; coarse 5.15 fF, fine 1.15 fF | The layout's wiring for the post-layout view (Lab 5's layout, from its extraction): P and N to ground and between them (the extraction's summary), and at each switch node (one side) beside the switch's off C (fitted to the extracted netlist's AC sweep at tt, 2.4 fF rms). `coverage_spare(sz, kit, "post")` takes them. |
 
 Where the sizing lands on the reference: fine cap 2.65 um, whose step at slow at 1.01 × 1.86 GHz is
 1.754 MHz against 1.8 MHz allowed (2.70 um would give 1.849); fine switch W ≥ 1.258 um, so 1.3 um;
