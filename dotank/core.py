@@ -21,10 +21,11 @@ MC_SHORT = ((11,), 8)                             # the short post-layout Monte 
                                                   # steps, amplitude and current with the fine bank off
 BAND = (1.80e9, 1.86e9)                           # only to pick the coarse code; the gate reads the spec
 WAVE = "startup.txt"                              # the start-up waveform (tt, coarse code, fine off), build only
-SHIFT_GUESS = 1.007                               # first guess of the large-signal shift (measured +0.57 to
-                                                  # +0.88 % on dco_core); the measured one decides
-SHIFT_GUESS_POST = 1.0085                         # after extraction (measured +0.73 to +0.88 %; schematic
-                                                  # +0.57 to +0.67 %, make all on the 6-bit design)
+SHIFT_GUESS = 1.0063                              # first guess of the large-signal shift on the schematic
+                                                  # (measured +0.57 to +0.67 %, make all on 0b91a15); the
+                                                  # measured one decides, and a guess that picks the code
+                                                  # it decides on saves the benches a second round
+SHIFT_GUESS_POST = 1.009                          # after extraction (measured +0.73 to +0.88 %)
 
 
 def tag(code):

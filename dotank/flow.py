@@ -62,6 +62,10 @@ def load_case(path):
     case = dict(REF, name=path.stem, mc=False, **{k: v for k, v in data.items() if k in REF and k != "name"})
     if case["form"] not in ("long", "short"):
         raise CaseError(f"case {path.name}: form '{case['form']}' (long or short)")
+    corners = specmod.load()["corners"]
+    unknown = [c for c in case["corners"] or () if c not in corners]
+    if unknown or case["corners"] == []:
+        raise CaseError(f"case {path.name}: unknown corners {unknown or '(none)'} ({', '.join(corners)})")
     if case["block"] not in BLOCKS:
         raise CaseError(f"case {path.name}: unknown block '{case['block']}' ({', '.join(BLOCKS)})")
     bad = [s for s in case["steps"] if s not in STEPS]
@@ -149,7 +153,7 @@ def run_case(case, build=BUILD, out=print):
     sz = BLOCKS[case["block"]]
     cell = sz["name"]
     unknown = [c for c in case["corners"] or () if c not in sp["corners"]]
-    if unknown:
+    if unknown:                     # a case dict not read by load_case (the references are checked here)
         raise CaseError(f"case {case['name']}: unknown corners {unknown} ({', '.join(sp['corners'])})")
     corners = {k: v for k, v in sp["corners"].items() if case["corners"] is None or k in case["corners"]}
     amp_lim = specmod.limit(next(r for r in sp["rows"] if r["id"] == "amplitude"))

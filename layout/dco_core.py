@@ -6,7 +6,7 @@ This is the reference layout and Lab 5's reference (labs/lab5_layout/reference.p
 planted layout faults are patches on copies of it (tests/cases/lab5/*.patch), never switches in it.
 
 Floorplan (x right, y up; the tank axis is y = 0, P above, N below, mirror images of each other):
-  [coarse bank: bit 4 .. bit 0] [core: cfp | pair over bias | cfn] [fine bank: F_0 .. F_62]
+  [coarse bank: bit 5 .. bit 0] [core: cfp | pair over bias | cfn] [fine bank: F_0 .. F_62]
 - P and N are two TopMetal1 buses along the axis. Every bank unit is one tile: its cp sits under the P
   bus, its cn under the N bus, its nmos switch on the axis under the two caps' Metal5 bottom plates
   (drain stacked straight up into cp's plate, source into cn's); its rp and rn (rhigh) run straight out

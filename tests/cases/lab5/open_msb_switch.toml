@@ -1,4 +1,4 @@
-# Student layout: every switch of the coarse MSB (bit 4, 16 unit cells) left unconnected to its cap
+# Student layout: every switch of the coarse MSB (bit 5, 32 unit cells) left unconnected to its cap
 # (no Via2 in the drain stack). The fast corner needs the MSB on to reach the band. The fault is one of
 # connectivity: the benches run on the layout's devices as LVS extracts them (step devices).
 block = "dco_core"
