@@ -62,16 +62,31 @@ def pick_coarse(tune, sz, ratio=1.0, band=BAND):
     """Coarse code whose fine range (AC, times the large-signal shift) covers the band with the most
     to spare at its worse edge."""
     nf = sz["fine"]["units"]
-    def spare(c):                      # a code without a resonance at either end is never picked
-        hi, lo = ratio * tune[tag((c, 0))][0], ratio * tune[tag((c, nf))][0]
-        s = min(hi - band[1], band[0] - lo)
-        return s if math.isfinite(s) else -math.inf
+    def spare(c):                      # a code without a resonance (or not swept) at either end is never picked
+        hi, lo = (ratio * tune.get(tag((c, k)), (math.nan,))[0] for k in (0, nf))
+        if not (math.isfinite(hi) and math.isfinite(lo)):
+            return -math.inf
+        return min(hi - band[1], band[0] - lo)
     return max(range(2 ** sz["coarse"]["bits"]), key=spare)
 
 
 def coarse_codes(sz):
     """The coarse tuning sweep: every coarse code with the fine bank all off and all on."""
     return [(c, k) for c in range(2 ** sz["coarse"]["bits"]) for k in (0, sz["fine"]["units"])]
+
+
+def candidates(tune, sz, guess, band=BAND):
+    """The short form's coarse codes to sweep with the fine bank on too, from the sweep with it off: those
+    whose top (times guess) lies over the band by at most 1.5 times the code's fine range (Lab 2's hand
+    estimate of its share of f): no other code can cover the band."""
+    nf = sz["fine"]["units"]
+    out = []
+    for c in range(2 ** sz["coarse"]["bits"]):
+        top = guess * tune[tag((c, 0))][0]
+        span = top * (1 - benches.estimate_f(sz, (c, nf)) / benches.estimate_f(sz, (c, 0)))
+        if band[1] <= top <= band[1] + 1.5 * span:
+            out.append((c, nf))
+    return out
 
 
 def fine_codes(sz, cc):
@@ -93,20 +108,31 @@ def fine_steps(freqs):
     return [a - b for a, b in zip(freqs, freqs[1:])]
 
 
-def run(dut, sz, corners, rundir, mc=None, step=True, log=print, push=False, guess=SHIFT_GUESS):
+def run(dut, sz, corners, rundir, mc=None, step=True, log=print, push=False, guess=SHIFT_GUESS, short=False):
     """All benches of one size on one DUT netlist; mc: (seeds, samples per seed) of the mismatch Monte
     Carlo, or None (the full one, 40 samples, runs the fine steps at tt and at the corner with the
     largest step; a shorter one at tt only); step: one fine step in transient too, at tt; guess: the first
-    guess of the large-signal shift that picks the coarse code the benches run at first. Returns
-    {corner: sim dict}."""
+    guess of the large-signal shift that picks the coarse code the benches run at first; short: the short
+    form's coarse sweep (every code with the fine bank off, and on only where a code may cover the band,
+    with the word's extremes). Returns {corner: sim dict}."""
     rundir = Path(rundir)
     out = {c: dict(tune={}, tran={}, loop={}, vdd=corners[c]["vdd"], **({"push": {}} if push else {})) for c in corners}
+    first = [c for c in coarse_codes(sz) if c[1] == 0 or c in extremes(sz)] if short else coarse_codes(sz)
     work = [w for cn, corner in corners.items()
-            for w in benches.tune_jobs(dut, sz, corner, rundir / cn, coarse_codes(sz), 1)]
-    log(f"coarse tuning sweep: {len(coarse_codes(sz))} codes x {len(corners)} corners (AC)")
+            for w in benches.tune_jobs(dut, sz, corner, rundir / cn, first, 1)]
+    log(f"coarse tuning sweep: {len(first)} codes x {len(corners)} corners (AC)"
+        + (" (short form: the fine bank off, and the extremes)" if short else ""))
     res = benches.run_tune(work)
     for i, cn in enumerate(corners):
         out[cn]["tune"].update({tag(k): v for k, v in res[i].items()})
+    if short:
+        more = {cn: candidates(out[cn]["tune"], sz, guess) for cn in corners}
+        work = [w for cn, corner in corners.items() if more[cn]
+                for w in benches.tune_jobs(dut, sz, corner, rundir / cn, more[cn], 1, "_on")]
+        log(f"coarse tuning sweep, fine bank on: {sum(map(len, more.values()))} codes where the band may fall (AC)")
+        res = benches.run_tune(work)
+        for i, cn in enumerate([cn for cn in corners if more[cn]]):
+            out[cn]["tune"].update({tag(k): v for k, v in res[i].items()})
     picks = {cn: pick_coarse(out[cn]["tune"], sz, guess) for cn in corners}
     log(f"at each corner's coarse code {picks}: fine tuning sweep (AC), transients, loop gain"
         + (", supply pushing" if push else ""))

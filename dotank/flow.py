@@ -39,8 +39,9 @@ class CaseError(ValueError):
     """A malformed case file; one line naming the problem."""
 
 
-# form: long (`make all`: every corner, the rows' Monte Carlo in full in both views) or short (CI: the
-# corners of SHORT_CORNERS, the post-layout Monte Carlo short, core.MC_SHORT; README, "What CI runs")
+# form: long (`make all`: every corner, the rows' Monte Carlo in full in both views, every coarse code
+# swept with the fine bank off and on) or short (CI: the corners of SHORT_CORNERS, the Monte Carlo short
+# in both views, core.MC_SHORT, and the short coarse sweep, core.candidates; README, "What CI runs")
 REF = dict(name="ref", block="dco_core", description="reference DCO core", patch=None,
            steps=["pre", "layout", "drc", "lvs", "post"], corners=None, must_fail=[], mc=True, form="long")
 REFS = {"dco_core": REF}
@@ -193,6 +194,14 @@ def run_case(case, build=BUILD, out=print):
     return report
 
 
+def mc_of(case):
+    """The Monte Carlo a case runs in each view: none (a known-bad case), the rows' 40 samples (the long
+    form), or the short one (8 samples at tt, fine bank off: CI's short form)."""
+    if not case["mc"]:
+        return None
+    return core.MC_FULL if case["form"] == "long" else core.MC_SHORT
+
+
 def full_mc(report):
     """The gate holds the rows' Monte Carlo to their samples in the reference's long form (`make all`)."""
     return report["case"] == "ref" and report["form"] == "long"
@@ -268,9 +277,9 @@ def layout_views(case, report, net, sz, corners, d, log, amp_lim):
             except RuntimeError as err:          # no extracted netlist: every post-layout row misses
                 report["pex_error"] = str(err)
                 raise
-            mc = (core.MC_FULL if case["form"] == "long" else core.MC_SHORT) if case["mc"] else None
-            return core.run(rc, sz, corners, d / "sim_post", mc=mc, step=False, log=lambda w: log(f"{cell} post: {w}"),
-                            guess=core.SHIFT_GUESS_POST)
+            return core.run(rc, sz, corners, d / "sim_post", mc=mc_of(case), step=False,
+                            log=lambda w: log(f"{cell} post: {w}"), guess=core.SHIFT_GUESS_POST,
+                            short=case["form"] == "short")
         if view(report, "post", post, sz, corners, amp_lim, d, log) and "tt" in report["views"]["post"]:
             report["views"]["post"]["tt"]["area"] = report["area_mm2"]
 
@@ -307,9 +316,9 @@ def view(report, name, fn, sz, corners, amp_lim, d, log):
 def pre_view(case, report, net, sz, corners, d, log, amp_lim):
     """The pre-layout (schematic) benches and, for the reference, the phase noise."""
     cell = sz["name"]
-    mc = core.MC_FULL if case["mc"] else None
-    ok = view(report, "pre", lambda: core.run(net, sz, corners, d / "sim_pre", mc=mc, step=case["mc"],
-                                               log=lambda w: log(f"{cell} pre: {w}"), push=case["mc"]),
+    ok = view(report, "pre", lambda: core.run(net, sz, corners, d / "sim_pre", mc=mc_of(case), step=case["mc"],
+                                               log=lambda w: log(f"{cell} pre: {w}"), push=case["mc"],
+                                               short=case["form"] == "short"),
               sz, corners, amp_lim, d, log)
     if ok and wants_phase_noise(case):
         log(f"{cell} pre: phase noise (ISF by charge injection, .noise) at tt")

@@ -18,8 +18,8 @@ def tuning(sims, sz, band, path):
     ax.axhspan(band[0], band[1], color="0.85", label="band")
     for view, corners in sims.items():
         for cn, s in corners.items():
-            codes = range(2 ** nb)
-            for k, lab in ((0, f"{view} {cn}"), (nf, None)):
+            for k, lab in ((0, f"{view} {cn}"), (nf, None)):       # the codes swept (all in the long form)
+                codes = [c for c in range(2 ** nb) if core.tag((c, k)) in s["tune"]]
                 f = [s["tune"][core.tag((c, k))][0] / 1e9 for c in codes]
                 ax.plot(codes, f, STYLE[view], color=COLOR[cn], lw=1, label=lab)
             cc = s["coarse"]

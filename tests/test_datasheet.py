@@ -19,15 +19,15 @@ def table(text):
     return out
 
 
-FORM_TOL = 0.03    # the post-layout Monte Carlo's figures: make all runs 40 samples, CI's short form 8
+FORM_TOL = 0.03    # the Monte Carlo's figures: make all runs 40 samples, CI's short form 8 at tt
 MC_ROWS = ("fine_step", "core_current", "amplitude")
 
 
 def form_tol(row, view, corner):
-    """The tolerance between the published long form and CI's short form of a figure: FORM_TOL for a
-    post-layout row that takes its Monte Carlo (at tt, or any corner for the fine step, whose Monte
-    Carlo runs at the largest-step corner too), TOL otherwise."""
-    return FORM_TOL if view == "post" and row in MC_ROWS and (corner == "tt" or row == "fine_step") else TOL
+    """The tolerance between the published long form and CI's short form of a figure: FORM_TOL for a row
+    that takes its Monte Carlo (at tt, or any corner for the fine step, whose Monte Carlo runs at the
+    largest-step corner too), in either view; TOL otherwise."""
+    return FORM_TOL if row in MC_ROWS and (corner == "tt" or row == "fine_step") else TOL
 
 
 def same(a, b, tol=None):
@@ -71,3 +71,16 @@ def test_table_reader():
     row = "| amplitude | binding | 300 mV peak or more | 300.0 | mV | pre | tt | 380.1 | 80.1 | 27 % | yes |"
     assert table(row) == {("amplitude", "pre", "tt"): ("380.1", "yes")}
     assert same("380.1", "380.2") and not same("380.1", "382") and not same("c15:1.7800-1.8700", "c14:1.7800-1.8700")
+
+
+def test_published_monte_carlo_is_the_rows():
+    """The published datasheet (make all, the long form) holds the rows' Monte Carlo in both views: the
+    fine steps of 40 samples x 63 steps at tt and at the view's corner with the largest step, and
+    amplitude and core current of 40 samples at tt with the fine bank off and on (the gate of make all
+    holds each row to it; CI's short form runs 8)."""
+    text = (flow.DATASHEETS / "dco_core.md").read_text()
+    for view in ("pre", "post"):
+        steps = re.findall(rf"- {view}/(\w+): fine-step Monte Carlo, (\d+) samples x 63 steps", text)
+        assert len(steps) == 2 and "tt" in dict(steps) and all(n == "40" for _, n in steps), (view, steps)
+        for code in ("off", "on"):
+            assert f"- {view}/tt: Monte Carlo at the code in use with the fine bank {code}, 40 samples:" in text

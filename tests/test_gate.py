@@ -412,3 +412,23 @@ def test_tolerated_q_by_hand():
     assert hand.q_tolerated(sz, CC, no_loss, 400.0, 300.0) == pytest.approx(q * 300 / 400, rel=2e-3)
     a, b = (hand.q_tolerated(design.CORE, CC, data, x, 300.0) for x in (350.0, 450.0))
     assert q > a > b > 0
+
+
+@pytest.mark.parametrize("f_top", [2.03e9, 2.10e9, 1.98e9])
+def test_short_coarse_sweep_picks_as_the_full_one(f_top):
+    """The short form's coarse sweep (every code with the fine bank off, on only where a code may cover
+    the band) picks the code the full sweep picks, wherever the band falls in the word; a code whose
+    fine-off resonance was not found is never a candidate."""
+    top = 2 ** design.CORE["coarse"]["bits"] - 1
+    full = {}
+    for c in range(top + 1):
+        f0 = f_top - 5.5e6 * c
+        full[core.tag((c, 0))], full[core.tag((c, NF))] = (f0, 0), (f0 * (1 - 0.045), 0)
+    short = {k: v for k, v in full.items() if k.endswith("_0")}
+    cand = core.candidates(short, design.CORE, 1.0)
+    short.update({core.tag(k): full[core.tag(k)] for k in cand})
+    best = core.pick_coarse(full, design.CORE)
+    assert (best, NF) in cand and core.pick_coarse(short, design.CORE) == best
+    assert len(cand) < top + 1
+    short[core.tag((best, 0))] = (math.nan, math.nan)
+    assert (best, NF) not in core.candidates(short, design.CORE, 1.0)

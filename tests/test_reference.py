@@ -1,7 +1,7 @@
 """The reference dco_core in CI's short form (tt and the two supply extremes, slow_lv and fast_hv): clean
 in DRC and LVS on the kit's decks, and every binding row met with 5 % margin at each of those corners
-before and after R and C extraction, over the 40-sample Monte Carlo (schematic) and the short one
-(extracted); the spec's open-figures entries are exactly the cells not yet built (post-layout pushing
+before and after R and C extraction, over the short Monte Carlo (8 samples at tt) in both views; the
+spec's open-figures entries are exactly the cells not yet built (post-layout pushing
 and phase noise). `make all` runs the long form: every corner, the 40-sample Monte Carlo in both views."""
 import json
 
@@ -64,36 +64,34 @@ def test_margin_at_every_corner(reports, rid, view):
         assert _margin(rid, fig[rid]) >= MARGIN, (rid, view, c, fig[rid])
 
 
-def test_monte_carlo_forty_samples(reports):
-    """40 fixed-seed samples: the fine steps at tt and at the corner with the largest step (all 63, each
-    > 0), amplitude and current at both codes in use at tt; mean -+ 3 sigma within the rows."""
-    pre = reports["ref"]["views"]["pre"]
-    seeds, per = core.MC_FULL
+def test_short_monte_carlo_in_both_views(reports):
+    """CI's short form runs the Monte Carlo of 8 fixed-seed samples at tt in both views: the fine steps
+    (all 63, each > 0) and amplitude and current with the fine bank off, mean -+ 3 sigma within the rows
+    with their 5 % margin (make all runs the rows' 40, at tt and the largest-step corner, fine bank off
+    and on: test_datasheet.test_published_monte_carlo_is_the_rows)."""
+    seeds, per = core.MC_SHORT
     n = len(seeds) * per
-    assert n == 40
-    biggest = max(pre, key=lambda c: max(pre[c]["steps_ac"]))
-    for c in {"tt", biggest}:
-        assert len(pre[c]["mc_steps"]) == n and all(len(s) == design.CORE["fine"]["units"] for s in pre[c]["mc_steps"])
-        assert min(min(s) for s in pre[c]["mc_steps"]) > 0
-    mc = pre["tt"]["mc"]
-    for code in ("off", "on"):
-        assert mc[code]["n"] == n
-        assert mc[code]["amp_lo3"] >= spec.limit(ROWS["amplitude"]) * (1 + MARGIN)
-        assert mc[code]["icore_hi3"] <= spec.limit(ROWS["core_current"]) * (1 - MARGIN)
-        assert mc[code]["amp_sigma"] > 0 and mc[code]["icore_sigma"] > 0     # mismatch was drawn
+    assert n == 8 and reports["ref"]["form"] == "short"
+    for view in VIEWS:
+        fig = reports["ref"]["views"][view]["tt"]
+        assert len(fig["mc_steps"]) == n and all(len(s) == design.CORE["fine"]["units"] for s in fig["mc_steps"])
+        assert min(min(s) for s in fig["mc_steps"]) > 0
+        assert not [c for c, f in reports["ref"]["views"][view].items() if c != "tt" and f.get("mc_steps")]
+        mc = fig["mc"]
+        assert set(mc) == {"off"} and mc["off"]["n"] == n
+        assert mc["off"]["amp_lo3"] >= spec.limit(ROWS["amplitude"]) * (1 + MARGIN)
+        assert mc["off"]["icore_hi3"] <= spec.limit(ROWS["core_current"]) * (1 - MARGIN)
+        assert mc["off"]["amp_sigma"] > 0 and mc["off"]["icore_sigma"] > 0     # mismatch was drawn
 
 
 def test_post_layout_monte_carlo_near_the_schematic(reports):
-    """The short post-layout Monte Carlo (8 samples at tt) gives the fine step and the core current (fine
-    bank off) within 10 % of the schematic Monte Carlo's (mean over the samples)."""
+    """The short Monte Carlo (8 samples at tt) gives the fine step and the core current (fine bank off)
+    after extraction within 10 % of the schematic's (mean over the samples)."""
     pre, post = reports["ref"]["views"]["pre"]["tt"], reports["ref"]["views"]["post"]["tt"]
-    seeds, per = core.MC_SHORT
-    assert len(post["mc_steps"]) == len(seeds) * per == 8
     def mean_step(fig):
         flat = [s for smp in fig["mc_steps"] for s in smp]
         return sum(flat) / len(flat)
     assert abs(mean_step(post) / mean_step(pre) - 1) < 0.10, (mean_step(post), mean_step(pre))
-    assert set(post["mc"]) == {"off"} and post["mc"]["off"]["n"] == 8
     a, b = post["mc"]["off"]["icore_mean"], pre["mc"]["off"]["icore_mean"]
     assert abs(a / b - 1) < 0.10, (a, b)
 
