@@ -413,7 +413,7 @@ CODES = lab2.CODES
 @pytest.mark.parametrize("k", range(len(CODES)))
 def test_lab2_tank_one_code_past_is_named(k):
     c_ac = [1.8e-12, 1.9e-12, 2.0e-12]
-    for v, ok in sides(c_ac[k], lab2.TOL):
+    for v, ok in sides(c_ac[k], lab2.TOL_TANK):
         rows = [(code, v if i == k else c_ac[i], c_ac[i]) for i, code in enumerate(CODES)]
         bad = one_line(lab2.tank_misses("slow", rows))
         assert (not bad) == ok, v

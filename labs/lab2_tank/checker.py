@@ -19,9 +19,13 @@ from labs.lab2_tank import reference as ref          # kit data (corner_caps) an
 LAB = "lab2"
 CORNERS = ("tt", "slow", "fast")
 COIL = ref.COIL
-TOL = 0.01                  # Rp and the tank capacitance
+TOL = 0.01                  # Rp
+TOL_TANK = 0.02             # the tank capacitance against the AC sweep: the reference reads -1.6 % (slow, where
+                            # the core's own capacitance grows beyond the hand's stated pair) to +0.5 % (fast)
+                            # on the 5.5 nH tank; the coil's C_sub left out (35 fF across it, 2.3 to 3.6 %)
+                            # falls outside
 TOL_L, TOL_C = 0.01, 0.03   # the model's inductance; its shunt C (from the self-resonance)
-CODES = [(0, 0), (16, 32), (31, 63)]
+CODES = [(0, 0), (32, 32), (63, 63)]     # the word's two ends and its middle (6 coarse bits)
 
 
 def coil_deck(pi):
@@ -86,7 +90,7 @@ def rp_misses(got, edges, m):
 def tank_misses(corner, rows):
     """rows: [(code, tank_c, the AC sweep's C)]: a line for each code whose tank_c is off the sweep's by
     more than TOL (either side); a code the sweep has no resonance at is a miss."""
-    return [off(f"{corner} code {code}: tank_c against the AC sweep's", c, c_ac, rel(c, c_ac), TOL, 1e-12, "pF")
+    return [off(f"{corner} code {code}: tank_c against the AC sweep's", c, c_ac, rel(c, c_ac), TOL_TANK, 1e-12, "pF")
             for code, c, c_ac in rows]
 
 
