@@ -26,6 +26,7 @@ SHIFT_GUESS = 1.0063                              # first guess of the large-sig
                                                   # measured one decides, and a guess that picks the code
                                                   # it decides on saves the benches a second round
 SHIFT_GUESS_POST = 1.009                          # after extraction (measured +0.73 to +0.88 %)
+HOLD = 1e6                                        # Hz: a first pick within this of the best spare stands
 
 
 def tag(code):
@@ -58,16 +59,28 @@ def shift(sim, sz, cc):
     return sum(r) / len(r) if all(map(math.isfinite, r)) else None
 
 
+def spare(tune, sz, c, ratio=1.0, band=BAND):
+    """The band a coarse code's fine range (AC, times the large-signal shift) leaves to spare at its worse
+    edge (Hz); -inf for a code without a resonance (or not swept) at either end."""
+    nf = sz["fine"]["units"]
+    hi, lo = (ratio * tune.get(tag((c, k)), (math.nan,))[0] for k in (0, nf))
+    if not (math.isfinite(hi) and math.isfinite(lo)):
+        return -math.inf
+    return min(hi - band[1], band[0] - lo)
+
+
 def pick_coarse(tune, sz, ratio=1.0, band=BAND):
     """Coarse code whose fine range (AC, times the large-signal shift) covers the band with the most
     to spare at its worse edge."""
-    nf = sz["fine"]["units"]
-    def spare(c):                      # a code without a resonance (or not swept) at either end is never picked
-        hi, lo = (ratio * tune.get(tag((c, k)), (math.nan,))[0] for k in (0, nf))
-        if not (math.isfinite(hi) and math.isfinite(lo)):
-            return -math.inf
-        return min(hi - band[1], band[0] - lo)
-    return max(range(2 ** sz["coarse"]["bits"]), key=spare)
+    return max(range(2 ** sz["coarse"]["bits"]), key=lambda c: spare(tune, sz, c, ratio, band))
+
+
+def repick(tune, sz, first, ratio, band=BAND):
+    """The coarse code once the large-signal shift is measured at the first pick: the best by pick_coarse,
+    unless the first leaves within HOLD of its spare (the shift measured at one code moves a little at
+    the next: two codes that close would take turns)."""
+    best = pick_coarse(tune, sz, ratio, band)
+    return first if spare(tune, sz, first, ratio, band) >= spare(tune, sz, best, ratio, band) - HOLD else best
 
 
 def coarse_codes(sz):
@@ -141,7 +154,7 @@ def run(dut, sz, corners, rundir, mc=None, step=True, log=print, push=False, gue
     for cn in corners:
         s = shift(out[cn], sz, picks[cn])
         out[cn]["shift"] = 1.0 if s is None else s          # none measured: the first pick stands
-        out[cn]["coarse"] = picks[cn] if s is None else pick_coarse(out[cn]["tune"], sz, s)
+        out[cn]["coarse"] = picks[cn] if s is None else repick(out[cn]["tune"], sz, picks[cn], s)
         if out[cn]["coarse"] != picks[cn]:
             moved[cn] = out[cn]["coarse"]
         said.append(f"{cn} " + ("not measured" if s is None else f"{s - 1:+.2%}"))

@@ -432,3 +432,21 @@ def test_short_coarse_sweep_picks_as_the_full_one(f_top):
     assert len(cand) < top + 1
     short[core.tag((best, 0))] = (math.nan, math.nan)
     assert (best, NF) not in core.candidates(short, design.CORE, 1.0)
+
+
+@pytest.mark.parametrize("first,other", [(20, 21), (21, 20)])
+def test_repick_holds_a_first_pick_within_hold(first, other):
+    """After the shift is measured, a first pick whose spare is within core.HOLD of the best stands
+    (either of the two codes first); one past HOLD gives way to the best."""
+    def tune(spare_first, spare_other):
+        t = {}
+        for c in range(2 ** design.CORE["coarse"]["bits"]):
+            s = {first: spare_first, other: spare_other}.get(c, -50e6)
+            t[core.tag((c, 0))], t[core.tag((c, NF))] = (1.86e9 + s, 0), (1.80e9 - s, 0)
+        return t
+    assert core.repick(tune(5e6, 5e6 + 0.99 * core.HOLD), design.CORE, first, 1.0) == first
+    assert core.repick(tune(5e6, 5e6 + 1.01 * core.HOLD), design.CORE, first, 1.0) == other
+    assert core.repick(tune(5e6 + 1.01 * core.HOLD, 5e6), design.CORE, first, 1.0) == first
+    t = tune(5e6, 5e6)
+    t[core.tag((first, NF))] = (math.nan, math.nan)           # the first pick's resonance lost: it gives way
+    assert core.repick(t, design.CORE, first, 1.0) == other

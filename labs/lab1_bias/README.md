@@ -55,10 +55,10 @@ These are the constants at the top of `reference.py`.
 
 | choice | value | why |
 |---|---|---|
-| tail current | 1.25 mA | The amplitude (2/pi) I Rp needs it at the hottest corner (step 6; Lab 2 sizes the coil's L for it). It is the most the current row leaves with its 5 % margin: IREF plus the tail is 1.30 mA, and the Monte Carlo's +3 sigma (about 5 %) and the highest supply (fast_hv, about +3 % through the tail's output resistance) take it to about 1.38 mA, under 1.425 mA. |
+| tail current | 1.25 mA | The amplitude (2/pi) I Rp needs it at the hottest corner (step 6; Lab 2 sizes the coil's L for it). It is the most the current row leaves with its 5 % margin: IREF plus the tail is 1.30 mA, and the Monte Carlo's +3 sigma (3.5 to 3.9 %: sigma 1.15 % for the mirror alone, 1.29 % for the block's core current at tt) and the highest supply (fast_hv, +2.9 % over fast through the tail's output resistance) take it to 1.38 mA at most, under 1.425 mA (`make all` on 0b91a15: 1.3765 mA at tt with the Monte Carlo, 1.380 mA at fast_hv). |
 | IREF | 50 uA | IREF charges every mirror and tail gate (step 3). It also adds to the core current. |
 | L of mirror and tail | 1 um | Matching and output resistance. The UICM is extracted at this same L. |
-| inversion level | i_f = 64 | V_DSsat stays under the tail's V_DS at every corner, with the device still small. |
+| inversion level | i_f = 64 | V_DSsat stays under the tail's V_DS at every corner at 1.2 V and at fast_hv, with the device still small. At slow_lv (1.08 V) the tail's drain sits 25 mV under V_DSsat ("Reference figures"). |
 | width grid | 0.5 um | A finger width a layout can draw. |
 | extraction device | 4 um / 1 um, V_D = 0.6 V | Same L as the mirror, in saturation over the whole sweep. |
 
@@ -136,9 +136,9 @@ The last line runs a single check.
 
 - Runs go to `build/labs/lab1/<submission name>/`. Your file is not touched.
 - The summary at the end ("submission figures") prints your figures beside the kit's and the limits.
-- With the reference the checker took 24.4 s, by pytest's summary line: `make check-lab LAB=1
-  SUBMISSION=labs/lab1_bias/reference.py` on 2107a03, pinned to cores 5 to 7 with `taskset -c 5-7`,
-  other jobs running on the machine. The untouched `student.py` fails all 13 checks, in 0.76 s (the
+- With the reference the checker took 45.41 s, 13 passed, by pytest's summary line: `make check-lab LAB=1
+  SUBMISSION=labs/lab1_bias/reference.py` on 0b91a15, pinned to cores 2 to 7 with `taskset -c 2-7`
+  while a CI run used cores 0 and 1. The untouched `student.py` fails all 13 checks, in 2.15 s (the
   same command with `SUBMISSION=labs/lab1_bias/student.py`).
 - Some checks share an input, such as `size_tail`'s sizes or the block built with them. If that input
   fails, every check that needs it fails with the same line, so fix the first one.
@@ -154,9 +154,9 @@ The last line runs a single check.
 | `tail_current` | Your `tail_current` against the kit's mirror at tt, tail drain one V_BE under the supply. | 5 % |
 | `mirror_sigma` | Your `mirror_mc` sigma/mean against the checker's 40 samples. | 35 % (a sigma from 40 samples scatters by about 11 %) |
 | `current_row` | IREF + kit tail current × (1 + 3 sigma) under the row; your `current_margin` (given the checker's sigma) against the same room worked out from your `tail_current`. | 1.5 mA or less; margin within 1 % of the limit |
-| `amplitude` | dco_core built with your bias, transient at tt. It runs at the coarse code whose fine range centres the band (Lab 2's tank), with the fine bank all on. | amplitude row, 300 mV or more |
+| `amplitude` | dco_core built with your bias, transient at tt. It runs at the coarse code whose fine range centres the band (Lab 2's tank; code 34 on 0b91a15), with the fine bank all on. | amplitude row, 300 mV or more |
 | `core_current` | The same run: VDD pin plus IREF. | 1.5 mA or less |
-| `pair_gm[tt/slow/fast]` | `pair_gm` at half the tail current against the kit's npn13G2, and against 4/Rp with Rp at f0 (eq. 2.8). | 25 %, and ≥ 4/Rp |
+| `pair_gm[tt/slow/fast]` | `pair_gm` at half the tail current against the kit's npn13G2, and against 4/Rp with Rp at f0 and 27 C (eq. 2.8; 5.27 mS at every corner). | 25 %, and ≥ 4/Rp |
 | `loop_gain` | `loop_gain` at the block's resonance (tt) against the `ac_loop` bench. The bench must also meet its row. Like for like: `loop_gain` against your own `pair_gm` at half your own `tail_current`, times `tank.rp_at(f)` at that resonance. | 40 % of the bench, bench ≥ 2.5; 1 % of your own gm Rp |
 
 ## Known-bad submissions (tests/cases/lab1/)
@@ -166,31 +166,31 @@ passes that same check. A case that a check does not catch yet can stay in as a 
 `MISSED = "reason"` beside `MUST_FAIL`. CI prints it under "listed misses" and does not fail on it; once
 the check catches it, CI fails until `MISSED` is dropped. No Lab 1 case is a listed miss.
 
-The outcomes below are from `make check-lab LAB=1 SUBMISSION=tests/cases/lab1/<case>.py` on 2107a03.
+The outcomes below are from `make check-lab LAB=1 SUBMISSION=tests/cases/lab1/<case>.py` on 0b91a15.
 
 - `slope_one.py`: the slope factor forced to 1. The model's weak-inversion gm/Id is then too high by n:
-  at worst +25 to +27 % over the corners. Id is off by up to 61 %, and n is 18 % under the committed
-  extraction. `uicm_fit` fails at every corner.
+  at worst +25.1 to +26.8 % over the corners. Id is off by up to 61.4 %, and n is 18.3 to 18.5 % under
+  the committed extraction. `uicm_fit` fails at every corner.
 - `phit_300k.py`: the extraction takes phi_t at 300 K at every corner. Id and gm/Id still fit the kit
   as well as the reference's do (at worst 4.2 % and 2.0 %), because the fit sees only n phi_t. n comes
-  out 1.625 at slow (125 C), 33 % over the committed 1.224, and 0.951 at fast (-40 C), under 1.
+  out 1.625 at slow (125 C), 32.7 % over the committed 1.224, and 0.951 at fast (-40 C), under 1.
   `uicm_fit` fails at slow and fast; tt passes.
-- `tail_half_width.py`: the tail has half its fingers. The tail current halves, and the block fails
-  `amplitude` (173.7 mV at code (16, 63)). The sizes stay drawable and the current row gets easier;
-  only the block's own transient shows the error.
+- `tail_half_width.py`: the tail has half its fingers (12, 50 um). The tail current halves (kit:
+  0.6126 mA), and the block fails `amplitude` (259.2 mV at code (34, 63)). The sizes stay drawable and
+  the current row gets easier; only the block's own transient shows the error.
 - `iref_amps.py`: IREF written as 50 (meant as uA, read as A). `tail_sizes` fails ("iref 50 A outside
   1e-06..0.001 A"), and so does every check that needs the sizes: 10 fail, the three `uicm_fit` pass.
 - `tail_current_text.py`: `tail_current` gives its answer as text ('1.2 mA'). `tail_current` fails in one
   line naming the function and what it returned. `current_row` and `loop_gain` call it too, and fail
   with the same line.
 - `rp_at_f0.py`: `loop_gain` takes the coil's Rp at f0 (`tank.rp()`), not at the frequency it is given.
-  At the block's 1.7878 GHz it predicts 12.80 against 12.22 from its own `pair_gm` and `tank.rp_at(f)`:
-  +4.77 %, past the 1 %. Against the bench's 9.28 it is well inside the 40 %, so only the like-for-like
+  At the block's 1.7820 GHz it predicts 18.34 against 17.39 from its own `pair_gm` and `tank.rp_at(f)`:
+  +5.46 %, past the 1 %. Against the bench's 13.18 it is well inside the 40 %, so only the like-for-like
   term catches it.
 
 ## Reference figures
 
-Figures: `make check-lab LAB=1 SUBMISSION=labs/lab1_bias/reference.py` on 2107a03 (its summary,
+Figures: `make check-lab LAB=1 SUBMISSION=labs/lab1_bias/reference.py` on 0b91a15 (its summary,
 "submission figures"). Run it yourself to see them again.
 
 | figure | tt | slow | fast |
@@ -200,49 +200,61 @@ Figures: `make check-lab LAB=1 SUBMISSION=labs/lab1_bias/reference.py` on 2107a0
 | V_T0 (mV) | 256.7 | 226.8 | 254.3 |
 | I_SQ (nA) | 196.2 | 185.3 | 181.9 |
 | UICM against the kit, Id / gm/Id (%) | 3.4 / 1.5 | 4.2 / 2.0 | 1.0 / 1.1 |
-| pair gm, Ic/phi_t against kit (mS) | 23.20 / 19.87 | 17.49 / 14.86 | 29.86 / 26.28 |
+| pair gm, Ic/phi_t against kit (mS) | 24.16 / 20.74 | 18.22 / 15.35 | 31.11 / 27.30 |
 
-**Tail current at tt.** Claimed 1.2000 mA, kit 1.1628 mA.
+`uicm.json` also holds slow_lv and fast_hv: the same sections and temperatures as slow and fast, so the
+same parameters.
 
-**Mirror mismatch.** Sigma 1.24 %. The core current at +3 sigma is 1.2561 mA with the kit's tail
-current (16.3 % under the row). `current_margin` on the claimed 1.2 mA gives 13.7 %.
+**Tail current at tt.** Claimed 1.2500 mA, kit 1.2108 mA (tail drain at 0.397 V).
 
-**The block at code (16, 63), tt:**
+**Mirror mismatch.** Sigma 1.15 %. The core current at +3 sigma is 1.3028 mA with the kit's tail
+current (13.1 % under the row). `current_margin` on the claimed 1.25 mA gives 10.4 %.
 
-- amplitude 369.8 mV;
-- core current 1.2543 mA;
-- 4/Rp = 7.25 mS;
-- loop gain at 1.7878 GHz: 12.22 predicted, 12.22 from the reference's own `pair_gm` and `rp_at`,
-  9.28 from the bench.
+**The block at code (34, 63), tt:**
+
+- amplitude 538.1 mV;
+- core current 1.3150 mA;
+- 4/Rp = 5.27 mS;
+- loop gain at 1.7820 GHz: 17.39 predicted, 17.39 from the reference's own `pair_gm` and `rp_at`,
+  13.18 from the bench.
 
 The checker does not print the figures below. They come from the reference's own functions, run on
-2107a03 with this command (the V_DS runs a small ngspice deck per corner):
+0b91a15 with this command (the V_DS runs a small ngspice deck per corner):
 
 ```sh
 .venv/bin/python -c "
 from labs.lab1_bias import reference as r
 b = r.BIAS
 print(b['mirror'], b['tail'], round(b['i_f'], 1))
-for c in ('tt', 'slow', 'fast'):
+for c in ('tt', 'slow', 'fast', 'slow_lv', 'fast_hv'):
     p = r.uicm_at(c)
     i_f = b['iref'] / (p['i_sq'] * b['mirror']['w'] / b['mirror']['l'])
     print(c, round(r.vdsat(i_f, p), 3), round(r.tail_vds(b, c, 'build/mine/vds/' + c), 3))
-print(r.bias_settle(b, r.uicm_at('tt'), r.cox('tt')), [r.amplitude(b, f) for f in (1.80e9, 1.86e9)])"
+print(r.bias_settle(b, r.uicm_at('tt'), r.cox('tt')), [r.amplitude(b, f, temp=T) for T in (27, 125) for f in (1.80e9, 1.86e9)])"
 ```
 
-**Sizes.** Mirror 4 um / 1 um, one finger, at i_f 63.7 after rounding. Tail 24 of the same fingers
-(96 um).
+**Sizes.** Mirror 4 um / 1 um, one finger, at i_f 63.7 after rounding. Tail 25 of the same fingers
+(100 um).
 
 **V_DSsat against the tail's V_DS** (`reference.vdsat` at each corner's own i_f, and
-`reference.tail_vds`):
+`reference.tail_vds`: the supply less one V_BE at the corner):
 
 | corner | V_DSsat (V) | V_DS (V) |
 |---|---|---|
-| tt | 0.286 | 0.399 |
-| slow | 0.387 | 0.484 |
-| fast | 0.228 | 0.344 |
+| tt | 0.286 | 0.397 |
+| slow | 0.387 | 0.482 |
+| fast | 0.228 | 0.343 |
+| slow_lv | 0.387 | 0.362 |
+| fast_hv | 0.228 | 0.463 |
 
-**Gate charge time** (`bias_settle`): 10.5 ns at tt.
+At slow_lv the tail's drain sits 25 mV under its V_DSsat: by the UICM's measure the tail is out of
+saturation there. The block's core current at slow_lv is the lowest of the five corners (1.271 mA on
+the schematic, `make all` on 0b91a15), and so is its amplitude (355.5 mV on the schematic and 341.9 mV
+after extraction, 18 % and 14 % over the row).
 
-**Hand amplitude** `(2/pi) I Rp` at 1.2 mA: 408 to 436 mV over 1.80 to 1.86 GHz. The transient reads
-lower for two reasons: the kit's tail current is lower, and the banks add their loss.
+**Gate charge time** (`bias_settle`): 10.9 ns at tt.
+
+**Hand amplitude** `(2/pi) I Rp` at 1.25 mA, over 1.80 to 1.86 GHz: 584 to 624 mV with the coil at
+27 C (Q 12), 426 to 455 mV at 125 C (Q 8.74). The transient reads lower for two reasons: the kit's tail
+current is lower, and the banks add their loss (the block's hand figure, `dotank/hand.py`, takes Lab 3's
+`bank_g`).

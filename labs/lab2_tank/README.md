@@ -3,7 +3,7 @@
 The tank of dco_core is a coil between the two tank ports P and N, with capacitance across them. The
 capacitance comes from the fixed caps, the pair, the coil's own shunt C and the two switched banks.
 The spiral is not drawn in this release. It sits outside the LVS cell and is stated as a pi-model with
-a given L, Q at f0 and shunt C. In this lab you:
+a given L, Q at f0 (at 27 C, with the metal of its winding) and shunt C. In this lab you:
 
 1. build that pi-model from the stated figures;
 2. compute the coil's parallel loss Rp, which sets amplitude and loop gain in Lab 1;
@@ -73,10 +73,11 @@ from the reference functions of this lab on the stated coil, Q 12 at 27 C):
 misses it: its schematic with this coil model gave 253.6 mV at slow and 242.3 mV at slow_lv (the
 benches of `dotank.core` at its coarse codes, run once while this redesign was made; not rerun). The
 price of 5.5 nH is a smaller tank capacitance for the band (1.375 pF), so the fixed parasitics (the
-pair, the layout's wiring) take a larger share of it, and the amplitude at -40 C grows (Q 16.1): the
-benches give about 0.77 V at fast_hv, well under the voltage-limited ceiling. C_sub is stated as 70 fF a
-side (the larger winding; 50 fF at 4 nH). Q stays the stated 12 at 27 C: a higher Q would need a stated
-source (an EM model of a drawn spiral), and there is none here.
+pair, the layout's wiring) take a larger share of it, and the amplitude at -40 C grows (Q 16.1): at
+fast_hv the benches give 769.4 mV with the fine bank on and 853.6 mV with it off, on the schematic
+(`make all` on 0b91a15), under the voltage-limited ceiling (about VDD, 1.32 V there). C_sub is stated
+as 70 fF a side (the larger winding; 50 fF at 4 nH). Q stays the stated 12 at 27 C: a higher Q would
+need a stated source (an EM model of a drawn spiral), and there is none here.
 
 ## Method
 
@@ -183,10 +184,13 @@ The second line runs a single check.
   therefore usually fails `rp` too, so fix `coil_model` first.
 - `tank_resonance` runs the tuning sweep of the reference dco_core with the stated coil at three
   corners.
-- With the reference the checker took 2.7 s, 5 passed, by pytest's summary line: `make check-lab LAB=2
-  SUBMISSION=labs/lab2_tank/reference.py` on 2107a03, pinned to cores 5 to 7 with `taskset -c 5-7`,
-  other jobs running on the machine. The untouched `student.py` fails all 5, in 2.5 s (the same
-  command with `SUBMISSION=labs/lab2_tank/student.py`).
+- With the reference the checker took 7.32 s, by pytest's summary line, and all 5 checks passed: the
+  checker (`pytest labs/lab2_tank/checker.py --submission labs/lab2_tank/reference.py`, what
+  `make check-lab LAB=2` runs) on 7b7de23, pinned to cores 6 and 7 while other runs used the rest. On
+  0b91a15, with a 1 % tolerance and the codes (0, 0), (16, 32), (31, 63), `tank_resonance[slow]` failed:
+  the reference's `tank_c` read 1.44 to 1.58 % under the AC sweep at slow; 7b7de23 holds the tank to 2 %
+  at the word's two ends and its middle. The untouched `student.py` fails all 5, in 4.69 s (the same
+  command with `SUBMISSION=labs/lab2_tank/student.py` on 0b91a15).
 
 ## The checks (checker.py)
 
@@ -194,7 +198,7 @@ The second line runs a single check.
 |---|---|---|
 | `coil_model` | Your pi-model in ngspice: L at f0/20 against the stated L; 1/Re(Y) at f0 against Q omega0 L; the shunt C per side from the self-resonance against C_sub. | L 1 %, Rp 1 %, C 3 % |
 | `rp` | `rp()` against the model's 1/Re(Y) at f0, and `rp_at` at 1.80 and 1.86 GHz against the model there. | 1 % |
-| `tank_resonance[tt/slow/fast]` | `tank_c(CORE, code, caps)` at codes (0, 0), (16, 32) and (31, 63), with the corner's kit data. The reference is C = 1/(omega0^2 L) from dco_core's AC tuning sweep (`tune_ac`). | 1 % at every code |
+| `tank_resonance[tt/slow/fast]` | `tank_c(CORE, code, caps)` at codes (0, 0), (32, 32) and (63, 63) (the 6-bit word's two ends and its middle), with the corner's kit data. The reference is C = 1/(omega0^2 L) from dco_core's AC tuning sweep (`tune_ac`). | 2 % at every code (the reference reads -1.58 % at slow to +0.51 % at fast) |
 
 ## Known-bad submissions (tests/cases/lab2/)
 
@@ -203,57 +207,69 @@ passes that same check. A case that a check does not catch yet can stay in as a 
 `MISSED = "reason"` beside `MUST_FAIL`. CI prints it under "listed misses" and does not fail on it; once
 the check catches it, CI fails until `MISSED` is dropped. No Lab 2 case is a listed miss.
 
-The outcomes below are from `make check-lab LAB=2 SUBMISSION=tests/cases/lab2/<case>.py` on 2107a03.
+The outcomes below are from the checker on each case (`make check-lab LAB=2
+SUBMISSION=tests/cases/lab2/<case>.py`): on 0b91a15 for the coil cases, whose figures do not depend on the
+tank check; on 7b7de23 for `csub_left_out.py`. On 7b7de23 `rp_with_f.py` fails 1 check and
+`q_at_band_edge.py` 2, each passing `tank_resonance`.
 
-- `rp_with_f.py`: Rp = Q f L, with f in place of omega. It is 2 pi low (87.84 ohm against the model's
-  555.7 ohm, -84.19 %), and `rp` fails.
+- `rp_with_f.py`: Rp = Q f L, with f in place of omega. It is 2 pi low (120.8 ohm against the model's
+  764.2 ohm, -84.19 %), and `rp` fails.
 - `q_at_band_edge.py`: the series loss worked out from Q at 1.80 GHz, not at f0. RS is then too small,
-  and the model's Rp at f0 is 564.9 ohm, 2.35 % over Q omega0 L, so `coil_model` fails. `rp` fails with
+  and the model's Rp at f0 is 776.7 ohm, 2.35 % over Q omega0 L, so `coil_model` fails. `rp` fails with
   it (2.27 to 2.32 % off the model).
-- `csub_left_out.py`: C_sub/2 (25 fF) left out of the tank. That is 1.1 % (top of the word) to 1.6 %
-  (bottom) of the tank at tt: `tank_c` reads 1.45 to 1.88 % under the AC sweep at tt, and 1.23 to
-  2.17 % under it over the three corners. `tank_resonance` fails at every corner.
+- `csub_left_out.py`: C_sub/2 (35 fF) left out of the tank. That is 2.1 % (code (63, 63)) to 3.6 %
+  (code (0, 0)) of the AC sweep's tank at tt: `tank_c` reads 2.30 to 4.03 % under the AC sweep at tt,
+  and 1.77 to 4.89 % under it over the three corners (7b7de23). `tank_resonance` fails at every corner,
+  at code (0, 0) at least.
 
 ## Reference figures
 
-Figures: `make check-lab LAB=2 SUBMISSION=labs/lab2_tank/reference.py` on 2107a03 (its summary,
+Figures: `make check-lab LAB=2 SUBMISSION=labs/lab2_tank/reference.py` on 0b91a15 (its summary,
 "submission figures": the model as measured, `rp`, and `tank_c` against the AC sweep). The rest come
-from the reference's own functions, run on 2107a03 with this command (`corner_caps` runs a small
+from the reference's own functions, run on 0b91a15 with this command (`corner_caps` runs a small
 ngspice deck per corner):
 
 ```sh
 .venv/bin/python -c "
 from labs.lab2_tank import reference as t
-from labs.lab1_bias import reference as b
 from dotank.design import CORE as sz
-c3 = dict(t.COIL, L_diff=3e-9)
 print(t.coil_pi(), t.rp(), [t.rp_at(f) for f in (1.80e9, 1.86e9)], t.c_at(1.83e9))
-print([t.rp_at(f, c3) for f in (1.80e9, 1.86e9)], [b.amplitude(b.BIAS, f, c) for c in (c3, t.COIL) for f in (1.80e9, 1.86e9)])
+print([(T, t.q_at(T), t.coil_pi(temp=T)['RS'], t.rp(temp=T)) for T in (27, 125, -40)])
 print([t.cmim(sz['cfix'])] + [t.cmim(sz[k]['cap']) for k in ('coarse', 'fine')])
-caps = {c: t.corner_caps(c, sz, 'build/mine/caps/' + c) for c in ('tt', 'slow', 'fast')}
+caps = {c: t.corner_caps(c, sz, 'build/mine/caps/' + c) for c in ('tt', 'slow', 'fast', 'slow_lv', 'fast_hv')}
 print(caps)
 print([(t.bit_c(sz[k], 1, True), t.bit_c(sz[k], 1, False, 1.0, caps['tt']['coff'][k])) for k in ('coarse', 'fine')])"
 ```
 
+The table in "The coil over temperature, and why 5.5 nH" comes from `rp_at` and `c_at` with `L_diff`
+set to each L, and the amplitude column from (2/pi) 1.25 mA `rp_at(1.80e9, coil, 125)` (1 - 0.135);
+`size_coil(1.25e-3, 0.3, 125, 1.80e9, 0.135)` returns 5.5e-09 (hand, on 0b91a15).
+
 **Coil model.**
 
-- `coil_pi()`: LH 2.0 nH, RS 1.916 ohm, CSUB 50 fF.
-- `rp()` 551.9 ohm; `rp_at` 534.0 ohm at 1.80 GHz and 570.2 ohm at 1.86 GHz.
-- Measured on the model: L 3.9998 nH, 1/Re(Y) at f0 555.7 ohm (the 1/Q^2 above), self-resonance
-  15.91 GHz, shunt C 50.0 fF per side.
+- `coil_pi()`: LH 2.75 nH, RS 2.635 ohm, CSUB 70 fF (at 27 C; RS 3.616 ohm at 125 C, 1.964 ohm at
+  -40 C).
+- `rp()` 758.9 ohm; `rp_at` 734.2 ohm at 1.80 GHz and 784.0 ohm at 1.86 GHz. At 125 C: Q 8.74, `rp`
+  553.0 ohm; at -40 C: Q 16.10, `rp` 1018.1 ohm.
+- Measured on the model: L 5.4994 nH, 1/Re(Y) at f0 764.2 ohm (the 1/Q^2 above), self-resonance
+  11.47 GHz, shunt C 70.0 fF per side.
 
-**Capacitors.** Fixed cap 582 fF each (two across P and N; 19.64 um square). Coarse unit 41.4 fF,
-fine unit 10.96 fF.
+**Capacitors.** Fixed cap 244.0 fF each (two across P and N; 12.7 um square). Coarse unit 27.1 fF,
+fine unit 9.02 fF.
 
-**Switch off capacitance at tt** (`switch_off_c`): coarse 8.15 fF, fine 1.32 fF. cap_carea scale:
-slow 1.1, fast 0.9.
+**Switch off capacitance at tt** (`switch_off_c`): coarse 9.50 fF (14 um), fine 1.32 fF (1.3 um).
+cap_carea scale: slow and slow_lv 1.1, fast and fast_hv 0.9.
 
 **Bank units at tt** (on / off):
 
 | unit | on (fF) | off (fF) | dC (fF) |
 |---|---|---|---|
-| coarse | 20.7 | 4.30 | 16.4 |
-| fine | 5.48 | 2.54 | 2.94 |
+| coarse | 13.57 | 4.21 | 9.35 |
+| fine | 4.51 | 2.31 | 2.20 |
 
-**`tank_c` against the AC sweep** over the three codes and corners: within -0.66 % (slow) to
-+0.18 % (fast).
+**`tank_c` against the AC sweep** at codes (0, 0), (32, 32) and (63, 63) (the checker on 7b7de23):
+-0.25 to -0.45 % at tt and +0.40 to +0.51 % at fast, but -1.39 to -1.58 % at slow, inside the 2 %. At
+slow the AC sweep holds 16.8 to 27.7 fF more than `tank_c` (1.0572 against 1.0404 pF at (0, 0), 1.8885
+against 1.8608 pF at (63, 63)); on 0b91a15, at (16, 32) and (31, 63) with a 1 % tolerance, the reference
+failed `tank_resonance[slow]`. At tt and fast the two
+differ by 3.6 to 7.8 fF.

@@ -34,9 +34,9 @@ A code is `(coarse word, fine count)`, as in Lab 2.
 
 ## The harness (harness.py)
 
-`Harness(rundir)` is dco_core (`dotank.design.CORE`) with the benches' coil model at tt, at the coarse
-code whose fine range (Lab 2's `tank_c`) centres the band, with the fine bank off: code (16, 0) on
-2107a03 (it was (15, 0) before the fixed caps went to 19.64 um).
+`Harness(rundir)` is dco_core (`dotank.design.CORE`) with the benches' coil model at tt (27 C, VDD
+1.2 V), at the coarse code whose fine range (Lab 2's `tank_c`) centres the band, with the fine bank off:
+code (34, 0) on 0b91a15.
 
 - `h.run(deck, name, **overrides)` fills the deck's `{{NAME}}` placeholders, runs batch ngspice in
   `h.folder(name)` and returns `{measure: value}`: every line `name = value` that ngspice prints (a
@@ -44,7 +44,7 @@ code whose fine range (Lab 2's `tank_c`) centres the band, with the fine bank of
 - The placeholders are those of `benches/*.cir`, from `dotank.benches.values`: `DUT`, `XDUT`,
   `GATES` (the code), `VDD`, `IREF`, `TSTOP`, `TWIN`, `TMAX`. An override replaces one, e.g.
   `h.run(deck, "hi", VDD=1.26)`, or fills one only you use (`F0`, `RP`, `SWEEP`).
-- `h.sz`, `h.code` and `h.vdd` are the sizes, the code and the nominal supply.
+- `h.sz`, `h.code` and `h.vdd` are the sizes, the code and the corner's supply (tt: 1.2 V).
 - The harness's transient is shorter than the flow's: 50 ns, window from 25 ns (the flow: 80 and 50 ns).
 - A run whose rendered files equal an earlier one's is read from `build/labs/lab4/cache/` (ngspice is
   deterministic here). `make clean` empties it.
@@ -81,7 +81,7 @@ the curvature of f(VDD) to first order. A difference from the nominal supply spa
 so dividing it by the full 10 % halves the figure. Only the supply moves: the gate drive of the banks
 (1.2 V) and IREF stay.
 
-**3. Tuning sweep (`tune_ac.cir`).** This bench is small-signal and cheap (three codes ran in 0.41 s in
+**3. Tuning sweep (`tune_ac.cir`).** This bench is small-signal and cheap (three codes ran in 0.51 s in
 the empty-cache run under "Running the checker"), so the flow sweeps every code of the word with it:
 
 - An AC current of 1 A flows into P and out of N (`iac n p dc 0 ac 1`), so the tank's differential
@@ -92,8 +92,8 @@ the empty-cache run under "Running the checker"), so the flow sweeps every code 
   `wrdata tune.txt real(yt) imag(yt)`, with `set appendwrite`, and `destroy all`.
 - `read_tune(path, codes)` fits omega Im Y, a line in omega^2 for an ideal LC tank, as a quadratic in
   omega^2 over the three points. Its root is omega0^2.
-- The oscillation sits above the small-signal resonance (the large-signal shift): at (16, 0), 1.89091
-  GHz in transient against 1.88191 GHz in AC, +0.48 %. So a tuning sweep done in transient fails the
+- The oscillation sits above the small-signal resonance (the large-signal shift): at (34, 0), 1.90010
+  GHz in transient against 1.88614 GHz in AC, +0.74 %. So a tuning sweep done in transient fails the
   0.2 % check.
 
 **4. Loop gain (`ac_loop.cir`).** The coil is removed. P and N are held at VDD (the centre tap's DC
@@ -104,8 +104,9 @@ level) by sources with 0.5 V AC in opposite phase, 1 V differential.
 - The pair shows -2/gm across the tank, so gm = -2 Re(Y_diff). That is the core's net gm, after its
   own losses (banks, bias resistors).
 - The loop gain is gm Rp at the code's own resonance f0, which comes from your tuning sweep. Rp is
-  the coil model's parallel loss there: Rp = Q(f0) omega0 L = (omega0 L)^2 / (2 RS) (thesis 2.4
-  eq. 2.2, 2.3; Lab 2's `rp_at`). Pass both in: `F0=`, `RP=`.
+  the coil model's parallel loss there: Rp = Q(f0) omega0 L = (omega0 L)^2 / (2 RS) (Moreira 2021,
+  section 2.4, eq. 2.2 and 2.3; Lab 2's `rp_at`, with RS at the corner's temperature: 27 C at tt). Pass
+  both in: `F0=`, `RP=`.
 - Start-up needs gm Rp ≥ 2 (eq. 2.4); holding the steady state wants ≥ 4 (eq. 2.8). The row asks for
   2.5 at the worst corner. With f in place of omega, Rp and the loop gain are 2 pi too low.
 
@@ -120,13 +121,13 @@ make check-lab LAB=4 SUBMISSION=labs/lab4_benches/student.py
 - Runs go to `build/labs/lab4/<submission name>/submission/` (yours) and `.../reference/`. Your file is
   not touched.
 - The summary ("submission figures") prints each of your figures beside the reference bench's.
-- With the reference, the checker took 67.5 s on an empty cache, by pytest's summary line: a clean
-  clone of 2107a03, `make check-lab LAB=4 SUBMISSION=labs/lab4_benches/reference.py`, pinned to cores
-  5 to 7 with `taskset -c 5-7`, other jobs running on the machine. That is three transients of 21.5,
-  21.7 and 22.2 s, run one after another, and three AC runs of 0.35 to 0.41 s (each run's `seconds` in
-  its `measures.json`). The same command again took 0.98 s, with every run cached. A transient of
+- With the reference, the checker took 126.60 s on an empty cache, by pytest's summary line: a clean
+  clone of 0b91a15, `make check-lab LAB=4 SUBMISSION=labs/lab4_benches/reference.py`, pinned to cores
+  2 to 7 with `taskset -c 2-7` while a CI run used cores 0 and 1. That is three transients of 40.7,
+  41.1 and 41.9 s, run one after another, and three AC runs of 0.51 to 0.72 s (each run's `seconds` in
+  its `measures.json`). The same command again took 1.09 s, with every run cached. A transient of
   yours that differs from the reference's costs one more run.
-- The untouched `student.py` fails every check, without a run.
+- The untouched `student.py` fails every check, without a run (7 failed in 0.95 s).
 
 ## The checks (checker.py)
 
@@ -134,13 +135,13 @@ Each check runs your function on its harness and the reference's on the same blo
 
 | check | holds | tolerance | why this tolerance |
 |---|---|---|---|
-| `tuning` | f0 at (0, 0), (16, 0), (31, 63) | 0.2 % each | The flow's run-to-run tolerance. Under the large-signal shift (+0.48 %). |
+| `tuning` | f0 at (0, 0), the harness's code (34, 0) and (63, 63): the word's two ends and the graded code | 0.2 % each | The flow's run-to-run tolerance. Under the large-signal shift (+0.74 %). |
 | `frequency` | transient frequency | 0.2 % | The same; a factor of 2 is +100 %. |
 | `amplitude` | peak differential amplitude | 3 % | A window or step choice moves it little; peak to peak is +100 %. |
-| `startup` | time to 90 % | 10 % | 10 % for 90 % reads -44 %; the window moves it under 0.1 %. |
-| `core_current` | VDD pin plus IREF | 1 % | IREF is 50 uA of 1.26 mA, 4 %. A wrong sign is -200 %. |
-| `pushing` | df/dVDD | 10 % | One supply only, or a wrong sign, shows. |
-| `loop_gain` | gm Rp | 5 % | f for omega is -84 %; Rp at the coil's f0 (1.83 GHz) for the code's resonance is -5.4 %. |
+| `startup` | time to 90 % | 10 % | 10 % for 90 % reads -51 %; the window moves it under 0.1 %. |
+| `core_current` | VDD pin plus IREF | 1 % | IREF is 50 uA of 1.32 mA, 3.8 %. A wrong sign is -200 %. |
+| `pushing` | df/dVDD | 10 % | One supply only (+57 %), or a wrong sign, shows. |
+| `loop_gain` | gm Rp | 5 % | f for omega is -84.6 %; Rp at the coil's f0 (1.83 GHz) for the code's resonance (1.88614 GHz) is -5.9 %. |
 
 ## Known-bad submissions (tests/cases/lab4/)
 
@@ -150,43 +151,45 @@ passes that same check. A case that a check does not catch yet can stay in as a 
 the check catches it, CI fails until `MISSED` is dropped. No Lab 4 case is a listed miss. Each case
 imports the reference and changes one thing.
 
-Figures: `make check-lab LAB=4 SUBMISSION=tests/cases/lab4/<case>.py` on 2107a03 (code (16, 0)), each
+Figures: `make check-lab LAB=4 SUBMISSION=tests/cases/lab4/<case>.py` on 0b91a15 (code (34, 0)), each
 case's figure against the reference bench's, as its failure line gives them.
 
 | case | the change | figure (reference) | fails |
 |---|---|---|---|
-| `amp_peak_to_peak.py` | `let amp = vmax-vmin` | 861.70 mV (430.85) | `amplitude` |
-| `freq_both_crossings.py` | `cross=` for `rise=` | 3.7820 GHz (1.8909) | `frequency` |
-| `startup_ten_percent.py` | `let thr = 0.1*amp` | 7.560 ns (13.46) | `startup` |
-| `current_sign_no_iref.py` | `avg i(vct)` for `avg i(vdd)`: the tail alone, sign flipped | -1.2113 mA (1.261) | `core_current` |
-| `loop_f_for_omega.py` | Rp = Q f L | 1.608 (10.39) | `loop_gain` |
-| `pushing_one_supply.py` | (f(VDD + 5 %) - f(VDD)) over the full 10 % step | -0.192 MHz/V (-0.650) | `pushing` |
+| `amp_peak_to_peak.py` | `let amp = vmax-vmin` | 1245.06 mV (622.53) | `amplitude` |
+| `freq_both_crossings.py` | `cross=` for `rise=` | 3.8004 GHz (1.9001) | `frequency` |
+| `startup_ten_percent.py` | `let thr = 0.1*amp` | 6.047 ns (12.43) | `startup` |
+| `current_sign_no_iref.py` | `avg i(vct)` for `avg i(vdd)`: the tail alone, sign flipped | -1.2729 mA (1.3229) | `core_current` |
+| `loop_f_for_omega.py` | Rp = Q f L | 2.294 (14.856) | `loop_gain` |
+| `pushing_one_supply.py` | (f(VDD + 5 %) - f(VDD)) over the full 10 % step | -0.633 MHz/V (-1.483) | `pushing` |
 
-Read at the centre tap with the sign right (`let icore = ivdd`), the current would be 1.211 mA (the
-case's figure with its sign turned), -3.96 %. The 1 % check fails that too. It is not a CI case.
+Read at the centre tap with the sign right (`let icore = ivdd`), the current would be 1.273 mA (the
+case's figure with its sign turned), -3.78 %. The 1 % check fails that too. It is not a CI case.
 
 ## Reference figures
 
-Figures: `make check-lab LAB=4 SUBMISSION=labs/lab4_benches/reference.py` on 2107a03 (its summary,
-"submission figures"): tt, code (16, 0), the harness's 50 ns transient. The loop's gm and the figures at
+Figures: `make check-lab LAB=4 SUBMISSION=labs/lab4_benches/reference.py` on 0b91a15 (its summary,
+"submission figures"): tt, code (34, 0), the harness's 50 ns transient. The loop's gm and the figures at
 the two supplies are from the same run's `measures.json` under
-`build/labs/lab4/reference/reference/` (`loop/`, `push_lo/`, `push_hi/`); Rp is Lab 2's `rp_at` at f0.
+`build/labs/lab4/reference/reference/` (`loop/`, `push_lo/`, `push_hi/`); Rp is Lab 2's `rp_at` at f0
+(27 C).
 
 | figure | value |
 |---|---|
-| f0 (AC) at (0, 0), (16, 0), (31, 63) | 2.03750, 1.88191, 1.68802 GHz |
-| frequency | 1.89091 GHz |
-| amplitude | 430.85 mV |
-| start-up (90 %) | 13.46 ns |
-| core current | 1.2613 mA |
-| pushing | -0.650 MHz/V (f 1.890966 GHz at 1.14 V, 1.890888 GHz at 1.26 V) |
-| loop gain | 10.39: gm 17.80 mS, Rp 583.7 ohm at 1.88191 GHz |
+| f0 (AC) at (0, 0), (34, 0), (63, 63) | 2.16993, 1.88614, 1.64296 GHz |
+| frequency | 1.90010 GHz |
+| amplitude | 622.53 mV |
+| start-up (90 %) | 12.43 ns |
+| core current | 1.3229 mA |
+| pushing | -1.483 MHz/V (f 1.900205 GHz at 1.14 V, 1.900027 GHz at 1.26 V) |
+| loop gain | 14.856: gm 18.43 mS, Rp 806.2 ohm at 1.88614 GHz |
 
-Over the ±5 % supply, the amplitude moves from 424.4 to 437.0 mV and the core current from 1.2405 to
-1.2788 mA (the mirror holds the tail current to 3 %), and the frequency by 78 kHz. The pushing is small,
+Over the ±5 % supply, the amplitude moves from 613.8 to 630.8 mV and the core current from 1.3034 to
+1.3411 mA (the mirror holds the tail current to 3 %), and the frequency by 178 kHz. The pushing is small,
 so its figure depends on where the window sits. The table below comes from the reference's `TRAN` on
-the harness at VDD and at VDD -+ 5 %, with the window and the step overridden, run on 2107a03 (cores
-5 to 7, other jobs on the machine; 5 min 39 s, the checker's three runs read from the cache):
+the harness at VDD and at VDD -+ 5 %, with the window and the step overridden, run on 0b91a15 in a clean
+clone (cores 2 to 7 with `taskset -c 2-7`, other jobs on the machine; 615 s wall, the checker's three
+runs read from the cache):
 
 ```sh
 .venv/bin/python -c "
@@ -200,11 +203,11 @@ for name, o in (('checker', {}), ('flow', dict(TSTOP=80e-9, TWIN=50e-9)), ('step
 
 | transient (length, window from) | frequency | amplitude | start-up | core current | pushing |
 |---|---|---|---|---|---|
-| 50 ns, 25 ns (the checker) | 1.890911 GHz | 430.85 mV | 13.458 ns | 1.2613 mA | -0.650 MHz/V |
-| 80 ns, 50 ns (the flow) | 1.890738 GHz | 430.98 mV | 13.458 ns | 1.2483 mA | -0.725 MHz/V |
-| 50 ns, 25 ns, largest step 1 ps | 1.891235 GHz | 430.90 mV | 13.456 ns | 1.2613 mA | -0.650 MHz/V |
+| 50 ns, 25 ns (the checker) | 1.900103 GHz | 622.53 mV | 12.426 ns | 1.3229 mA | -1.483 MHz/V |
+| 80 ns, 50 ns (the flow) | 1.899965 GHz | 622.41 mV | 12.425 ns | 1.3163 mA | -1.608 MHz/V |
+| 50 ns, 25 ns, largest step 1 ps | 1.900424 GHz | 622.51 mV | 12.424 ns | 1.3229 mA | -1.483 MHz/V |
 
-The 1 ps step leaves the pushing as it was: f moves by 78 kHz over the 10 % step with either step, to
-the 1 kHz that ngspice prints. The window moves it by 11.5 %: the frequency itself still drifts, by
-0.17 MHz between the two windows. That is why the check
-compares your bench with the reference's at the same window.
+The 1 ps step leaves the pushing as it was: f moves by 178 kHz over the 10 % step with either step, to
+the 1 kHz that ngspice prints. The window moves it by 8.4 %: the frequency itself still drifts, by
+0.14 MHz between the two windows. That is why the check compares your bench with the reference's at the
+same window.

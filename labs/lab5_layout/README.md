@@ -26,7 +26,7 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 
 - `-rd out=GDS` reaches the script as the global `out`.
 - Without KLAYOUT_PATH at the kit's klayout folder SG13_dev is not loaded, and `Drawer` stops with one line.
-- The pins are the schematic's: `VDD VSS P N IREF C_4 .. C_0 F_62 .. F_0`.
+- The pins are the schematic's: `VDD VSS P N IREF C_5 .. C_0 F_62 .. F_0`.
 - Cells of your own (tiles) are fine. The reference has them. But a subcircuit call left in LVS's
   extracted netlist fails the `lvs` check (no black box of own cells).
 
@@ -68,7 +68,7 @@ You may draw it otherwise (widths, routes); the checker then runs every step on 
 ## The floorplan (layout/dco_core.py)
 
 ```
-  [coarse: bit 4 .. bit 0]   [cfp | pair | cfn]   [fine: F_0 .. F_62]
+  [coarse: bit 5 .. bit 0]   [cfp | pair | cfn]   [fine: F_0 .. F_62]
   VSS bus (Metal1) ------------------------------------------------------ top edge
   rp rp rp ...  (rhigh)                 cdec (VDD)        rp rp rp ...
   tie line (Metal1 over ties) ---- jogs round cfp ------------------------
@@ -78,7 +78,7 @@ You may draw it otherwise (widths, routes); the checker then runs every step on 
   tie line ---------------------------- bias (mirror, tail) --------------
   rn rn rn ...                                            rn rn rn ...
   VSS bus ---------------------------------------------------------------
-  pins C_4 .. C_0 (Metal2 bars)          IREF             F_0 .. F_62 (Metal3)
+  pins C_5 .. C_0 (Metal2 bars)          IREF             F_0 .. F_62 (Metal3)
 ```
 (* the other fixed cap's bottom plate, stacked into that bus)
 
@@ -90,14 +90,13 @@ You may draw it otherwise (widths, routes); the checker then runs every step on 
   MIM rows. Over the MIM, TopMetal1 sees only its own top plate. Each cap's Metal5 bottom plate reaches
   beyond the MIM, and the bottom plate is the switch node. A bus over that rim, or over the switch node's
   Metal5 on either side, is a P-to-switch-node cap that the cap_cmim model does not hold. The buses are
-  therefore two bands: the coarse row is 5.2 um, the fine row 2.65 um. A wider bus means less R and more C
-  (thesis 4.6). The wiring still adds about 130 fF to each of P and N. The fixed caps are 19.64 um, not
-  20 um, for that wiring: with them the word keeps room at both ends after extraction (project README,
-  hand item 4). `make check-lab LAB=5 SUBMISSION=labs/lab5_layout/reference.py` on 2107a03 takes the
-  reference's extraction from `build/ref` (`make all` on 2107a03): 128.05 fF on P and 128.62 fF on N,
-  21.04 fF of it between P and N (`build/ref/pex/pex.out`). On e822251, with the fixed caps at 19.75 um,
-  the extraction gave 128.16 fF on P and 128.74 fF on N, 21.08 fF between them; the Lab 5 run on 8963f4c,
-  before e822251, extracted 120.08 fF on P and 121.00 fF on N.
+  therefore two bands: the coarse row is 4.2 um, the fine row 2.4 um. A wider bus means less R and more C
+  (Moreira 2021, section 4.6). The wiring still adds about 160 fF to each of P and N: 161.61 fF on P and
+  162.85 fF on N, 23.48 fF of it between P and N (`make all` on 0b91a15, `build/ref/pex/pex.out`; `make
+  check-lab LAB=5 SUBMISSION=labs/lab5_layout/reference.py` takes the reference's extraction from
+  there). Lab 3 sizes the fixed caps (12.7 um) with that wiring in its post-layout view (`C_WIRE_GND`,
+  `C_WIRE_PN`, `C_NODE_WIRE`), so the word keeps room at both ends after extraction (project README,
+  hand item 4).
 - **Unit tiles.** One tile per unit, 7.0 um (coarse) or 4.4 um (fine) wide. cp sits under the P bus and cn
   under the N bus. The switch sits on the axis under the two Metal5 bottom plates: the drain is stacked
   straight up into cp's plate and the source goes down into cn's. rp and rn run straight out to a VSS bus
@@ -113,7 +112,7 @@ You may draw it otherwise (widths, routes); the checker then runs every step on 
 - **Antenna diodes.** Each fine gate stack has a dantenna (0.78 um x 0.78 um) under it. A fine switch's
   gate (1.3 um x 0.13 um) is too small for its gate line's metal under Ant.b (ratio 200 without a diode).
   Before the diodes, the reference drew 63 violations at each of Metal3 to TopMetal2 (measured on an
-  earlier commit; not rerun). With a diode the limit is Ant.e (20000). The coarse gates are 12 um wide
+  earlier commit; not rerun). With a diode the limit is Ant.e (20000). The coarse gates are 14 um wide
   and need none. The diode is in the schematic too, so LVS matches it. The reference adds Metal1 over
   the diode's contacts, which the PCell's own Metal1 misses (M1.c1).
 - **Substrate ties.** LU.b wants every n-diffusion within 20 um of a tie. A VSS tie line (Metal1 over
@@ -150,14 +149,17 @@ make check-lab LAB=5 SUBMISSION=labs/lab5_layout/student.py
   LAB=5 SUBMISSION=labs/lab5_layout/reference.py` on 8963f4c, pinned to 4 cores with `taskset -c 4-7`,
   other jobs running on the machine. `build/ref` held no `report.json`, so every step ran. By the
   progress lines: layout 3 s, DRC 26 s, LVS 6 s, supply nets 1 s, extraction 3:12, the benches at tt,
-  slow and fast 4:23. The untouched `student.py` took 22.0 s by pytest's summary line (`make check-lab
-  LAB=5 SUBMISSION=labs/lab5_layout/student.py` on 2107a03, pinned to cores 5 to 7 with `taskset -c 5-7`,
-  other jobs running on the machine; by the progress lines: layout 2 s, DRC 14 s, LVS 4 s, then the
-  supply nets): its post rows do not run.
-- With `build/ref` from `make all` beside it, the reference is not graded in full: it took 3.17 s by
-  pytest's summary line (`make check-lab LAB=5 SUBMISSION=labs/lab5_layout/reference.py` on 2107a03,
-  pinned to cores 5 to 7 with `taskset -c 5-7`, other jobs running on the machine). By the progress
-  lines: layout 2 s, then DRC, LVS, supply nets and the post rows from `build/ref`.
+  slow and fast 4:23 (measured on an earlier commit, on the 5-bit layout at three corners; not rerun:
+  the checker now runs the benches at all five corners of the spec).
+- The untouched `student.py` took 39.67 s by pytest's summary line (`make check-lab LAB=5
+  SUBMISSION=labs/lab5_layout/student.py` on 0b91a15, pinned to cores 2 to 7 with `taskset -c 2-7` while
+  a CI run used cores 0 and 1; by the progress lines: layout 4 s, DRC 24 s, LVS 6 s, then the supply
+  nets): its post rows do not run.
+- With `build/ref` from `make all` beside it, the reference is not graded in full: it took 6.33 s by
+  pytest's summary line (`make check-lab LAB=5 SUBMISSION=labs/lab5_layout/reference.py` on 0b91a15,
+  the same cores). By the progress lines: layout 3 s, then DRC, LVS, supply nets and the post rows from
+  `build/ref`, at the corners that run holds (all five for `make all`; CI's short form holds tt, slow_lv
+  and fast_hv).
 - A script that raises, or runs but writes no GDS, fails every check that needs the layout with one
   line holding the script's own error, for example `layout: the script mine.py raised NameError: name
   'wire_bank' is not defined (/path/to/mine.py:57)` or `layout: the script mine.py wrote no GDS (its
@@ -174,7 +176,8 @@ make check-lab LAB=5 SUBMISSION=labs/lab5_layout/student.py
 - Extraction is the project's route (project README, "Layout and sign-off", step 5). klayout-pex 2.5D RC
   runs on a copy with each npn13G2 cut to its terminal metals, and the HBTs are put back on those nodes.
   Each cmim top plate is tied to its terminal, each MOS's fingers are merged, and the RC network is
-  reduced. The benches then run at tt, slow and fast, without a Monte Carlo.
+  reduced. The benches then run at every corner of the spec (tt, slow, fast, slow_lv, fast_hv), without a
+  Monte Carlo.
 - One step by hand: `python -m dotank.signoff drc GDS` or `... lvs GDS CDL`, with the CDL from
   `make netlist` (`build/netlist/dco_core.cdl`).
 
@@ -192,7 +195,9 @@ make check-lab LAB=5 SUBMISSION=labs/lab5_layout/student.py
 | `post_row[startup]` | Time to 90 % of the amplitude. | 100 ns or less |
 | `post_row[loop_gain]` | gm Rp at the code's resonance. | 2.5 or more |
 
-Each post row is held at tt, slow and fast on the extracted layout (`specs/dco.toml`).
+Each post row is held at every corner of the spec on the extracted layout (`specs/dco.toml`: tt, slow,
+fast, slow_lv, fast_hv). A layout identical to the reference's is held at the corners of the reference
+run in `build/ref`.
 
 ## Reading the DRC report
 
@@ -200,7 +205,7 @@ Each post row is held at tt, slow and fast on the extracted layout (`specs/dco.t
   the report over your GDS: `klayout GDS -m drc/dco_core_dco_core_full.lyrdb`. The marker browser lists
   the categories (rule names) with their counts, and a click on an item zooms onto the marker.
 - The checker prints the same counts per rule, the most violations first, for example
-  `DRC: 190 violations: M3.c1 107, Pin.f_M3 65, V3.c1 16, Pin.g 2` (the student start).
+  `DRC: 286 violations: M3.c1 203, Pin.f_M3 65, V3.c1 16, Pin.g 2` (the student start).
 - The rule names tell the layer: M1.b and M1.c1 (Metal1), M5.b (Metal5), TM1.b (TopMetal1), V3.c1 (Via3),
   Ant.b and Ant.e (antenna), LU.b (latch-up), Pin.f_M3 and Pin.g (pins). Look up what each rule holds in
   the kit's rule documentation. Do not guess a value from the marker's size.
@@ -275,45 +280,44 @@ importing the reference's helpers, and `no_gds.py` runs but never calls its `mai
 ## Reference figures
 
 Figures: `make check-lab LAB=5 SUBMISSION=labs/lab5_layout/reference.py` and `make check-lab LAB=5
-SUBMISSION=labs/lab5_layout/student.py`, both on 2107a03 (their summaries, "submission figures"). Run
+SUBMISSION=labs/lab5_layout/student.py`, both on 0b91a15 (their summaries, "submission figures"). Run
 the checker yourself to see them again. The reference's run took its DRC, LVS, supply and post results
-from `build/ref`, which `make all` on 2107a03 wrote.
+from `build/ref`, which `make all` on 0b91a15 wrote.
 
 | layout | DRC (with the antenna rules) | LVS | supply check | post rows |
 |---|---|---|---|---|
-| reference | 0 | match | VSS 1 metal net with its 356 tie contacts and 192 device terminals, LVS layout/schematic terminals 542/542; VDD 1 metal net, 1/1 | every row met at every corner (below) |
-| student start | 190: M3.c1 107, Pin.f_M3 65, V3.c1 16, Pin.g 2 | mismatch | fails: VSS 1 metal net with its 356 tie contacts, but the decoupling cap's bottom plate off it (LVS layout/schematic terminals 541/542, cap_cmim.mim_btm 0/1) | not run ("the layout fails DRC and LVS and the supply-net check") |
+| reference | 0 | match | VSS 1 metal net with its 508 tie contacts and 256 device terminals, LVS layout/schematic terminals 702/702; VDD 1 metal net, 1/1 | every row met at every corner (below) |
+| student start | 286: M3.c1 203, Pin.f_M3 65, V3.c1 16, Pin.g 2 | mismatch | fails: VSS 1 metal net with its 508 tie contacts, but the decoupling cap's bottom plate off it (LVS layout/schematic terminals 701/702, cap_cmim.mim_btm 0/1) | not run ("the layout fails DRC and LVS and the supply-net check") |
 
 The reference's post rows (extracted layout; coverage as coarse code: fine range in GHz):
 
-| row | tt | slow | fast | row's limit |
-|---|---|---|---|---|
-| coverage | c11: 1.7876-1.8723 | c1: 1.7801-1.8762 | c24: 1.7932-1.8661 | 1.80 to 1.86 GHz |
-| fine_step (MHz) | 1.187-1.437 | 1.346-1.623 | 1.043-1.220 | 2 MHz or less |
-| core_current (mA) | 1.332 | 1.256 | 1.246 | 1.5 mA or less |
-| amplitude (mV) | 352.7 | 335.3 | 362.4 | 300 mV or more |
-| startup (ns) | 14.72 | 17.59 | 12.49 | 100 ns or less |
-| loop_gain | 9.006 | 6.689 | 11.73 | 2.5 or more |
+| row | tt | slow | fast | slow_lv | fast_hv | row's limit |
+|---|---|---|---|---|---|---|
+| coverage | c22: 1.7858-1.8746 | c9: 1.7762-1.8784 | c39: 1.7901-1.8658 | c9: 1.7767-1.8787 | c39: 1.7900-1.8656 | 1.80 to 1.86 GHz |
+| fine_step (MHz) | 1.220-1.473 | 1.393-1.711 | 1.061-1.236 | 1.404-1.692 | 1.061-1.237 | 2 MHz or less |
+| core_current (mA) | 1.361 | 1.303 | 1.332 | 1.269 | 1.373 | 1.5 mA or less |
+| amplitude (mV) | 477.2 | 356 | 659.5 | 341.9 | 686.3 | 300 mV or more |
+| startup (ns) | 13.11 | 14.85 | 12.53 | 15.39 | 12.53 | 100 ns or less |
+| loop_gain | 12.77 | 6.935 | 22.19 | 6.704 | 22.93 | 2.5 or more |
 
-These are `make all`'s figures. At tt its fine step and core current include its short Monte Carlo
-after extraction (8 samples): the core current is the samples' mean + 3 sigma (1.332 mA), and the fine
-step spans the samples' steps as well as the nominal ones. The checker's own runs have no Monte Carlo.
-Without it the tt figures are 1.198-1.422 MHz and 1.245 mA (`make all` on 2107a03: its AC fine steps,
-and its transients at the codes in use). On 8963f4c the checker ran every step and read 1.212-1.428 MHz
-and 1.244 mA at tt.
+These are `make all`'s figures. They include its Monte Carlo after extraction (40 samples): at tt the
+core current is the samples' mean + 3 sigma (1.361 mA) and the amplitude their mean - 3 sigma
+(477.2 mV), and at tt and slow (the corner with the largest step) the fine step spans the samples'
+steps as well as the nominal ones. The checker's own runs have no Monte Carlo. Without it the figures
+are, at tt, 1.233-1.462 MHz, 1.313 mA and 497.1 mV, and at slow 1.407-1.697 MHz (`make all` on
+0b91a15: its AC fine steps, and its transients at the codes in use). The least margin is at fast_hv's
+coverage (5.6 MHz to spare at the band's top, 1.8656 GHz) and at slow_lv's amplitude (341.9 mV).
 
-The large-signal shift on the extracted layout was +0.52 % (tt), +0.50 % (slow) and +0.50 % (fast),
-and the coarse codes stood (`make all` on 2107a03). The slow corner's code is 1, one code from the end
-of the word: code 0 is left above it. Its fine range covers the band with 16 MHz to spare at the top
-(1.8762 GHz in transient with the fine bank off). On e822251, with the fixed caps at 19.75 um, the codes
-were 10 / 0 / 23: the slow corner sat at the end of the word, with no code left above it.
+The large-signal shift on the extracted layout was +0.72 to +0.88 % (`make all` on 0b91a15). It moved
+the fast and fast_hv codes from 38 to 39; the others stood. The word keeps room at both ends: the
+lowest code in use is 9 (slow and slow_lv) and the highest 39 (fast and fast_hv), of 0 to 63.
 
-- Cell: 598 um x 373 um (0.223 mm2): the bounding box of the GDS the reference's run drew
+- Cell: 810.67 um x 371.3 um (0.3010 mm2): the bounding box of the GDS the reference's run drew
   (`build/labs/lab5/reference/layout/dco_core.gds`).
 - The start keeps its ties and straps, but its decoupling cap's stack lacks Metal3, so the cap's bottom
   plate is off VSS: it fails `supply` (the LVS layout netlist holds no cap_cmim bottom plate on VSS) and
   the rest. Its DRC markers sit where Metal3 was taken out (read from the markers' places in the student
-  run's report, `drc/dco_core_dco_core_full.lyrdb`). M3.c1 107 is one per Via2 cut left bare: 90 under
-  the coarse pin bars (30 tiles, 3 each), 1 in the IREF stack and 16 in the decoupling cap's stack.
-  V3.c1 16 is that stack's Via3 cuts. Pin.f_M3 65 is the Metal3 pins, F_0 to F_62, C_0 and IREF, each
-  without its Metal3.
+  run's report, `drc/dco_core_dco_core_full.lyrdb`, on 0b91a15). M3.c1 203 is one per Via2 cut left
+  bare: 186 under the coarse pin bars (the 62 tiles of bits 5 to 1, 3 each), 1 in the IREF stack and
+  16 in the decoupling cap's stack. V3.c1 16 is that stack's Via3 cuts. Pin.f_M3 65 is the Metal3 pins,
+  F_0 to F_62, C_0 and IREF, each without its Metal3.
