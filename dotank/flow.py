@@ -139,7 +139,9 @@ class Progress:
 
 
 def n_steps(case):
-    per = {"pre": 3 + bool(case["mc"]), "layout": 1, "drc": 1, "lvs": 1, "devices": 4, "post": 4 + bool(case["mc"])}
+    short = case["form"] == "short"                 # the short coarse sweep logs its second part too
+    per = {"pre": 3 + bool(case["mc"]) + short, "layout": 1, "drc": 1, "lvs": 1, "devices": 4,
+           "post": 4 + bool(case["mc"]) + short}
     n = sum(per[s] for s in case["steps"]) + 1                       # + the checks
     return n + (2 if wants_phase_noise(case) else 0)                 # + phase noise, the milestone
 

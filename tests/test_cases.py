@@ -34,8 +34,8 @@ def test_missing_case_named():
 
 
 def test_tail_case_is_half_the_reference(tmp_path):
-    """The planted mis-size stays what the brief names: the reference tail at half width, same fingers
-    (its patch on a fresh netlist halves W and the finger count of the tail, nothing else)."""
+    """The planted mis-size stays what the brief names: the reference tail at about half width, the same
+    fingers (its patch on a fresh netlist keeps ng // 2 of the tail's fingers, nothing else)."""
     from dotank import gen
     net = gen.write(tmp_path)
     ref = net.read_text().splitlines()
@@ -48,7 +48,7 @@ def test_tail_case_is_half_the_reference(tmp_path):
     w = {x.split("=")[0]: float(x.split("=")[1].strip("'")) for x in a[1:]}
     w2 = {x.split("=")[0]: float(x.split("=")[1].strip("'")) for x in b[1:]}
     assert w == dict(w=t["w"], l=t["l"], ng=t["ng"], m=1)
-    assert w2 == dict(w, w=t["w"] / 2, ng=t["ng"] // 2)
+    assert w2 == pytest.approx(dict(w, w=t["w"] / t["ng"] * (t["ng"] // 2), ng=t["ng"] // 2))
 
 
 def test_vss_trunk_cut_is_caught_in_metal(reports):
