@@ -227,11 +227,15 @@ loss at the corner's temperature (Lab 2's `coil_pi`).
   +0.57 to +0.67 % on the schematic, +0.72 to +0.88 % after extraction) picks the coarse code whose fine
   range leaves the most band to spare at its worse edge. The shift is first guessed (`core.SHIFT_GUESS`,
   `SHIFT_GUESS_POST`), then measured at the codes in use; where the measured shift picks another code,
-  the benches at the code run again there; where none can be measured (a core that does not oscillate or
-  has not settled), the first pick stands. In `make all` on 0b91a15 the guesses were +0.7 % and +0.85 %:
-  the measured shift moved slow and slow_lv from code 25 to 24 on the schematic and fast and fast_hv from
-  38 to 39 after extraction, and the benches ran again there. Since 4df7d6f the guesses are +0.63 % and
-  +0.9 % (not yet run by `make all`).
+  the benches at the code run again there, unless the first pick leaves within 1 MHz of the best spare
+  (`core.repick`, `HOLD`: after extraction codes 38 and 39 at fast are within 0.2 MHz, and the shift
+  measured at each picks the other); where none can be measured (a core that does not oscillate or has not
+  settled), the first pick stands. In `make all` on 0b91a15 the guesses were +0.7 % and +0.85 %: the
+  measured shift moved slow and slow_lv from code 25 to 24 on the schematic and fast and fast_hv from 38
+  to 39 after extraction, and the benches ran again there. Since f5c86c0 the guesses are +0.63 % and
+  +0.9 % with the hold: `make all` on f5c86c0 (clean clone, `taskset -c 2-7`, other runs beside it: 2368 s
+  wall, exit 0) picked the same codes at once, with no second round, and gave the published datasheet
+  table and milestone table line for line.
 - `tran.cir`: start-up transient (supply and IREF step, 80 ns, largest step 4 ps; frequency over 40
   periods from 50 ns): frequency, amplitude, time to 90 %, core current (VDD pin plus IREF), peak Vce
   at each pair device's own nodes. **Supply pushing** (stretch row, schematic, every corner): the same
